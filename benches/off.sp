@@ -1,0 +1,23 @@
+* uwb_ring off bench
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ven en 0 0
+Vc vctrl 0 0
+Xdut vdd vss en vctrl out uwb_ring
+Cload out 0 100f
+
+.control
+* Read the supply from an operating point
+op
+let supply = v(vdd)
+set vsupply = "$&supply"
+
+* Sweep VCTRL over the whole range with EN low
+dc Vc 0 $vsupply 0.05
+let current = -i(Vdd) * 1e9
+meas dc highest max current
+meas dc lowest min current
+echo "range $&lowest to $&highest nA over VCTRL 0 to $vsupply V"
+echo "supply_na = $&highest"
+.endc
+.end

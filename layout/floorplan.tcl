@@ -1,0 +1,435 @@
+# uwb_ring floorplan
+
+# Rows and column nets
+# P devices sit above the channel, N devices below it. The terminal named
+# here goes on a device's even columns, the other on its odd ones. Gates
+# face the channel unless marked top: the feedback PMOS have no VDD column,
+# so their gates take the room under the VDD rail and keep the static
+# VCTRL and en_dly_b lines out of the channel.
+set plan {
+    dly1_p  {P s}  dly1_n  {N s}
+    dly2_p  {P s}  dly2_n  {N s}
+    dly3_p  {P s}  dly3_n  {N s}
+    dly4_p  {P s}  dly4_n  {N s}
+    en_p    {P s}  en_n    {N s}
+    s1_head {P s}  s1_foot {N s}
+    reset   {P s}
+    s1_p    {P d}  s1_n    {N s}
+    sw1_p   {P d top}  sw1_n   {N d}
+    fb1     {P d top}
+    fb2     {P s top}  sw2_n   {N s}
+    sw2_p   {P s top}
+    s2_p    {P s}      s2_n    {N s}
+    fb3     {P s top}  sw3_n   {N s}
+    sw3_p   {P s top}
+    s3_p    {P s}  s3_n    {N s}
+    buf1_p  {P s}  buf1_n  {N s}
+    buf2_p  {P s}  buf2_n  {N s}
+}
+
+# Generate devices
+dict for {name spec} [dict get $topology devices] {
+    if {![dict exists $plan $name]} {
+        error "device $name has no place in the floorplan"
+    }
+    lassign [dict get $plan $name] row even gate_side
+    set odd [expr {$even eq "d" ? "s" : "d"}]
+    if {$gate_side eq ""} {
+        set gate_side [expr {$row eq "P" ? "bottom" : "top"}]
+    }
+    set size [dict get $sizes devices $name]
+    draw::make_device $name [kerf::sizes::model [dict get $spec kind]] \
+        [dict get $size w] [dict get $size l] [dict get $size nf] $gate_side \
+        [list [dict get $spec $even] [dict get $spec $odd]]
+    draw::put $name row $row
+    draw::put $name gate_net [dict get $spec g]
+}
+puts "uwb_ring layout: generated [dict size $draw::devices] devices"
+
+# Place devices in x
+namespace import route::place route::pin
+place {dly1_p dly1} {dly1_n dly1}
+place {dly2_p dly2} {dly2_n dly2}
+place {dly3_p en_dly_b} {dly3_n en_dly_b}
+place {dly4_p en_dly} {dly4_n en_dly}
+place {en_p enb} {en_n enb}
+place {s1_head}
+place {s1_foot}
+place {reset}
+place {s1_p gate} {s1_n gate}
+place {sw1_p a first} {sw1_n a first}
+place {fb1}
+place {fb2}
+place {sw2_n f2 first} {fb2 f2 last}
+place {sw2_p}
+place {s2_p b first} {s2_n b first}
+place {fb3}
+place {sw3_n f3 first} {fb3 f3 last}
+place {sw3_p}
+place {s3_p ring first} {s3_n ring first}
+place {buf1_p buf first} {buf1_n buf first}
+place {buf2_p OUT first} {buf2_n OUT first}
+
+set left 1000000
+set right -1000000
+dict for {name device} $draw::devices {
+    lassign [draw::diff $name] x0 y0 x1 y1
+    set left [expr {min($left, $x0)}]
+    set right [expr {max($right, $x1)}]
+}
+set left [expr {$left - 120}]
+set right [expr {$right + 120}]
+
+# Straps over the diffusion
+# Each feedback node is strapped over its devices, so that any number of
+# fingers leaves the edge bars to the ring nodes.
+route::strap s1_top s1_top {s1_head s1_p}
+route::strap s1_bot s1_bot {s1_foot s1_n}
+route::strap f1_p f1 {sw1_p fb1}
+route::strap f1_n f1 {sw1_n}
+route::strap f2_p f2 {fb2 sw2_p}
+route::strap f2_n f2 {sw2_n}
+route::strap f3_p f3 {fb3 sw3_p}
+route::strap f3_n f3 {sw3_n}
+
+# Edge nets
+# Every other net leaves its device in metal1 at the channel side.
+set edge [dict create]
+dict for {name device} $draw::devices {
+    set nets {}
+    foreach net [dict get $device nets] {
+        if {$net in {VDD VSS} || $net in $nets} continue
+        set strapped 0
+        dict for {id strap} $route::straps {
+            lassign $strap strap_net members
+            if {$strap_net eq $net && $name in $members} {
+                set strapped 1
+            }
+        }
+        if {!$strapped} {
+            lappend nets $net
+        }
+    }
+    dict set edge $name $nets
+}
+
+# Lines across the channel
+route::line dly1     auto {edge dly1_p} track {edge dly1_n}
+route::line dly2     auto {edge dly2_p} track {edge dly2_n}
+route::line en_dly_b auto top {edge dly3_p} track {edge dly3_n}
+route::line en_dly   auto {edge dly4_p} track {edge dly4_n}
+route::line enb      auto {edge en_p} track {edge en_n}
+route::line a        auto {edge s1_p} {edge sw1_p} track {edge s1_n} {edge sw1_n}
+route::line f1       [pin sw1_n f1] {over f1_p} {over f1_n}
+route::line ring     [pin fb1 ring] {edge fb1} track
+route::line a        [pin fb2 a] {edge fb2} track
+route::line f2       [pin sw2_n f2] {over f2_p} {over f2_n}
+route::line b        auto {edge sw2_p} {edge s2_p} {edge fb3} track {edge sw2_n} {edge s2_n}
+route::line f3       [pin sw3_n f3] {over f3_p} {over f3_n}
+route::line ring     auto {edge sw3_p} {edge s3_p} track {edge sw3_n} {edge s3_n}
+route::line buf      auto {edge buf1_p} track {edge buf1_n}
+route::line OUT      auto {edge buf2_p} {edge buf2_n}
+
+# Gate links and stubs
+foreach {upper lower} {
+    dly1_p dly1_n  dly2_p dly2_n  dly3_p dly3_n  dly4_p dly4_n  en_p en_n
+    s1_p s1_n  s2_p s2_n  s3_p s3_n  buf1_p buf1_n  buf2_p buf2_n
+} {
+    route::link $upper $lower
+}
+foreach name {s1_head reset s1_foot sw1_n sw2_n sw3_n} {
+    route::stub $name
+}
+set top_stubs {fb1 fb2 fb3 sw1_p sw2_p sw3_p}
+
+# Assign channel tracks
+route::collect
+route::element EN $left P port
+set tracks [route::assign_tracks]
+puts "uwb_ring layout: $tracks channel tracks"
+
+# Rows in y
+array set tallest {P 0 N 0}
+dict for {name device} $draw::devices {
+    set row [dict get $device row]
+    set tallest($row) [expr {max($tallest($row), [draw::height $name])}]
+}
+set vss_y 48
+set n_top [expr {136 + $tallest(N)}]
+set p_bottom [expr {$n_top + 272 + 80 * ($tracks - 1)}]
+set p_top [expr {$p_bottom + $tallest(P)}]
+array set edge_y [list P [expr {$p_bottom - 56}] N [expr {$n_top + 56}]]
+
+proc track_y {net} {
+    global n_top tracks
+    return [expr {$n_top + 136 + 80 * ($tracks - 1 - [dict get $route::track $net])}]
+}
+
+dict for {name device} $draw::devices {
+    if {[dict get $device row] eq "P"} {
+        draw::set_bottom $name $p_bottom
+    } else {
+        draw::set_top $name $n_top
+    }
+}
+
+# Gate lines under the VDD rail
+# They run clear of every P diffusion, so nothing in metal1 below them
+# (strap pads) is crossed.
+set gate_top [tcl::mathfunc::max [expr {$p_top + 42}] {*}[lmap name $top_stubs {draw::gate_y $name}]]
+set top_y [dict create VCTRL $gate_top en_dly_b [expr {$gate_top + 80}]]
+set vdd_y [expr {$gate_top + 80 + 102}]
+
+set strap_y [dict create]
+dict for {id strap} $route::straps {
+    lassign $strap net members
+    set lowest [tcl::mathfunc::min {*}[lmap name $members {draw::height $name}]]
+    if {[draw::get [lindex $members 0] row] eq "P"} {
+        dict set strap_y $id [expr {$p_bottom + $lowest / 2}]
+    } else {
+        dict set strap_y $id [expr {$n_top - $lowest / 2}]
+    }
+}
+
+# Collect line landings
+set edge_land [dict create]
+set strap_land [dict create]
+set top_land [dict create VCTRL [list $left]]
+foreach entry $route::lines {
+    lassign $entry net x landings
+    foreach landing $landings {
+        lassign $landing kind name
+        switch $kind {
+            edge {dict lappend edge_land "$name $net" $x}
+            over {dict lappend strap_land $name $x}
+            top  {dict lappend top_land $net $x}
+        }
+    }
+}
+dict lappend edge_land "buf2_p OUT" [expr {$right - 40}]
+
+# Open the top cell
+snap internal
+load uwb_ring
+box values 0 0 0 0
+
+# Place devices
+dict for {name device} $draw::devices {
+    draw::instantiate $name
+}
+
+# Draw the n-well and its tap under the VDD rail
+set p_left 1000000
+set p_right -1000000
+dict for {name device} $draw::devices {
+    if {[dict get $device row] ne "P"} continue
+    lassign [draw::diff $name] x0 y0 x1 y1
+    set p_left [expr {min($p_left, $x0)}]
+    set p_right [expr {max($p_right, $x1)}]
+}
+draw::rect nwell [expr {$p_left - 60}] [expr {$p_bottom - 110}] [expr {$p_right + 60}] [expr {$vdd_y + 70}]
+draw::rect nsd $p_left [expr {$vdd_y - 29}] $p_right [expr {$vdd_y + 29}]
+draw::rect nsc [expr {$p_left + 24}] [expr {$vdd_y - 17}] [expr {$p_right - 24}] [expr {$vdd_y + 17}]
+draw::rect li [expr {$p_left + 8}] [expr {$vdd_y - 29}] [expr {$p_right - 8}] [expr {$vdd_y + 29}]
+draw::rect mcon [expr {$p_left + 40}] [expr {$vdd_y - 17}] [expr {$p_right - 40}] [expr {$vdd_y + 17}]
+draw::rect m1 $left [expr {$vdd_y - 48}] $right [expr {$vdd_y + 48}]
+
+# Draw the substrate tap under the VSS rail
+draw::rect psd [expr {$left + 40}] [expr {$vss_y - 29}] [expr {$right - 40}] [expr {$vss_y + 29}]
+draw::rect psc [expr {$left + 64}] [expr {$vss_y - 17}] [expr {$right - 64}] [expr {$vss_y + 17}]
+draw::rect li [expr {$left + 48}] [expr {$vss_y - 29}] [expr {$right - 48}] [expr {$vss_y + 29}]
+draw::rect mcon [expr {$left + 80}] [expr {$vss_y - 17}] [expr {$right - 80}] [expr {$vss_y + 17}]
+draw::rect m1 $left [expr {$vss_y - 48}] $right [expr {$vss_y + 48}]
+
+# Tie sources to the rails
+dict for {name device} $draw::devices {
+    if {[dict get $device row] eq "P"} {
+        draw::extend_columns $name VDD $vdd_y
+    } else {
+        draw::extend_columns $name VSS $vss_y
+    }
+}
+
+# Join gate contacts
+dict for {name device} $draw::devices {
+    draw::gate_bar $name
+}
+
+# Pads on edge bars and tracks, by bar
+set pads [dict create]
+
+# Draw edge bars
+set bars {P {} N {}}
+dict for {name nets} $edge {
+    set row [draw::get $name row]
+    set y $edge_y($row)
+    foreach net $nets {
+        draw::tap_columns $name $net $y
+        # The reset drain is joined to a by its own wire below.
+        if {$name eq "reset" && $net eq "a"} continue
+        set x0 1000000
+        set x1 -1000000
+        foreach x [draw::net_columns $name $net] {
+            set x0 [expr {min($x0, $x - 23)}]
+            set x1 [expr {max($x1, $x + 23)}]
+        }
+        if {[dict exists $edge_land "$name $net"]} {
+            foreach x [dict get $edge_land "$name $net"] {
+                set x0 [expr {min($x0, $x - 32)}]
+                set x1 [expr {max($x1, $x + 32)}]
+            }
+        }
+        draw::hwire m1 $y $x0 $x1 28
+        dict lappend bars $row [list $net $x0 $x1]
+        dict lappend pads "$row $net" {*}[draw::net_columns $name $net]
+    }
+}
+route::check_bars [dict get $bars P]
+route::check_bars [dict get $bars N]
+
+# Draw straps over the diffusion
+dict for {id strap} $route::straps {
+    lassign $strap net members
+    set y [dict get $strap_y $id]
+    set xs {}
+    foreach name $members {
+        foreach x [draw::net_columns $name $net] {
+            draw::mcon $x $y vertical
+            draw::via1 $x $y vertical horizontal
+            lappend xs $x
+        }
+    }
+    if {[dict exists $strap_land $id]} {
+        lappend xs {*}[dict get $strap_land $id]
+    }
+    draw::hwire m2 $y [expr {[tcl::mathfunc::min {*}$xs] - 32}] [expr {[tcl::mathfunc::max {*}$xs] + 32}] 52
+}
+
+# Draw lines
+foreach entry $route::lines {
+    lassign $entry net x landings
+    set ys {}
+    foreach landing $landings {
+        lassign $landing kind name
+        switch $kind {
+            edge {
+                set row [draw::get $name row]
+                set y $edge_y($row)
+                draw::via1 $x $y horizontal vertical
+                dict lappend pads "$row $net" $x
+            }
+            over {
+                set y [dict get $strap_y $name]
+            }
+            track {
+                set y [track_y $net]
+                draw::via1 $x $y horizontal vertical
+                dict lappend pads "track $net" $x
+            }
+            top {
+                set y [dict get $top_y $net]
+                draw::via1 $x $y horizontal vertical
+            }
+        }
+        lappend ys $y
+    }
+    set ys [lsort -integer -unique $ys]
+    draw::vwire m2 $x [lindex $ys 0] [lindex $ys end] 28
+    # Fill between via pads that would leave a notch narrower than the
+    # metal2 spacing.
+    foreach lower [lrange $ys 0 end-1] upper [lrange $ys 1 end] {
+        if {$upper - $lower < 64 + 28} {
+            draw::vwire m2 $x $lower $upper 52
+        }
+    }
+}
+
+# Draw channel tracks
+dict for {net level} $route::track {
+    lassign [dict get $route::span $net] x0 x1
+    draw::hwire m1 [track_y $net] $x0 $x1 28
+}
+
+# Link gates across the channel
+set contacts [dict create]
+foreach pair $route::links {
+    lassign $pair upper lower
+    set net [draw::get $upper gate_net]
+    set x [route::link_x $upper $lower]
+    draw::vwire li $x [draw::gate_y $lower] [draw::gate_y $upper] 34
+    if {[dict exists $route::track $net]} {
+        dict lappend contacts $net $x
+    }
+}
+
+# Drop gate stubs to their tracks
+foreach name $route::stubs {
+    set net [draw::get $name gate_net]
+    set x [route::stub_x $name]
+    draw::vwire li $x [draw::gate_y $name] [track_y $net] 34
+    dict lappend contacts $net $x
+}
+
+# Contact gate li to the tracks
+# Stubs that meet a track close together share one contact.
+dict for {net xs} $contacts {
+    set y [track_y $net]
+    set xs [lsort -integer $xs]
+    set first [lindex $xs 0]
+    set last $first
+    foreach x [concat [lrange $xs 1 end] 1000000000] {
+        if {$x - $last < 100} {
+            set last $x
+            continue
+        }
+        draw::hwire li $y [expr {$first - 17}] [expr {$last + 17}] 34
+        draw::mcon $first $y
+        dict lappend pads "track $net" $first
+        set first $x
+        set last $x
+    }
+}
+
+# Join pads that sit close on one bar or track
+dict for {key xs} $pads {
+    lassign $key where net
+    switch $where {
+        P     {draw::join_pads m1 $edge_y(P) $xs 52}
+        N     {draw::join_pads m1 $edge_y(N) $xs 52}
+        track {draw::join_pads m1 [track_y $net] $xs 46}
+    }
+}
+
+# Draw the gate lines under the VDD rail
+foreach name $top_stubs {
+    set net [draw::get $name gate_net]
+    set x [route::stub_x $name]
+    draw::vwire li $x [draw::gate_y $name] [dict get $top_y $net] 34
+    draw::mcon $x [dict get $top_y $net]
+    dict lappend top_land $net $x
+}
+dict for {net xs} $top_land {
+    draw::hwire m1 [dict get $top_y $net] [expr {[tcl::mathfunc::min {*}$xs] - 40}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 40}] 28
+}
+
+# Connect the reset drain to a
+draw::hwire m1 $edge_y(P) [expr {[pin reset a] - 23}] [expr {[pin s1_p a first] + 23}] 28
+
+# Label ports
+proc port_label {name x y} {
+    box values [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
+    label $name c m1
+    port make
+}
+port_label VDD [expr {$left + 40}] $vdd_y
+port_label VSS [expr {$left + 40}] $vss_y
+port_label EN [expr {$left + 20}] [track_y EN]
+port_label VCTRL [expr {$left + 20}] [dict get $top_y VCTRL]
+port_label OUT [expr {$right - 20}] $edge_y(P)
+
+# Label the ring node for probes
+set x [expr {[lindex [dict get $route::span ring] 0] + 20}]
+set y [track_y ring]
+box values [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
+label ring c m1

@@ -1,0 +1,125 @@
+# Sizes and topology files
+package require Tcl 8.6
+package provide kerf::sizes 1.0
+
+namespace eval kerf::sizes {
+    variable kits {sky130A}
+    variable models {
+        nfet sky130_fd_pr__nfet_01v8
+        pfet sky130_fd_pr__pfet_01v8
+    }
+    variable min_width 0.42
+    variable min_length 0.15
+}
+
+# Read a file as a Tcl dict, with its comment lines dropped
+proc kerf::sizes::read_dict {path what} {
+    if {![file readable $path]} {
+        error "$what file $path: not found"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match "#*" [string trim $line]]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        error "$what file $path: not a Tcl dict"
+    }
+    return $body
+}
+
+# Read a variant's topology from variants/
+proc kerf::sizes::topology {path} {
+    set topology [read_dict $path topology]
+    foreach key {ports devices} {
+        if {![dict exists $topology $key]} {
+            error "topology file $path: no $key"
+        }
+    }
+    variable models
+    dict for {name device} [dict get $topology devices] {
+        if {[catch {dict size $device}]} {
+            error "topology file $path: device $name is not a dict"
+        }
+        foreach key {kind d g s b} {
+            if {![dict exists $device $key]} {
+                error "topology file $path: device $name has no $key"
+            }
+        }
+        if {![dict exists $models [dict get $device kind]]} {
+            error "topology file $path: device $name has unknown kind [dict get $device kind]"
+        }
+    }
+    return $topology
+}
+
+# Read a sizes file and check it against its topology
+proc kerf::sizes::read {path topology} {
+    variable kits
+    variable min_width
+    variable min_length
+
+    set sizes [read_dict $path sizes]
+    foreach key {kit variant devices} {
+        if {![dict exists $sizes $key]} {
+            error "sizes file $path: no $key"
+        }
+    }
+    set kit [dict get $sizes kit]
+    if {$kit ni $kits} {
+        error "sizes file $path: unknown kit $kit (known kits: [join $kits {, }])"
+    }
+
+    set devices [dict get $sizes devices]
+    if {[catch {dict size $devices}]} {
+        error "sizes file $path: devices is not a Tcl dict"
+    }
+    foreach name [dict keys [dict get $topology devices]] {
+        if {![dict exists $devices $name]} {
+            error "sizes file $path: device $name is missing"
+        }
+    }
+    dict for {name size} $devices {
+        if {![dict exists $topology devices $name]} {
+            error "sizes file $path: device $name is not in the topology"
+        }
+        if {[catch {dict size $size}]} {
+            error "sizes file $path: device $name is not a dict"
+        }
+        foreach key {w l nf} {
+            if {![dict exists $size $key]} {
+                error "sizes file $path: device $name has no $key"
+            }
+            set value [dict get $size $key]
+            if {![string is double -strict $value]} {
+                error "sizes file $path: device $name has $key '$value', not a number"
+            }
+        }
+        set width [dict get $size w]
+        set length [dict get $size l]
+        set fingers [dict get $size nf]
+        if {$width <= 0} {
+            error "sizes file $path: device $name has width $width um, not positive"
+        }
+        if {$length < $min_length} {
+            error "sizes file $path: device $name has length $length um, under the minimum $min_length um"
+        }
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "sizes file $path: device $name has nf $fingers, not a whole number of at least 1"
+        }
+        if {$width / $fingers < $min_width - 1e-9} {
+            error "sizes file $path: device $name has finger width [expr {$width / $fingers}] um (w / nf), under the minimum $min_width um"
+        }
+    }
+    return $sizes
+}
+
+# Kit model of a device kind
+proc kerf::sizes::model {kind} {
+    variable models
+    return [dict get $models $kind]
+}

@@ -1,0 +1,4 @@
+* Stand-in block drawing more supply current as VCTRL rises
+.subckt uwb_ring VDD VSS EN VCTRL OUT
+Bleak VDD VSS I = 10e-9 + 40e-9 * V(VCTRL) / 1.8
+.ends
