@@ -5,6 +5,10 @@ namespace eval draw {
 
     variable devices [dict create]
     variable cells [dict create]
+
+    # Nets whose columns carry the kit's metal1 strap, with its coverage in
+    # percent of the column; a leading - or + anchors it at the top or bottom
+    variable metal_columns [dict create]
 }
 
 proc draw::rect {layer x0 y0 x1 y1} {
@@ -61,6 +65,17 @@ proc draw::layer_bbox {layer} {
     return $bbox
 }
 
+# The kit's via coverage for the columns of a net
+# Keep the value out of expr, which would drop a leading + and with it the
+# anchor.
+proc draw::column_metal {net} {
+    variable metal_columns
+    if {[dict exists $metal_columns $net]} {
+        return [dict get $metal_columns $net]
+    }
+    return 0
+}
+
 # Generate one device cell with the kit's generator and measure it
 proc draw::make_device {name model w l nf gate_side nets} {
     variable devices
@@ -71,11 +86,14 @@ proc draw::make_device {name model w l nf gate_side nets} {
     set top [expr {$gate_side eq "top"}]
     # Draw one gate contact row on one side; the pads are joined later by a
     # poly and li bar, so the kit's alternating contacts for short gates
-    # (min_allc) are not needed. Source and drain columns stay in li without
-    # the kit's full-height metal1, which couples the ring nodes to their
-    # neighbours; metal1 only reaches each column where it is tapped.
+    # (min_allc) are not needed. The kit draws even columns as drains and odd
+    # ones as sources. Only the columns of metal_columns get its metal1,
+    # which would load any other net with coupling; the rest stay in li and
+    # are tapped where they leave the device.
+    lassign $nets even odd
     set params [list w $width l $length nf $nf m 1 guard 0 min_allc 0 \
-        topc $top botc [expr {!$top}] viagate 0 viasrc 0 viadrn 0]
+        topc $top botc [expr {!$top}] viagate 0 \
+        viadrn [column_metal $even] viasrc [column_metal $odd]]
     set key [list $model {*}$params]
     if {[dict exists $cells $key]} {
         set cell [dict get $cells $key]
@@ -223,24 +241,16 @@ proc draw::gate_span {name} {
     return [list [expr {$x0 - 16}] [expr {$x1 + 16}]]
 }
 
-# Extend the li columns of a net from the diffusion to a y
+# Run the columns of a net from inside the diffusion to a y in metal1
+# Columns without the kit's metal1 get an mcon at the diffusion edge.
 proc draw::extend_columns {name net y} {
-    lassign [diff $name] x0 y0 x1 y1
-    foreach x [net_columns $name $net] {
-        if {$y > $y1} {
-            vwire li $x [expr {$y1 - 20}] $y 34
-        } else {
-            vwire li $x $y [expr {$y0 + 20}] 34
-        }
-    }
-}
-
-# Tap the li columns of a net next to the diffusion edge and run metal1 to a y
-proc draw::tap_columns {name net y} {
+    variable metal_columns
     lassign [diff $name] x0 y0 x1 y1
     set inside [expr {$y > $y1 ? $y1 - 29 : $y0 + 29}]
     foreach x [net_columns $name $net] {
-        mcon $x $inside vertical
+        if {![dict exists $metal_columns $net]} {
+            mcon $x $inside vertical
+        }
         vwire m1 $x $inside $y 46
     }
 }

@@ -3,9 +3,11 @@
 # Rows and column nets
 # P devices sit above the channel, N devices below it. The terminal named
 # here goes on a device's even columns, the other on its odd ones. Gates
-# face the channel unless marked top: the feedback PMOS have no VDD column,
-# so their gates take the room under the VDD rail and keep the static
-# VCTRL and en_dly_b lines out of the channel.
+# face the channel unless marked top or bottom: the feedback PMOS have no
+# VDD column, so their gates take the room under the VDD rail and keep the
+# static VCTRL and en_dly_b lines out of the channel. The small switch NMOS
+# do the same above the VSS rail for en_dly, which would otherwise run
+# beside the ring nodes' tracks and load them.
 set plan {
     dly1_p  {P s}  dly1_n  {N s}
     dly2_p  {P s}  dly2_n  {N s}
@@ -15,12 +17,12 @@ set plan {
     s1_head {P s}  s1_foot {N s}
     reset   {P s}
     s1_p    {P d}  s1_n    {N s}
-    sw1_p   {P d top}  sw1_n   {N d}
+    sw1_p   {P d top}  sw1_n   {N d bottom}
     fb1     {P d top}
-    fb2     {P s top}  sw2_n   {N s}
+    fb2     {P s top}  sw2_n   {N s bottom}
     sw2_p   {P s top}
     s2_p    {P s}      s2_n    {N s}
-    fb3     {P s top}  sw3_n   {N s}
+    fb3     {P s top}  sw3_n   {N s bottom}
     sw3_p   {P s top}
     s3_p    {P s}  s3_n    {N s}
     buf1_p  {P s}  buf1_n  {N s}
@@ -28,6 +30,9 @@ set plan {
 }
 
 # Generate devices
+# Supply columns keep their metal1 off the channel side, where the drain
+# taps run; the stack nodes are strapped in metal2 across their middle.
+set draw::metal_columns {VDD -70 VSS +70 s1_top 100 s1_bot 100}
 dict for {name spec} [dict get $topology devices] {
     if {![dict exists $plan $name]} {
         error "device $name has no place in the floorplan"
@@ -117,14 +122,16 @@ dict for {name device} $draw::devices {
 route::line dly1     auto {edge dly1_p} track {edge dly1_n}
 route::line dly2     auto {edge dly2_p} track {edge dly2_n}
 route::line en_dly_b auto top {edge dly3_p} track {edge dly3_n}
-route::line en_dly   auto {edge dly4_p} track {edge dly4_n}
+route::line en_dly   auto {edge dly4_p} {edge dly4_n} bottom
 route::line enb      auto {edge en_p} track {edge en_n}
 route::line a        auto {edge s1_p} {edge sw1_p} track {edge s1_n} {edge sw1_n}
 route::line f1       [pin sw1_n f1] {over f1_p} {over f1_n}
 route::line ring     [pin fb1 ring] {edge fb1} track
 route::line a        [pin fb2 a] {edge fb2} track
 route::line f2       [pin sw2_n f2] {over f2_p} {over f2_n}
-route::line b        auto {edge sw2_p} {edge s2_p} {edge fb3} track {edge sw2_n} {edge s2_n}
+# The b line leaves s2 at its last b column, so that b's track starts clear
+# of a's and the two share one track away from ring's.
+route::line b        [pin s2_p b last] {edge sw2_p} {edge s2_p} {edge fb3} track {edge sw2_n} {edge s2_n}
 route::line f3       [pin sw3_n f3] {over f3_p} {over f3_n}
 route::line ring     auto {edge sw3_p} {edge s3_p} track {edge sw3_n} {edge s3_n}
 route::line buf      auto {edge buf1_p} track {edge buf1_n}
@@ -137,12 +144,15 @@ foreach {upper lower} {
 } {
     route::link $upper $lower
 }
-foreach name {s1_head reset s1_foot sw1_n sw2_n sw3_n} {
+foreach name {s1_head reset s1_foot} {
     route::stub $name
 }
 set top_stubs {fb1 fb2 fb3 sw1_p sw2_p sw3_p}
+set bottom_stubs {sw1_n sw2_n sw3_n}
 
 # Assign channel tracks
+# The ring nodes are kept off neighbouring tracks where possible.
+set route::critical {a b ring f1 f2 f3}
 route::collect
 route::element EN $left P port
 set tracks [route::assign_tracks]
@@ -173,11 +183,12 @@ dict for {name device} $draw::devices {
     }
 }
 
-# Gate lines under the VDD rail
-# They run clear of every P diffusion, so nothing in metal1 below them
-# (strap pads) is crossed.
+# Gate lines beside the rails
+# The top lines run clear of every P diffusion and the en_dly line under the
+# middle of every N device, so no metal2 strap is crossed.
 set gate_top [tcl::mathfunc::max [expr {$p_top + 42}] {*}[lmap name $top_stubs {draw::gate_y $name}]]
-set top_y [dict create VCTRL $gate_top en_dly_b [expr {$gate_top + 80}]]
+set gate_line_y [dict create en_dly_b $gate_top VCTRL [expr {$gate_top + 80}] \
+    en_dly [expr {$vss_y + 102}]]
 set vdd_y [expr {$gate_top + 80 + 102}]
 
 set strap_y [dict create]
@@ -194,7 +205,7 @@ dict for {id strap} $route::straps {
 # Collect line landings
 set edge_land [dict create]
 set strap_land [dict create]
-set top_land [dict create VCTRL [list $left]]
+set gate_line_land [dict create VCTRL [list $left]]
 foreach entry $route::lines {
     lassign $entry net x landings
     foreach landing $landings {
@@ -202,7 +213,7 @@ foreach entry $route::lines {
         switch $kind {
             edge {dict lappend edge_land "$name $net" $x}
             over {dict lappend strap_land $name $x}
-            top  {dict lappend top_land $net $x}
+            top - bottom {dict lappend gate_line_land $net $x}
         }
     }
 }
@@ -241,6 +252,12 @@ draw::rect li [expr {$left + 48}] [expr {$vss_y - 29}] [expr {$right - 48}] [exp
 draw::rect mcon [expr {$left + 80}] [expr {$vss_y - 17}] [expr {$right - 80}] [expr {$vss_y + 17}]
 draw::rect m1 $left [expr {$vss_y - 48}] $right [expr {$vss_y + 48}]
 
+# Double both rails in metal2
+foreach y [list $vdd_y $vss_y] {
+    draw::rect m2 $left [expr {$y - 48}] $right [expr {$y + 48}]
+    draw::rect via1 [expr {$left + 40}] [expr {$y - 26}] [expr {$right - 40}] [expr {$y + 26}]
+}
+
 # Tie sources to the rails
 dict for {name device} $draw::devices {
     if {[dict get $device row] eq "P"} {
@@ -264,7 +281,7 @@ dict for {name nets} $edge {
     set row [draw::get $name row]
     set y $edge_y($row)
     foreach net $nets {
-        draw::tap_columns $name $net $y
+        draw::extend_columns $name $net $y
         # The reset drain is joined to a by its own wire below.
         if {$name eq "reset" && $net eq "a"} continue
         set x0 1000000
@@ -294,7 +311,9 @@ dict for {id strap} $route::straps {
     set xs {}
     foreach name $members {
         foreach x [draw::net_columns $name $net] {
-            draw::mcon $x $y vertical
+            if {![dict exists $draw::metal_columns $net]} {
+                draw::mcon $x $y vertical
+            }
             draw::via1 $x $y vertical horizontal
             lappend xs $x
         }
@@ -326,9 +345,8 @@ foreach entry $route::lines {
                 draw::via1 $x $y horizontal vertical
                 dict lappend pads "track $net" $x
             }
-            top {
-                set y [dict get $top_y $net]
-                draw::via1 $x $y horizontal vertical
+            top - bottom {
+                set y [dict get $gate_line_y $net]
             }
         }
         lappend ys $y
@@ -400,16 +418,19 @@ dict for {key xs} $pads {
     }
 }
 
-# Draw the gate lines under the VDD rail
-foreach name $top_stubs {
+# Draw the gate lines beside the rails
+# They run in metal2, since the source columns reach the rails in metal1.
+foreach name [concat $top_stubs $bottom_stubs] {
     set net [draw::get $name gate_net]
     set x [route::stub_x $name]
-    draw::vwire li $x [draw::gate_y $name] [dict get $top_y $net] 34
-    draw::mcon $x [dict get $top_y $net]
-    dict lappend top_land $net $x
+    set y [dict get $gate_line_y $net]
+    draw::vwire li $x [draw::gate_y $name] $y 34
+    draw::mcon $x $y
+    draw::via1 $x $y horizontal horizontal
+    dict lappend gate_line_land $net $x
 }
-dict for {net xs} $top_land {
-    draw::hwire m1 [dict get $top_y $net] [expr {[tcl::mathfunc::min {*}$xs] - 40}] \
+dict for {net xs} $gate_line_land {
+    draw::hwire m2 [dict get $gate_line_y $net] [expr {[tcl::mathfunc::min {*}$xs] - 40}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 40}] 28
 }
 
@@ -417,15 +438,15 @@ dict for {net xs} $top_land {
 draw::hwire m1 $edge_y(P) [expr {[pin reset a] - 23}] [expr {[pin s1_p a first] + 23}] 28
 
 # Label ports
-proc port_label {name x y} {
+proc port_label {name x y {layer m1}} {
     box values [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
-    label $name c m1
+    label $name c $layer
     port make
 }
 port_label VDD [expr {$left + 40}] $vdd_y
 port_label VSS [expr {$left + 40}] $vss_y
 port_label EN [expr {$left + 20}] [track_y EN]
-port_label VCTRL [expr {$left + 20}] [dict get $top_y VCTRL]
+port_label VCTRL [expr {$left + 20}] [dict get $gate_line_y VCTRL] m2
 port_label OUT [expr {$right - 20}] $edge_y(P)
 
 # Label the ring node for probes

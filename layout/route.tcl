@@ -16,8 +16,8 @@ namespace eval route {
     variable track [dict create]
     variable span [dict create]
 
-    # Nets whose coupling to each other costs ring frequency
-    variable critical {a b ring f1 f2 f3}
+    # Nets whose coupling to each other costs speed
+    variable critical {}
 }
 
 # Offset of a pin from its device's diffusion left edge: the middle of the
@@ -108,10 +108,10 @@ proc route::strap {id net names} {
 
 # Declare a metal2 line
 # Landings: "edge DEVICE" (the device's edge bar of the net), "over ID" (a
-# strap over the diffusion), "track" (the net's channel track) or "top"
-# (the net's gate line under the VDD rail). An x of "auto" takes the right
-# end of the overlap of the edge bars above and below the channel, or the
-# middle of the gap between them.
+# strap over the diffusion), "track" (the net's channel track), "top" (the
+# net's gate line under the VDD rail) or "bottom" (its gate line above the
+# VSS rail). An x of "auto" takes the right end of the overlap of the edge
+# bars above and below the channel, or the middle of the gap between them.
 proc route::line {net x args} {
     variable lines
     if {$x eq "auto"} {
@@ -192,6 +192,7 @@ proc route::collect {} {
             switch $kind {
                 over  {if {[draw::get [lindex [dict get $straps $name] 1 0] row] eq "N"} {set below 1} else {set above 1}}
                 top   {set above 1}
+                bottom {set below 1}
                 edge  {if {[draw::get $name row] eq "N"} {set below 1} else {set above 1}}
                 track {set tracked 1}
             }
@@ -315,6 +316,7 @@ proc route::order_tracks {levels above} {
     variable track
     variable span
     variable critical
+    # Search orders of up to six tracks only; beyond that keep the first.
     if {$levels > 6} return
 
     set best {}

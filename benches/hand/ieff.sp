@@ -1,5 +1,5 @@
 * uwb_ring hand calculation inputs at ss
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .temp 85
 .param vdd=1.71 vg=1.71 vd=0.855
 Vg g 0 {vg}
@@ -38,6 +38,7 @@ echo "ieff_p15_ua_per_um = $&ieff_p15"
 echo "ieff_p18_ua_per_um = $&ieff_p18"
 
 * Gate capacitance per um at full drive, drain capacitance per um when off, by AC current at 1 MHz
+* The PMOS figures are the mean of the L = 0.15 um and L = 0.18 um devices, which share their nodes
 alterparam vg=1.71
 alterparam vd=0.855
 reset
