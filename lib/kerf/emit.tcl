@@ -95,7 +95,7 @@ proc kerf::emit::schematic {topology sizes} {
             set kind [dict get $device kind]
             set size [dict get $sizes devices $name]
             set fingers [dict get $size nf]
-            set width [format %.6g [expr {[dict get $size w] / double($fingers)}]]
+            set width [format %.10g [expr {[dict get $size w] / double($fingers)}]]
             set length [dict get $size l]
             set model [string map {sky130_fd_pr__ {}} [kerf::sizes::model $kind]]
 
