@@ -1,7 +1,7 @@
 Design review of uwb_ring and kerf-tune
 =======================================
 
-The plan was reviewed before design work began, and every finding below was worked as a concrete failing case. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
+Each finding below comes from the design review of the plan, held before design work began, which worked every finding as a concrete failing case. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +55,7 @@ The plan was reviewed before design work began, and every finding below was work
    * - DR9
      - pfet_01v8 at L = 0.15 um leaks about 120 nA at W = 4 um at ff 85 C, and a whole-block model drew up to 1,145 nA against 1,000 nA.
      - medium
-     - Every PMOS that sees the full supply in the off state is drawn at L = 0.18 um: ring stage 2 (``s2_p``), buffer stage 1 (``buf1_p``), the feedback devices and the switches. The delay chain uses L = 0.18 um or longer.
+     - Every PMOS that sees the full supply in the off state is drawn at L = 0.18 um: ring stage 2 (``s2_p``), buffer stage 1 (``buf1_p``), the feedback devices and the switches. The PMOS of the enable inverter and the delay chain are at L = 0.18 um too.
      - Row off_current_ff_hot on the extracted block. The size-step check at ff 85 C is not yet built.
    * - DR10
      - With an unbounded refine, the mobility-swapped ring is scaled back up until it passes f0_max, so the fault is missed.

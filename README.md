@@ -25,7 +25,7 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 | `variants/` | the topology of each variant, as a Tcl dict |
 | `designs/` | sizes files, and `designs/winner`, which names the variant that is laid out |
 | `xschem/` | schematic and symbol, written by `bin/kerf emit` and committed |
-| `benches/` | ngspice testbenches (`tune`, `off`) and the hand-calculation deck |
+| `benches/` | ngspice testbenches (`tune`, `off`, `release`) and the hand-calculation deck (`make hand`) |
 | `layout/` | the Magic script that draws the block |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | tcltest suites, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
