@@ -109,4 +109,24 @@ test off-no-cell {no cell netlist gives no off current} -body {
     dict keys $figures
 } -result {}
 
+# Release edges from EN, which crosses mid-supply at 110 ps
+proc release_times {log} {
+    set times {}
+    foreach {match vctrl first switch_p switch_n} [regexp -all -inline \
+            {release at vctrl (\S+) V: first crossing (\S+) ns, en_dly_b (\S+) ns, en_dly (\S+) ns} $log] {
+        lappend times [list $vctrl [near $first 0.29] [near $switch_p 0.39] [near $switch_n 0.49]]
+    }
+    return $times
+}
+
+test release-edges {first crossing and both release edges are timed from EN at both ends} -body {
+    lassign [run_bench release release_edges.sp] figures log
+    release_times $log
+} -result {{0 1 1 1} {1.8 1 1 1}}
+
+test release-no-cell {no cell netlist gives no release times} -body {
+    lassign [run_bench release {}] figures log
+    release_times $log
+} -result {}
+
 cleanupTests
