@@ -19,5 +19,12 @@ meas dc highest max current
 meas dc lowest min current
 echo "range $&lowest to $&highest nA over VCTRL 0 to $vsupply V"
 echo "supply_na = $&highest"
+
+* Level of a, held by the reset device alone
+let drop = (v(vdd) - v(xdut.a)) * 1000
+meas dc a_least min v(xdut.a)
+meas dc a_drop max drop
+echo "a least $&a_least V over VCTRL 0 to $vsupply V"
+echo "a_drop_mv = $&a_drop"
 .endc
 .end

@@ -1,7 +1,7 @@
 Design review of uwb_ring and kerf-tune
 =======================================
 
-Each finding below comes from the design review of the plan, held before design work began, which worked every finding as a concrete failing case. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
+Findings DR1 to DR10 come from the design review of the plan, held before design work began, and DR11 to DR16 from its review after the first block. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +40,8 @@ Each finding below comes from the design review of the plan, held before design 
    * - DR6
      - With the reset drain opened, a first crossing taken in either direction spreads by less than the start_repeat limit, so the fault is missed.
      - high
-     - Not yet built: the burst bench with the first falling crossing of OUT and seven bursts.
-     - Not yet built.
+     - The burst bench with the first falling crossing of OUT and seven bursts is not yet built. Stage 1 is now a NAND, so the case was worked again at schematic level with ``perf/start_spread.tcl`` (seven bursts, the six stops 1/6 period apart, first falling OUT crossing), at tt and ss and at both ends of the tuning range. With the reset drain opened, the spread stays at 0.7 to 9.1 ps against 30 ps and the latest first crossing at 206 to 280 ps, because stage 1 now pulls ``a`` up through its own PMOS after any stop. The fault shows instead in ``a``, which is left at 0.93 to 1.55 V before the enable edge (340 to 819 mV under VDD). With the reset device drawn, the spread is 0.02 to 0.21 ps.
+     - ``perf/start_spread.tcl`` run outside CI (figures in the block's user guide). Goal on ``a`` (DR13). The reset_drain_open fault entries are not yet built.
    * - DR7
      - A bench probing the ring node finds a different name on the extracted block and under a layout fault, so one of the two runs is voided.
      - medium
@@ -55,10 +55,60 @@ Each finding below comes from the design review of the plan, held before design 
    * - DR9
      - pfet_01v8 at L = 0.15 um leaks about 120 nA at W = 4 um at ff 85 C, and a whole-block model drew up to 1,145 nA against 1,000 nA.
      - medium
-     - Every PMOS that sees the full supply in the off state is drawn at L = 0.18 um: ring stage 2 (``s2_p``), buffer stage 1 (``buf1_p``), the feedback devices and the switches. The PMOS of the enable inverter and the delay chain are at L = 0.18 um too.
-     - Row off_current_ff_hot on the extracted block. The size-step check at ff 85 C is not yet built.
+     - The PMOS of buffer stage 1 (``buf1_p``), the feedback devices, the switches and the delay chain are drawn at L = 0.18 um. Ring stage 2 (``s2_p``) is drawn at L = 0.15 um since the f0_max work (F1), with the off current measured at ff 85 C.
+     - Row off_current_ff_hot on the extracted block (397 nA against 1000 nA). The size-step check at ff 85 C is not yet built.
    * - DR10
      - With an unbounded refine, the mobility-swapped ring is scaled back up until it passes f0_max, so the fault is missed.
      - medium
      - Not yet built: refine corrections beyond 25% of the equations' scale are reported as equation errors.
      - Not yet built.
+   * - DR11
+     - f0_max at ss after RC extraction was 2.96 GHz against 3.1 GHz, and no feedback size closed it.
+     - high
+     - Stage 1 is a NAND of ``ring`` and EN: the PMOS header and the enable inverter are removed and the reset PMOS is the NAND's EN pull-up. Ring stage 2 PMOS at L = 0.15 um (F1), a stronger stage-1 NMOS stack, a narrower stage-1 PMOS and li gate links twice as wide. f0_max at ss is 3.31 GHz on the extracted block. The layout changes for resistance that were tried and dropped are F2 and F3.
+     - Row f0_max on the extracted block (``signoff run``). Stage-1 comparison, loss breakdown and feedback table in the block's user guide (``perf/loss.tcl``, ``perf/sweep.tcl``).
+   * - DR12
+     - feedback_pmos_4x on the landed sizes lowered the least ring Vpp only from 1.43 to 1.30 V against the 0.9 V floor.
+     - high
+     - Not yet built. The committed feedback sweep gives the figures at four times the feedback width on the new block (feedback table in the block's user guide), which the fault entry will be judged by.
+     - Not yet built: [[fault]] feedback_pmos_4x and its second entry.
+   * - DR13
+     - With a NAND stage 1 and the reset drain opened, ``a`` settles below VDD with EN low while the supply current stays small, so no off row catches it.
+     - high
+     - ``a`` is labelled on metal in the top cell of the layout. The off bench prints the largest drop of ``a`` below VDD over the tuning range (``a_drop_mv``), a stretch row ``a_hold`` carries it into the run, and a [[goal]] holds ``spec.a_hold`` at 50 mV or less. The schematic run of DR6 left ``a`` 340 to 819 mV under VDD with the drain opened.
+     - Goal ``spec.a_hold`` in ``signoff run`` (0.0014 mV at worst on the extracted block). ``tests/bench.test``: off-a-drop-rising, off-a-drop-falling, off-a-floating, off-a-drop-ss-supply, off-no-a. ``tests/offstate.test``: six stop phases end in one off state. The reset_drain_open entries are not yet built.
+   * - DR14
+     - A fault entered against a row that already fails is no catch.
+     - high
+     - f0_max now passes on the clean block, so an entry against it can count. The fault entries are not yet built.
+     - Not yet built: signoff faults check.
+   * - DR15
+     - A refine step that mixes schematic and extracted points, or steps the feedback after the scale, moves the sizes the wrong way.
+     - medium
+     - Not yet built: the refine step of ``kerf size``. Note F4 for its schematic targets.
+     - Not yet built.
+   * - DR16
+     - The feedback window was printed with the wrong switch width, and the window that binds was empty on the first ring.
+     - medium
+     - The committed sweep scales the feedback PMOS alone and states the switch width it holds (5 um PMOS, 0.5 um NMOS), and prints f0_max at ss after extraction beside the least tuning ratio. The ranking report is not yet built.
+     - ``perf/sweep.tcl`` (feedback table in the block's user guide). Ranking report not yet built.
+   * - F1
+     - With L = 0.18 um on ring stage 2 PMOS (the DR9 fix), f0_max at ss on the extracted block is 3.16 GHz at the committed sizes, against 3.31 GHz with L = 0.15 um (point stage2_pmos_long of ``perf/attempts.points``).
+     - medium
+     - ``s2_p`` is drawn at L = 0.15 um. It is the only ring PMOS that sees the full supply with EN low, and the off current at ff 85 C is 397 nA with it against the 1000 nA limit (21 nA before). Every other exposed PMOS stays at L = 0.18 um.
+     - Row off_current_ff_hot on the extracted block.
+   * - F2
+     - Gate contacts at both ends of the ring fingers, tied by a far li bar and an li wire past each device, cut the mean driver-to-gate resistance by about 30% but added 2.3 to 3.4 fF of wiring to each ring node, so f0 at ss fell from 3.31 to 3.16 GHz on the extracted block, and Magic's full rules found 2 errors (``perf/trials/gate_contacts_both_ends.patch``).
+     - low
+     - Not kept. The ring fingers keep one gate contact row, facing the channel.
+     - Attempts table in the block's user guide.
+   * - F3
+     - Narrower ring fingers (twice the fingers) cut the gate resistance, but the kit's models give less drive per micron at narrow fingers, so f0_max at ss fell by 5.5% on the schematic and 6.1% on the extracted block (point narrow_fingers of ``perf/attempts.points``).
+     - low
+     - Not kept. The finger widths stay at 1.9 to 2.9 um.
+     - Attempts table in the block's user guide.
+   * - F4
+     - The schematic runs about 25% faster than the extracted block, so at fs the schematic OUT swing is 0.87 V against 0.9 V while the extracted block swings 1.33 V at worst.
+     - medium
+     - None in the block, because the row is judged on the extracted block. A refine step that judges the OUT swing on the schematic must do it at the extracted frequency, or it will size the buffer up for a frequency that the layout never reaches.
+     - Row out_swing on the extracted block. The refine step is not yet built.

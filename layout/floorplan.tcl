@@ -13,15 +13,14 @@ set plan {
     dly2_p  {P s}  dly2_n  {N s}
     dly3_p  {P s}  dly3_n  {N s}
     dly4_p  {P s}  dly4_n  {N s}
-    en_p    {P s}  en_n    {N s}
-    s1_head {P s}  s1_foot {N s}
+    s1_foot {N s}
     reset   {P s}
-    s1_p    {P d}  s1_n    {N s}
+    s1_p    {P s}  s1_n    {N s}
     sw1_p   {P d top}  sw1_n   {N d bottom}
     fb1     {P d top}
     fb2     {P s top}  sw2_n   {N s bottom}
     sw2_p   {P s top}
-    s2_p    {P s}      s2_n    {N s}
+    s2_p    {P s}  s2_n    {N s}
     fb3     {P s top}  sw3_n   {N s bottom}
     sw3_p   {P s top}
     s3_p    {P s}  s3_n    {N s}
@@ -32,7 +31,7 @@ set plan {
 # Generate devices
 # Supply columns keep their metal1 off the channel side, where the drain
 # taps run; the stack nodes are strapped in metal2 across their middle.
-set draw::metal_columns {VDD -70 VSS +70 s1_top 100 s1_bot 100}
+set draw::metal_columns {VDD -70 VSS +70 s1_bot 100}
 dict for {name spec} [dict get $topology devices] {
     if {![dict exists $plan $name]} {
         error "device $name has no place in the floorplan"
@@ -57,8 +56,6 @@ place {dly1_p dly1} {dly1_n dly1}
 place {dly2_p dly2} {dly2_n dly2}
 place {dly3_p en_dly_b} {dly3_n en_dly_b}
 place {dly4_p en_dly} {dly4_n en_dly}
-place {en_p enb} {en_n enb}
-place {s1_head}
 place {s1_foot}
 place {reset}
 place {s1_p gate} {s1_n gate}
@@ -88,7 +85,6 @@ set right [expr {$right + 120}]
 # Straps over the diffusion
 # Each feedback node is strapped over its devices, so that any number of
 # fingers leaves the edge bars to the ring nodes.
-route::strap s1_top s1_top {s1_head s1_p}
 route::strap s1_bot s1_bot {s1_foot s1_n}
 route::strap f1_p f1 {sw1_p fb1}
 route::strap f1_n f1 {sw1_n}
@@ -123,7 +119,6 @@ route::line dly1     auto {edge dly1_p} track {edge dly1_n}
 route::line dly2     auto {edge dly2_p} track {edge dly2_n}
 route::line en_dly_b auto top {edge dly3_p} track {edge dly3_n}
 route::line en_dly   auto {edge dly4_p} {edge dly4_n} bottom
-route::line enb      auto {edge en_p} track {edge en_n}
 route::line a        auto {edge s1_p} {edge sw1_p} track {edge s1_n} {edge sw1_n}
 route::line f1       [pin sw1_n f1] {over f1_p} {over f1_n}
 route::line ring     [pin fb1 ring] {edge fb1} track
@@ -139,12 +134,12 @@ route::line OUT      auto {edge buf2_p} {edge buf2_n}
 
 # Gate links and stubs
 foreach {upper lower} {
-    dly1_p dly1_n  dly2_p dly2_n  dly3_p dly3_n  dly4_p dly4_n  en_p en_n
+    dly1_p dly1_n  dly2_p dly2_n  dly3_p dly3_n  dly4_p dly4_n
     s1_p s1_n  s2_p s2_n  s3_p s3_n  buf1_p buf1_n  buf2_p buf2_n
 } {
     route::link $upper $lower
 }
-foreach name {s1_head reset s1_foot} {
+foreach name {reset s1_foot} {
     route::stub $name
 }
 set top_stubs {fb1 fb2 fb3 sw1_p sw2_p sw3_p}
@@ -374,7 +369,7 @@ foreach pair $route::links {
     lassign $pair upper lower
     set net [draw::get $upper gate_net]
     set x [route::link_x $upper $lower]
-    draw::vwire li $x [draw::gate_y $lower] [draw::gate_y $upper] 34
+    draw::vwire li $x [draw::gate_y $lower] [draw::gate_y $upper] 68
     if {[dict exists $route::track $net]} {
         dict lappend contacts $net $x
     }
@@ -449,8 +444,12 @@ port_label EN [expr {$left + 20}] [track_y EN]
 port_label VCTRL [expr {$left + 20}] [dict get $gate_line_y VCTRL] m2
 port_label OUT [expr {$right - 20}] $edge_y(P)
 
-# Label the ring node for probes
-set x [expr {[lindex [dict get $route::span ring] 0] + 20}]
-set y [track_y ring]
-box values [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
-label ring c m1
+# Label ring nodes for probes
+# a is labelled as well, because its level with EN low is the off state
+# that a fault in the reset device would change.
+foreach net {a ring} {
+    set x [expr {[lindex [dict get $route::span $net] 0] + 20}]
+    set y [track_y $net]
+    box values [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
+    label $net c m1
+}

@@ -219,7 +219,7 @@ proc route::assign_tracks {} {
     variable track
     variable span
 
-    set separation {li 68 m2 80 port 0}
+    set separation {li 102 m2 80 port 0}
     set above [dict create]
     foreach net [dict keys $elements] {
         dict set above $net {}

@@ -104,10 +104,36 @@ test off-falling {supply current falling with VCTRL: highest at the bottom} -bod
     near [dict get $figures supply_na] 50.0
 } -result 1
 
+# Level of a with EN low, largest drop from the supply in both orders
+test off-a-drop-rising {a sagging further as VCTRL rises: largest drop at the top} -body {
+    lassign [run_bench off off_rising.sp] figures
+    near [dict get $figures a_drop_mv] 30.0
+} -result 1
+
+test off-a-drop-falling {a sagging less as VCTRL rises: largest drop at the bottom} -body {
+    lassign [run_bench off off_falling.sp] figures
+    near [dict get $figures a_drop_mv] 30.0
+} -result 1
+
+test off-a-floating {a held at 1.5 V gives a 300 mV drop from 1.8 V} -body {
+    lassign [run_bench off off_floating_a.sp] figures
+    near [dict get $figures a_drop_mv] 300.0
+} -result 1
+
+test off-a-drop-ss-supply {the drop is taken from the supply of the corner} -body {
+    lassign [run_bench off off_floating_a.sp 1.71] figures
+    near [dict get $figures a_drop_mv] 210.0
+} -result 1
+
 test off-no-cell {no cell netlist gives no off current} -body {
     lassign [run_bench off {}] figures
     dict keys $figures
 } -result {}
+
+test off-no-a {a cell without a node a gives no level of a} -body {
+    lassign [run_bench off ring_rising.sp] figures
+    dict exists $figures a_drop_mv
+} -result 0
 
 # Release edges from EN, which crosses mid-supply at 110 ps
 proc release_times {log} {

@@ -45,7 +45,15 @@ test sizes-committed {the committed uwb_ring sizes are accepted} -body {
     set topology [kerf::sizes::topology [file join $root variants inverter_pmos.tcl]]
     set sizes [kerf::sizes::read [file join $root designs uwb_ring.sizes] $topology]
     list [dict get $sizes kit] [dict size [dict get $sizes devices]]
-} -result {sky130A 32}
+} -result {sky130A 29}
+
+test topology-nand-stage {stage 1 is a NAND of ring and EN, with the reset device as its EN pull-up} -body {
+    set devices [dict get [kerf::sizes::topology [file join $root variants inverter_pmos.tcl]] devices]
+    lmap name {s1_p reset s1_n s1_foot} {
+        set device [dict get $devices $name]
+        list $name [dict get $device kind] [dict get $device d] [dict get $device g] [dict get $device s]
+    }
+} -result {{s1_p pfet a ring VDD} {reset pfet a EN VDD} {s1_n nfet a ring s1_bot} {s1_foot nfet s1_bot EN VSS}}
 
 # Refusals of the topology reader
 test topology-no-gate {a device without a g entry is refused} -body {

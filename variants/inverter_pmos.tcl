@@ -1,8 +1,6 @@
 # inverter_pmos topology
 ports {VDD VSS EN VCTRL OUT}
 devices {
-    en_p     {kind pfet d enb      g EN       s VDD    b VDD}
-    en_n     {kind nfet d enb      g EN       s VSS    b VSS}
     dly1_p   {kind pfet d dly1     g EN       s VDD    b VDD}
     dly1_n   {kind nfet d dly1     g EN       s VSS    b VSS}
     dly2_p   {kind pfet d dly2     g dly1     s VDD    b VDD}
@@ -11,8 +9,7 @@ devices {
     dly3_n   {kind nfet d en_dly_b g dly2     s VSS    b VSS}
     dly4_p   {kind pfet d en_dly   g en_dly_b s VDD    b VDD}
     dly4_n   {kind nfet d en_dly   g en_dly_b s VSS    b VSS}
-    s1_head  {kind pfet d s1_top   g enb      s VDD    b VDD}
-    s1_p     {kind pfet d a        g ring     s s1_top b VDD}
+    s1_p     {kind pfet d a        g ring     s VDD    b VDD}
     s1_n     {kind nfet d a        g ring     s s1_bot b VSS}
     s1_foot  {kind nfet d s1_bot   g EN       s VSS    b VSS}
     reset    {kind pfet d a        g EN       s VDD    b VDD}

@@ -12,14 +12,20 @@ namespace eval kerf::sizes {
     variable min_length 0.15
 }
 
-# Read a file as a Tcl dict, with its comment lines dropped
-proc kerf::sizes::read_dict {path what} {
+# Read a whole file, naming it in the error when it is missing
+proc kerf::sizes::read_text {path what} {
     if {![file readable $path]} {
-        error "$what file $path: not found"
+        error "$what $path: not found"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return $text
+}
+
+# Read a file as a Tcl dict, with its comment lines dropped
+proc kerf::sizes::read_dict {path what} {
+    set text [read_text $path "$what file"]
 
     set body {}
     foreach line [split $text \n] {

@@ -1,0 +1,44 @@
+# Helpers of the perf scripts
+# A script sets script_name and usage before it sources this file.
+
+proc usage {} {
+    puts stderr $::usage
+    exit 1
+}
+
+proc say {text} {
+    puts "[clock format [clock seconds] -format %H:%M:%S] $text"
+    flush stdout
+}
+
+proc fail {text} {
+    puts stderr "$::script_name: $text"
+    exit 1
+}
+
+# Path relative to the project root, where it lies inside it
+proc relative {path} {
+    set prefix $::root/
+    if {[string first $prefix $path] == 0} {
+        return [string range $path [string length $prefix] end]
+    }
+    return $path
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc elapsed {start} {
+    set seconds [expr {[clock seconds] - $start}]
+    return [format "%d min %02d s" [expr {$seconds / 60}] [expr {$seconds % 60}]]
+}

@@ -1,0 +1,9 @@
+* Ring with a resistor value that is not a number, outside the ring nets
+.subckt ring VDD VSS EN
+X0 a__d ring__g VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X1 a__d ring__g foot VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X2 foot EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R0 a__d a__g 100
+R1 ring__d ring__g 100
+R2 foot foot__s 2O
+.ends

@@ -21,11 +21,12 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 
 | path | contents |
 | --- | --- |
-| `bin/kerf`, `lib/kerf/` | the tool (`kerf emit` now; characterisation and sizing follow) |
+| `bin/kerf`, `lib/kerf/` | the tool: `kerf emit` writes the schematic and symbol, `kerf paths` gives driver-to-gate resistances of the ring nodes in an extracted netlist; characterisation and sizing follow |
 | `variants/` | the topology of each variant, as a Tcl dict |
 | `designs/` | sizes files, and `designs/winner`, which names the variant that is laid out |
 | `xschem/` | schematic and symbol, written by `bin/kerf emit` and committed |
 | `benches/` | ngspice testbenches (`tune`, `off`, `release`) and the hand-calculation deck (`make hand`) |
+| `perf/` | scripts run outside CI: size sweeps in their own copies (`sweep.tcl`), extraction loss by resistor group (`loss.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
 | `layout/` | the Magic script that draws the block |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | tcltest suites, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |

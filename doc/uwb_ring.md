@@ -14,13 +14,13 @@
 
 ## Circuit
 
-The ring nodes are `a`, `b` and `ring`. Stage 1 is a tri-state inverter from `ring` to `a`, with a PMOS header on `enb` and an NMOS footer on EN. Stages 2 and 3 are plain inverters, and `ring` drives stage 1 and the buffer. Each ring inverter has a feedback path made of a PMOS with its gate on VCTRL (`fb1` to `fb3`) in series with a transmission gate (`sw1` to `sw3`). The transmission gates close on `en_dly` and `en_dly_b`, a copy of EN delayed by four inverters (`dly1` to `dly4`), so the first edge after EN rises runs at full gain. The feedback gates stay on VCTRL at all times, so no gate charge is dumped onto the pump hold node at each burst.
+The ring nodes are `a`, `b` and `ring`. Stage 1 is a NAND of `ring` and EN that drives `a`: its PMOS `s1_p` runs from VDD to `a`, and its NMOS `s1_n` is in series with the footer `s1_foot` on EN. The reset PMOS (`reset`, gate on EN, VDD to `a`) is the NAND's EN pull-up. Stages 2 and 3 are plain inverters, and `ring` drives stage 1 and the buffer. Each ring inverter has a feedback path made of a PMOS with its gate on VCTRL (`fb1` to `fb3`) in series with a transmission gate (`sw1` to `sw3`). The transmission gates close on `en_dly` and `en_dly_b`, a copy of EN delayed by four inverters (`dly1` to `dly4`), so the first edge after EN rises runs at full gain. The feedback gates stay on VCTRL at all times, so no gate charge is dumped onto the pump hold node at each burst.
 
-With EN low, stage 1 drives nothing and the reset PMOS (gate on EN) holds `a` at VDD, so the block rests in one state: `a` = 1, `b` = 0, `ring` = 1 and OUT = 1. The open transmission gates cut every feedback path, so no DC path remains at any VCTRL. The buffer has no enable device, because `ring` = 1 already holds buffer stage 1 low and OUT high.
+With EN low, the footer is off and the reset PMOS holds `a` at VDD, so the block rests in one state: `a` = 1, `b` = 0, `ring` = 1 and OUT = 1. A burst stopped at any phase settles there, because stage 1 pulls `a` up through `s1_p` whenever `ring` is low, and the reset device holds `a` against leakage afterwards. The open transmission gates cut every feedback path, so no DC path remains at any VCTRL. The buffer has no enable device, because `ring` = 1 already holds buffer stage 1 low and OUT high. The node `a` is labelled on metal in the top cell beside `ring`, so that a bench can probe it on the extracted block and under a layout fault.
 
-Every PMOS that sees the full supply in the off state is drawn at L = 0.18 um (`s2_p`, `buf1_p`, the feedback PMOS and the switch PMOS), to keep the off current low at ff 85 C.
+The PMOS of buffer stage 1, the feedback PMOS, the switch PMOS and the delay chain are drawn at L = 0.18 um to keep the off current low at ff 85 C. Ring stage 2 PMOS (`s2_p`) sees the full supply with EN low too, but it is drawn at L = 0.15 um, because L = 0.18 um there costs 4.7% of f0_max at ss on the extracted block (3.31 against 3.16 GHz). With it the off current at ff 85 C is 397 nA against the 1000 nA limit (21 nA before).
 
-The topology is in `variants/inverter_pmos.tcl` and the sizes in `designs/uwb_ring.sizes`. `make netlist` writes `xschem/uwb_ring.sch` and `xschem/uwb_ring.sym` with `bin/kerf emit` and netlists them with xschem into `build/netlist/uwb_ring.spice`. The schematic draws one instance a finger (`s1_head_f1` to `s1_head_f10`, for example), because ngspice bins the kit models on the whole W of a multi-finger instance and a bin picked that way fails its parameter check at ff 85 C. `make layout` draws the block from the same sizes file with `layout/uwb_ring.tcl`.
+The topology is in `variants/inverter_pmos.tcl` and the sizes in `designs/uwb_ring.sizes`. `make netlist` writes `xschem/uwb_ring.sch` and `xschem/uwb_ring.sym` with `bin/kerf emit` and netlists them with xschem into `build/netlist/uwb_ring.spice`. The schematic draws one instance a finger (`s1_p_f1` to `s1_p_f4`, for example), because ngspice bins the kit models on the whole W of a multi-finger instance and a bin picked that way fails its parameter check at ff 85 C. `make layout` draws the block from the same sizes file with `layout/uwb_ring.tcl`.
 
 ## Sizes
 
@@ -28,23 +28,24 @@ The sizes below are the committed `designs/uwb_ring.sizes`, written by hand unti
 
 | devices | W (um) | L (um) | fingers |
 | --- | --- | --- | --- |
-| stage 1 header, input PMOS (`s1_head`, `s1_p`) | 26, 13 | 0.15 | 10, 5 |
-| stage 1 input NMOS, footer (`s1_n`, `s1_foot`) | 5.2, 10.4 | 0.15 | 2, 4 |
-| stage 2 (`s2_p`, `s2_n`) | 9.75, 3.9 | 0.18, 0.15 | 4, 2 |
+| stage 1 PMOS (`s1_p`) | 10 | 0.15 | 4 |
+| stage 1 NMOS, footer (`s1_n`, `s1_foot`) | 6.5, 13 | 0.15 | 3, 5 |
+| stage 2 (`s2_p`, `s2_n`) | 9.75, 4.6 | 0.15 | 4, 2 |
 | stage 3 (`s3_p`, `s3_n`) | 14.6, 5.85 | 0.15 | 6, 2 |
 | feedback PMOS (`fb1` to `fb3`) | 5 each | 0.18 | 3 |
 | switch PMOS, NMOS (`sw1_p` to `sw3_p`, `sw1_n` to `sw3_n`) | 5, 0.5 | 0.18, 0.15 | 3, 1 |
 | reset PMOS (`reset`) | 0.5 | 0.15 | 1 |
 | buffer stage 1 (`buf1_p`, `buf1_n`) | 7.5, 2.5 | 0.18, 0.15 | 4, 2 |
 | buffer stage 2 (`buf2_p`, `buf2_n`) | 20, 10 | 0.15 | 10, 5 |
-| enable inverter (`en_p`, `en_n`) | 2, 1 | 0.18, 0.15 | 1 |
 | delay stages 1 and 2 (`dly1`, `dly2`) | 0.42 | 0.18, 0.15 | 1 |
 | delay stage 3 (`dly3_p`, `dly3_n`), drives the switch PMOS gates | 4, 2 | 0.18, 0.15 | 2, 1 |
 | delay stage 4 (`dly4_p`, `dly4_n`) | 1, 0.5 | 0.18, 0.15 | 1 |
 
-The switch PMOS is ten times wider than the switch NMOS. The feedback PMOS conducts only near the top of the swing, where the switch PMOS conducts too, so a wide switch NMOS adds capacitance to the ring nodes and little conductance. Buffer stage 1 has a PMOS-to-NMOS ratio of 3, which centres its threshold in the reduced ring swing at VCTRL = 0 V so that OUT keeps its swing at the fast end.
+The switch PMOS is ten times wider than the switch NMOS. The feedback PMOS conducts only near the top of the swing, where the switch PMOS conducts too, so a wide switch NMOS adds capacitance to the ring nodes and little conductance. Buffer stage 1 has a PMOS-to-NMOS ratio of 3, which centres its threshold in the reduced ring swing at VCTRL = 0 V so that OUT keeps its swing at the fast end. The stage-1 stack is wider than the stage-1 PMOS, because its two NMOS are in series.
 
 ## Hand calculation
+
+The hand calculation below was made for the first sizes of the block, with the tri-state stage 1 and the PMOS of stage 2 at L = 0.18 um (commit e30cdbe). It set the scale of the ring. The stage-1 change and the sizes above were chosen later by the runs under "Extraction loss and f0_max", and the calculation has not been made again for them.
 
 The period is T = 6 tp, and each edge takes tp = C_node VDD / (2 I_eff) at ss (85 C, 1.71 V). I_eff is the mean of the drain current at (Vgs = VDD, Vds = VDD/2) and at (Vgs = VDD/2, Vds = VDD). The per-micron inputs come from `make hand`, which runs `benches/hand/ieff.sp` at ss:
 
@@ -66,59 +67,145 @@ The calculation is taken at VCTRL = VDD, where the feedback PMOS is off and the 
 | b | 20.0 | 25.5 | 50.4 | 637 | 497 | 67.7 | 86.7 |
 | ring | 24.1 | 35.1 | 64.2 | 955 | 967 | 57.5 | 56.8 |
 
-The six edges add up to T = 404 ps, so tp = 67 ps and f0 = 2.48 GHz at VCTRL = VDD with the wiring estimate. Without it, T = 364 ps and f0 = 2.74 GHz, against 2.96 GHz from the schematic at ss and VCTRL = VDD (`signoff sim signoff/uwb_ring.toml tune --schematic --corner ss`). The calculation reads 7% low. It sets the scale of the ring only. The feedback and switch widths, the buffer ratio and the stage ratios were chosen by schematic runs of the tune bench at all five corners, and the last ring scale by the extracted runs below.
+The six edges add up to T = 404 ps, so tp = 67 ps and f0 = 2.48 GHz at VCTRL = VDD with the wiring estimate. Without it, T = 364 ps and f0 = 2.74 GHz, against 2.96 GHz from the schematic at ss and VCTRL = VDD (`signoff sim signoff/uwb_ring.toml tune --schematic --corner ss`). The calculation reads 7% low. It sets the scale of the ring only. The feedback and switch widths, the buffer ratio and the stage ratios were chosen by schematic runs of the tune bench at all five corners, and the last ring scale by extracted runs.
 
 ## Figures
 
-The figures below come from `signoff run signoff/uwb_ring.toml` on the extracted block (Magic extraction with wire and contact resistance, `parasitics = "rc"`) and from `signoff sim signoff/uwb_ring.toml tune --schematic` and `off --schematic` on the xschem netlist, both on the sizes above. Corners are those of the specification.
+The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extraction with wire and contact resistance, `parasitics = "rc"`), and the schematic figures from `signoff sim signoff/uwb_ring.toml tune --schematic` and `off --schematic` on the xschem netlist, both on the sizes above. Corners are those of the specification.
 
 | corner | f0_max (GHz) schematic / extracted | tuning ratio schematic / extracted | ring Vpp min (V) schematic / extracted | OUT swing min (V) schematic / extracted |
 | --- | --- | --- | --- | --- |
-| tt | 4.72 / 3.65 | 1.240 / 1.243 | 1.57 / 1.50 | 1.44 / 1.56 |
-| ss | 3.68 / 2.96 | 1.246 / 1.250 | 1.49 / 1.43 | 1.40 / 1.51 |
-| ff | 6.06 / 4.49 | 1.233 / 1.236 | 1.64 / 1.56 | 1.47 / 1.64 |
-| sf | 4.51 / 3.48 | 1.203 / 1.206 | 1.57 / 1.52 | 1.39 / 1.58 |
-| fs | 4.86 / 3.76 | 1.270 / 1.274 | 1.54 / 1.47 | 1.38 / 1.54 |
+| tt | 5.35 / 4.09 | 1.207 / 1.216 | 1.56 / 1.50 | 1.18 / 1.41 |
+| ss | 4.17 / 3.31 | 1.210 / 1.219 | 1.48 / 1.43 | 1.02 / 1.33 |
+| ff | 6.77 / 4.98 | 1.208 / 1.216 | 1.63 / 1.55 | 1.22 / 1.49 |
+| sf | 5.15 / 3.93 | 1.174 / 1.183 | 1.56 / 1.51 | 1.13 / 1.38 |
+| fs | 5.47 / 4.19 | 1.234 / 1.243 | 1.54 / 1.47 | 0.87 / 1.33 |
 
 | row | limit | schematic | extracted |
 | --- | --- | --- | --- |
-| off_current_tt (tt) | 100 nA | 0.12 nA | 0.12 nA |
-| off_current_ff_hot (ff, 85 C) | 1000 nA | 21.1 nA | 21.1 nA |
+| off_current_tt (tt) | 100 nA | 2.0 nA | 2.0 nA |
+| off_current_ff_hot (ff, 85 C) | 1000 nA | 397 nA | 397 nA |
+| goal on `a` (`spec.a_hold`, largest drop of `a` below VDD with EN low) | 50 mV | 0.0014 mV | 0.0014 mV |
 
-Extraction costs 19.8% of f0_max at ss (3.68 GHz to 2.96 GHz), so the f0_max row is missed at ss and stands in `signoff/pending`. The same layout extracted with capacitance only (`parasitics = "c"`, a copy of the configuration under build/) gives 3.52 GHz at ss, a loss of 4.5%. The rest of the loss is resistance: about 585 ohm per p+ diffusion contact and 185 ohm per n+ contact in the kit's extraction rules, and 400 to 800 ohm of poly and contact at each ring gate. All other rows of the tune and off benches are met at every corner. The ring area is 415 um2 against the 400 um2 stretch goal.
+Every measured row of the tune and off benches is met at every corner on the extracted block. The schematic runs about 25% faster than the layout, so at fs its OUT swing (0.87 V) is under the 0.9 V that the out_swing row holds on the extracted block (1.33 V at worst). The block's bounding box is 36.85 um by 9.74 um, 360 um2 against the 400 um2 stretch goal.
 
-### Attempts on f0_max
+## Extraction loss and f0_max
 
-| attempt | change | f0_max at ss, extracted |
-| --- | --- | --- |
-| 1 | Layout reworked for resistance: metal1 straps with the kit's contacts on every supply column, rails doubled in metal2, control lines moved off the ring channel, ring drains kept in li because a full strap cost more in capacitance than it saved | 2.63 GHz to 2.77 GHz, schematic 3.44 GHz |
-| 2 | Ring stages 1.3 times wider at the same feedback and buffer (the committed ring sizes) | 2.95 GHz, schematic 3.69 GHz, area 421 um2 |
-| 3 | Ring stages 1.6 times wider than in attempt 1 | 3.00 GHz, schematic 3.80 GHz, tuning ratio 1.162 at sf, area 431 um2 |
+f0_max binds at ss with VCTRL = 0 V. The first block gave 3.68 GHz there on the schematic and 2.96 GHz on the extracted block, against 3.1 GHz. The margin now comes from the ring itself: stage 1 is a NAND, the stage-2 PMOS is at L = 0.15 um, the stage-1 stack is resized, and the li gate links across the routing channel are twice as wide.
 
-After attempt 2 the delay stages 1 and 2 were shortened from L = 0.5 um to the minimum lengths, which moved the switch release at ss from 1.18 ns to 0.43 ns after EN on the extracted block (see Start-up below) and gave the figures in the tables (2.96 GHz at ss, area 415 um2). Attempt 3 gained 2% of frequency and gave up most of the tuning-ratio margin at sf, so attempt 2 is committed. In attempt 1, a diagnostic extraction with wire and poly resistance set near zero and only the diffusion contacts left gave 2.93 GHz, so wiring alone cannot close the gap. The sizing tool's refinement is the next step. The row is not yet shown out of reach, because the feedback and buffer sizes have not been refined against the extracted block.
+### Where the loss goes
+
+At ss and VCTRL = 0 V, the committed block gives 4.17 GHz on the schematic, 3.98 GHz extracted with capacitance only and 3.31 GHz with resistance, so capacitance costs 4.6% and resistance a further 16.8%. The capacitance-only figure comes from `signoff sim build/uwb_ring_c.toml tune --corner ss`, where `build/uwb_ring_c.toml` is a copy of the configuration with `parasitics = "c"`.
+
+To find where the resistive loss goes, `perf/loss.tcl` shorts one group of resistors at a time (0.001 ohm) in a copy of the extracted netlist and runs `perf/f0_ss.sp` on each copy. The table below was made by `signoff extract signoff/uwb_ring.toml` followed by `tclsh perf/loss.tcl build/extracted/uwb_ring.spice build/netlist/uwb_ring.spice`. The groups overlap in effect, so the rows do not add up.
+
+| resistors shorted | count | f0 at ss (GHz) | change |
+| --- | --- | --- | --- |
+| none (extracted) | 0 | 3.313 | |
+| ring nets (`a`, `b`, `ring`), all | 172 | 3.609 | +8.9% |
+| ring nets, touching a gate terminal | 72 | 3.484 | +5.2% |
+| ring nets, touching a drain or source | 72 | 3.417 | +3.1% |
+| supply nets, all | 1808 | 3.553 | +7.2% |
+| supply nets, touching a drain or source | 615 | 3.550 | +7.1% |
+| supply nets, touching a bulk terminal | 1025 | 3.514 | +6.0% |
+| every other net | 239 | 3.368 | +1.7% |
+| schematic | | 4.174 | +26.0% |
+
+Magic's extraction places each gate terminal at the middle of its finger (read from the node positions in its .res.ext file) and the contact row is on one side, so each finger carries the poly from the contact row to its middle, 400 to 750 ohm for fingers of 1.9 to 2.9 um. The source contacts and the well and substrate under each device weigh about as much again. `kerf paths` gives the resistance from each ring driver to the gates it feeds, with the driver's fingers on the node tied together: the mean and largest over the load's fingers, and with all of the load's gates tied. The table below is `tclsh bin/kerf paths build/extracted/uwb_ring.spice` on the committed block.
+
+| node | driver | load | fingers | mean (ohm) | largest (ohm) | gates tied (ohm) |
+| --- | --- | --- | --- | --- | --- | --- |
+| a | s1_n | s2_n | 2 | 622 | 622 | 405 |
+| a | s1_n | s2_p | 4 | 615 | 638 | 253 |
+| a | s1_p | s2_n | 2 | 643 | 643 | 427 |
+| a | s1_p | s2_p | 4 | 637 | 659 | 275 |
+| b | s2_n | s3_n | 2 | 754 | 754 | 486 |
+| b | s2_n | s3_p | 6 | 657 | 708 | 247 |
+| b | s2_p | s3_n | 2 | 740 | 740 | 473 |
+| b | s2_p | s3_p | 6 | 644 | 695 | 234 |
+| ring | s3_n | buf1_n | 2 | 446 | 446 | 314 |
+| ring | s3_n | buf1_p | 4 | 520 | 542 | 269 |
+| ring | s3_n | s1_n | 3 | 592 | 597 | 312 |
+| ring | s3_n | s1_p | 4 | 683 | 695 | 315 |
+| ring | s3_p | buf1_n | 2 | 415 | 415 | 283 |
+| ring | s3_p | buf1_p | 4 | 489 | 511 | 238 |
+| ring | s3_p | s1_n | 3 | 561 | 566 | 281 |
+| ring | s3_p | s1_p | 4 | 652 | 664 | 284 |
+
+The tied column is the part shared by all fingers of a load, which is what the driver sees in series with the whole node. The li gate links across the channel were 0.17 um wide in the first layout and are 0.34 um now. With the narrow links (`perf/trials/gate_links_narrow.patch`) the tied resistance is 11 to 45 ohm higher on every path and f0 at ss is 3.295 GHz against 3.313 GHz. These two figures come from a copy of the project with the patch applied (`patch -p1`), `make netlist layout`, `signoff extract signoff/uwb_ring.toml`, `tclsh perf/loss.tcl build/extracted/uwb_ring.spice` and `tclsh bin/kerf paths build/extracted/uwb_ring.spice`.
+
+### Stage 1
+
+Three forms of stage 1 were compared at ss: the tri-state stage as first built, the NAND at the same sizes (header and enable inverter removed), and the NAND resized, which is committed. The tri-state figures come from the landed commit e30cdbe and the NAND figures from copies of this project, with `signoff sim signoff/uwb_ring.toml tune`, `tune --schematic`, `release --corner ss` (with and without `--schematic`) and `off`. The least tuning ratio is taken over the five corners. With both header and footer removed (an upper bound with no off state) f0_max at ss was 4.03 GHz on the schematic of the first block.
+
+| stage 1 | f0_max at ss (GHz) schematic / extracted | least tuning ratio schematic / extracted | first OUT crossing at ss, VCTRL 0 V / VDD, schematic (ns) | same, extracted (ns) | off current tt / ff 85 C, extracted (nA) |
+| --- | --- | --- | --- | --- | --- |
+| tri-state, first sizes | 3.68 / 2.96 | 1.203 / 1.206 (sf) | 0.306 / 0.285 | 0.374 / 0.350 | 0.12 / 21.1 |
+| NAND, first sizes | 3.85 / 3.09 | 1.194 / 1.197 (sf) | 0.307 / 0.289 | 0.374 / 0.351 | 0.12 / 21.1 |
+| NAND, resized (committed) | 4.17 / 3.31 | 1.174 / 1.183 (sf) | 0.282 / 0.265 | 0.345 / 0.325 | 2.0 / 397 |
+
+The NAND keeps the start-up and off figures of the tri-state stage and gains 4.5% of f0_max. The resized block's higher off current comes from `s2_p` at L = 0.15 um. `tests/offstate.test` runs `tests/cases/burst_stop.sp` on the schematic at tt: bursts stopped at six phases, 1/6 of the measured period apart, at both ends of the tuning range, all end with `a`, `b`, `ring` and OUT within 8.3 mV of their rails and within 1.2 mV of each other (`make test` prints the levels).
+
+With the reset drain opened, the NAND no longer shows the fault in the start of the bursts. `tclsh perf/start_spread.tcl` runs seven bursts on the schematic with and without the reset device's drain, at tt and ss and both ends of the range. With the drain opened, the spread of the first crossing is 0.7 to 9.1 ps against 30 ps and the latest first crossing 206 to 280 ps, but `a` is left at 0.93 to 1.55 V before the enable edge, 340 to 819 mV under VDD. The off bench therefore prints the largest drop of `a` below VDD (`a_drop_mv`), and a goal holds it at 50 mV or less. As drawn, `a` is 43 mV under VDD at ss after the 2 ns gaps of that deck, because the 0.5 um reset device alone pulls `a` up after a stop with `ring` high, so the spread there is still 0.2 ps.
+
+### Feedback
+
+`tclsh perf/sweep.tcl feedback -devices {fb1 fb2 fb3} -factors {0.5 1 2 4} -views {schematic extracted}` builds each point in its own copy and runs `signoff sim signoff/uwb_ring.toml tune` on the schematic and the extracted layout. The feedback PMOS alone is scaled, and the switches stay at 5 um (PMOS) and 0.5 um (NMOS). The least values are over the five corners, with their corner.
+
+| feedback PMOS (um) | f0_max at ss (GHz) schematic / extracted | least tuning ratio schematic / extracted | least ring Vpp (V) schematic / extracted | least OUT swing (V) schematic / extracted |
+| --- | --- | --- | --- | --- |
+| 2.5 (0.5x) | 4.16 / 3.27 | 1.130 / 1.134 (sf) | 1.56 / 1.51 (ss) | 1.07 / 1.40 |
+| 5 (committed) | 4.17 / 3.31 | 1.174 / 1.183 (sf) | 1.48 / 1.43 (ss) | 0.87 / 1.33 |
+| 10 (2x) | 3.91 / 3.13 | 1.170 / 1.205 (sf) | 1.41 / 1.36 (ss) | 0.80 / 1.29 |
+| 20 (4x, the feedback_pmos_4x fault) | 3.39 / 2.72 | 1.081 (sf) / 1.153 (ss) | 1.34 (ss) / 1.28 (fs) | 1.03 / 1.46 |
+
+At half the width the tuning ratio misses 1.15, and from twice the width f0_max loses its margin. Four times the width lowers the least ring Vpp only to 1.28 V on the extracted block, against the 0.9 V floor, and fails f0_max at 2.72 GHz.
+
+### Attempts
+
+Each attempt below names the run that gave its figure. The sizes points are in `perf/attempts.points`, run with `tclsh perf/sweep.tcl attempts -points perf/attempts.points -views {schematic extracted}`, each an edit of the committed sizes. The layout trials are patches in `perf/trials/`, measured as described under "Where the loss goes".
+
+| attempt | change | f0_max at ss, extracted (GHz) | other effect |
+| --- | --- | --- | --- |
+| 1 | First layout reworked for resistance (earlier work, first sizes) | 2.77 | |
+| 2 | Ring stages 1.3 times wider (earlier work, first sizes) | 2.95 | area 421 um2 |
+| 3 | Ring stages 1.6 times wider (earlier work, first sizes) | 3.00 | tuning ratio 1.162 at sf |
+| 4 | NAND stage 1 at the first sizes | 3.09 | see "Stage 1" |
+| 5 | Committed block, with `s2_p` at L = 0.18 um (point stage2_pmos_long) | 3.16 | |
+| 6 | Gate contacts at both ends of the ring and buffer-input fingers (`gate_contacts_both_ends.patch`) | 3.16 | ring-node wiring 2.3 to 3.4 fF higher, 2 errors in Magic's full rules |
+| 7 | The kit's metal1 over every ring drain column (`drain_metal.patch`) | 3.24 | |
+| 8 | Twice the fingers on the ring and buffer-input devices (point narrow_fingers) | 3.11 | schematic 3.94 GHz, the kit's models give less drive at narrow fingers |
+| 9 | Half the fingers (point wide_fingers) | 2.99 | schematic 4.36 GHz, more gate resistance |
+| 10 | Smaller buffer, 5/1.7 and 14/7 um (point small_buffer) | 3.38 | OUT swing 0.92 V at sf, 0.72 V on the schematic |
+| 11 | Switch PMOS 3.5 um (point small_switch) | 3.37 | tuning ratio 1.157 at sf |
+| committed | NAND stage 1, `s2_p` at L = 0.15 um, stage-1 stack and PMOS resized, li gate links 0.34 um (point as_drawn) | 3.31 | |
+
+Attempts 10 and 11 reach higher frequencies but leave under 3% of margin on OUT swing or the tuning ratio, so the committed block keeps 7% on f0_max, 3% on the tuning ratio at sf and 47% on OUT swing.
 
 ## Start-up
 
-The switches close on `en_dly_b` (switch PMOS) and `en_dly` (switch NMOS), after the first edge has left the ring. The release bench (`benches/release.sp`) times, from the rising mid-supply crossing of EN, the first falling mid-supply crossing of OUT and the two release edges at both ends of the tuning range. The figures below come from `signoff sim signoff/uwb_ring.toml release` on the extracted block, and with `--schematic` on the schematic.
+The switches close on `en_dly_b` (switch PMOS) and `en_dly` (switch NMOS), after the first edge has left the ring. The release bench (`benches/release.sp`) times, from the rising mid-supply crossing of EN, the first falling mid-supply crossing of OUT and the two release edges at both ends of the tuning range. The figures below come from `signoff sim signoff/uwb_ring.toml release` on the extracted block. Each cell gives the two ends of the tuning range.
 
-| corner | first crossing of OUT, VCTRL 0 V / VDD (ns), extracted | en_dly_b falls (ns), extracted | en_dly rises (ns), extracted | first crossing at VCTRL 0 V (ns), schematic |
-| --- | --- | --- | --- | --- |
-| tt | 0.302 / 0.285 | 0.34 | 0.45 | 0.240 |
-| ss | 0.374 / 0.350 | 0.43 | 0.57 | 0.306 |
-| ff | 0.242 / 0.229 | 0.27 | 0.35 | 0.185 |
-| sf | 0.307 / 0.291 | 0.37 | 0.50 | 0.244 |
-| fs | 0.302 / 0.281 | 0.32 | 0.41 | 0.239 |
+| corner | first crossing of OUT (ns) | en_dly_b falls (ns) | en_dly rises (ns) |
+| --- | --- | --- | --- |
+| tt | 0.265 to 0.280 | 0.330 to 0.332 | 0.437 to 0.439 |
+| ss | 0.325 to 0.345 | 0.428 to 0.432 | 0.560 |
+| ff | 0.216 to 0.227 | 0.261 | 0.346 to 0.347 |
+| sf | 0.271 to 0.283 | 0.371 to 0.374 | 0.492 to 0.493 |
+| fs | 0.263 to 0.280 | 0.311 | 0.408 to 0.409 |
 
-The switch PMOS closes 14 to 64 ps after the first OUT crossing on the extracted block. Delay stages 1 and 2 were first drawn with L = 0.5 um, which put the release 1.18 ns after EN on the extracted block at ss, more than half of a 2 ns burst spent at a frequency the feedback does not set. In a schematic trial of the same measurement with a far shorter delay (the switch PMOS gate falling 0.17 ns after EN at ss), the first crossing moved by less than 5 ps, so this block does not rely on the release for start-up speed. The burst bench, which holds the first crossing over bursts stopped at every phase, is not built yet.
+At ss the first crossing is 0.345 ns at VCTRL = 0 V and 0.325 ns at VDD. The switch PMOS closes about 30 to 110 ps after the first OUT crossing. The burst bench, which holds the first crossing over bursts stopped at every phase, is not built yet.
 
 ## Benches
 
 | bench | deck | what it prints |
 | --- | --- | --- |
 | tune | `benches/tune.sp` | EN rises at 100 ps; VCTRL from 0 V to VDD in equal steps of at most 0.3 V, one 6 ns transient each. f0 is taken over four periods after the first two rising crossings of `ring`, and only where at least seven rising crossings exist; a point with fewer is printed as stopped. Vpp of `ring` and the swing of OUT are maximum minus minimum over the last 2 ns. Figures: f0_max_ghz, f0_min_ghz, tuning_ratio, vpp_min_v, out_vpp_min_v |
-| off | `benches/off.sp` | EN low, DC sweep of VCTRL from 0 V to VDD in 50 mV steps. Figure: supply_na, the largest VDD current |
+| off | `benches/off.sp` | EN low, DC sweep of VCTRL from 0 V to VDD in 50 mV steps. Figures: supply_na, the largest VDD current, and a_drop_mv, the largest drop of `a` below VDD |
 | release | `benches/release.sp` | EN rises at 100 ps, one 1.5 ns transient at each end of the tuning range. Prints the first OUT crossing and the switch release edges from EN (no row) |
 
-OUT carries 100 fF in both benches. signoff supplies the models, the corner and the cell netlist. To see the per-point lines, run `signoff sim signoff/uwb_ring.toml tune --corner ss` and read `build/signoff/uwb_ring.sim.tune/spec/tune/ss/run.log`.
+OUT carries 100 fF in every bench. signoff supplies the models, the corner and the cell netlist. The off bench's a_drop_mv reaches the run through the stretch row `a_hold` of `signoff/uwb_ring.toml`, and the goal on `spec.a_hold` gates it. To see the per-point lines, run `signoff sim signoff/uwb_ring.toml tune --corner ss` and read `build/signoff/uwb_ring.sim.tune/spec/tune/ss/run.log`.
 
-The benches are checked in `tests/bench.test` on stand-in cells from `tests/cases/`. A stand-in ring of known frequency rising and falling with VCTRL gives the right highest and lowest f0 in both orders, a ring with six rising crossings gives no frequency and one with seven does, a point where the ring stops gives a swing near 0 V, VCTRL reaches 1.71 V in steps of at most 0.3 V, and a missing or broken cell gives no figures. The off bench is checked with stand-in currents rising and falling with VCTRL.
+The benches are checked in `tests/bench.test` on stand-in cells from `tests/cases/`. A stand-in ring of known frequency rising and falling with VCTRL gives the right highest and lowest f0 in both orders, a ring with six rising crossings gives no frequency and one with seven does, a point where the ring stops gives a swing near 0 V, VCTRL reaches 1.71 V in steps of at most 0.3 V, and a missing or broken cell gives no figures. The off bench is checked with stand-in currents and levels of `a` rising and falling with VCTRL, with `a` held at 1.5 V at two supplies, and with a cell that has no node `a`.
+
+The scripts under `perf/` run outside CI: `sweep.tcl` (size sweeps in their own copies), `loss.tcl` with `f0_ss.sp` (extraction loss by resistor group) and `start_spread.tcl` with `start_spread.sp` (start of seven bursts with and without the reset drain). Their own parsing and reduction are checked in `tests/sweep.test`, `tests/loss.test` and `tests/start_spread.test`, and `kerf paths` in `tests/paths.test`, whose resistances are compared with ngspice runs of the same resistor networks.
