@@ -42,3 +42,42 @@ proc elapsed {start} {
     set seconds [expr {[clock seconds] - $start}]
     return [format "%d min %02d s" [expr {$seconds / 60}] [expr {$seconds % 60}]]
 }
+
+# Run a command in a folder, logging its output, then call back with its status
+proc launch {folder command log callback} {
+    set log_channel [open $log w]
+    set here [pwd]
+    cd $folder
+    set failed [catch {open |[list {*}$command 2>@1] r} pipe]
+    cd $here
+    if {$failed} {
+        puts $log_channel $pipe
+        close $log_channel
+        after idle [list {*}$callback "did not start"]
+        return
+    }
+    fconfigure $pipe -blocking 0 -translation binary
+    fconfigure $log_channel -translation binary
+    chan event $pipe readable [list drain $pipe $log_channel $callback]
+}
+
+proc drain {pipe log_channel callback} {
+    puts -nonewline $log_channel [read $pipe]
+    if {![eof $pipe]} return
+    chan event $pipe readable {}
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set status [lindex $code 2]}
+            CHILDKILLED {set status "killed by [lindex $code 2]"}
+            default {
+                puts $log_channel $message
+                set status "failed: $message"
+            }
+        }
+    }
+    close $log_channel
+    {*}$callback $status
+}

@@ -103,55 +103,16 @@ dict for {row plan} $rows {
     dict set rows $row log [file join $folder $row.log]
 }
 
-# Run ngspice on one deck, logging its output, then call back with its status
-proc launch {row} {
-    global rows folder
-    set plan [dict get $rows $row]
-    set log_channel [open [dict get $plan log] w]
-    set here [pwd]
-    cd $folder
-    set failed [catch {open |[list ngspice -b [dict get $plan deck] 2>@1] r} pipe]
-    cd $here
-    if {$failed} {
-        puts $log_channel $pipe
-        close $log_channel
-        after idle [list finished $row "did not start"]
-        return
-    }
-    fconfigure $pipe -blocking 0 -translation binary
-    fconfigure $log_channel -translation binary
-    chan event $pipe readable [list drain $pipe $log_channel $row]
-}
-
-proc drain {pipe log_channel row} {
-    puts -nonewline $log_channel [read $pipe]
-    if {![eof $pipe]} return
-    chan event $pipe readable {}
-    fconfigure $pipe -blocking 1
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {set status "ngspice exited [lindex $code 2]"}
-            CHILDKILLED {set status "ngspice killed by [lindex $code 2]"}
-            default {
-                puts $log_channel $message
-                set status "failed: $message"
-            }
-        }
-    }
-    close $log_channel
-    finished $row $status
-}
-
 # Take f0 from the log of a finished run
 # ngspice exits 0 when a meas fails, so a run counts only with exactly one
 # positive f0 line.
 proc finished {row status} {
     global rows running
     set log [dict get $rows $row log]
-    if {$status ne "0"} {
-        dict set rows $row failed "$status; see [relative $log]"
+    if {[string is integer -strict $status] && $status != 0} {
+        dict set rows $row failed "ngspice exited $status; see [relative $log]"
+    } elseif {$status ne "0"} {
+        dict set rows $row failed "ngspice $status; see [relative $log]"
     } else {
         set values [regexp -all -line -inline {^f0 = (.*)$} [slurp $log]]
         set value [string trim [lindex $values 1]]
@@ -177,7 +138,8 @@ proc start_runs {} {
         incr running
         dict set rows $row start [clock seconds]
         say "$row start: [relative [dict get $rows $row deck]]"
-        launch $row
+        launch $::folder [list ngspice -b [dict get $rows $row deck]] [dict get $rows $row log] \
+            [list finished $row]
     }
     if {!$running && ![llength $queue]} {
         set ::done 1

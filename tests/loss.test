@@ -183,7 +183,8 @@ test loss-script-garbled {the script on a garbled netlist exits 1 before any run
 
 # Script with a stand-in ngspice
 # The stand-in prints f0 = 3.0 for the unchanged netlist, nothing for
-# ring_gate and 3.3 for the rest, so no simulator runs.
+# ring_gate, 3.3 with exit status 3 for supply and 3.3 for the rest, so no
+# simulator runs.
 set stub [scratch loss_stub]
 file mkdir [file join $stub sky130A libs.tech combined]
 close [open [file join $stub sky130A libs.tech combined sky130.lib.spice] w]
@@ -192,16 +193,17 @@ puts $channel {#!/bin/sh
 case "$2" in
   */extracted.sp) echo "f0 = 3.0" ;;
   */ring_gate.sp) echo "f0 = " ;;
+  */supply.sp) echo "f0 = 3.3"; exit 3 ;;
   *) echo "f0 = 3.3" ;;
 esac}
 close $channel
 file attributes [file join $stub ngspice] -permissions 0755
 
-test loss-script-table {a run with no f0 is failed, the others are compared with the unchanged netlist} -body {
+test loss-script-table {a run with no f0 or a failed exit is failed, the others are compared with the unchanged netlist} -body {
     puts "   running perf/loss.tcl with a stand-in ngspice"
     lassign [run_loss [case loss_core.sp] -jobs 1] status output
     list $status [lsearch -all -inline -glob [split $output \n] |*]
-} -result {1 {{| Netlist | Resistors shorted | f0 (GHz) | Change (%) |} |---|---|---|---| {| extracted (loss_core.sp) | 0 | 3.000 | +0.0 |} {| ring | 12 | 3.300 | +10.0 |} {| ring_gate | 6 | failed: no f0 in build/loss/loss_core/ring_gate.log |  |} {| ring_channel | 6 | 3.300 | +10.0 |} {| supply | 7 | 3.300 | +10.0 |} {| supply_channel | 4 | 3.300 | +10.0 |} {| supply_bulk | 3 | 3.300 | +10.0 |} {| other | 2 | 3.300 | +10.0 |}}}
+} -result {1 {{| Netlist | Resistors shorted | f0 (GHz) | Change (%) |} |---|---|---|---| {| extracted (loss_core.sp) | 0 | 3.000 | +0.0 |} {| ring | 12 | 3.300 | +10.0 |} {| ring_gate | 6 | failed: no f0 in build/loss/loss_core/ring_gate.log |  |} {| ring_channel | 6 | 3.300 | +10.0 |} {| supply | 7 | failed: ngspice exited 3; see build/loss/loss_core/supply.log |  |} {| supply_channel | 4 | 3.300 | +10.0 |} {| supply_bulk | 3 | 3.300 | +10.0 |} {| other | 2 | 3.300 | +10.0 |}}}
 
 test loss-script-deck {the runner adds the corner and the cell after the title of the deck} -body {
     lrange [split [slurp [file join $root build loss loss_core ring.sp]] \n] 0 5

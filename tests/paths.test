@@ -2,7 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require kerf::paths
 
-set ring [kerf::sizes::topology [case paths_ring.tcl]]
+set ring [kerf::sizes::topology [case ring_topology.tcl]]
 
 # Give the rows of a case netlist as rounded text
 proc rows {name} {

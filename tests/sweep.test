@@ -2,7 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require kerf::sweep
 
-set ring [kerf::sizes::topology [case sweep_ring.tcl]]
+set ring [kerf::sizes::topology [case ring_topology.tcl]]
 set base [kerf::sizes::read [case sweep_ring.sizes] $ring]
 set corners {tt ss ff sf fs}
 

@@ -1,4 +1,4 @@
-# ring topology with feedback PMOS, for sweep tests
+# Ring topology with feedback PMOS, for path and sweep tests
 ports {VDD VSS VCTRL}
 devices {
     s1_p  {kind pfet d a    g ring  s VDD  b VDD}
