@@ -30,7 +30,7 @@ set plan {
 
 # Generate devices
 # Supply columns keep their metal1 off the channel side, where the drain
-# taps run; the stack nodes are strapped in metal2 across their middle.
+# taps run; the stage-1 stack node is strapped in metal2 across its middle.
 set draw::metal_columns {VDD -70 VSS +70 s1_bot 100}
 dict for {name spec} [dict get $topology devices] {
     if {![dict exists $plan $name]} {

@@ -219,6 +219,8 @@ proc route::assign_tracks {} {
     variable track
     variable span
 
+    # Gate links are 0.34 um of li, so li elements of two nets keep 0.51 um
+    # between centres.
     set separation {li 102 m2 80 port 0}
     set above [dict create]
     foreach net [dict keys $elements] {
