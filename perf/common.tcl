@@ -81,3 +81,14 @@ proc drain {pipe log_channel callback} {
     close $log_channel
     {*}$callback $status
 }
+
+# Failure text of a command that launch ran, empty when it exited 0
+proc failure_text {program status} {
+    if {$status eq "0"} {
+        return {}
+    }
+    if {[string is integer -strict $status]} {
+        return "$program exited $status"
+    }
+    return "$program $status"
+}

@@ -109,10 +109,9 @@ dict for {row plan} $rows {
 proc finished {row status} {
     global rows running
     set log [dict get $rows $row log]
-    if {[string is integer -strict $status] && $status != 0} {
-        dict set rows $row failed "ngspice exited $status; see [relative $log]"
-    } elseif {$status ne "0"} {
-        dict set rows $row failed "ngspice $status; see [relative $log]"
+    set failure [failure_text ngspice $status]
+    if {$failure ne {}} {
+        dict set rows $row failed "$failure; see [relative $log]"
     } else {
         set values [regexp -all -line -inline {^f0 = (.*)$} [slurp $log]]
         set value [string trim [lindex $values 1]]

@@ -24,30 +24,9 @@ namespace eval start_spread {
     variable number_pattern {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
-# Read a whole file
-proc start_spread::slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Write a whole file
-proc start_spread::spill {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# Path relative to the project root, for messages
-proc start_spread::relative {path} {
-    variable root
-    set prefix $root/
-    if {[string first $prefix $path] == 0} {
-        return [string range $path [string length $prefix] end]
-    }
-    return $path
-}
+# Share the helpers of the perf scripts, which name paths from the global root
+set ::root $start_spread::root
+source [file join $::root perf common.tcl]
 
 # Combined model library of the kit, with the Makefile default when PDK_ROOT is unset
 proc start_spread::kit_library {} {
@@ -224,12 +203,6 @@ proc start_spread::misses {figures vdd} {
     return $misses
 }
 
-# Print a line with the time of day
-proc start_spread::say {text} {
-    puts "[clock format [clock seconds] -format %H:%M:%S] $text"
-    flush stdout
-}
-
 # Read the arguments into a dict of options, or exit with the usage
 proc start_spread::options {arguments} {
     variable root
@@ -284,39 +257,14 @@ proc start_spread::start_runs {} {
     }
 }
 
-# Start one ngspice run, its output going to its log
+# Start one ngspice run in its own folder, its output going to its log
 proc start_spread::launch {run} {
     variable runs
     set deck [dict get $runs $run deck]
-    set log [dict get $runs $run log]
     dict set runs $run start [clock milliseconds]
     say "$run start"
-    if {[catch {open |[list ngspice -b $deck 2>@1] r} pipe]} {
-        after idle [list start_spread::finish $run "did not start: $pipe"]
-        return
-    }
-    set channel [open $log w]
-    chan configure $pipe -blocking 0
-    chan event $pipe readable [list start_spread::drain $run $pipe $channel]
-}
-
-# Copy a run's output to its log, then take its exit status
-proc start_spread::drain {run pipe channel} {
-    puts -nonewline $channel [read $pipe]
-    if {![eof $pipe]} return
-    chan event $pipe readable {}
-    close $channel
-    chan configure $pipe -blocking 1
-    set status {}
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {set status "ngspice exited [lindex $code 2]"}
-            CHILDKILLED {set status "ngspice killed by [lindex $code 2]"}
-            default {set status "ngspice failed: $message"}
-        }
-    }
-    finish $run $status
+    ::launch [file dirname $deck] [list ngspice -b $deck] [dict get $runs $run log] \
+        [list apply {{run status} {start_spread::finish $run [failure_text ngspice $status]}} $run]
 }
 
 # Take the figures of a finished run, or its failure

@@ -4,8 +4,6 @@ package require kerf::sizes 1.0
 package provide kerf::paths 1.0
 
 namespace eval kerf::paths {
-    variable supplies {VDD VSS}
-
     # Resistor groups by net and touched terminal
     # A group with no terminals takes every resistor on its nets. The other
     # group takes resistors with both ends on one net outside every group.
@@ -217,8 +215,10 @@ proc kerf::paths::name_fingers {netlist topology} {
 }
 
 # Effective resistance from a set of nodes, tied together, to each target
-# The resistors are those with both ends on one net. Each target is solved
-# by Gaussian elimination on the conductance matrix with the source grounded.
+# The resistors are those with both ends on one net. A target is a node, or
+# a list of nodes that are tied together for it; one that touches the source
+# gives zero. Each target is solved by Gaussian elimination on the
+# conductance matrix with the source grounded.
 proc kerf::paths::resistance {resistors sources targets} {
     set ground __source__
     set index [dict create]
@@ -274,6 +274,19 @@ proc kerf::paths::resistance {resistors sources targets} {
 
     set result {}
     foreach target $targets {
+        if {[llength $target] > 1} {
+            set touches 0
+            foreach node $target {
+                if {$node in $sources} {set touches 1}
+            }
+            if {$touches} {
+                lappend result 0.0
+            } else {
+                lappend result [lindex [resistance [tie $resistors $target __target__] \
+                    $sources [list __target__]] 0]
+            }
+            continue
+        }
         if {$target in $sources} {
             lappend result 0.0
             continue
@@ -382,26 +395,16 @@ proc kerf::paths::table {netlist topology nodes {ring {}}} {
         foreach driver [lsort [dict keys $drivers]] {
             foreach load [lsort [dict keys $loads]] {
                 set gates [dict get $loads $load]
-                set values [resistance $resistors [dict get $drivers $driver] $gates]
+                set values [resistance $resistors [dict get $drivers $driver] [list {*}$gates $gates]]
+                set tied [lindex $values end]
+                set values [lrange $values 0 end-1]
                 set sum 0.0
                 foreach value $values {
                     set sum [expr {$sum + $value}]
                 }
-                # Give zero when a gate sits on a driver terminal, because tying
-                # would rename that terminal away from the source
-                set sources [dict get $drivers $driver]
-                set shared 0
-                foreach gate $gates {
-                    if {$gate in $sources} {set shared 1}
-                }
-                if {$shared} {
-                    set tied [list 0.0]
-                } else {
-                    set tied [resistance [tie $resistors $gates __load__] $sources [list __load__]]
-                }
                 lappend rows [dict create node $node driver $driver load $load \
                     fingers [llength $values] mean [expr {$sum / [llength $values]}] \
-                    max [tcl::mathfunc::max {*}$values] tied [lindex $tied 0]]
+                    max [tcl::mathfunc::max {*}$values] tied $tied]
             }
         }
     }
