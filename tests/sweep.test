@@ -220,9 +220,9 @@ proc fake_signoff {directory script} {
 
 foreach {label script expected} {
     error {echo "SIGNOFF ERROR: stand-in"; exit 2}
-        {| x1 | fb1 w 5.0 nf 3 | failed: signoff sim exited 2; see build/sweep/test-*/x1/schematic.log |  |  |  |}
+        {| x1 | fb1 w * nf * | failed: signoff sim exited 2; see build/sweep/test-*/x1/schematic.log |  |  |  |}
     no-values {echo "row f0_max, missed: stand-in"; exit 1}
-        {| x1 | fb1 w 5.0 nf 3 | failed: values file */x1/build/signoff/tune.schematic/spec/values.csv: not found; see build/sweep/test-*/x1/schematic.log |  |  |  |}
+        {| x1 | fb1 w * nf * | failed: values file */x1/build/signoff/tune.schematic/spec/values.csv: not found; see build/sweep/test-*/x1/schematic.log |  |  |  |}
 } {
     test sweep-script-signoff-$label "a signoff run that leaves no figures is a failed row and exit 1 ($label)" -setup {
         set directory [scratch sweep-fake]

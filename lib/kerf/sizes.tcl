@@ -75,10 +75,7 @@ proc kerf::sizes::read {path topology} {
             error "sizes file $path: no $key"
         }
     }
-    set kit [dict get $sizes kit]
-    if {$kit ni $kits} {
-        error "sizes file $path: unknown kit $kit (known kits: [join $kits {, }])"
-    }
+    check_kit $path $sizes
 
     set devices [dict get $sizes devices]
     if {[catch {dict size $devices}]} {
@@ -124,8 +121,40 @@ proc kerf::sizes::read {path topology} {
     return $sizes
 }
 
+# Check the kit that a sizes file names
+proc kerf::sizes::check_kit {path sizes} {
+    variable kits
+    if {![dict exists $sizes kit]} {
+        error "sizes file $path: no kit"
+    }
+    set kit [dict get $sizes kit]
+    if {$kit ni $kits} {
+        error "sizes file $path: unknown kit $kit (known kits: [join $kits {, }])"
+    }
+}
+
 # Kit model of a device kind
 proc kerf::sizes::model {kind} {
     variable models
     return [dict get $models $kind]
+}
+
+# Check a name used in a file name
+proc kerf::sizes::check_name {name what} {
+    if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+        error "$what '$name' may hold only letters, digits and _"
+    }
+    return $name
+}
+
+# Whether a value is a finite number
+# ngspice prints an overflow as INF, which Tcl reads as a double.
+proc kerf::sizes::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {abs(double($value)) < 1e300}} result]} {
+        return 0
+    }
+    return $result
 }

@@ -1,0 +1,228 @@
+# Delay equations of the ring and its buffer
+package require Tcl 8.6
+package provide kerf::equations 1.0
+
+namespace eval kerf::equations {
+    # Rails and static nets, which load no node
+    variable static {VDD VSS EN VCTRL en_dly en_dly_b dly1 dly2}
+}
+
+# Figure of a device kind and length from a corner's characterisation
+proc kerf::equations::figure {char kind length figure} {
+    set key [format %.2f $length]
+    if {![dict exists $char $kind $key $figure]} {
+        error "no characterised $figure for $kind at L = $length um"
+    }
+    return [dict get $char $kind $key $figure]
+}
+
+# Stage delay: tp = C Vdd / (2 I)
+proc kerf::equations::tp {capacitance vdd current} {
+    if {$current <= 0} {
+        error "stage current $current A is not positive"
+    }
+    return [expr {$capacitance * $vdd / (2.0 * $current)}]
+}
+
+# Ring period from its stage delays: T = 6 tp, with tp the mean stage delay
+proc kerf::equations::period {delays} {
+    set sum 0.0
+    foreach delay $delays {
+        set sum [expr {$sum + $delay}]
+    }
+    return [expr {6.0 * $sum / [llength $delays]}]
+}
+
+# Width ratio of a stage: Wp/Wn = mu_n/mu_p, for equal lengths
+# A longer PMOS keeps the same drive at the same width over length.
+proc kerf::equations::width_ratio {char length_n length_p} {
+    set mobility [expr {[figure $char nfet $length_n mu] / [figure $char pfet $length_p mu]}]
+    return [expr {$mobility * $length_p / $length_n}]
+}
+
+# Miller-loaded input: C_in = C_gs + C_gd (1 + |A_v|)
+proc kerf::equations::miller {cgs cgd gain} {
+    return [expr {$cgs + $cgd * (1.0 + abs($gain))}]
+}
+
+# Miller-loaded input of one gate of a given width
+proc kerf::equations::gate {char kind length width gain} {
+    set cg [figure $char $kind $length cg]
+    set cgd [figure $char $kind $length cgd]
+    return [expr {$width * [miller [expr {$cg - $cgd}] $cgd $gain]}]
+}
+
+# Series width of a stack of equal-length devices
+proc kerf::equations::series {widths} {
+    set sum 0.0
+    foreach width $widths {
+        set sum [expr {$sum + 1.0 / $width}]
+    }
+    return [expr {1.0 / $sum}]
+}
+
+# Series conductance of two paths
+proc kerf::equations::series_conductance {first second} {
+    if {$first <= 0 || $second <= 0} {
+        return 0.0
+    }
+    return [expr {1.0 / (1.0 / $first + 1.0 / $second)}]
+}
+
+# Width, length and kind of a sized device
+proc kerf::equations::device {topology sizes name} {
+    set size [dict get $sizes devices $name]
+    return [list [dict get $topology devices $name kind] [dict get $size w] [dict get $size l]]
+}
+
+# Nets that an on switch joins to each ring node
+# During a burst the series switches conduct, so each feedback path's inner
+# net moves with the ring node on the switch's other side.
+proc kerf::equations::joined {topology node} {
+    set nets [list $node]
+    if {![dict exists $topology feedback $node]} {
+        return $nets
+    }
+    lassign [dict get $topology feedback $node] feedback switch_p switch_n
+    foreach terminal {d s} {
+        set net [dict get $topology devices $switch_p $terminal]
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+# Capacitance on a ring or buffer node
+# Gates count C_gs + C_gd (1 + |A_v|), with the gain the swing ratio of the
+# stage that the gate drives; drains and sources count their junctions.
+proc kerf::equations::node_capacitance {char topology sizes node swings feedback_on wiring} {
+    variable static
+    set nets [joined $topology $node]
+    set total $wiring
+    dict for {name spec} [dict get $topology devices] {
+        lassign [device $topology $sizes $name] kind width length
+        foreach terminal {g d s} {
+            set net [dict get $spec $terminal]
+            if {$net in $static || $net ni $nets} continue
+            if {$terminal eq "g"} {
+                set gain 1.0
+                set output [dict get $spec d]
+                if {[dict exists $swings $output] && [dict exists $swings $net]} {
+                    set gain [expr {[dict get $swings $output] / [dict get $swings $net]}]
+                }
+                set total [expr {$total + [gate $char $kind $length $width $gain]}]
+            } else {
+                set total [expr {$total + $width * [figure $char $kind $length cd]}]
+            }
+        }
+        # An inverted feedback channel couples half its gate to each side
+        if {$feedback_on && [string match fb* $name]} {
+            foreach terminal {d s} {
+                if {[dict get $spec $terminal] in $nets} {
+                    set total [expr {$total + $width * [figure $char $kind $length cg] / 2.0}]
+                }
+            }
+        }
+    }
+    return $total
+}
+
+# Drive of a stage: effective currents and mid-swing conductances
+proc kerf::equations::drive {char topology sizes stage vdd} {
+    set up [dict get $stage up]
+    lassign [device $topology $sizes $up] kind width_p length_p
+    set widths {}
+    foreach name [dict get $stage down] {
+        lassign [device $topology $sizes $name] kind width length_n
+        lappend widths $width
+    }
+    set width_n [series $widths]
+    return [dict create \
+        rise [expr {[figure $char pfet $length_p ieff] * $width_p}] \
+        fall [expr {[figure $char nfet $length_n ieff] * $width_n}] \
+        g_up [expr {2.0 * [figure $char pfet $length_p ih] * $width_p / $vdd}] \
+        g_down [expr {2.0 * [figure $char nfet $length_n ih] * $width_n / $vdd}]]
+}
+
+# Conductance of the feedback path into a node, with VCTRL at 0 V
+proc kerf::equations::feedback_conductance {char topology sizes node vdd} {
+    if {![dict exists $topology feedback $node]} {
+        return 0.0
+    }
+    lassign [dict get $topology feedback $node] feedback switch_p switch_n
+    lassign [device $topology $sizes $feedback] kind width length
+    set element [expr {2.0 * [figure $char pfet $length ih] * $width / $vdd}]
+    lassign [device $topology $sizes $switch_p] kind width_p length_p
+    lassign [device $topology $sizes $switch_n] kind width_n length_n
+    set switch [expr {2.0 * ([figure $char pfet $length_p ieff] * $width_p
+        + [figure $char nfet $length_n ieff] * $width_n) / $vdd}]
+    return [series_conductance $element $switch]
+}
+
+# Ring frequency at one end of the tuning range
+# With VCTRL at the supply the feedback PMOS are off and add only their
+# capacitance. With VCTRL at 0 V a node has two paths: G_in from the input of
+# its own stage and G_out to the output of the next stage. At its peak a node
+# is held off the rail by G_in alone, by G_in / (G + G_in) of the supply,
+# because the next node is then crossing mid-supply. While the node switches,
+# its input fights it with G_in Vdd / 2 and the next output, which has not
+# moved yet, helps it with G_out Vdd / 2. Returns f in Hz, the stage delays
+# and the swing of each node.
+proc kerf::equations::ring {char topology sizes vdd end {wiring 0.0}} {
+    set feedback_on [expr {$end eq "low"}]
+    if {$end ni {low high}} {
+        error "tuning end '$end' is neither low nor high"
+    }
+    set stages [dict get $topology stages]
+
+    # Paths into and out of each node
+    set paths {}
+    dict for {node stage} $stages {
+        set g_in 0.0
+        if {$feedback_on} {
+            set g_in [feedback_conductance $char $topology $sizes $node $vdd]
+        }
+        dict set paths $node in $g_in
+    }
+    dict for {node stage} $stages {
+        dict set paths [dict get $stage in] out [dict get $paths $node in]
+    }
+
+    # Resting levels of each node
+    set levels {}
+    set swings {}
+    dict for {node stage} $stages {
+        set drive [drive $char $topology $sizes $stage $vdd]
+        set g_f [dict get $paths $node in]
+        set low [expr {$vdd * $g_f / ([dict get $drive g_down] + $g_f)}]
+        set high [expr {$vdd - $vdd * $g_f / ([dict get $drive g_up] + $g_f)}]
+        dict set levels $node [list $low $high]
+        dict set swings $node [expr {$high - $low}]
+    }
+    foreach node [dict keys [dict get $topology buffer]] {
+        dict set swings $node $vdd
+    }
+
+    # Delays of each stage
+    set delays {}
+    set capacitances {}
+    dict for {node stage} $stages {
+        set drive [drive $char $topology $sizes $stage $vdd]
+        set capacitance [node_capacitance $char $topology $sizes $node $swings $feedback_on $wiring]
+        lassign [dict get $levels $node] low high
+        set fight [expr {([dict get $paths $node in] - [dict get $paths $node out]) * $vdd / 2.0}]
+        set fall [expr {[dict get $drive fall] - $fight}]
+        set rise [expr {[dict get $drive rise] - $fight}]
+        if {$fall <= 0 || $rise <= 0 || $high <= $vdd / 2.0 || $low >= $vdd / 2.0} {
+            return [dict create f 0.0 period Inf delays {} swings $swings capacitances {} stopped 1]
+        }
+        set fall_delay [tp $capacitance [expr {2.0 * ($high - $vdd / 2.0)}] $fall]
+        set rise_delay [tp $capacitance [expr {2.0 * ($vdd / 2.0 - $low)}] $rise]
+        lappend delays [expr {($fall_delay + $rise_delay) / 2.0}]
+        dict set capacitances $node $capacitance
+    }
+    set period [period $delays]
+    return [dict create f [expr {1.0 / $period}] period $period delays $delays \
+        swings $swings capacitances $capacitances stopped 0]
+}

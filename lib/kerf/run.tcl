@@ -1,0 +1,123 @@
+# Batch runs of ngspice and other commands
+package require Tcl 8.6
+package provide kerf::run 1.0
+
+namespace eval kerf::run {
+    variable pending {}
+    variable running 0
+    variable results {}
+    variable done 0
+}
+
+# Run a command in a folder, logging its output, then call back with its status
+proc kerf::run::launch {folder command log callback} {
+    set log_channel [open $log w]
+    set here [pwd]
+    set ::env(OMP_NUM_THREADS) 1
+    cd $folder
+    set failed [catch {open |[list {*}$command 2>@1] r} pipe]
+    cd $here
+    if {$failed} {
+        puts $log_channel $pipe
+        close $log_channel
+        after idle [list {*}$callback "did not start"]
+        return
+    }
+    fconfigure $pipe -blocking 0 -translation binary
+    fconfigure $log_channel -translation binary
+    chan event $pipe readable [list [namespace current]::drain $pipe $log_channel $callback]
+}
+
+proc kerf::run::drain {pipe log_channel callback} {
+    puts -nonewline $log_channel [read $pipe]
+    if {![eof $pipe]} return
+    chan event $pipe readable {}
+    fconfigure $pipe -blocking 1
+    set status 0
+    if {[catch {close $pipe} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set status [lindex $code 2]}
+            CHILDKILLED {set status "killed by [lindex $code 2]"}
+            default {
+                puts $log_channel $message
+                set status "failed: $message"
+            }
+        }
+    }
+    close $log_channel
+
+    # Call back from the global namespace, where the caller named it
+    uplevel #0 [list {*}$callback $status]
+}
+
+# Failure text of a command that launch ran, empty when it exited 0
+proc kerf::run::failure_text {program status} {
+    if {$status eq "0"} {
+        return {}
+    }
+    if {[string is integer -strict $status]} {
+        return "$program exited $status"
+    }
+    return "$program $status"
+}
+
+# Run ngspice on several decks, at most jobs at a time
+# Each task is {key folder deck}; the result maps each key to its exit status,
+# and each run's output goes to run.log in its folder.
+proc kerf::run::ngspice_batch {tasks jobs} {
+    variable pending $tasks
+    variable running 0
+    variable results {}
+    variable done 0
+    if {![llength $tasks]} {
+        return {}
+    }
+    if {[auto_execok ngspice] eq {}} {
+        error "ngspice is not on PATH"
+    }
+    while {$running < $jobs && [llength $pending]} {
+        start_next
+    }
+    vwait [namespace current]::done
+    return $results
+}
+
+proc kerf::run::start_next {} {
+    variable pending
+    variable running
+    set pending [lassign $pending task]
+    lassign $task key folder deck
+    incr running
+    launch $folder [list ngspice -b [file tail $deck]] [file join $folder run.log] \
+        [list [namespace current]::finished $key]
+}
+
+proc kerf::run::finished {key status} {
+    variable pending
+    variable running
+    variable results
+    variable done
+    incr running -1
+    dict set results $key $status
+    if {[llength $pending]} {
+        start_next
+    } elseif {$running == 0} {
+        set done 1
+    }
+}
+
+# Read a whole file
+proc kerf::run::slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Write a whole file
+proc kerf::run::spill {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}

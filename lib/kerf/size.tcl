@@ -1,0 +1,894 @@
+# Equation sizing and refinement
+package require Tcl 8.6
+package require kerf::sizes 1.0
+package require kerf::equations 1.0
+package require kerf::corners 1.0
+package require kerf::run 1.0
+package require kerf::characterise 1.0
+package provide kerf::size 1.0
+
+namespace eval kerf::size {
+    # Widest finger, so the layout's rows keep their height
+    variable finger_max 2.5
+
+    # Width grid of a finger
+    variable grid 0.01
+
+    # Foot width over the stage-1 NMOS width
+    variable stack 2.0
+
+    # Output load and the share of a fast-end period for each buffer edge
+    variable load 100e-15
+    variable buffer_share 0.25
+
+    # Largest correction of a refined scalar, as a fraction of the equations' value
+    variable band 0.25
+
+    # Ring node capacitance over the buffer input at the ring's last node
+    variable fanout 4.0
+
+    # Design margins over the raised targets
+    variable margins {f0_max 0.02 tuning_ratio 0.01 vpp_floor 0.0 out_swing 0.0}
+
+    # Secant steps a scalar
+    variable steps 3
+
+    # Binding points: row, corners, tuning ends
+    variable points {
+        f0_max       {corners ss       ends low}
+        tuning_ratio {corners {sf ff}  ends {low high}}
+        vpp_floor    {corners fs       ends low}
+        out_swing    {corners {ff fs}  ends low}
+    }
+}
+
+# Round a width to fingers of at most finger_max on the grid
+proc kerf::size::fingers {width} {
+    variable finger_max
+    variable grid
+    set least $kerf::sizes::min_width
+    set width [expr {max($width, $least)}]
+    set count [expr {int(ceil($width / $finger_max - 1e-9))}]
+    set finger [expr {ceil($width / $count / $grid - 1e-6) * $grid}]
+    set finger [expr {max($finger, $least)}]
+    return [list [expr {round($count * $finger / $grid) * $grid}] $count]
+}
+
+# Sizes dict from device widths, with fixed devices and lengths from the topology
+proc kerf::size::assemble {topology variant widths} {
+    set devices {}
+    dict for {name spec} [dict get $topology devices] {
+        if {![dict exists $topology lengths $name]} {
+            error "topology: device $name has no length"
+        }
+        set length [dict get $topology lengths $name]
+        if {[dict exists $topology fixed $name]} {
+            set fixed [dict get $topology fixed $name]
+            dict set devices $name [list w [dict get $fixed w] l $length nf [dict get $fixed nf]]
+        } elseif {[dict exists $widths $name]} {
+            lassign [fingers [dict get $widths $name]] width count
+            dict set devices $name [list w [format %.6g $width] l $length nf $count]
+        } else {
+            error "topology: no equation or fixed size sets device $name"
+        }
+    }
+    return [dict create kit sky130A variant $variant devices $devices]
+}
+
+# Widths of the ring, feedback and buffer for one design point
+# The NMOS of stage b is the scale, and stages a and ring are set to the same
+# delay at the high end of the tuning range. The feedback PMOS and its switch
+# PMOS are the fraction times the width of the stage that they feed.
+proc kerf::size::widths {topology char_slow char_fast vdd_slow vdd_fast scale fraction} {
+    # Stage NMOS widths, equal delays
+    set nmos [dict create a $scale b $scale ring $scale]
+    set widths {}
+    for {set pass 0} {$pass < 12} {incr pass} {
+        set widths [stage_widths $topology $char_slow $nmos $fraction]
+        set buffer [buffer_widths $topology $char_fast $vdd_fast $widths $scale $fraction]
+        set widths [dict merge $widths $buffer]
+        set sizes [raw_sizes $topology $widths]
+        set result [kerf::equations::ring $char_slow $topology $sizes $vdd_slow high]
+        if {[dict get $result stopped]} {
+            error "equations: the ring stops at scale $scale, fraction $fraction"
+        }
+        lassign [dict get $result delays] delay_a delay_b delay_ring
+        dict set nmos a [expr {[dict get $nmos a] * sqrt($delay_a / $delay_b)}]
+        dict set nmos ring [expr {[dict get $nmos ring] * sqrt($delay_ring / $delay_b)}]
+    }
+    return $widths
+}
+
+# Ring widths from stage NMOS widths
+proc kerf::size::stage_widths {topology char nmos fraction} {
+    variable stack
+    set lengths [dict get $topology lengths]
+    set widths {}
+    dict for {node stage} [dict get $topology stages] {
+        set up [dict get $stage up]
+        set down [dict get $stage down]
+        set width_n [dict get $nmos $node]
+        set ratio [kerf::equations::width_ratio $char \
+            [dict get $lengths [lindex $down 0]] [dict get $lengths $up]]
+        dict set widths $up [expr {$ratio * $width_n}]
+        if {[llength $down] == 1} {
+            dict set widths $down $width_n
+        } else {
+            # A two-device stack gives the stage's pull-down in series
+            lassign $down switching foot
+            dict set widths $switching [expr {$width_n * (1.0 + 1.0 / $stack)}]
+            dict set widths $foot [expr {$width_n * (1.0 + $stack)}]
+        }
+        if {[dict exists $topology feedback $node]} {
+            lassign [dict get $topology feedback $node] element switch_p switch_n
+            set width [expr {$fraction * ($width_n + $ratio * $width_n)}]
+            dict set widths $element $width
+            dict set widths $switch_p $width
+        }
+    }
+    return $widths
+}
+
+# Buffer widths, each edge within a share of the fast-end period
+proc kerf::size::buffer_widths {topology char vdd ring_widths scale fraction} {
+    variable load
+    variable buffer_share
+    set lengths [dict get $topology lengths]
+    set sizes [raw_sizes $topology $ring_widths]
+    set result [kerf::equations::ring $char $topology $sizes $vdd low]
+    if {[dict get $result stopped]} {
+        set result [kerf::equations::ring $char $topology $sizes $vdd high]
+    }
+    set budget [expr {$buffer_share * [dict get $result period]}]
+
+    # Size from the output back: OUT drives the load, buf drives OUT's gates
+    set widths {}
+    set capacitance $load
+    foreach node [lreverse [dict keys [dict get $topology buffer]]] {
+        set stage [dict get $topology buffer $node]
+        set up [dict get $stage up]
+        set down [dict get $stage down]
+        set length_n [dict get $lengths $down]
+        set length_p [dict get $lengths $up]
+        set ratio [kerf::equations::width_ratio $char $length_n $length_p]
+        set current_n [kerf::equations::figure $char nfet $length_n ieff]
+        set self [expr {[kerf::equations::figure $char nfet $length_n cd]
+            + $ratio * [kerf::equations::figure $char pfet $length_p cd]}]
+        set available [expr {2.0 * $current_n * $budget - $self * $vdd}]
+        if {$available <= 0} {
+            error "equations: buffer stage $node can't meet its edge time at any width"
+        }
+        set width_n [expr {$capacitance * $vdd / $available}]
+        dict set widths $down $width_n
+        dict set widths $up [expr {$ratio * $width_n}]
+
+        # Miller-loaded input of this stage, for the stage before it
+        set capacitance 0.0
+        foreach {kind length width} [list nfet $length_n $width_n pfet $length_p [expr {$ratio * $width_n}]] {
+            set capacitance [expr {$capacitance + [kerf::equations::gate $char $kind $length $width 1.0]}]
+        }
+    }
+    return $widths
+}
+
+# Sizes dict with exact widths and one finger, for the equations only
+proc kerf::size::raw_sizes {topology widths} {
+    set devices {}
+    dict for {name spec} [dict get $topology devices] {
+        set length [dict get $topology lengths $name]
+        if {[dict exists $topology fixed $name]} {
+            set width [dict get $topology fixed $name w]
+        } elseif {[dict exists $widths $name]} {
+            set width [dict get $widths $name]
+        } else {
+            set width $kerf::sizes::min_width
+        }
+        dict set devices $name [list w $width l $length nf 1]
+    }
+    return [dict create kit sky130A variant {} devices $devices]
+}
+
+# Equation figures of one design point at every corner it is judged at
+proc kerf::size::predict {topology chars scale fraction} {
+    set slow [dict get $chars ss]
+    set fast [dict get $chars ff]
+    set widths [widths $topology [dict get $slow char] [dict get $fast char] \
+        [dict get $slow vdd] [dict get $fast vdd] $scale $fraction]
+    set sizes [raw_sizes $topology $widths]
+    set figures {}
+    dict for {corner entry} $chars {
+        foreach end {low high} {
+            set result [kerf::equations::ring [dict get $entry char] $topology $sizes [dict get $entry vdd] $end]
+            dict set figures $corner $end [dict create f0 [dict get $result f] \
+                vpp [dict get $result swings ring] out [dict get $entry vdd]]
+        }
+    }
+    return [list $widths $figures]
+}
+
+# Worst slack of each row over its corners, from figures by corner and end
+# A slack is the figure over its target, less 1; the least one is the worst.
+proc kerf::size::slacks {figures targets} {
+    variable points
+    set result {}
+    dict for {row point} $points {
+        if {![dict exists $targets $row]} continue
+        set worst {}
+        set where {}
+        foreach corner [dict get $point corners] {
+            if {![dict exists $targets $row $corner]} continue
+            set value [row_figure $figures $row $corner]
+            set target [dict get $targets $row $corner]
+            set slack [expr {$value / $target - 1.0}]
+            if {$worst eq {} || $slack < $worst} {
+                set worst $slack
+                set where $corner
+            }
+        }
+        if {$worst ne {}} {
+            dict set result $row [list $worst $where]
+        }
+    }
+    return $result
+}
+
+# One row's figure at one corner
+proc kerf::size::row_figure {figures row corner} {
+    set ends [expr {$row eq "tuning_ratio" ? {low high} : {low}}]
+    foreach end $ends {
+        if {![dict exists $figures $corner $end]} {
+            error "no figures at corner $corner, $end end of the tuning range"
+        }
+    }
+    switch $row {
+        f0_max {return [dict get $figures $corner low f0]}
+        tuning_ratio {
+            set high [dict get $figures $corner high f0]
+            if {$high <= 0} {
+                return 0.0
+            }
+            return [expr {[dict get $figures $corner low f0] / $high}]
+        }
+        vpp_floor {return [dict get $figures $corner low vpp]}
+        out_swing {return [dict get $figures $corner low out]}
+    }
+    error "unknown row $row"
+}
+
+# Worst slack of one row from the equations at a design point
+proc kerf::size::equation_slack {topology chars targets row scale fraction} {
+    lassign [predict $topology $chars $scale $fraction] widths figures
+    return [lindex [dict get [slacks $figures $targets] $row] 0]
+}
+
+# Solve an increasing function for zero by bisection between two values
+proc kerf::size::bisect {function low high} {
+    for {set pass 0} {$pass < 24} {incr pass} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[{*}$function $middle] < 0.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Share of the buffer input in the capacitance of the node that feeds it
+proc kerf::size::buffer_share {topology chars scale fraction} {
+    set slow [dict get $chars ss]
+    set fast [dict get $chars ff]
+    set char [dict get $slow char]
+    set vdd [dict get $slow vdd]
+    set widths [widths $topology $char [dict get $fast char] $vdd [dict get $fast vdd] $scale $fraction]
+    set sizes [raw_sizes $topology $widths]
+    set first [lindex [dict keys [dict get $topology buffer]] 0]
+    set node [dict get $topology buffer $first in]
+    set total [kerf::equations::node_capacitance $char $topology $sizes $node {} 0 0.0]
+    set buffer 0.0
+    foreach name [list [dict get $topology buffer $first up] [dict get $topology buffer $first down]] {
+        lassign [kerf::equations::device $topology $sizes $name] kind width length
+        set buffer [expr {$buffer + [kerf::equations::gate $char $kind $length $width 1.0]}]
+    }
+    return [expr {$buffer / $total}]
+}
+
+# Equation design: the fraction for the tuning ratio, the scale for the buffer
+# The scale moves f0 little, because the ring loads itself, so the equations
+# set it where the ring's last node is fanout times the buffer input; the
+# refinement then trims the scale against f0_max.
+proc kerf::size::design {topology chars targets} {
+    variable fanout
+    set feedback [dict exists $topology feedback]
+    set scale 4.0
+    set fraction 0.0
+    set notes {}
+    set least_scale 0.5
+    set most_scale 30.0
+    set share [expr {1.0 / (1.0 + $fanout)}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        if {$feedback} {
+            # Keep to the rising side of the ratio's peak
+            set best -1e9
+            set peak 0.05
+            for {set trial 0.05} {$trial <= 1.5} {set trial [expr {$trial + 0.05}]} {
+                set value [equation_slack $topology $chars $targets tuning_ratio $scale $trial]
+                if {$value > $best} {
+                    set best $value
+                    set peak $trial
+                }
+            }
+            if {$best < 0.0} {
+                set fraction $peak
+                lappend notes "the equations' tuning ratio peaks under its target, at fraction $peak"
+            } else {
+                set fraction [bisect [list apply {{topology chars targets scale fraction} {
+                    kerf::size::equation_slack $topology $chars $targets tuning_ratio $scale $fraction
+                }} $topology $chars $targets $scale] 0.0 $peak]
+            }
+        }
+
+        set function [list apply {{topology chars share fraction scale} {
+            expr {$share - [kerf::size::buffer_share $topology $chars $scale $fraction]}
+        }} $topology $chars $share $fraction]
+        if {[{*}$function $most_scale] < 0.0} {
+            set scale $most_scale
+            lappend notes "the buffer input stays over its share up to scale $most_scale um"
+        } elseif {[{*}$function $least_scale] >= 0.0} {
+            set scale $least_scale
+        } else {
+            set scale [bisect $function $least_scale $most_scale]
+        }
+    }
+    if {[dict exists $targets f0_max]} {
+        set slack [equation_slack $topology $chars $targets f0_max $scale $fraction]
+        if {$slack < 0.0} {
+            lappend notes [format "the equations put f0_max %.1f%% under its target" [expr {-$slack * 100}]]
+        }
+    }
+    return [list $scale $fraction [lsort -unique $notes]]
+}
+
+# SPICE subcircuit of a sized topology, one instance a finger as xschem writes it
+proc kerf::size::subckt {cell topology sizes} {
+    set geometry [kerf::characterise::geometry]
+    set lines [list ".subckt $cell [join [dict get $topology ports]]"]
+    dict for {name spec} [dict get $topology devices] {
+        set size [dict get $sizes devices $name]
+        set count [dict get $size nf]
+        set width [format %.10g [expr {[dict get $size w] / double($count)}]]
+        set model [kerf::sizes::model [dict get $spec kind]]
+        set nets [list [dict get $spec d] [dict get $spec g] [dict get $spec s] [dict get $spec b]]
+        for {set finger 1} {$finger <= $count} {incr finger} {
+            set instance [expr {$count == 1 ? $name : "${name}_f$finger"}]
+            lappend lines "X$instance [join $nets] $model L=[dict get $size l] W=$width nf=1 $geometry"
+        }
+    }
+    lappend lines ".ends"
+    return [join $lines \n]\n
+}
+
+# Deck of the binding points at one corner
+# The measures are those of the tune bench: frequency over four periods
+# after the first two, swings over the last 2 ns of each transient. The
+# models come from the kit's library unless setup lines are given.
+proc kerf::size::deck {corner ends pdk_root pdk {setup {}} {include ring.spice} {cell ring}} {
+    set vdd [dict get $corner vdd]
+    if {![llength $setup]} {
+        set library [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
+        set setup [list ".lib $library [dict get $corner process]" \
+            ".temp [dict get $corner temp]" ".param vdd=$vdd"]
+    }
+    set lines [list "* kerf binding points, corner [dict get $corner name]" {*}$setup \
+        ".param vc=0" \
+        ".include $include" \
+        "Vdd vdd 0 {vdd}" "Vss vss 0 0" \
+        "Ven en 0 pwl(0 0 100p 0 120p {vdd})" \
+        "Vc vctrl 0 {vc}" \
+        "Xdut vdd vss en vctrl out $cell" \
+        "Cload out 0 100f" \
+        ".control" \
+        "set vmid = [expr {$vdd / 2.0}]"]
+    foreach end $ends {
+        set control [expr {$end eq "low" ? 0 : $vdd}]
+        lappend lines \
+            "alterparam vc = $control" \
+            "reset" \
+            "tran 2p 6n 0 2p" \
+            "meas tran ring_top max v(xdut.ring) from=4n to=6n" \
+            "meas tran ring_bottom min v(xdut.ring) from=4n to=6n" \
+            "meas tran out_top max v(out) from=4n to=6n" \
+            "meas tran out_bottom min v(out) from=4n to=6n" \
+            "let vpp = ring_top - ring_bottom" \
+            "let outpp = out_top - out_bottom" \
+            "let level = v(xdut.ring) - \$vmid" \
+            "let points = length(level)" \
+            "let before = level\[0,points-2\]" \
+            "let after = level\[1,points-1\]" \
+            "let rising = (before lt 0) and (after ge 0)" \
+            "let crossings = mean(rising) * length(rising)" \
+            "let f0 = 0" \
+            "if crossings ge 7" \
+            "  meas tran third when v(xdut.ring)=\$vmid rise=3" \
+            "  meas tran seventh when v(xdut.ring)=\$vmid rise=7" \
+            "  let f0 = 4 / (seventh - third)" \
+            "end" \
+            "echo \"point $end f0 \$&f0 vpp \$&vpp out \$&outpp\""
+    }
+    lappend lines "echo \"points done\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Figures that a binding-point run printed, by end
+proc kerf::size::parse_points {text ends} {
+    set figures {}
+    set done 0
+    foreach line [split $text \n] {
+        if {$line eq "points done"} {
+            set done 1
+            continue
+        }
+        if {![string match "point *" $line]} continue
+        if {![regexp {^point (low|high) f0 (\S+) vpp (\S+) out (\S+)$} $line -> end f0 vpp out]} {
+            error "binding-point line '$line' is not 'point END f0 F vpp V out V'"
+        }
+        foreach {name value} [list f0 $f0 vpp $vpp out $out] {
+            if {![kerf::sizes::finite $value]} {
+                error "binding-point line '$line': $name '$value' is not a number"
+            }
+        }
+        dict set figures $end [dict create f0 [expr {double($f0)}] vpp [expr {double($vpp)}] out [expr {double($out)}]]
+    }
+    if {!$done} {
+        error "binding-point output has no end line; the run did not finish"
+    }
+    foreach end $ends {
+        if {![dict exists $figures $end]} {
+            error "binding-point output has no $end end"
+        }
+    }
+    return $figures
+}
+
+# Corners and ends that the binding points need
+proc kerf::size::needed {targets} {
+    variable points
+    set needed {}
+    dict for {row point} $points {
+        if {![dict exists $targets $row]} continue
+        foreach corner [dict get $point corners] {
+            if {![dict exists $targets $row $corner]} continue
+            foreach end [dict get $point ends] {
+                if {![dict exists $needed $corner] || $end ni [dict get $needed $corner]} {
+                    dict lappend needed $corner $end
+                }
+            }
+        }
+    }
+    return $needed
+}
+
+# Simulate the binding points of one sized design on the schematic
+proc kerf::size::simulate {topology sizes corners targets folder pdk_root pdk jobs} {
+    file mkdir $folder
+    kerf::run::spill [file join $folder sizes.tcl] [sizes_text $sizes {}]
+    set tasks {}
+    set needed [needed $targets]
+    dict for {name ends} $needed {
+        set run [file join $folder $name]
+        file mkdir $run
+        kerf::run::spill [file join $run ring.spice] [subckt ring $topology $sizes]
+        kerf::run::spill [file join $run points.sp] [deck [kerf::corners::get $corners $name] $ends $pdk_root $pdk]
+        lappend tasks [list $name $run [file join $run points.sp]]
+    }
+    set statuses [kerf::run::ngspice_batch $tasks $jobs]
+    set figures {}
+    set transients 0
+    dict for {name ends} $needed {
+        set log [file join $folder $name run.log]
+        set failure [kerf::run::failure_text ngspice [dict get $statuses $name]]
+        if {$failure ne {}} {
+            error "corner $name: $failure (see $log)"
+        }
+        dict set figures $name [parse_points [kerf::run::slurp $log] $ends]
+        incr transients [llength $ends]
+    }
+    return [list $figures $transients]
+}
+
+# Text of a sizes file
+proc kerf::size::sizes_text {sizes header} {
+    set lines $header
+    lappend lines "kit [dict get $sizes kit]" "variant [dict get $sizes variant]" "devices \{"
+    dict for {name size} [dict get $sizes devices] {
+        lappend lines [format "    %-8s {w %-6s l %-4s nf %s}" $name [dict get $size w] [dict get $size l] [dict get $size nf]]
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+# Refinement
+# Each scalar takes at most three steps. The first step of a scalar, and any
+# step whose measured points do not bracket the aim, follows the slope of the
+# equations; a secant is taken only between two measured points on either
+# side of the aim, so it never extrapolates past them. Every step is clamped
+# to the band around the equations' value, and a clamped step is reported as
+# an equation error.
+namespace eval kerf::size {
+    variable aims {tuning_ratio {0.004 0.0 0.012} f0_max {0.02 0.0 0.05}}
+    variable budget 40
+}
+
+# Next value of a scalar, or {} when no step is left
+proc kerf::size::next_value {measured aim slope origin} {
+    variable band
+    set least [expr {$origin * (1.0 - $band)}]
+    set most [expr {$origin * (1.0 + $band)}]
+    lassign [lindex $measured end] last_x last_g
+
+    # Secant between the closest bracketing pair
+    set below {}
+    set above {}
+    foreach point $measured {
+        lassign $point x g
+        if {$g < $aim && ($below eq {} || abs($x - $last_x) < abs([lindex $below 0] - $last_x))} {
+            set below $point
+        }
+        if {$g >= $aim && ($above eq {} || abs($x - $last_x) < abs([lindex $above 0] - $last_x))} {
+            set above $point
+        }
+    }
+    if {$below ne {} && $above ne {}} {
+        lassign $below x0 g0
+        lassign $above x1 g1
+        set value [expr {$x0 + ($aim - $g0) * ($x1 - $x0) / ($g1 - $g0)}]
+        set how secant
+    } else {
+        if {$slope == 0.0} {
+            return [list {} "the equations give no slope"]
+        }
+        set value [expr {$last_x + ($aim - $last_g) / $slope}]
+        set how equations
+    }
+
+    # Clamp to the band
+    set error {}
+    if {$value < $least} {
+        set error [format "equation error: the step asks for %.3g, under %.0f%% of the equations' %.3g" $value [expr {(1.0 - $band) * 100}] $origin]
+        set value $least
+    } elseif {$value > $most} {
+        set error [format "equation error: the step asks for %.3g, over %.0f%% of the equations' %.3g" $value [expr {(1.0 + $band) * 100}] $origin]
+        set value $most
+    }
+    foreach point $measured {
+        if {abs([lindex $point 0] - $value) < 1e-6 * max(1.0, abs($value))} {
+            return [list {} [expr {$error ne {} ? $error : "the step lands on a measured point"}]]
+        }
+    }
+    return [list $value $how $error]
+}
+
+# Whether a slack lies in the accepted band of its row
+proc kerf::size::accepted {row slack} {
+    variable aims
+    lassign [dict get $aims $row] aim least most
+    return [expr {$slack >= $least && $slack <= $most}]
+}
+
+# Slope of a row's slack against one scalar, from the equations
+proc kerf::size::equation_slope {topology chars targets row scale fraction which} {
+    set step 0.05
+    if {$which eq "fraction"} {
+        set up [equation_slack $topology $chars $targets $row $scale [expr {$fraction * (1 + $step)}]]
+        set down [equation_slack $topology $chars $targets $row $scale [expr {$fraction * (1 - $step)}]]
+        return [expr {($up - $down) / (2 * $step * $fraction)}]
+    }
+    set up [equation_slack $topology $chars $targets $row [expr {$scale * (1 + $step)}] $fraction]
+    set down [equation_slack $topology $chars $targets $row [expr {$scale * (1 - $step)}] $fraction]
+    return [expr {($up - $down) / (2 * $step * $scale)}]
+}
+
+# Refine the scale and the feedback fraction against simulated binding points
+# evaluate is called with scale, fraction and a label and returns the figures
+# by corner and end and the number of transients. say is called with progress.
+proc kerf::size::refine {topology chars targets scale fraction evaluate say} {
+    variable steps
+    variable aims
+    variable budget
+    set origin [dict create scale $scale fraction $fraction]
+    set transients 0
+    set points {}
+    set errors {}
+
+    # Equation point
+    lassign [{*}$evaluate $scale $fraction equations] figures count
+    incr transients $count
+    set per_point $count
+    set slacks [slacks $figures $targets]
+    lappend points [dict create scale $scale fraction $fraction figures $figures slacks $slacks step equations]
+    {*}$say [describe equations $scale $fraction $slacks $transients]
+
+    set scalars {}
+    if {[dict exists $topology feedback] && [dict exists $targets tuning_ratio]} {
+        lappend scalars fraction tuning_ratio
+    }
+    lappend scalars scale f0_max
+    foreach {which row} $scalars {
+        set measured {}
+        set current [lindex $points end]
+        foreach point $points {
+            if {[dict get $point [expr {$which eq "scale" ? "fraction" : "scale"}]] == [dict get $current [expr {$which eq "scale" ? "fraction" : "scale"}]]} {
+                lappend measured [list [dict get $point $which] [lindex [dict get $point slacks $row] 0]]
+            }
+        }
+        lassign [dict get $aims $row] aim
+        for {set step 1} {$step <= $steps} {incr step} {
+            set last [lindex $points end]
+            if {[accepted $row [lindex [dict get $last slacks $row] 0]]} break
+            if {$transients + $per_point > $budget} {
+                {*}$say "stopping: another step would pass the budget of $budget transients"
+                break
+            }
+            set slope [equation_slope $topology $chars $targets $row [dict get $last scale] [dict get $last fraction] $which]
+            lassign [next_value $measured $aim $slope [dict get $origin $which]] value how error
+            if {$value eq {}} {
+                {*}$say "no $which step: $how"
+                if {[string match "equation error*" $how]} {
+                    lappend errors "$which: $how"
+                }
+                break
+            }
+            if {$error ne {}} {
+                lappend errors "$which: $error"
+                {*}$say $error
+            }
+            set scale [dict get $last scale]
+            set fraction [dict get $last fraction]
+            set $which $value
+            lassign [{*}$evaluate $scale $fraction "$which-$step"] figures count
+            incr transients $count
+            set slacks [slacks $figures $targets]
+            lappend points [dict create scale $scale fraction $fraction figures $figures slacks $slacks step "$which $step ($how)"]
+            lappend measured [list $value [lindex [dict get $slacks $row] 0]]
+            {*}$say [describe "$which step $step ($how)" $scale $fraction $slacks $transients]
+        }
+    }
+    return [dict create points $points transients $transients errors $errors \
+        chosen [choose $points] window [window $points $targets]]
+}
+
+# Progress line of one simulated point
+proc kerf::size::describe {label scale fraction slacks transients} {
+    set parts {}
+    dict for {row entry} $slacks {
+        lassign $entry slack corner
+        lappend parts [format "%s %+.1f%% at %s" $row [expr {$slack * 100}] $corner]
+    }
+    return [format "%s: scale %.3f um, fraction %.3f; %s; %d transients so far" $label $scale $fraction [join $parts {, }] $transients]
+}
+
+# Point to write: the smallest one that meets every row, else the least short
+proc kerf::size::choose {points} {
+    set keys {}
+    set index 0
+    foreach point $points {
+        set worst [worst $point]
+        if {$worst >= 0.0} {
+            lappend keys [list 0 [dict get $point scale] [dict get $point fraction] $index]
+        } else {
+            lappend keys [list 1 [expr {-$worst}] 0.0 $index]
+        }
+        incr index
+    }
+    set keys [lsort -real -index 2 $keys]
+    set keys [lsort -real -index 1 $keys]
+    set keys [lsort -integer -index 0 $keys]
+    return [lindex $keys 0 3]
+}
+
+# Least slack of a point over its rows
+proc kerf::size::worst {point} {
+    set worst 1e9
+    dict for {row entry} [dict get $point slacks] {
+        set worst [expr {min($worst, [lindex $entry 0])}]
+    }
+    return $worst
+}
+
+# Feedback window from the points measured at the equations' scale
+# The lower edge is where the tuning ratio meets its target and the upper
+# edge where f0_max does; an edge that no measured pair brackets is open.
+proc kerf::size::window {points targets} {
+    set scale [dict get [lindex $points 0] scale]
+    set rows {}
+    foreach point $points {
+        if {![dict exists $point slacks tuning_ratio] || [dict get $point scale] != $scale} continue
+        lappend rows [list [dict get $point fraction] \
+            [lindex [dict get $point slacks tuning_ratio] 0] \
+            [lindex [dict get $point slacks f0_max] 0]]
+    }
+    if {![llength $rows]} {
+        return {}
+    }
+    set rows [lsort -real -index 0 -unique $rows]
+    return [dict create scale $scale lower [edge $rows 1 1] upper [edge $rows 2 0] \
+        fractions [lmap row $rows {lindex $row 0}]]
+}
+
+# Fraction where one slack column crosses zero between two measured points
+# An edge that no measured pair brackets is given as a bound past the
+# measured fractions: "under" or "over" the nearest one.
+proc kerf::size::edge {rows column rising} {
+    set previous {}
+    foreach row $rows {
+        if {$previous ne {}} {
+            set x0 [lindex $previous 0]
+            set g0 [lindex $previous $column]
+            set x1 [lindex $row 0]
+            set g1 [lindex $row $column]
+            if {($g0 < 0.0) != ($g1 < 0.0)} {
+                return [format %.3f [expr {$x0 - $g0 * ($x1 - $x0) / ($g1 - $g0)}]]
+            }
+        }
+        set previous $row
+    }
+    set least [lindex $rows 0 0]
+    set most [lindex $rows end 0]
+    set met [expr {[lindex $rows 0 $column] >= 0.0}]
+    if {$met == $rising} {
+        return [format "under %.3f" $least]
+    }
+    return [format "over %.3f" $most]
+}
+
+# Extraction loss
+# The loss file holds, for each corner and tuning end, a figure on the
+# schematic and on the extracted block, from tune bench runs of one design.
+
+# Read a loss file, which must hold every corner named
+proc kerf::size::read_loss {path corners} {
+    set loss [kerf::sizes::read_dict $path "extraction loss"]
+    foreach key {corners wiring} {
+        if {![dict exists $loss $key]} {
+            error "extraction loss file $path: no $key"
+        }
+    }
+    if {![string is double -strict [dict get $loss wiring]] || [dict get $loss wiring] < 0} {
+        error "extraction loss file $path: wiring '[dict get $loss wiring]' is not a capacitance"
+    }
+    foreach corner $corners {
+        if {![dict exists $loss corners $corner]} {
+            error "extraction loss file $path: no corner $corner"
+        }
+    }
+    dict for {corner ends} [dict get $loss corners] {
+        foreach end {low high} {
+            foreach figure {f0 vpp out} {
+                foreach view {schematic extracted} {
+                    if {![dict exists $ends $end $figure $view]} {
+                        error "extraction loss file $path: corner $corner has no $view $figure at the $end end"
+                    }
+                    set value [dict get $ends $end $figure $view]
+                    if {![kerf::sizes::finite $value] || $value <= 0} {
+                        error "extraction loss file $path: corner $corner $end $figure $view is '$value', not a positive number"
+                    }
+                }
+            }
+        }
+    }
+    return $loss
+}
+
+# Targets on the schematic: each limit times schematic over extracted, plus margin
+proc kerf::size::targets {limits loss rows} {
+    variable points
+    variable margins
+    set targets {}
+    foreach row $rows {
+        if {![dict exists $limits $row]} {
+            error "the specification has no lower limit for row $row"
+        }
+        set limit [dict get $limits $row]
+        foreach corner [dict get $points $row corners] {
+            if {![dict exists $loss corners $corner]} {
+                error "the extraction loss has no corner $corner"
+            }
+            set ends [dict get $loss corners $corner]
+            set figures {}
+            foreach view {schematic extracted} {
+                set low [dict get $ends low f0 $view]
+                set high [dict get $ends high f0 $view]
+                dict set figures $view [dict create \
+                    f0_max $low tuning_ratio [expr {$low / $high}] \
+                    vpp_floor [dict get $ends low vpp $view] \
+                    out_swing [dict get $ends low out $view]]
+            }
+            set factor [expr {[dict get $figures schematic $row] / [dict get $figures extracted $row]}]
+            set target [expr {$limit * $factor * (1.0 + [dict get $margins $row])}]
+            if {$row eq "f0_max"} {
+                set target [expr {$target * 1e9}]
+            }
+            dict set targets $row $corner $target
+        }
+    }
+    return $targets
+}
+
+# Figures at both tuning ends from a tune bench log
+proc kerf::size::parse_tune_log {text} {
+    set rows {}
+    foreach line [split $text \n] {
+        if {![string match "point vctrl *" $line]} continue
+        if {[regexp {^point vctrl (\S+) V f0 (\S+) GHz vpp (\S+) V out (\S+) V$} $line -> vctrl f0 vpp out]} {
+        } elseif {[regexp {^point vctrl (\S+) V stopped vpp (\S+) V out (\S+) V$} $line -> vctrl vpp out]} {
+            set f0 0
+        } else {
+            error "tune log line '$line' is not a point line"
+        }
+        foreach value [list $vctrl $f0 $vpp $out] {
+            if {![kerf::sizes::finite $value]} {
+                error "tune log line '$line' holds '$value', not a number"
+            }
+        }
+        lappend rows [list $vctrl $f0 $vpp $out]
+    }
+    if {[llength $rows] < 2} {
+        error "tune log has [llength $rows] point lines, not both ends of the range"
+    }
+    set rows [lsort -real -index 0 $rows]
+    set result {}
+    foreach end {low high} row [list [lindex $rows 0] [lindex $rows end]] {
+        lassign $row vctrl f0 vpp out
+        dict set result $end [dict create f0 $f0 vpp $vpp out $out]
+    }
+    return $result
+}
+
+# Mean capacitance on the ring nodes of an extracted netlist, wiring and coupling
+proc kerf::size::wiring {text nodes} {
+    set totals {}
+    foreach node $nodes {
+        dict set totals $node 0.0
+    }
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second value]} continue
+        if {![kerf::sizes::finite $value]} {
+            error "extracted netlist line '$line': value '$value' is not a number"
+        }
+        foreach node $nodes {
+            foreach net [list $first $second] {
+                if {$net eq $node || [string match "${node}__*" $net]} {
+                    dict set totals $node [expr {[dict get $totals $node] + $value}]
+                }
+            }
+        }
+    }
+    set sum 0.0
+    dict for {node total} $totals {
+        if {$total <= 0} {
+            error "extracted netlist has no capacitance on node $node"
+        }
+        set sum [expr {$sum + $total}]
+    }
+    return [expr {$sum / [llength $nodes]}]
+}
+
+# Text of a loss file
+proc kerf::size::loss_text {corners wiring notes} {
+    set lines [list "# Extraction loss of the uwb_ring block" \
+        "# Written by bin/kerf loss; kerf size raises its schematic targets by it." {*}[lmap note $notes {string cat "# " $note}] \
+        "wiring [format %.4g $wiring]" "corners \{"]
+    dict for {corner ends} $corners {
+        lappend lines "    $corner \{"
+        dict for {end views} $ends {
+            set parts {}
+            dict for {figure pair} $views {
+                lappend parts "$figure \{schematic [dict get $pair schematic] extracted [dict get $pair extracted]\}"
+            }
+            lappend lines "        $end \{[join $parts { }]\}"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
