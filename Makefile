@@ -5,20 +5,39 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all netlist layout test signoff hand clean
+.PHONY: all size size-winner characterise netlist layout test signoff hand clean
 
-all: netlist layout signoff
+all: size netlist layout signoff
 
-# Schematic, symbol and netlist
+VARIANTS = plain inverter_pmos
+WINNER = $(shell cat designs/winner)
+
+# Device figures of every corner
+characterise:
+	$(TCLSH) bin/kerf characterise --corner all
+
+# Sizes of every variant, and the winner's as the block's
+size: characterise
+	for variant in $(VARIANTS); do $(TCLSH) bin/kerf size $$variant || exit 1; done
+	cp designs/$(WINNER).sizes designs/uwb_ring.sizes
+
+# Sizes of the winner alone
+size-winner: characterise
+	$(TCLSH) bin/kerf size $(WINNER)
+	cp designs/$(WINNER).sizes designs/uwb_ring.sizes
+
+# Schematics, symbols and netlists of the block and of every variant
 # Give xschem a ~/.xschem and memory undo, or runs started together can exit 1 with no netlist.
 netlist:
-	$(TCLSH) bin/kerf emit uwb_ring
 	mkdir -p $(HOME)/.xschem build/netlist
-	rm -f build/netlist/uwb_ring.spice
-	cd xschem && PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    -o ../build/netlist -N uwb_ring.spice uwb_ring.sch
-	test -s build/netlist/uwb_ring.spice
+	for cell in uwb_ring $(VARIANTS); do \
+	    $(TCLSH) bin/kerf emit $$cell || exit 1; \
+	    rm -f build/netlist/$$cell.spice; \
+	    (cd xschem && PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	        --tcl 'set undo_type memory; set top_is_subckt 1' \
+	        -o ../build/netlist -N $$cell.spice $$cell.sch) || exit 1; \
+	    test -s build/netlist/$$cell.spice || exit 1; \
+	done
 
 # Layout
 layout:
