@@ -1,7 +1,7 @@
 Design review of uwb_ring and kerf-tune
 =======================================
 
-Findings DR1 to DR10 come from the design review of the plan, held before design work began, and DR11 to DR16 from its review after the first block. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
+Findings DR1 to DR10 come from the design review of the plan, held before design work began, and DR11 to DR16 from its review after the first block. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, and F5 to F6 of the sizing work. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - DR2
      - inverter_pmos sized at tt alone misses the tuning ratio at sf and ff or the Vpp floor at fs, because the feedback width window is narrow.
      - high
-     - Not yet built: the refine step of ``kerf size`` sizes the feedback against sf, ff and fs together.
-     - Not yet built.
+     - The refine step of ``kerf size`` simulates the binding points together at every step (f0_max at ss, the tuning ratio at sf and ff at both ends of the range, the Vpp floor at fs and the OUT swing at ff and fs with VCTRL at 0 V), and moves the feedback fraction against the worst tuning ratio of sf and ff. The switch PMOS is sized with the feedback PMOS, as part of the feedback size.
+     - ``tests/size.test``: size-slacks-sf-worse, size-slacks-ff-worse, size-refine-linear, size-refine-three-steps, size-refine-budget. Rows tuning_ratio and vpp_floor on the extracted block (1.177 and 1.45 V at worst, figures in the sizing report).
    * - DR3
      - The planted mobility swap changes ``designs/inverter_pmos.sizes`` while the layout reads a hand-written ``designs/uwb_ring.sizes``, so the fault never reaches the block.
      - high
-     - Not yet built. ``designs/winner`` exists and the schematic, netlist and layout all read ``designs/uwb_ring.sizes``; ``make size`` comes with the sizing tool.
-     - Not yet built.
+     - ``make size`` runs ``kerf size`` for every variant and copies the sizes of the variant named in ``designs/winner`` to ``designs/uwb_ring.sizes``, which the schematic, the netlist and the layout all read. CI runs ``make size`` before it builds them.
+     - [[fault]] mobility_swap, whose build is ``make size-winner netlist layout``, caught by signoff as a failing f0_max row. ``tests/size.test``: size-mobility-swap.
    * - DR4
      - Switching the feedback gates between VDD and VCTRL dumps charge onto the pump hold capacitor at every burst, and an off transmission gate leaks into VCTRL.
      - high
@@ -50,18 +50,18 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - DR8
      - At ff -40 C with VCTRL at 0 V the ring swings but OUT never crosses mid-supply into 100 fF, while every ring row passes.
      - high
-     - The buffer is sized at the fast end. Buffer stage 1 has a PMOS-to-NMOS ratio of 3 to centre its threshold in the reduced ring swing, and stage 2 is 20/10 um.
+     - ``kerf size`` sizes the buffer at ff with VCTRL at 0 V, each stage within a quarter of the equations' period there, and sets each PMOS at mu_n/mu_p times the length ratio (2.86 for buffer stage 1, whose PMOS is at 0.18 um), which centres its threshold in the reduced ring swing. The refine step checks the OUT swing at ff and fs.
      - Row out_swing (``tune.out_vpp_min_v``) at every corner on the extracted block.
    * - DR9
      - pfet_01v8 at L = 0.15 um leaks about 120 nA at W = 4 um at ff 85 C, and a whole-block model drew up to 1,145 nA against 1,000 nA.
      - medium
      - The PMOS of buffer stage 1 (``buf1_p``), the feedback devices, the switches and the delay chain are drawn at L = 0.18 um. Ring stage 2 (``s2_p``) is drawn at L = 0.15 um since the f0_max work (F1), with the off current measured at ff 85 C.
-     - Row off_current_ff_hot on the extracted block (397 nA against 1000 nA). The size-step check at ff 85 C is not yet built.
+     - Row off_current_ff_hot on the extracted block (442 nA against 1000 nA). The size-step check at ff 85 C is not yet built.
    * - DR10
      - With an unbounded refine, the mobility-swapped ring is scaled back up until it passes f0_max, so the fault is missed.
      - medium
-     - Not yet built: refine corrections beyond 25% of the equations' scale are reported as equation errors.
-     - Not yet built.
+     - A refine step never moves a scalar more than 25% from the equations' value. A step that asks for more is clamped to the band edge and reported as an equation error, and a step that would land on a measured point ends the scalar.
+     - ``tests/size.test``: size-next-inside-band, size-next-over-band, size-next-inside-band-low, size-next-under-band, size-mobility-swap (the patched tool writes s2_p narrower than s2_n). [[fault]] mobility_swap: the swapped ring stops at ss on the extracted block.
    * - DR11
      - f0_max at ss after RC extraction was 2.96 GHz against 3.1 GHz, and no feedback size closed it.
      - high
@@ -80,18 +80,18 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - DR14
      - A fault entered against a row that already fails is no catch.
      - high
-     - f0_max now passes on the clean block, so an entry against it can count. The fault entries are not yet built.
-     - Not yet built: signoff faults check.
+     - f0_max passes on the clean block, so the mobility_swap entry against it counts. The feedback_pmos_4x and reset_drain_open entries are not yet built.
+     - signoff faults check (mobility_swap caught). The other entries are not yet built.
    * - DR15
      - A refine step that mixes schematic and extracted points, or steps the feedback after the scale, moves the sizes the wrong way.
      - medium
-     - Not yet built: the refine step of ``kerf size``. Note F4 for its schematic targets.
-     - Not yet built.
+     - Every refine step simulates the schematic against targets raised by the committed extraction loss (``designs/extraction_loss.tcl``, written by ``kerf loss`` from a schematic and an extracted run of the tune bench). The feedback fraction is refined first and the ring width scale last. A secant is taken only between two measured points on either side of the aim, and any other step follows the equations' slope inside the band. The winner is extracted after sizing by ``signoff run``, and the loss is written for the next sizing outside CI. The mobility_swap build sizes the winner alone. CI prints each fault build's time.
+     - ``tests/size.test``: size-next-secant, size-next-both-under, size-next-both-over, size-next-closest-bracket, size-targets-f0, size-targets-ratio. ``tests/fault_times.test``. CI step times.
    * - DR16
      - The feedback window was printed with the wrong switch width, and the window that binds was empty on the first ring.
      - medium
-     - The committed sweep scales the feedback PMOS alone and states the switch width it holds (5 um PMOS, 0.5 um NMOS), and prints f0_max at ss after extraction beside the least tuning ratio. The ranking report is not yet built.
-     - ``perf/sweep.tcl`` (feedback table in the block's user guide). Ranking report not yet built.
+     - The committed sweep scales the feedback PMOS alone and states the switch width it holds, and prints f0_max at ss after extraction beside the least tuning ratio. ``kerf size`` prints the feedback window from its measured points at the equations' scale, with the lower edge from the tuning ratio and the upper edge from f0_max against its raised target, and states that the switch PMOS equals the feedback PMOS. The ranking report is not yet built.
+     - ``perf/sweep.tcl`` (feedback table in the block's user guide). ``kerf size`` output in the sizing report. Ranking report not yet built.
    * - F1
      - With L = 0.18 um on ring stage 2 PMOS (the DR9 fix), f0_max at ss on the extracted block is 3.16 GHz at the committed sizes, against 3.31 GHz with L = 0.15 um (point stage2_pmos_long of ``perf/attempts.points``).
      - medium
@@ -110,5 +110,15 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - F4
      - The schematic runs about 25% faster than the extracted block, so at fs the schematic OUT swing is 0.87 V against 0.9 V while the extracted block swings 1.33 V at worst.
      - medium
-     - None in the block, because the row is judged on the extracted block. A refine step that judges the OUT swing on the schematic must do it at the extracted frequency, or it will size the buffer up for a frequency that the layout never reaches.
-     - Row out_swing on the extracted block. The refine step is not yet built.
+     - None in the block, because the row is judged on the extracted block. ``kerf size`` judges the OUT swing on the schematic against the limit scaled by the measured schematic-to-extracted swing ratio of each corner, so it does not size the buffer for a frequency that the layout never reaches.
+     - Row out_swing on the extracted block. ``tests/size.test``: size-targets-f0, size-targets-ratio.
+   * - F5
+     - The ring loads itself, so its width scale barely moves f0: with the scale solved from the f0_max target, the equations asked for a 16 um stage-2 NMOS, and on the schematic a 25% scale step moved f0_max at ss by 3.5%.
+     - medium
+     - The equations set the scale from the buffer load (the last ring node carries four times the buffer input) and the refine step trims it within the 25% band. A scale step that asks for more is clamped and reported as an equation error, as the committed sizing reports once.
+     - ``kerf size`` output in the sizing report. ``tests/size.test``: size-next-over-band, size-next-under-band.
+   * - F6
+     - The first equations read 9 to 18% low at VCTRL = VDD on the hand sizes, with the gate-drain capacitance at its triode value in the Miller term, and sized buffer stage 1 at mu_n/mu_p with a 0.18 um PMOS, which left 0.65 V of OUT swing at ff on the schematic.
+     - medium
+     - The Miller term takes the overlap capacitance, measured with the channel off, and the width ratio takes the length ratio as well. The equations now read from 0.3% high to 10% low at VCTRL = VDD on the hand sizes.
+     - ``tests/equations.test``: equations-width-ratio-longer-pmos, equations-inverter-hand, equations-inverter-ngspice. Prediction error on the extracted block in the sizing report.

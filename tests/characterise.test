@@ -64,6 +64,14 @@ test char-corners-limits {the committed limits file gives the lower limits of th
     kerf::corners::limits $limits
 } -result {f0_max 3.1 tuning_ratio 1.15 vpp_floor 0.9 out_swing 0.9}
 
+test char-limits-committed {the lower limits of the committed limits file} -body {
+    kerf::corners::limits $limits
+} -result {f0_max 3.1 tuning_ratio 1.15 vpp_floor 0.9 out_swing 0.9}
+
+test char-limits-bad-min {a row whose lower limit is not a number is refused} -body {
+    kerf::corners::limits [case char_limits_bad_min.toml]
+} -returnCodes error -match glob -result {limits file *char_limits_bad_min.toml: row f0_max has min 'fast', not a number}
+
 test char-corners-not-key-value {a corner line that is not key = value is refused} -body {
     kerf::corners::read [case char_limits_not_key_value.toml]
 } -returnCodes error -match glob -result {limits file */char_limits_not_key_value.toml: line 12 in a corner is not key = value}

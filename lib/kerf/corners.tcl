@@ -7,12 +7,10 @@ namespace eval kerf::corners {
     variable keys {name process vdd temp}
 }
 
-# Read every [[corner]] table of a limits file
-# Only the flat key = value lines of a corner are read; any other line inside
-# a corner table is an error, so a garbled file never gives a partial corner.
-proc kerf::corners::read {path} {
-    variable processes
-    variable keys
+# Tables of one kind in a limits file, each as a dict of its keys
+# Only flat key = value lines are read; any other line inside a table of
+# that kind is an error, so a garbled file never gives a partial table.
+proc kerf::corners::tables {path kind} {
     if {![file readable $path]} {
         error "limits file $path: not found"
     }
@@ -20,37 +18,39 @@ proc kerf::corners::read {path} {
     set lines [split [::read $channel] \n]
     close $channel
 
-    set corners {}
+    set tables {}
     set current {}
     set inside 0
     set number 0
-    foreach line $lines {
+    foreach line [concat $lines {{[end]}}] {
         incr number
         set text [string trim [regsub {#.*$} $line {}]]
         if {[string match {\[*} $text]} {
             if {$inside} {
-                lappend corners [check "limits file $path" $current]
+                lappend tables $current
             }
-            set inside [expr {$text eq {[[corner]]}}]
+            set inside [expr {$text eq "\[\[$kind\]\]"}]
             set current {}
             continue
         }
         if {!$inside || $text eq {}} continue
         if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $text -> key value]} {
-            error "limits file $path: line $number in a corner is not key = value"
+            error "limits file $path: line $number in a $kind is not key = value"
         }
-        dict set current $key [string trim $value {"}]
+        dict set current $key [string trim [string trim $value] {"}]
     }
-    if {$inside} {
-        lappend corners [check "limits file $path" $current]
-    }
+    return $tables
+}
 
-    if {![llength $corners]} {
-        error "limits file $path: no corners"
-    }
+# Every corner of a limits file, by name
+proc kerf::corners::read {path} {
     set result {}
-    foreach corner $corners {
+    foreach corner [tables $path corner] {
+        set corner [check "limits file $path" $corner]
         dict set result [dict get $corner name] $corner
+    }
+    if {![dict size $result]} {
+        error "limits file $path: no corners"
     }
     return $result
 }
@@ -89,33 +89,14 @@ proc kerf::corners::get {corners name} {
 
 # Lower limits of the [[spec]] rows of a limits file, by row name
 proc kerf::corners::limits {path} {
-    if {![file readable $path]} {
-        error "limits file $path: not found"
-    }
-    set channel [open $path r]
-    set lines [split [::read $channel] \n]
-    close $channel
-
     set limits {}
-    set current {}
-    set inside 0
-    foreach line [concat $lines {{[end]}}] {
-        set text [string trim [regsub {#.*$} $line {}]]
-        if {[string match {\[*} $text]} {
-            if {$inside && [dict exists $current name] && [dict exists $current min]} {
-                set value [dict get $current min]
-                if {![string is double -strict $value]} {
-                    error "limits file $path: row [dict get $current name] has min '$value', not a number"
-                }
-                dict set limits [dict get $current name] $value
-            }
-            set inside [expr {$text eq {[[spec]]}}]
-            set current {}
-            continue
+    foreach row [tables $path spec] {
+        if {![dict exists $row name] || ![dict exists $row min]} continue
+        set value [dict get $row min]
+        if {![string is double -strict $value]} {
+            error "limits file $path: row [dict get $row name] has min '$value', not a number"
         }
-        if {$inside && [regexp {^(name|min)\s*=\s*"?([^"]*)"?$} $text -> key value]} {
-            dict set current $key [string trim $value]
-        }
+        dict set limits [dict get $row name] $value
     }
     return $limits
 }

@@ -8,10 +8,21 @@ You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayou
 
 | command | what it does |
 | --- | --- |
-| `make` | emits the schematic and netlist, builds the layout, and runs `signoff run signoff/uwb_ring.toml` |
-| `make test` | emits the netlist and runs the tcltest suites, ending with a line `N passed, N failed` |
+| `make` | sizes every variant, emits the schematics and netlists, builds the layout, and runs `signoff run signoff/uwb_ring.toml` |
+| `make test` | emits the netlists and runs the tcltest suites, ending with a line `N passed, N failed` |
 
-The smaller targets are `make netlist`, `make layout` and `make signoff`. `.ci/run` is what CI runs: it installs missing system packages, builds the netlist and the layout from source, runs `make test` and `signoff run` whole, and prints `signoff/pending` with the time of each step.
+The smaller targets are `make characterise`, `make size`, `make size-winner`, `make netlist`, `make layout` and `make signoff`. `make size` runs `kerf size` for the plain and inverter_pmos variants and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `.ci/run` is what CI runs: it installs missing system packages, sizes the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, and prints `signoff/pending` with the time of each step and of each fault build.
+
+## Sizing
+
+| command | what it does |
+| --- | --- |
+| `bin/kerf characterise --corner NAME` | measures drive current, gate and drain capacitance, threshold and effective mobility of nfet_01v8 and pfet_01v8 at L = 0.15 and 0.18 um in one ngspice run, and caches them in `build/char/NAME.tcl` (`--corner all` for every corner of the limits file) |
+| `bin/kerf size VARIANT` | sizes a variant from the delay equations, refines the feedback fraction and the ring width scale in ngspice against the binding points, and writes `designs/VARIANT.sizes` |
+| `bin/kerf loss` | writes `designs/extraction_loss.tcl` from a schematic and an extracted run of the tune bench, for the next `kerf size` |
+| `bin/kerf predict` | the `predict` bench: the equations' frequency against ngspice on the extracted block, run by `signoff` |
+
+The equations, the refinement and the figures of the committed sizes are in `doc/sizing.md`.
 
 ## Sign-off
 
@@ -21,17 +32,17 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 
 | path | contents |
 | --- | --- |
-| `bin/kerf`, `lib/kerf/` | the tool: `kerf emit` writes the schematic and symbol, `kerf paths` gives driver-to-gate resistances of the ring nodes in an extracted netlist; characterisation and sizing follow |
-| `variants/` | the topology of each variant, as a Tcl dict |
-| `designs/` | sizes files, and `designs/winner`, which names the variant that is laid out |
-| `xschem/` | schematic and symbol, written by `bin/kerf emit` and committed |
+| `bin/kerf`, `lib/kerf/` | the tool: characterisation, delay equations, sizing and refinement, `kerf emit` for schematics and symbols, `kerf paths` for driver-to-gate resistances of the ring nodes in an extracted netlist |
+| `variants/` | the topology of each variant, as a Tcl dict: devices, stages, feedback paths, lengths and the devices of fixed size |
+| `designs/` | sizes files written by `kerf size`, the extraction loss that it sizes against, and `designs/winner`, which names the variant that is laid out |
+| `xschem/` | schematics and symbols of the block and of each sized variant, written by `bin/kerf emit` and committed |
 | `benches/` | ngspice testbenches (`tune`, `off`, `release`) and the hand-calculation deck (`make hand`) |
-| `perf/` | scripts run outside CI: size sweeps in their own copies (`sweep.tcl`), extraction loss by resistor group (`loss.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
+| `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies (`sweep.tcl`), extraction loss by resistor group (`loss.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
 | `layout/` | the Magic script that draws the block |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | tcltest suites, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the block's user guide and the design review table |
+| `doc/` | the block's user guide, the sizing report and the design review table |
 
 ## Packages
 
-No package named in the request has been replaced. ngspice, xschem, Magic, netgen, KLayout and tcllib are installed on the machine. CACE, which the datasheets will use, is served from PyPI and is not installed yet.
+No package named in the request has been replaced. ngspice, xschem, Magic, netgen, KLayout and tcllib (whose `math::optimize` the baseline script uses) are installed on the machine. CACE, which the datasheets will use, is served from PyPI and is not installed yet.

@@ -18,84 +18,61 @@ The ring nodes are `a`, `b` and `ring`. Stage 1 is a NAND of `ring` and EN that 
 
 With EN low, the footer is off and the reset PMOS holds `a` at VDD, so the block rests in one state: `a` = 1, `b` = 0, `ring` = 1 and OUT = 1. A burst stopped at any phase settles there, because stage 1 pulls `a` up through `s1_p` whenever `ring` is low, and the reset device holds `a` against leakage afterwards. The open transmission gates cut every feedback path, so no DC path remains at any VCTRL. The buffer has no enable device, because `ring` = 1 already holds buffer stage 1 low and OUT high. The node `a` is labelled on metal in the top cell beside `ring`, so that a bench can probe it on the extracted block and under a layout fault.
 
-The PMOS of buffer stage 1, the feedback PMOS, the switch PMOS and the delay chain are drawn at L = 0.18 um to keep the off current low at ff 85 C. Ring stage 2 PMOS (`s2_p`) sees the full supply with EN low too, but it is drawn at L = 0.15 um, because L = 0.18 um there costs 4.7% of f0_max at ss on the extracted block (3.31 against 3.16 GHz). With it the off current at ff 85 C is 397 nA against the 1000 nA limit (21 nA before).
+The PMOS of buffer stage 1, the feedback PMOS, the switch PMOS and the delay chain are drawn at L = 0.18 um to keep the off current low at ff 85 C. Ring stage 2 PMOS (`s2_p`) sees the full supply with EN low too, but it is drawn at L = 0.15 um, because L = 0.18 um there cost 4.7% of f0_max at ss on the extracted block of the hand sizes (3.31 against 3.16 GHz). With it the off current at ff 85 C is 442 nA against the 1000 nA limit.
 
-The topology is in `variants/inverter_pmos.tcl` and the sizes in `designs/uwb_ring.sizes`. `make netlist` writes `xschem/uwb_ring.sch` and `xschem/uwb_ring.sym` with `bin/kerf emit` and netlists them with xschem into `build/netlist/uwb_ring.spice`. The schematic draws one instance a finger (`s1_p_f1` to `s1_p_f4`, for example), because ngspice bins the kit models on the whole W of a multi-finger instance and a bin picked that way fails its parameter check at ff 85 C. `make layout` draws the block from the same sizes file with `layout/uwb_ring.tcl`.
+The topology is in `variants/inverter_pmos.tcl` and the sizes in `designs/uwb_ring.sizes`, which `make size` copies from the output of `kerf size inverter_pmos`. `make netlist` writes `xschem/uwb_ring.sch` and `xschem/uwb_ring.sym` with `bin/kerf emit` and netlists them with xschem into `build/netlist/uwb_ring.spice`. The schematic draws one instance a finger (`s1_p_f1` to `s1_p_f4`, for example), because ngspice bins the kit models on the whole W of a multi-finger instance and a bin picked that way fails its parameter check at ff 85 C. `make layout` draws the block from the same sizes file with `layout/uwb_ring.tcl`.
 
 ## Sizes
 
-The sizes below are the committed `designs/uwb_ring.sizes`, written by hand until `kerf size` writes the file. Widths are totals over the fingers.
+The sizes below are the committed `designs/uwb_ring.sizes`, written by `kerf size inverter_pmos` (ring width scale 4.192 um, feedback fraction 0.278). Widths are totals over the fingers. `doc/sizing.md` gives the equations and the refinement that chose them.
 
 | devices | W (um) | L (um) | fingers |
 | --- | --- | --- | --- |
-| stage 1 PMOS (`s1_p`) | 10 | 0.15 | 4 |
-| stage 1 NMOS, footer (`s1_n`, `s1_foot`) | 6.5, 13 | 0.15 | 3, 5 |
-| stage 2 (`s2_p`, `s2_n`) | 9.75, 4.6 | 0.15 | 4, 2 |
-| stage 3 (`s3_p`, `s3_n`) | 14.6, 5.85 | 0.15 | 6, 2 |
-| feedback PMOS (`fb1` to `fb3`) | 5 each | 0.18 | 3 |
-| switch PMOS, NMOS (`sw1_p` to `sw3_p`, `sw1_n` to `sw3_n`) | 5, 0.5 | 0.18, 0.15 | 3, 1 |
+| stage 1 PMOS (`s1_p`) | 9.04 | 0.15 | 4 |
+| stage 1 NMOS, footer (`s1_n`, `s1_foot`) | 5.25, 10.5 | 0.15 | 3, 5 |
+| stage 2 (`s2_p`, `s2_n`) | 10.85, 4.2 | 0.15 | 5, 2 |
+| stage 3 (`s3_p`, `s3_n`) | 14.28, 5.52 | 0.15 | 6, 3 |
+| feedback PMOS (`fb1`, `fb2`, `fb3`) | 3.48, 4.18, 5.52 | 0.18 | 2, 2, 3 |
+| switch PMOS (`sw1_p`, `sw2_p`, `sw3_p`) | as the feedback PMOS | 0.18 | as the feedback PMOS |
+| switch NMOS (`sw1_n` to `sw3_n`) | 0.5 | 0.15 | 1 |
 | reset PMOS (`reset`) | 0.5 | 0.15 | 1 |
-| buffer stage 1 (`buf1_p`, `buf1_n`) | 7.5, 2.5 | 0.18, 0.15 | 4, 2 |
-| buffer stage 2 (`buf2_p`, `buf2_n`) | 20, 10 | 0.15 | 10, 5 |
+| buffer stage 1 (`buf1_p`, `buf1_n`) | 9.28, 3.24 | 0.18, 0.15 | 4, 2 |
+| buffer stage 2 (`buf2_p`, `buf2_n`) | 22.7, 8.84 | 0.15 | 10, 4 |
 | delay stages 1 and 2 (`dly1`, `dly2`) | 0.42 | 0.18, 0.15 | 1 |
 | delay stage 3 (`dly3_p`, `dly3_n`), drives the switch PMOS gates | 4, 2 | 0.18, 0.15 | 2, 1 |
 | delay stage 4 (`dly4_p`, `dly4_n`) | 1, 0.5 | 0.18, 0.15 | 1 |
 
-The switch PMOS is ten times wider than the switch NMOS. The feedback PMOS conducts only near the top of the swing, where the switch PMOS conducts too, so a wide switch NMOS adds capacitance to the ring nodes and little conductance. Buffer stage 1 has a PMOS-to-NMOS ratio of 3, which centres its threshold in the reduced ring swing at VCTRL = 0 V so that OUT keeps its swing at the fast end. The stage-1 stack is wider than the stage-1 PMOS, because its two NMOS are in series.
+Every PMOS is mu_n/mu_p times its NMOS at equal length, scaled by the length ratio for buffer stage 1, so the ring stages are at 2.58 and buffer stage 1 at 2.86, which centres its threshold in the reduced ring swing at VCTRL = 0 V. Stage 1 drives through its series stack, whose footer is twice the width of `s1_n`. Each feedback PMOS and its switch PMOS are 0.278 of the width of the stage that they feed. The switch NMOS stays at 0.5 um: the feedback PMOS conducts only near the top of the swing, where the switch PMOS conducts too, so a wide switch NMOS adds capacitance to the ring nodes and little conductance. The reset device, the switch NMOS and the delay chain are fixed in the topology file.
 
-## Hand calculation
-
-The hand calculation below was made for the first sizes of the block, with the tri-state stage 1 and the PMOS of stage 2 at L = 0.18 um (commit e30cdbe). It set the scale of the ring. The stage-1 change and the sizes above were chosen later by the runs under "Extraction loss and f0_max", and the calculation has not been made again for them.
-
-The period is T = 6 tp, and each edge takes tp = C_node VDD / (2 I_eff) at ss (85 C, 1.71 V). I_eff is the mean of the drain current at (Vgs = VDD, Vds = VDD/2) and at (Vgs = VDD/2, Vds = VDD). The per-micron inputs come from `make hand`, which runs `benches/hand/ieff.sp` at ss:
-
-| input | value |
-| --- | --- |
-| I_eff, nfet_01v8, L = 0.15 um | 163 uA/um |
-| I_eff, pfet_01v8, L = 0.15 um | 66 uA/um |
-| I_eff, pfet_01v8, L = 0.18 um | 51 uA/um |
-| gate capacitance, nfet, on | 1.31 fF/um |
-| gate capacitance, pfet, on (mean of both lengths) | 1.22 fF/um |
-| drain capacitance, nfet, off | 0.79 fF/um |
-| drain capacitance, pfet, off (mean of both lengths) | 0.54 fF/um |
-
-The calculation is taken at VCTRL = VDD, where the feedback PMOS is off and the feedback paths only load the nodes. C_node sums the drains on the node (own stage, both switch devices and, through the closed switch, the feedback PMOS drain and the other switch side), the feedback PMOS source of the next path, the gates of the next stage (and of buffer stage 1 on `ring`) and 5 fF of wiring. Stage 1 drives through its series pair, so its drive width is the series combination, 3.47 um of NMOS and 8.67 um of PMOS.
-
-| node | drains (fF) | gates (fF) | C_node (fF) | pull-down (uA) | pull-up (uA) | tpHL (ps) | tpLH (ps) |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| a | 23.0 | 17.0 | 45.0 | 566 | 574 | 68.0 | 67.1 |
-| b | 20.0 | 25.5 | 50.4 | 637 | 497 | 67.7 | 86.7 |
-| ring | 24.1 | 35.1 | 64.2 | 955 | 967 | 57.5 | 56.8 |
-
-The six edges add up to T = 404 ps, so tp = 67 ps and f0 = 2.48 GHz at VCTRL = VDD with the wiring estimate. Without it, T = 364 ps and f0 = 2.74 GHz, against 2.96 GHz from the schematic at ss and VCTRL = VDD (`signoff sim signoff/uwb_ring.toml tune --schematic --corner ss`). The calculation reads 7% low. It sets the scale of the ring only. The feedback and switch widths, the buffer ratio and the stage ratios were chosen by schematic runs of the tune bench at all five corners, and the last ring scale by extracted runs.
+Before `kerf size` wrote the file the sizes were written by hand, and the runs under "Extraction loss and f0_max" were made on those hand sizes. The hand calculation of the first block is replaced by the equations of `kerf size`, which `doc/sizing.md` compares with ngspice.
 
 ## Figures
 
-The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extraction with wire and contact resistance, `parasitics = "rc"`), and the schematic figures from `signoff sim signoff/uwb_ring.toml tune --schematic` and `off --schematic` on the xschem netlist, both on the sizes above. Corners are those of the specification.
+The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extraction with wire and contact resistance, `parasitics = "rc"`), and the schematic figures from `signoff sim signoff/uwb_ring.toml tune off --schematic` on the xschem netlist, both on the sizes above. Corners are those of the specification.
 
 | corner | f0_max (GHz) schematic / extracted | tuning ratio schematic / extracted | ring Vpp min (V) schematic / extracted | OUT swing min (V) schematic / extracted |
 | --- | --- | --- | --- | --- |
-| tt | 5.35 / 4.09 | 1.207 / 1.216 | 1.56 / 1.50 | 1.18 / 1.41 |
-| ss | 4.17 / 3.31 | 1.210 / 1.219 | 1.48 / 1.43 | 1.02 / 1.33 |
-| ff | 6.77 / 4.98 | 1.208 / 1.216 | 1.63 / 1.55 | 1.22 / 1.49 |
-| sf | 5.15 / 3.93 | 1.174 / 1.183 | 1.56 / 1.51 | 1.13 / 1.38 |
-| fs | 5.47 / 4.19 | 1.234 / 1.243 | 1.54 / 1.47 | 0.87 / 1.33 |
+| tt | 5.16 / 4.00 | 1.201 / 1.207 | 1.57 / 1.53 | 1.37 / 1.55 |
+| ss | 4.02 / 3.22 | 1.206 / 1.213 | 1.49 / 1.45 | 1.35 / 1.49 |
+| ff | 6.54 / 4.91 | 1.199 / 1.203 | 1.64 / 1.59 | 1.46 / 1.63 |
+| sf | 4.98 / 3.85 | 1.168 / 1.173 | 1.57 / 1.54 | 1.36 / 1.57 |
+| fs | 5.27 / 4.09 | 1.228 / 1.234 | 1.55 / 1.50 | 1.38 / 1.52 |
 
 | row | limit | schematic | extracted |
 | --- | --- | --- | --- |
-| off_current_tt (tt) | 100 nA | 2.0 nA | 2.0 nA |
-| off_current_ff_hot (ff, 85 C) | 1000 nA | 397 nA | 397 nA |
-| goal on `a` (`spec.a_hold`, largest drop of `a` below VDD with EN low) | 50 mV | 0.0014 mV | 0.0014 mV |
+| off_current_tt (tt) | 100 nA | 2.3 nA | 2.3 nA |
+| off_current_ff_hot (ff, 85 C) | 1000 nA | 442 nA | 442 nA |
+| goal on `a` (`spec.a_hold`, largest drop of `a` below VDD with EN low) | 50 mV | 0.0010 mV | 0.0010 mV |
 
-Every measured row of the tune and off benches is met at every corner on the extracted block. The schematic runs about 25% faster than the layout, so at fs its OUT swing (0.87 V) is under the 0.9 V that the out_swing row holds on the extracted block (1.33 V at worst). The block's bounding box is 36.85 um by 9.74 um, 360 um2 against the 400 um2 stretch goal.
+Every measured row of the tune and off benches is met at every corner on the extracted block, with 3.8% of margin on f0_max at ss and 2.0% on the tuning ratio at sf. The schematic runs about 25% faster than the layout. The block's bounding box is 316 um2 against the 400 um2 stretch goal.
 
 ## Extraction loss and f0_max
 
-f0_max binds at ss with VCTRL = 0 V. The first block gave 3.68 GHz there on the schematic and 2.96 GHz on the extracted block, against 3.1 GHz. The margin now comes from the ring itself: stage 1 is a NAND, the stage-2 PMOS is at L = 0.15 um, the stage-1 stack is resized, and the li gate links across the routing channel are twice as wide.
+f0_max binds at ss with VCTRL = 0 V. The first block gave 3.68 GHz there on the schematic and 2.96 GHz on the extracted block, against 3.1 GHz. The margin came from the ring itself: stage 1 is a NAND, the stage-2 PMOS is at L = 0.15 um, the stage-1 stack was resized, and the li gate links across the routing channel are twice as wide. The runs in this section were made on the hand sizes at commit cbd0fc7, which the tables call the hand sizes, and were not repeated on the sizes of `kerf size`.
 
 ### Where the loss goes
 
-At ss and VCTRL = 0 V, the committed block gives 4.17 GHz on the schematic, 3.98 GHz extracted with capacitance only and 3.31 GHz with resistance, so capacitance costs 4.6% and resistance a further 16.8%. The capacitance-only figure comes from `signoff sim build/uwb_ring_c.toml tune --corner ss`, where `build/uwb_ring_c.toml` is a copy of the configuration with `parasitics = "c"`.
+At ss and VCTRL = 0 V, the hand-sized block gave 4.17 GHz on the schematic, 3.98 GHz extracted with capacitance only and 3.31 GHz with resistance, so capacitance costs 4.6% and resistance a further 16.8%. The capacitance-only figure comes from `signoff sim build/uwb_ring_c.toml tune --corner ss`, where `build/uwb_ring_c.toml` is a copy of the configuration with `parasitics = "c"`.
 
 To find where the resistive loss goes, `perf/loss.tcl` shorts one group of resistors at a time (0.001 ohm) in a copy of the extracted netlist and runs `perf/f0_ss.sp` on each copy. The table below was made by `signoff extract signoff/uwb_ring.toml` followed by `tclsh perf/loss.tcl build/extracted/uwb_ring.spice build/netlist/uwb_ring.spice`. The groups overlap in effect, so the rows do not add up.
 
@@ -111,7 +88,7 @@ To find where the resistive loss goes, `perf/loss.tcl` shorts one group of resis
 | every other net | 239 | 3.368 | +1.7% |
 | schematic | | 4.174 | +26.0% |
 
-Magic's extraction places each gate terminal at the middle of its finger (read from the node positions in its .res.ext file) and the contact row is on one side, so each finger carries the poly from the contact row to its middle, 400 to 750 ohm for fingers of 1.9 to 2.9 um. The source contacts and the well and substrate under each device weigh about as much again. `kerf paths` gives the resistance from each ring driver to the gates it feeds, with the driver's fingers on the node tied together: the mean and largest over the load's fingers, and with all of the load's gates tied. The table below is `tclsh bin/kerf paths build/extracted/uwb_ring.spice` on the committed block.
+Magic's extraction places each gate terminal at the middle of its finger (read from the node positions in its .res.ext file) and the contact row is on one side, so each finger carries the poly from the contact row to its middle, 400 to 750 ohm for fingers of 1.9 to 2.9 um. The source contacts and the well and substrate under each device weigh about as much again. `kerf paths` gives the resistance from each ring driver to the gates it feeds, with the driver's fingers on the node tied together: the mean and largest over the load's fingers, and with all of the load's gates tied. The table below is `tclsh bin/kerf paths build/extracted/uwb_ring.spice` on the hand-sized block.
 
 | node | driver | load | fingers | mean (ohm) | largest (ohm) | gates tied (ohm) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -136,13 +113,13 @@ The tied column is the part shared by all fingers of a load, which is what the d
 
 ### Stage 1
 
-Three forms of stage 1 were compared at ss: the tri-state stage as first built, the NAND at the same sizes (header and enable inverter removed), and the NAND resized, which is committed. The tri-state figures come from the landed commit e30cdbe and the NAND figures from copies of this project, with `signoff sim signoff/uwb_ring.toml tune`, `tune --schematic`, `release --corner ss` (with and without `--schematic`) and `off`. The least tuning ratio is taken over the five corners. With both header and footer removed (an upper bound with no off state) f0_max at ss was 4.03 GHz on the schematic of the first block.
+Three forms of stage 1 were compared at ss: the tri-state stage as first built, the NAND at the same sizes (header and enable inverter removed), and the NAND resized (the hand sizes). The tri-state figures come from the landed commit e30cdbe and the NAND figures from copies of this project, with `signoff sim signoff/uwb_ring.toml tune`, `tune --schematic`, `release --corner ss` (with and without `--schematic`) and `off`. The least tuning ratio is taken over the five corners. With both header and footer removed (an upper bound with no off state) f0_max at ss was 4.03 GHz on the schematic of the first block.
 
 | stage 1 | f0_max at ss (GHz) schematic / extracted | least tuning ratio schematic / extracted | first OUT crossing at ss, VCTRL 0 V / VDD, schematic (ns) | same, extracted (ns) | off current tt / ff 85 C, extracted (nA) |
 | --- | --- | --- | --- | --- | --- |
 | tri-state, first sizes | 3.68 / 2.96 | 1.203 / 1.206 (sf) | 0.306 / 0.285 | 0.374 / 0.350 | 0.12 / 21.1 |
 | NAND, first sizes | 3.85 / 3.09 | 1.194 / 1.197 (sf) | 0.307 / 0.289 | 0.374 / 0.351 | 0.12 / 21.1 |
-| NAND, resized (committed) | 4.17 / 3.31 | 1.174 / 1.183 (sf) | 0.282 / 0.265 | 0.345 / 0.325 | 2.0 / 397 |
+| NAND, resized (hand sizes) | 4.17 / 3.31 | 1.174 / 1.183 (sf) | 0.282 / 0.265 | 0.345 / 0.325 | 2.0 / 397 |
 
 The NAND keeps the start-up and off figures of the tri-state stage and gains 4.5% of f0_max. The resized block's higher off current comes from `s2_p` at L = 0.15 um. `tests/offstate.test` runs `tests/cases/burst_stop.sp` on the schematic at tt: bursts stopped at six phases, 1/6 of the measured period apart, at both ends of the tuning range, all end with `a`, `b`, `ring` and OUT within 8.3 mV of their rails and within 1.2 mV of each other (`make test` prints the levels).
 
@@ -155,7 +132,7 @@ With the reset drain opened, the NAND no longer shows the fault in the start of 
 | feedback PMOS (um) | f0_max at ss (GHz) schematic / extracted | least tuning ratio schematic / extracted | least ring Vpp (V) schematic / extracted | least OUT swing (V) schematic / extracted |
 | --- | --- | --- | --- | --- |
 | 2.5 (0.5x) | 4.16 / 3.27 | 1.130 / 1.134 (sf) | 1.56 / 1.51 (ss) | 1.07 / 1.40 |
-| 5 (committed) | 4.17 / 3.31 | 1.174 / 1.183 (sf) | 1.48 / 1.43 (ss) | 0.87 / 1.33 |
+| 5 (hand sizes) | 4.17 / 3.31 | 1.174 / 1.183 (sf) | 1.48 / 1.43 (ss) | 0.87 / 1.33 |
 | 10 (2x) | 3.91 / 3.13 | 1.170 / 1.205 (sf) | 1.41 / 1.36 (ss) | 0.80 / 1.29 |
 | 20 (4x, the feedback_pmos_4x fault) | 3.39 / 2.72 | 1.081 (sf) / 1.153 (ss) | 1.34 (ss) / 1.28 (fs) | 1.03 / 1.46 |
 
@@ -163,7 +140,7 @@ At half the width the tuning ratio misses 1.15, and from twice the width f0_max 
 
 ### Attempts
 
-Each attempt below names the run that gave its figure. The sizes points are in `perf/attempts.points`, run with `tclsh perf/sweep.tcl attempts -points perf/attempts.points -views {schematic extracted}`, each an edit of the committed sizes. The layout trials are patches in `perf/trials/`, measured as described under "Where the loss goes".
+Each attempt below names the run that gave its figure. The sizes points are in `perf/attempts.points`, run with `tclsh perf/sweep.tcl attempts -points perf/attempts.points -views {schematic extracted}`, each an edit of the hand sizes. The layout trials are patches in `perf/trials/`, measured as described under "Where the loss goes".
 
 | attempt | change | f0_max at ss, extracted (GHz) | other effect |
 | --- | --- | --- | --- |
@@ -178,23 +155,23 @@ Each attempt below names the run that gave its figure. The sizes points are in `
 | 9 | Half the fingers (point wide_fingers) | 2.99 | schematic 4.36 GHz, more gate resistance |
 | 10 | Smaller buffer, 5/1.7 and 14/7 um (point small_buffer) | 3.38 | OUT swing 0.92 V at sf, 0.72 V on the schematic |
 | 11 | Switch PMOS 3.5 um (point small_switch) | 3.37 | tuning ratio 1.157 at sf |
-| committed | NAND stage 1, `s2_p` at L = 0.15 um, stage-1 stack and PMOS resized, li gate links 0.34 um (point as_drawn) | 3.31 | |
+| hand sizes | NAND stage 1, `s2_p` at L = 0.15 um, stage-1 stack and PMOS resized, li gate links 0.34 um (point as_drawn) | 3.31 | |
 
-Attempts 10 and 11 reach higher frequencies but leave under 3% of margin on OUT swing or the tuning ratio, so the committed block keeps 7% on f0_max, 3% on the tuning ratio at sf and 47% on OUT swing.
+Attempts 10 and 11 reach higher frequencies but leave under 3% of margin on OUT swing or the tuning ratio, so the hand sizes kept 7% on f0_max, 3% on the tuning ratio at sf and 47% on OUT swing.
 
 ## Start-up
 
-The switches close on `en_dly_b` (switch PMOS) and `en_dly` (switch NMOS), after the first edge has left the ring. The release bench (`benches/release.sp`) times, from the rising mid-supply crossing of EN, the first falling mid-supply crossing of OUT and the two release edges at both ends of the tuning range. The figures below come from `signoff sim signoff/uwb_ring.toml release` on the extracted block. Each cell gives the two ends of the tuning range.
+The switches close on `en_dly_b` (switch PMOS) and `en_dly` (switch NMOS), after the first edge has left the ring. The release bench (`benches/release.sp`) times, from the rising mid-supply crossing of EN, the first falling mid-supply crossing of OUT and the two release edges at both ends of the tuning range. The figures below come from `signoff sim signoff/uwb_ring.toml release` on the extracted block of the sizes above. Each cell gives the two ends of the tuning range.
 
 | corner | first crossing of OUT (ns) | en_dly_b falls (ns) | en_dly rises (ns) |
 | --- | --- | --- | --- |
-| tt | 0.265 to 0.280 | 0.330 to 0.332 | 0.437 to 0.439 |
-| ss | 0.325 to 0.345 | 0.428 to 0.432 | 0.560 |
-| ff | 0.216 to 0.227 | 0.261 | 0.346 to 0.347 |
-| sf | 0.271 to 0.283 | 0.371 to 0.374 | 0.492 to 0.493 |
-| fs | 0.263 to 0.280 | 0.311 | 0.408 to 0.409 |
+| tt | 0.259 to 0.274 | 0.327 | 0.429 to 0.431 |
+| ss | 0.321 to 0.340 | 0.423 to 0.426 | 0.550 to 0.551 |
+| ff | 0.210 to 0.221 | 0.258 | 0.340 to 0.341 |
+| sf | 0.262 to 0.275 | 0.368 to 0.369 | 0.482 to 0.483 |
+| fs | 0.259 to 0.276 | 0.307 to 0.308 | 0.399 to 0.402 |
 
-At ss the first crossing is 0.345 ns at VCTRL = 0 V and 0.325 ns at VDD. The switch PMOS closes about 30 to 110 ps after the first OUT crossing. The burst bench, which holds the first crossing over bursts stopped at every phase, is not built yet.
+At ss the first crossing is 0.340 ns at VCTRL = 0 V and 0.321 ns at VDD. The switch PMOS closes about 30 to 110 ps after the first OUT crossing. The burst bench, which holds the first crossing over bursts stopped at every phase, is not built yet.
 
 ## Benches
 
@@ -203,9 +180,10 @@ At ss the first crossing is 0.345 ns at VCTRL = 0 V and 0.325 ns at VDD. The swi
 | tune | `benches/tune.sp` | EN rises at 100 ps; VCTRL from 0 V to VDD in equal steps of at most 0.3 V, one 6 ns transient each. f0 is taken over four periods after the first two rising crossings of `ring`, and only where at least seven rising crossings exist; a point with fewer is printed as stopped. Vpp of `ring` and the swing of OUT are maximum minus minimum over the last 2 ns. Figures: f0_max_ghz, f0_min_ghz, tuning_ratio, vpp_min_v, out_vpp_min_v |
 | off | `benches/off.sp` | EN low, DC sweep of VCTRL from 0 V to VDD in 50 mV steps. Figures: supply_na, the largest VDD current, and a_drop_mv, the largest drop of `a` below VDD |
 | release | `benches/release.sp` | EN rises at 100 ps, one 1.5 ns transient at each end of the tuning range. Prints the first OUT crossing and the switch release edges from EN (no row) |
+| predict | `bin/kerf predict` (a command) | the equations' frequency at both ends of the tuning range against ngspice on the extracted block, with the tune bench's measures. Figure: error_pct, the larger error of the two ends, for the stretch row prediction_error (`doc/sizing.md`) |
 
 OUT carries 100 fF in every bench. signoff supplies the models, the corner and the cell netlist. The off bench's a_drop_mv reaches the run through the stretch row `a_hold` of `signoff/uwb_ring.toml`, and the goal on `spec.a_hold` gates it. To see the per-point lines, run `signoff sim signoff/uwb_ring.toml tune --corner ss` and read `build/signoff/uwb_ring.sim.tune/spec/tune/ss/run.log`.
 
 The benches are checked in `tests/bench.test` on stand-in cells from `tests/cases/`. A stand-in ring of known frequency rising and falling with VCTRL gives the right highest and lowest f0 in both orders, a ring with six rising crossings gives no frequency and one with seven does, a point where the ring stops gives a swing near 0 V, VCTRL reaches 1.71 V in steps of at most 0.3 V, and a missing or broken cell gives no figures. The off bench is checked with stand-in currents and levels of `a` rising and falling with VCTRL, with `a` held at 1.5 V at two supplies, and with a cell that has no node `a`.
 
-The scripts under `perf/` run outside CI: `sweep.tcl` (size sweeps in their own copies), `loss.tcl` with `f0_ss.sp` (extraction loss by resistor group) and `start_spread.tcl` with `start_spread.sp` (start of seven bursts with and without the reset drain). Their own parsing and reduction are checked in `tests/sweep.test`, `tests/loss.test` and `tests/start_spread.test`, and `kerf paths` in `tests/paths.test`, whose resistances are compared with ngspice runs of the same resistor networks.
+The scripts under `perf/` run outside CI: `baseline.tcl` (Nelder-Mead against `kerf size`, `doc/sizing.md`), `sweep.tcl` (size sweeps in their own copies), `loss.tcl` with `f0_ss.sp` (extraction loss by resistor group) and `start_spread.tcl` with `start_spread.sp` (start of seven bursts with and without the reset drain). Their own parsing and reduction are checked in `tests/baseline.test`, `tests/sweep.test`, `tests/loss.test` and `tests/start_spread.test`, and `kerf paths` in `tests/paths.test`, whose resistances are compared with ngspice runs of the same resistor networks.

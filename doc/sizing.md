@@ -1,0 +1,124 @@
+# Sizing with kerf size
+
+`kerf size` sizes a ring variant from delay equations and then trims two scalars in a few ngspice transients on the schematic. The equations set every device ratio, and the refinement moves only the feedback fraction and the ring width scale. You run it through `make size`, which sizes the plain and inverter_pmos variants and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`. The schematic, the netlist and the layout of the block are built from that file, so the signed-off block is the tool's output.
+
+## Running it
+
+| command | what it does |
+| --- | --- |
+| `make characterise` | runs `bin/kerf characterise --corner all`, one ngspice process a corner, into `build/char/CORNER.tcl` |
+| `make size` | characterises, then runs `bin/kerf size` for plain and inverter_pmos and copies the winner's sizes to `designs/uwb_ring.sizes` |
+| `make size-winner` | the same for the winner alone (the build of the mobility_swap fault) |
+| `bin/kerf size VARIANT --refine 0` | the equation design alone, with no transient |
+| `bin/kerf loss --schematic RUN --extracted RUN --netlist FILE --design TEXT` | writes `designs/extraction_loss.tcl` from two runs of the tune bench |
+
+`kerf size` prints its targets, the equation design, one line a simulated point with the slack of every row and the running transient count, the feedback window and any warning. A sized design that misses a target is still written, with a warning, and the tool exits 0. A missing corner, a garbled limits, loss or cache file, or an ngspice failure ends it with a message and exit status 1. Each run of the binding points keeps its decks and logs under `build/size/VARIANT/`.
+
+## Characterisation
+
+`kerf characterise` loads `libs.tech/combined/sky130.lib.spice` once for a corner and measures one 2 um finger of nfet_01v8 and pfet_01v8 at L = 0.15 and 0.18 um, with the source and drain geometry that xschem writes. Corners come from `signoff/uwb_ring.limits.toml`. Every figure is per micron of width.
+
+| figure | how it is measured | nfet, L = 0.15 um, at ss | pfet, L = 0.15 um, at ss |
+| --- | --- | --- | --- |
+| `ieff` | mean of Id at (Vgs = VDD, Vds = VDD/2) and (Vgs = VDD/2, Vds = VDD) | 170 uA/um | 62.5 uA/um |
+| `ih` | Id at Vgs = VDD, Vds = VDD/2 | 309 uA/um | 111 uA/um |
+| `vth` | linear extrapolation at the largest gm, Vds = 50 mV | 0.70 V | 0.68 V |
+| `cg` | gate capacitance at 1 GHz, mean over Vgs = 0, VDD/2 and VDD, drain at VDD/2 | 1.12 fF/um | 0.93 fF/um |
+| `cgd` | gate-drain overlap capacitance, channel off | 0.24 fF/um | 0.08 fF/um |
+| `cd` | drain capacitance, channel off, drain at VDD/2 | 0.78 fF/um | 0.52 fF/um |
+| `mu` | effective mobility that gives `ieff` in the square law, 2 L ieff / (C_inv (VDD - Vth)^2) | 50.4 cm2/Vs | 19.5 cm2/Vs |
+
+The triode mobility (`mu_lin`, 121 and 35 cm2/Vs) is cached as well, for the record. Its ratio of 3.4 would make every PMOS wider than the drive currents need, so the equations use `mu`. The figures above are from `make size` on this commit (`build/char/ss.tcl`).
+
+Two tests tie the figures to ngspice. `tests/characterise.test` (char-run-tt-second-path) compares the cached `ih` of both devices at tt with a separate operating point of a 4 um device, within 3%. `tests/equations.test` (equations-inverter-hand, equations-inverter-ngspice) computes tp of a 2/5 um inverter into 20 fF at tt by hand from the cache (45.3 ps falling, 56.0 ps rising), takes the same figures from the equations, and runs that inverter in ngspice (34.1 ps falling, 36.6 ps rising). The bound there is a factor of 1.6, tight enough to catch a factor of 2 or swapped edges.
+
+## Equations
+
+The period is T = 6 tp, where tp is the mean of the three stage delays and each stage delay is the mean of its two edges, tp = C_node V / (2 I), with V the supply, or twice the excursion to mid-supply where the feedback shortens the swing. I is `ieff` times the pull-up width or the series pull-down width (stage 1 drives through `s1_n` and `s1_foot` in series). C_node sums, over every device terminal on the node:
+
+- gates, as C_in = C_gs + C_gd (1 + |A_v|), with the gain taken as the swing ratio of the stage that the gate drives;
+- drains and sources, at `cd`;
+- the feedback path, whose inner net moves with the node through its closed switch;
+- the wiring estimate, which is zero against the schematic and the mean extracted node capacitance in the predict bench.
+
+Every PMOS is sized at Wp/Wn = (mu_n/mu_p) (Lp/Ln), which is mu_n/mu_p at equal lengths and keeps the drive of a longer PMOS. The ring stages take the ss figures, which give 2.58. The buffer takes the ff figures, which give 2.86 for buffer stage 1, whose PMOS is at 0.18 um.
+
+With VCTRL at 0 V each feedback path has the conductance G_f of the feedback PMOS in series with its switch, each taken as 2 I / VDD (the switch at `ieff`, because it sees a moving node). At its peak a node is held off the rail by G_f / (G + G_f) of the supply through the path from its own input, because the next node is then crossing mid-supply. While it switches, its input path fights it with G_f VDD / 2 and the path to the next output helps it by as much, so the swing is what changes. With VCTRL at VDD the feedback PMOS are off and add only their capacitance.
+
+The design point has two scalars. The ring width scale is the NMOS width of stage 2, and stages 1 and 3 are sized to the same delay. The feedback fraction sets each feedback PMOS, and the switch PMOS with it, to that fraction of the width of the stage that it feeds. The switch NMOS, the reset device and the delay chain are fixed in the topology file.
+
+The buffer is sized at ff with VCTRL at 0 V, where OUT has the least time: each buffer stage must reach mid-supply within a quarter of the equations' period there, into 100 fF for stage 2 and into the Miller-loaded input of stage 2 for stage 1.
+
+The equations set the fraction where the worst tuning ratio of sf and ff meets its target, on the rising side of the ratio's peak. The scale moves f0 little, because the ring loads itself, so the equations set it where the capacitance of the last ring node, without the buffer, is four times the buffer's input capacitance.
+
+## Refinement
+
+The targets are the specification's limits scaled by the schematic-to-extracted ratio of each figure at each corner, from `designs/extraction_loss.tcl`, with a margin of 2% on f0_max and 1% on the tuning ratio. For f0_max that raises the limit by the extraction loss. For the OUT swing the extracted block swings more than the schematic, so its schematic target is lower than the limit (F4 in the design review table).
+
+| row | binding points | target on the schematic |
+| --- | --- | --- |
+| f0_max | ss, VCTRL = 0 V | 3.950 GHz |
+| tuning_ratio | sf and ff, VCTRL = 0 V and VDD | 1.156 (sf), 1.157 (ff) |
+| vpp_floor | fs, VCTRL = 0 V | 0.930 V |
+| out_swing | ff and fs, VCTRL = 0 V | 0.811 V (ff), 0.816 V (fs) |
+
+Every point simulates its binding points together (six transients for inverter_pmos, three for plain), one ngspice process a corner, with the tune bench's measures. The feedback fraction is refined first, against the tuning ratio, and the scale last, against f0_max, since a change of scale keeps the fraction and so the ratio. A row is accepted when its slack lies between 0 and 1.2% (tuning ratio) or 0 and 5% (f0_max). Each scalar takes at most three steps. A step takes the secant only between two measured points on either side of the aim. Otherwise it follows the equations' slope, because the ratio peaks with the feedback width and a secant across the peak or past the measured points can step to a negative width. A step is clamped to 25% of the equations' value and the clamp is reported as an equation error. The tool stops before a step that would take it past 40 transients, and writes the smallest measured point that meets every row.
+
+## Results
+
+The figures below come from `make size` on this commit, with the committed loss file. The baseline is `tclsh perf/baseline.tcl --jobs 2`, which ran `kerf size` and tcllib's Nelder-Mead on the same targets and benches, from a neutral start (scale 3 um, fraction 0.5, simplex step 30%), until the first point inside every band.
+
+| variant | equations: scale, fraction | equations' f0_max slack at ss | simulated slack at the equation point | refined: scale, fraction | transients | Nelder-Mead transients |
+| --- | --- | --- | --- | --- | --- | --- |
+| inverter_pmos | 5.590 um, 0.354 | -1.0% | f0_max +2.9%, tuning ratio +2.4% | 4.192 um, 0.278 | 24 | 90 |
+| plain | 12.032 um | +17.5% | f0_max +16.0% | 9.024 um | 6 | not run |
+
+For inverter_pmos, the fraction took two steps (0.302, then 0.278, tuning ratio +0.6%), and one scale step took f0_max from +5.3% to +1.8%. That step asked for 2.06 um and was clamped at 4.192 um, which `kerf size` reports as an equation error. The design met every row at the clamped point. The feedback window printed at the equations' scale runs from under 0.278 (tuning ratio) to over 0.354 (f0_max), the two ends that the three measured fractions did not bracket, with the switch PMOS equal to the feedback PMOS and the switch NMOS at 0.5 um. The chosen point has slacks of +1.8% (f0_max at ss), +0.9% (tuning ratio at sf), +66.5% (Vpp at fs) and +68.8% (OUT swing at fs).
+
+Nelder-Mead reached a point inside every band (scale 4.638 um, fraction 0.254) at its 15th evaluation, with one more point refused for a negative fraction without a simulation. Its start was 9.2% short of f0_max at ss.
+
+The plain ring has no tuning, so it is sized against f0_max, Vpp and OUT swing alone and cannot meet the tuning ratio. Its scale step asked to shrink the ring by more than the band twice and was clamped at 9.024 um. The Nelder-Mead baseline was run for inverter_pmos only.
+
+## The signed-off block
+
+`signoff run signoff/uwb_ring.toml` on the block built from these sizes gives the figures below on the RC-extracted layout. The hand sizes are those of the block before this work, from the run in the block's user guide.
+
+| row | limit | hand sizes | kerf size |
+| --- | --- | --- | --- |
+| f0_max, worst (ss) | at least 3.1 GHz | 3.31 GHz | 3.22 GHz |
+| tuning_ratio, worst (sf) | at least 1.15 | 1.183 | 1.173 |
+| vpp_floor, worst (ss) | at least 0.9 V | 1.43 V | 1.45 V |
+| out_swing, worst (ss) | at least 0.9 V | 1.33 V | 1.49 V |
+| off_current_tt | at most 100 nA | 2.0 nA | 2.3 nA |
+| off_current_ff_hot | at most 1000 nA | 397 nA | 442 nA |
+| ring_area (stretch) | at most 400 um2 | 360 um2 | 316 um2 |
+| prediction_error (stretch) | at most 15% | not measured | 9.7% (fs) |
+
+The mobility_swap fault (`tests/faults/mobility_swap.patch`) exchanges mu_n and mu_p in the width-ratio equation. Its build sizes the winner again, so every ring and buffer PMOS comes out narrower than its NMOS. In the same run the swapped ring gave 2.0 GHz at ff and too few crossings to measure at ss, and signoff counted the fault as caught by the f0_max row.
+
+## Prediction error
+
+The `predict` bench runs `bin/kerf predict` at each corner on the extracted netlist. It computes the equations' frequency at both ends of the tuning range with the wiring estimate of the loss file (8.0 fF a node) and runs both ends in ngspice with the tune bench's measures. The error is the larger of the two. At ss with VCTRL at 0 V the bench's ngspice figure is 3.2183 GHz, and the tune bench in the same run gives 3.2183 GHz.
+
+| corner | VCTRL = 0 V: equations / ngspice (GHz) | VCTRL = VDD: equations / ngspice (GHz) | error |
+| --- | --- | --- | --- |
+| tt | 4.166 / 4.004 | 3.511 / 3.322 | 5.7% |
+| ss | 3.328 / 3.218 | 2.774 / 2.657 | 4.4% |
+| ff | 5.080 / 4.909 | 4.299 / 4.083 | 5.3% |
+| sf | 3.830 / 3.855 | 3.296 / 3.288 | 0.6% |
+| fs | 4.410 / 4.095 | 3.643 / 3.322 | 9.7% |
+
+The equations carry no wire or contact resistance, which cost 16.8% of f0_max at ss on the hand-sized block (the block's user guide), so they read high against the extracted block. Against the schematic they read low (f0_max at ss by 3.8% at the equation point above). The two errors partly cancel, so the prediction is closer to the extracted block than either error alone.
+
+## Extraction loss
+
+The loss file records a schematic and an extracted run of the tune bench on one design. It was made in passes. The first sizing used the loss of the hand sizes (20.6% of f0_max at ss), and each later sizing used the loss of the block that the one before it gave (19.7%, 19.9% and 19.9%). The committed loss was measured on the third sized block (scale 4.191 um, fraction 0.278) with `signoff run` and `signoff sim signoff/uwb_ring.toml tune off --schematic`. `make size` with it gives the committed sizes, which differ from that block's only in `fb2` and `sw2_p` (4.18 um against 4.2 um).
+
+To measure the loss of a new design, run `signoff run signoff/uwb_ring.toml` and `signoff sim signoff/uwb_ring.toml tune --schematic --out build/signoff/tune_sch`, copy `build/signoff/uwb_ring/spec` and `build/signoff/uwb_ring/netlists/uwb_ring.spice` aside, run `bin/kerf loss` on the two runs and the netlist, and then `make size` again. CI never writes the loss.
+
+## Limits of the equations
+
+- The scale is a weak lever. A 25% scale step moved f0_max at ss by 3.5% on the schematic, so a scale step of more than a few percent of f0 is clamped and reported as an equation error (F5).
+- On the hand sizes, the equations gave f0 at VCTRL = VDD from 0.3% over to 10% under the schematic over the five corners, most under at sf, and the rise of the tuning ratio above 1 from 13% to 25% under it.
+- The equations do not predict the OUT swing. It is checked in the refinement only.
+- The size step does not check the off current at ff 85 C. signoff's off_current_ff_hot row does.
