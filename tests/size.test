@@ -345,6 +345,20 @@ test size-command-unknown-variant {kerf size of an unknown variant exits 1 namin
     list $status [string trim $errors] [file exists [file join $work nosuch.sizes]]
 } -match glob -result {1 {kerf size: topology file */variants/nosuch.tcl: not found} 0}
 
+test size-command-ngspice-failure {kerf size ends with exit 1 when ngspice can't load the kit} -setup {
+    set saved_root [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) [file join $work nokit_root]
+} -body {
+    puts "   running kerf size inverter_pmos with no kit under PDK_ROOT"
+    set out [file join $work no_kit.sizes]
+    lassign [run_kerf size inverter_pmos --refine 0 --char [file join $work no_kit_char] \
+        --work [file join $work no_kit_run] --out $out] status output errors
+    list $status [string match "kerf size: *" [string trim $errors]] [file exists $out]
+} -cleanup {
+    unset ::env(PDK_ROOT)
+    array set ::env $saved_root
+} -result {1 1 0}
+
 test size-command-missing-corner {kerf size with a loss file without fs exits 1 and writes nothing} -body {
     puts "   running kerf size inverter_pmos with a loss file missing fs"
     set out [file join $work missing_corner.sizes]
