@@ -10,12 +10,15 @@ namespace eval kerf::run {
 }
 
 # Run a command in a folder, logging its output, then call back with its status
+# The child gets an open pipe as its stdin, held until it exits. ngspice
+# reads stdin in a thread of its own, which spins on the end of file of
+# /dev/null and doubles the run time on a two-core machine.
 proc kerf::run::launch {folder command log callback} {
     set log_channel [open $log w]
     set here [pwd]
     set ::env(OMP_NUM_THREADS) 1
     cd $folder
-    set failed [catch {open |[list {*}$command 2>@1] r} pipe]
+    set failed [catch {open |[list {*}$command 2>@1] r+} pipe]
     cd $here
     if {$failed} {
         puts $log_channel $pipe
