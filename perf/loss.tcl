@@ -66,7 +66,6 @@ if {![file readable $deck_path]} {
 if {[auto_execok ngspice] eq {}} {
     fail "ngspice: not found"
 }
-set ::env(OMP_NUM_THREADS) 1
 
 # Short each group in its own copy of the extracted netlist
 # A group with no resistors is kept as a failed row, so the others still run.

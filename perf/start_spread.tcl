@@ -346,8 +346,7 @@ proc start_spread::main {arguments} {
         exit 1
     }}}
 
-    # Run them, at most two at once and one thread each
-    set ::env(OMP_NUM_THREADS) 1
+    # Run them, at most two at once
     set running 0
     set begin [clock milliseconds]
     say "start_spread: [llength $queue] runs of [relative $netlist], $jobs at once, folder [relative $folder]"

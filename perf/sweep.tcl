@@ -79,8 +79,6 @@ if {$by_factor} {
     }
 }
 
-set ::env(OMP_NUM_THREADS) 1
-
 # Read the base sizes once, so a later edit of the file reaches no point
 set base_path [file normalize [dict get $options base]]
 if {[catch {

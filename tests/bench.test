@@ -16,7 +16,7 @@ proc run_bench {bench cell {supply 1.8}} {
     close $channel
 
     puts "   running $bench on [expr {$cell eq {} ? {no cell} : $cell}] at $supply V"
-    catch {exec ngspice -b $deck 2>@1} log
+    lassign [ngspice_run $deck] failed log
     file delete -force $directory
 
     set figures {}

@@ -30,11 +30,7 @@ proc run_ngspice {directory name text} {
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $directory
-    set failed [catch {exec ngspice -b $name.sp 2>@1} log]
-    cd $here
+    lassign [ngspice_run $deck] failed log
     set channel [open [file join $directory $name.log] w]
     puts $channel $log
     close $channel

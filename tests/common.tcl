@@ -7,6 +7,7 @@ configure -verbose {pass skip error body}
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require kerf::sizes
+package require kerf::run
 
 # Path of a hand-written case
 proc case {name} {
@@ -48,4 +49,16 @@ proc run_kerf {args} {
     set errors [slurp $errors_path]
     file delete $errors_path
     return [list $status $output $errors]
+}
+
+# Run ngspice on a deck in its own folder, on one thread
+# Gives 1 and the output when ngspice exits non-zero, else 0 and the output.
+proc ngspice_run {deck} {
+    set folder [file dirname $deck]
+    kerf::run::single_thread $folder
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b [file tail $deck] 2>@1} output]
+    cd $here
+    return [list $failed $output]
 }

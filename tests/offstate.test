@@ -49,8 +49,7 @@ proc run_burst_stop {cell {models 1}} {
     close $channel
 
     puts "   running burst_stop on [file tail $cell]"
-    set ::env(OMP_NUM_THREADS) 1
-    set failed [catch {exec ngspice -b $deck 2>@1} log]
+    lassign [ngspice_run $deck] failed log
     set channel [open [file join $directory burst_stop.log] w]
     puts $channel $log
     close $channel

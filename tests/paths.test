@@ -26,8 +26,10 @@ proc round {values} {
 
 # Run an ngspice deck and give the voltage of one node
 proc ngspice_voltage {deck node} {
-    set ::env(OMP_NUM_THREADS) 1
-    set output [exec ngspice -b $deck 2>@1]
+    lassign [ngspice_run $deck] failed output
+    if {$failed} {
+        error "ngspice failed on $deck:\n$output"
+    }
     if {![regexp -nocase "\\mv\\($node\\)\\s*=\\s*(\\S+)" $output -> voltage]} {
         error "ngspice gave no v($node) in:\n$output"
     }

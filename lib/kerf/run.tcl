@@ -10,13 +10,15 @@ namespace eval kerf::run {
 }
 
 # Run a command in a folder, logging its output, then call back with its status
-# The child gets an open pipe as its stdin, held until it exits. ngspice
-# reads stdin in a thread of its own, which spins on the end of file of
-# /dev/null and doubles the run time on a two-core machine.
+# The child gets an open pipe as its stdin, held until it exits: with
+# /dev/null as its stdin, a two-thread ngspice run took twice as long on
+# one core.
 proc kerf::run::launch {folder command log callback} {
+    if {[lindex $command 0] eq "ngspice"} {
+        single_thread $folder
+    }
     set log_channel [open $log w]
     set here [pwd]
-    set ::env(OMP_NUM_THREADS) 1
     cd $folder
     set failed [catch {open |[list {*}$command 2>@1] r+} pipe]
     cd $here
@@ -52,6 +54,14 @@ proc kerf::run::drain {pipe log_channel callback} {
 
     # Call back from the global namespace, where the caller named it
     uplevel #0 [list {*}$callback $status]
+}
+
+# Keep ngspice runs in a folder to one thread
+# ngspice starts two OpenMP threads unless its .spiceinit says otherwise,
+# and OMP_NUM_THREADS does not change that. On a two-core machine two runs
+# then spin against each other and take several times as long.
+proc kerf::run::single_thread {folder} {
+    spill [file join $folder .spiceinit] "* one thread a run\nset num_threads=1\n"
 }
 
 # Failure text of a command that launch ran, empty when it exited 0
