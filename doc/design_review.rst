@@ -21,7 +21,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - inverter_pmos sized at tt alone misses the tuning ratio at sf and ff or the Vpp floor at fs, because the feedback width window is narrow.
      - high
      - The refine step of ``kerf size`` simulates the binding points together at every step (f0_max at ss, the tuning ratio at sf and ff at both ends of the range, the Vpp floor at fs and the OUT swing at ff and fs with VCTRL at 0 V), and moves the feedback fraction against the worst tuning ratio of sf and ff. The switch PMOS is sized with the feedback PMOS, as part of the feedback size.
-     - ``tests/size.test``: size-slacks-sf-worse, size-slacks-ff-worse, size-refine-linear, size-refine-three-steps, size-refine-budget. Rows tuning_ratio and vpp_floor on the extracted block (1.177 and 1.45 V at worst, figures in the sizing report).
+     - ``tests/size.test``: size-slacks-sf-worse, size-slacks-ff-worse, size-refine-linear, size-refine-three-steps, size-refine-budget. Rows tuning_ratio and vpp_floor on the extracted block (1.173 and 1.45 V at worst, figures in the sizing report).
    * - DR3
      - The planted mobility swap changes ``designs/inverter_pmos.sizes`` while the layout reads a hand-written ``designs/uwb_ring.sizes``, so the fault never reaches the block.
      - high
@@ -115,7 +115,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - F5
      - The ring loads itself, so its width scale barely moves f0: with the scale solved from the f0_max target, the equations asked for a 16 um stage-2 NMOS, and on the schematic a 25% scale step moved f0_max at ss by 3.5%.
      - medium
-     - The equations set the scale from the buffer load (the last ring node carries four times the buffer input) and the refine step trims it within the 25% band. A scale step that asks for more is clamped and reported as an equation error, as the committed sizing reports once.
+     - The equations take the least scale that meets f0_max in their own figures, bounded by the buffer load (the last ring node carries four times the buffer input), and the refine step trims it within the 25% band. A scale step that asks for more is clamped and reported as an equation error, as the committed sizing of inverter_pmos reports once.
      - ``kerf size`` output in the sizing report. ``tests/size.test``: size-next-over-band, size-next-under-band.
    * - F6
      - The first equations read 9 to 18% low at VCTRL = VDD on the hand sizes, with the gate-drain capacitance at its triode value in the Miller term, and sized buffer stage 1 at mu_n/mu_p with a 0.18 um PMOS, which left 0.65 V of OUT swing at ff on the schematic.

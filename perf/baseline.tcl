@@ -31,7 +31,7 @@ package require kerf::characterise
 package require kerf::size
 package require math::optimize
 set ::script_name baseline
-set ::usage "usage: tclsh perf/baseline.tcl ?--jobs 2? ?--cap 80?"
+set ::usage "usage: tclsh perf/baseline.tcl ?--variant inverter_pmos? ?--jobs 2? ?--cap 80?"
 source [file join $::root perf common.tcl]
 
 # Accepted slack band of a row, with an empty upper edge for none
@@ -78,7 +78,7 @@ proc baseline::refusal {scale fraction} {
     if {$scale < $least_scale} {
         return [format "scale under %g um" $least_scale]
     }
-    if {$fraction < $least_fraction} {
+    if {$fraction ne {} && $fraction < $least_fraction} {
         return [format "fraction under %g" $least_fraction]
     }
     return {}
@@ -158,8 +158,9 @@ proc baseline::kerf_result {text} {
 
 # Penalty of one point for the optimiser
 # The run stops by raising BASELINE MET or BASELINE CAP, because nelderMead
-# has no way to end from inside its objective.
-proc baseline::objective {scale fraction} {
+# has no way to end from inside its objective. A variant without feedback
+# has the scale alone, and its fraction stays 0.
+proc baseline::objective {scale {fraction {}}} {
     variable context
     variable evaluations
     variable transients
@@ -175,6 +176,9 @@ proc baseline::objective {scale fraction} {
     }
 
     # Size and simulate the binding points
+    if {$fraction eq {}} {
+        set fraction 0.0
+    }
     set number [expr {[llength $evaluations] + 1}]
     dict with context {
         set widths [lindex [kerf::size::predict $topology $chars $scale $fraction] 0]
@@ -200,7 +204,7 @@ proc baseline::objective {scale fraction} {
 
 # Read the arguments into a dict of options, or exit with the usage
 proc baseline::options {arguments} {
-    set options [dict create jobs 2 cap 80]
+    set options [dict create jobs 2 cap 80 variant inverter_pmos]
     if {[llength $arguments] % 2} {
         usage
     }
@@ -217,6 +221,9 @@ proc baseline::options {arguments} {
     set cap [dict get $options cap]
     if {![string is integer -strict $cap] || $cap < 1} {
         fail "--cap $cap is not a whole number of at least 1"
+    }
+    if {[catch {kerf::sizes::check_name [dict get $options variant] variant} message]} {
+        fail $message
     }
     return $options
 }
@@ -310,12 +317,13 @@ proc baseline::main {arguments} {
     variable refused
     variable cap
 
+    variable variant
     set options [options $arguments]
     set jobs [dict get $options jobs]
     set cap [dict get $options cap]
-    set scratch [file join $root build baseline]
+    set variant [dict get $options variant]
+    set scratch [file join $root build baseline $variant]
     set folder [file join $scratch nelder_mead]
-    set ::env(OMP_NUM_THREADS) 1
 
     # Stop on an error inside a callback, which would otherwise leave vwait waiting
     interp bgerror {} {apply {{message options} {
@@ -336,14 +344,18 @@ proc baseline::main {arguments} {
         fail $kerf
     }
 
-    # Run Nelder-Mead from the neutral point
-    set steps [lmap value $start {expr {$step * $value}}]
+    # Run Nelder-Mead from the neutral point, over the scale alone without feedback
+    set origin $start
+    if {![dict exists $context topology feedback]} {
+        set origin [lrange $start 0 0]
+    }
+    set steps [lmap value $origin {expr {$step * $value}}]
     say [format "nelder-mead: start scale %.3f um, fraction %.3f, simplex step %.0f%%, cap %d evaluations, %d jobs" \
-        {*}$start [expr {$step * 100}] $cap $jobs]
+        [lindex $origin 0] [expr {[llength $origin] > 1 ? [lindex $origin 1] : 0.0}] [expr {$step * 100}] $cap $jobs]
     set evaluations {}
     set transients 0
     set refused 0
-    if {[catch {math::optimize::nelderMead ::baseline::objective $start \
+    if {[catch {math::optimize::nelderMead ::baseline::objective $origin \
             -scale $steps -maxiter [expr {20 * $cap}]} result options]} {
         switch -- [dict get $options -errorcode] {
             {BASELINE MET} {set stop "stopped at the first evaluation that meets every band"}

@@ -87,6 +87,10 @@ test refusal-fraction {fraction just under 0.02 is refused} -body {
     baseline::refusal 3.0 0.0199
 } -result {fraction under 0.02}
 
+test refusal-no-feedback {without feedback only the scale is refused} -body {
+    list [baseline::refusal 3.0 {}] [baseline::refusal 0.49 {}]
+} -result {{} {scale under 0.5 um}}
+
 test objective-refused {a refused point gives the large penalty and no evaluation} -body {
     set baseline::evaluations {}
     list [baseline::objective 0.4 0.5] [llength $baseline::evaluations]

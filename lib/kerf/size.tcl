@@ -274,6 +274,17 @@ proc kerf::size::bisect {function low high} {
     return [expr {($low + $high) / 2.0}]
 }
 
+# Zero of an increasing function between two values, or the nearer end
+proc kerf::size::solve {function low high} {
+    if {[{*}$function $high] < 0.0} {
+        return $high
+    }
+    if {[{*}$function $low] >= 0.0} {
+        return $low
+    }
+    return [bisect $function $low $high]
+}
+
 # Share of the buffer input in the capacitance of the node that feeds it
 proc kerf::size::buffer_share {topology chars scale fraction} {
     set slow [dict get $chars ss]
@@ -293,10 +304,12 @@ proc kerf::size::buffer_share {topology chars scale fraction} {
     return [expr {$buffer / $total}]
 }
 
-# Equation design: the fraction for the tuning ratio, the scale for the buffer
-# The scale moves f0 little, because the ring loads itself, so the equations
-# set it where the ring's last node is fanout times the buffer input; the
-# refinement then trims the scale against f0_max.
+# Equation design: the fraction for the tuning ratio, then the scale
+# The scale is the least one at which the equations meet f0_max, but no more
+# than where the ring's last node is fanout times the buffer input: the ring
+# loads itself, so f0 rises slowly with the scale, and a small error in the
+# equations would otherwise ask for a very wide ring. The refinement then
+# trims the scale against f0_max.
 proc kerf::size::design {topology chars targets} {
     variable fanout
     set feedback [dict exists $topology feedback]
@@ -328,21 +341,19 @@ proc kerf::size::design {topology chars targets} {
             }
         }
 
-        set function [list apply {{topology chars share fraction scale} {
+        set loading [solve [list apply {{topology chars share fraction scale} {
             expr {$share - [kerf::size::buffer_share $topology $chars $scale $fraction]}
-        }} $topology $chars $share $fraction]
-        if {[{*}$function $most_scale] < 0.0} {
-            set scale $most_scale
-            lappend notes "the buffer input stays over its share up to scale $most_scale um"
-        } elseif {[{*}$function $least_scale] >= 0.0} {
-            set scale $least_scale
-        } else {
-            set scale [bisect $function $least_scale $most_scale]
-        }
+        }} $topology $chars $share $fraction] $least_scale $most_scale]
+        set speed [solve [list apply {{topology chars targets fraction scale} {
+            kerf::size::equation_slack $topology $chars $targets f0_max $scale $fraction
+        }} $topology $chars $targets $fraction] $least_scale $most_scale]
+        set scale [expr {min($loading, $speed)}]
     }
     if {[dict exists $targets f0_max]} {
+        # The bisection leaves the scale within a hair of the target, so only
+        # a shortfall of 0.1% or more is reported
         set slack [equation_slack $topology $chars $targets f0_max $scale $fraction]
-        if {$slack < 0.0} {
+        if {$slack <= -0.001} {
             lappend notes [format "the equations put f0_max %.1f%% under its target" [expr {-$slack * 100}]]
         }
     }

@@ -49,7 +49,7 @@ The design point has two scalars. The ring width scale is the NMOS width of stag
 
 The buffer is sized at ff with VCTRL at 0 V, where OUT has the least time: each buffer stage must reach mid-supply within a quarter of the equations' period there, into 100 fF for stage 2 and into the Miller-loaded input of stage 2 for stage 1.
 
-The equations set the fraction where the worst tuning ratio of sf and ff meets its target, on the rising side of the ratio's peak. The scale moves f0 little, because the ring loads itself, so the equations set it where the capacitance of the last ring node, without the buffer, is four times the buffer's input capacitance.
+The equations set the fraction where the worst tuning ratio of sf and ff meets its target, on the rising side of the ratio's peak. They set the scale to the least one at which they meet f0_max at ss, but to no more than where the capacitance of the last ring node, without the buffer, is four times the buffer's input capacitance. The ring loads itself, so f0 rises slowly with the scale, and without that bound an equation error of a few percent asks for a very wide ring: solved from f0_max alone, the first equations asked for a 16 um stage-2 NMOS (F5 in the design review table). The plain ring's scale comes from f0_max and that of inverter_pmos from the bound.
 
 ## Refinement
 
@@ -70,14 +70,14 @@ The figures below come from `make size` on this commit, with the committed loss 
 
 | variant | equations: scale, fraction | equations' f0_max slack at ss | simulated slack at the equation point | refined: scale, fraction | transients | Nelder-Mead transients |
 | --- | --- | --- | --- | --- | --- | --- |
-| inverter_pmos | 5.590 um, 0.354 | -1.0% | f0_max +2.9%, tuning ratio +2.4% | 4.192 um, 0.278 | 24 | 90 |
-| plain | 12.032 um | +17.5% | f0_max +16.0% | 9.024 um | 6 | not run |
+| inverter_pmos | 5.576 um, 0.356 | -1.0% | f0_max +2.8%, tuning ratio +2.5% | 4.182 um, 0.279 | 24 | 90 |
+| plain | 2.934 um | 0.0% | f0_max +0.2% | 2.934 um | 3 | 3 |
 
-For inverter_pmos, the fraction took two steps (0.302, then 0.278, tuning ratio +0.6%), and one scale step took f0_max from +5.3% to +1.8%. That step asked for 2.06 um and was clamped at 4.192 um, which `kerf size` reports as an equation error. The design met every row at the clamped point. The feedback window printed at the equations' scale runs from under 0.278 (tuning ratio) to over 0.354 (f0_max), the two ends that the three measured fractions did not bracket, with the switch PMOS equal to the feedback PMOS and the switch NMOS at 0.5 um. The chosen point has slacks of +1.8% (f0_max at ss), +0.9% (tuning ratio at sf), +66.5% (Vpp at fs) and +68.8% (OUT swing at fs).
+For inverter_pmos, the fraction took two steps (0.303, then 0.279, tuning ratio +0.6%), and one scale step took f0_max from +5.3% to +1.8%. That step asked for 2.11 um and was clamped at 4.182 um, which `kerf size` reports as an equation error. The design met every row at the clamped point. The feedback window printed at the equations' scale runs from under 0.279 (tuning ratio) to over 0.356 (f0_max), the two ends that the three measured fractions did not bracket, with the switch PMOS equal to the feedback PMOS and the switch NMOS at 0.5 um. The chosen point has slacks of +1.8% (f0_max at ss), +1.0% (tuning ratio at sf), +66.6% (Vpp at fs) and +69.1% (OUT swing at fs).
 
 Nelder-Mead reached a point inside every band (scale 4.638 um, fraction 0.254) at its 15th evaluation, with one more point refused for a negative fraction without a simulation. Its start was 9.2% short of f0_max at ss.
 
-The plain ring has no tuning, so it is sized against f0_max, Vpp and OUT swing alone and cannot meet the tuning ratio. Its scale step asked to shrink the ring by more than the band twice and was clamped at 9.024 um. The Nelder-Mead baseline was run for inverter_pmos only.
+The plain ring has no tuning, so it is sized against f0_max, Vpp and OUT swing alone and cannot meet the tuning ratio. Its equation point met every row at once (f0_max +0.2% at ss), so it took no step. For plain, Nelder-Mead has the scale alone (`tclsh perf/baseline.tcl --variant plain --jobs 2`), and its neutral start of 3 um met every band at its first evaluation (f0_max +0.7%), so the two methods tie there.
 
 ## The signed-off block
 
@@ -92,27 +92,27 @@ The plain ring has no tuning, so it is sized against f0_max, Vpp and OUT swing a
 | off_current_tt | at most 100 nA | 2.0 nA | 2.3 nA |
 | off_current_ff_hot | at most 1000 nA | 397 nA | 442 nA |
 | ring_area (stretch) | at most 400 um2 | 360 um2 | 316 um2 |
-| prediction_error (stretch) | at most 15% | not measured | 9.7% (fs) |
+| prediction_error (stretch) | at most 15% | not measured | 9.6% (fs) |
 
 The mobility_swap fault (`tests/faults/mobility_swap.patch`) exchanges mu_n and mu_p in the width-ratio equation. Its build sizes the winner again, so every ring and buffer PMOS comes out narrower than its NMOS. In the same run the swapped ring gave 2.0 GHz at ff and too few crossings to measure at ss, and signoff counted the fault as caught by the f0_max row.
 
 ## Prediction error
 
-The `predict` bench runs `bin/kerf predict` at each corner on the extracted netlist. It computes the equations' frequency at both ends of the tuning range with the wiring estimate of the loss file (8.0 fF a node) and runs both ends in ngspice with the tune bench's measures. The error is the larger of the two. At ss with VCTRL at 0 V the bench's ngspice figure is 3.2183 GHz, and the tune bench in the same run gives 3.2183 GHz.
+The `predict` bench runs `bin/kerf predict` at each corner on the extracted netlist. It computes the equations' frequency at both ends of the tuning range with the wiring estimate of the loss file (8.0 fF a node) and runs both ends in ngspice with the tune bench's measures. The error is the larger of the two. At ss with VCTRL at 0 V the bench's ngspice figure is 3.2192 GHz, and the tune bench in the same run gives 3.2180 GHz. The two decks measure alike, and the bench runs ngspice on one thread where signoff's own runs use two, which moves the last digits.
 
 | corner | VCTRL = 0 V: equations / ngspice (GHz) | VCTRL = VDD: equations / ngspice (GHz) | error |
 | --- | --- | --- | --- |
-| tt | 4.166 / 4.004 | 3.511 / 3.322 | 5.7% |
-| ss | 3.328 / 3.218 | 2.774 / 2.657 | 4.4% |
-| ff | 5.080 / 4.909 | 4.299 / 4.083 | 5.3% |
-| sf | 3.830 / 3.855 | 3.296 / 3.288 | 0.6% |
-| fs | 4.410 / 4.095 | 3.643 / 3.322 | 9.7% |
+| tt | 4.164 / 4.004 | 3.508 / 3.321 | 5.6% |
+| ss | 3.327 / 3.219 | 2.772 / 2.656 | 4.4% |
+| ff | 5.077 / 4.890 | 4.296 / 4.088 | 5.1% |
+| sf | 3.828 / 3.854 | 3.293 / 3.287 | 0.7% |
+| fs | 4.409 / 4.095 | 3.640 / 3.321 | 9.6% |
 
 The equations carry no wire or contact resistance, which cost 16.8% of f0_max at ss on the hand-sized block (the block's user guide), so they read high against the extracted block. Against the schematic they read low (f0_max at ss by 3.8% at the equation point above). The two errors partly cancel, so the prediction is closer to the extracted block than either error alone.
 
 ## Extraction loss
 
-The loss file records a schematic and an extracted run of the tune bench on one design. It was made in passes. The first sizing used the loss of the hand sizes (20.6% of f0_max at ss), and each later sizing used the loss of the block that the one before it gave (19.7%, 19.9% and 19.9%). The committed loss was measured on the third sized block (scale 4.191 um, fraction 0.278) with `signoff run` and `signoff sim signoff/uwb_ring.toml tune off --schematic`. `make size` with it gives the committed sizes, which differ from that block's only in `fb2` and `sw2_p` (4.18 um against 4.2 um).
+The loss file records a schematic and an extracted run of the tune bench on one design. It was made in passes. The first sizing used the loss of the hand sizes (20.6% of f0_max at ss), and each later sizing used the loss of the block that the one before it gave (19.7%, 19.9% and 19.9%). The committed loss was measured on the third sized block (scale 4.191 um, fraction 0.278) with `signoff run` and `signoff sim signoff/uwb_ring.toml tune off --schematic`. `make size` with it gives the committed sizes, which differ from that block's by under 1% in every width, partly because the equations now also bound the scale by f0_max (see Equations).
 
 To measure the loss of a new design, run `signoff run signoff/uwb_ring.toml` and `signoff sim signoff/uwb_ring.toml tune --schematic --out build/signoff/tune_sch`, copy `build/signoff/uwb_ring/spec` and `build/signoff/uwb_ring/netlists/uwb_ring.spice` aside, run `bin/kerf loss` on the two runs and the netlist, and then `make size` again. CI never writes the loss.
 

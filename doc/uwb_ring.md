@@ -24,15 +24,15 @@ The topology is in `variants/inverter_pmos.tcl` and the sizes in `designs/uwb_ri
 
 ## Sizes
 
-The sizes below are the committed `designs/uwb_ring.sizes`, written by `kerf size inverter_pmos` (ring width scale 4.192 um, feedback fraction 0.278). Widths are totals over the fingers. `doc/sizing.md` gives the equations and the refinement that chose them.
+The sizes below are the committed `designs/uwb_ring.sizes`, written by `kerf size inverter_pmos` (ring width scale 4.182 um, feedback fraction 0.279). Widths are totals over the fingers. `doc/sizing.md` gives the equations and the refinement that chose them.
 
 | devices | W (um) | L (um) | fingers |
 | --- | --- | --- | --- |
-| stage 1 PMOS (`s1_p`) | 9.04 | 0.15 | 4 |
-| stage 1 NMOS, footer (`s1_n`, `s1_foot`) | 5.25, 10.5 | 0.15 | 3, 5 |
+| stage 1 PMOS (`s1_p`) | 9 | 0.15 | 4 |
+| stage 1 NMOS, footer (`s1_n`, `s1_foot`) | 5.22, 10.45 | 0.15 | 3, 5 |
 | stage 2 (`s2_p`, `s2_n`) | 10.85, 4.2 | 0.15 | 5, 2 |
-| stage 3 (`s3_p`, `s3_n`) | 14.28, 5.52 | 0.15 | 6, 3 |
-| feedback PMOS (`fb1`, `fb2`, `fb3`) | 3.48, 4.18, 5.52 | 0.18 | 2, 2, 3 |
+| stage 3 (`s3_p`, `s3_n`) | 14.22, 5.52 | 0.15 | 6, 3 |
+| feedback PMOS (`fb1`, `fb2`, `fb3`) | 3.48, 4.18, 5.49 | 0.18 | 2, 2, 3 |
 | switch PMOS (`sw1_p`, `sw2_p`, `sw3_p`) | as the feedback PMOS | 0.18 | as the feedback PMOS |
 | switch NMOS (`sw1_n` to `sw3_n`) | 0.5 | 0.15 | 1 |
 | reset PMOS (`reset`) | 0.5 | 0.15 | 1 |
@@ -42,7 +42,7 @@ The sizes below are the committed `designs/uwb_ring.sizes`, written by `kerf siz
 | delay stage 3 (`dly3_p`, `dly3_n`), drives the switch PMOS gates | 4, 2 | 0.18, 0.15 | 2, 1 |
 | delay stage 4 (`dly4_p`, `dly4_n`) | 1, 0.5 | 0.18, 0.15 | 1 |
 
-Every PMOS is mu_n/mu_p times its NMOS at equal length, scaled by the length ratio for buffer stage 1, so the ring stages are at 2.58 and buffer stage 1 at 2.86, which centres its threshold in the reduced ring swing at VCTRL = 0 V. Stage 1 drives through its series stack, whose footer is twice the width of `s1_n`. Each feedback PMOS and its switch PMOS are 0.278 of the width of the stage that they feed. The switch NMOS stays at 0.5 um: the feedback PMOS conducts only near the top of the swing, where the switch PMOS conducts too, so a wide switch NMOS adds capacitance to the ring nodes and little conductance. The reset device, the switch NMOS and the delay chain are fixed in the topology file.
+Every PMOS is mu_n/mu_p times its NMOS at equal length, scaled by the length ratio for buffer stage 1, so the ring stages are at 2.58 and buffer stage 1 at 2.86, which centres its threshold in the reduced ring swing at VCTRL = 0 V. Stage 1 drives through its series stack, whose footer is twice the width of `s1_n` to the finger grid. Each feedback PMOS and its switch PMOS are 0.279 of the width of the stage that they feed. The switch NMOS stays at 0.5 um: the feedback PMOS conducts only near the top of the swing, where the switch PMOS conducts too, so a wide switch NMOS adds capacitance to the ring nodes and little conductance. The reset device, the switch NMOS and the delay chain are fixed in the topology file.
 
 Before `kerf size` wrote the file the sizes were written by hand, and the runs under "Extraction loss and f0_max" were made on those hand sizes. The hand calculation of the first block is replaced by the equations of `kerf size`, which `doc/sizing.md` compares with ngspice.
 
@@ -53,10 +53,10 @@ The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extra
 | corner | f0_max (GHz) schematic / extracted | tuning ratio schematic / extracted | ring Vpp min (V) schematic / extracted | OUT swing min (V) schematic / extracted |
 | --- | --- | --- | --- | --- |
 | tt | 5.16 / 4.00 | 1.201 / 1.207 | 1.57 / 1.53 | 1.37 / 1.55 |
-| ss | 4.02 / 3.22 | 1.206 / 1.213 | 1.49 / 1.45 | 1.35 / 1.49 |
-| ff | 6.54 / 4.91 | 1.199 / 1.203 | 1.64 / 1.59 | 1.46 / 1.63 |
+| ss | 4.02 / 3.22 | 1.207 / 1.213 | 1.49 / 1.45 | 1.35 / 1.49 |
+| ff | 6.54 / 4.91 | 1.199 / 1.204 | 1.64 / 1.59 | 1.47 / 1.63 |
 | sf | 4.98 / 3.85 | 1.168 / 1.173 | 1.57 / 1.54 | 1.36 / 1.57 |
-| fs | 5.27 / 4.09 | 1.228 / 1.234 | 1.55 / 1.50 | 1.38 / 1.52 |
+| fs | 5.27 / 4.09 | 1.228 / 1.235 | 1.55 / 1.50 | 1.38 / 1.52 |
 
 | row | limit | schematic | extracted |
 | --- | --- | --- | --- |
@@ -167,8 +167,8 @@ The switches close on `en_dly_b` (switch PMOS) and `en_dly` (switch NMOS), after
 | --- | --- | --- | --- |
 | tt | 0.259 to 0.274 | 0.327 | 0.429 to 0.431 |
 | ss | 0.321 to 0.340 | 0.423 to 0.426 | 0.550 to 0.551 |
-| ff | 0.210 to 0.221 | 0.258 | 0.340 to 0.341 |
-| sf | 0.262 to 0.275 | 0.368 to 0.369 | 0.482 to 0.483 |
+| ff | 0.210 to 0.221 | 0.257 to 0.258 | 0.340 to 0.341 |
+| sf | 0.262 to 0.274 | 0.368 to 0.369 | 0.482 to 0.483 |
 | fs | 0.259 to 0.276 | 0.307 to 0.308 | 0.399 to 0.402 |
 
 At ss the first crossing is 0.340 ns at VCTRL = 0 V and 0.321 ns at VDD. The switch PMOS closes about 30 to 110 ps after the first OUT crossing. The burst bench, which holds the first crossing over bursts stopped at every phase, is not built yet.
