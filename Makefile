@@ -5,7 +5,7 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all size size-winner characterise netlist layout test signoff hand clean
+.PHONY: all size size-winner characterise netlist layout test signoff clean
 
 all: size netlist layout signoff
 
@@ -49,12 +49,6 @@ test: netlist
 
 signoff:
 	signoff run signoff/uwb_ring.toml
-
-# Inputs of the hand calculation in doc/uwb_ring.md
-hand:
-	mkdir -p build/hand
-	sed 's#$$PDK_ROOT#$(PDK_ROOT)#' benches/hand/ieff.sp > build/hand/ieff.sp
-	cd build/hand && ngspice -b ieff.sp 2>&1 | grep '_per_um = '
 
 clean:
 	rm -rf build

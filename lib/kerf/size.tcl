@@ -625,10 +625,12 @@ proc kerf::size::refine {topology chars targets scale fraction evaluate say} {
     }
     lappend scalars scale f0_max
     foreach {which row} $scalars {
-        set measured {}
+        # Points measured so far with the other scalar as it stands
+        set other [expr {$which eq "scale" ? "fraction" : "scale"}]
         set current [lindex $points end]
+        set measured {}
         foreach point $points {
-            if {[dict get $point [expr {$which eq "scale" ? "fraction" : "scale"}]] == [dict get $current [expr {$which eq "scale" ? "fraction" : "scale"}]]} {
+            if {[dict get $point $other] == [dict get $current $other]} {
                 lappend measured [list [dict get $point $which] [lindex [dict get $point slacks $row] 0]]
             }
         }

@@ -36,7 +36,7 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 | `variants/` | the topology of each variant, as a Tcl dict: devices, stages, feedback paths, lengths and the devices of fixed size |
 | `designs/` | sizes files written by `kerf size`, the extraction loss that it sizes against, and `designs/winner`, which names the variant that is laid out |
 | `xschem/` | schematics and symbols of the block and of each sized variant, written by `bin/kerf emit` and committed |
-| `benches/` | ngspice testbenches (`tune`, `off`, `release`) and the hand-calculation deck (`make hand`) |
+| `benches/` | ngspice testbenches (`tune`, `off`, `release`); the `predict` bench is `bin/kerf predict` |
 | `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies (`sweep.tcl`), extraction loss by resistor group (`loss.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
 | `layout/` | the Magic script that draws the block |
 | `signoff/` | sign-off configuration, locked limits, open items |
