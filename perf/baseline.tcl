@@ -250,27 +250,13 @@ proc baseline::setup {jobs folder} {
     variable root
     variable variant
     set topology [kerf::sizes::topology [file join $root variants $variant.tcl]]
-    set limits_path [file join $root signoff uwb_ring.limits.toml]
-    set corners [kerf::corners::read $limits_path]
-    set limits [kerf::corners::limits $limits_path]
-    set rows {f0_max vpp_floor out_swing}
-    if {[dict exists $topology feedback]} {
-        lappend rows tuning_ratio
-    }
-    set loss [kerf::size::read_loss [file join $root designs extraction_loss.tcl] [dict keys $corners]]
-    set targets [kerf::size::targets $limits $loss $rows]
+    set specification [kerf::size::specification $topology \
+        [file join $root signoff uwb_ring.limits.toml] [file join $root designs extraction_loss.tcl]]
+    dict with specification {}
 
     # Load the characterisation of every corner the points use
-    set chars {}
-    foreach name [dict keys [kerf::size::needed $targets]] {
-        set path [file join $root build char $name.tcl]
-        if {![file exists $path]} {
-            error "no characterisation at [relative $path]; run tclsh bin/kerf characterise --corner all"
-        }
-        set corner [kerf::corners::get $corners $name]
-        set cache [kerf::characterise::load $path $corner]
-        dict set chars $name [dict create char [dict get $cache devices] vdd [dict get $corner vdd]]
-    }
+    set chars [kerf::characterise::figures $corners [dict keys [kerf::size::needed $targets]] \
+        [file join $root build char]]
 
     lassign [kit] pdk_root pdk
     return [dict create topology $topology variant $variant corners $corners rows $rows \

@@ -240,4 +240,24 @@ test char-run-tt-second-path {ngspice gives ih of a 4 um nfet and pfet at L = 0.
 if {$::tcltest::numTests(Failed) == 0} {
     file delete -force $work
 }
+# Figures of several corners
+test char-figures-cached {figures gives each corner's devices and supply from its cache} -setup {
+    set directory [scratch char-figures]
+    file copy [case char_ss.tcl] [file join $directory ss.tcl]
+} -body {
+    set chars [kerf::characterise::figures [kerf::corners::read $limits] {ss} $directory]
+    list [dict keys $chars] [dict get $chars ss vdd] [dict exists $chars ss char nfet 0.15 ieff]
+} -cleanup {
+    file delete -force $directory
+} -result {ss 1.71 1}
+
+test char-figures-missing {figures fails for a corner with no cache} -setup {
+    set directory [scratch char-figures-missing]
+    file copy [case char_ss.tcl] [file join $directory ss.tcl]
+} -body {
+    kerf::characterise::figures [kerf::corners::read $limits] {ss ff} $directory
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -match glob -result {no characterisation at */ff.tcl; run tclsh bin/kerf characterise --corner all}
+
 cleanupTests

@@ -512,4 +512,17 @@ test size-mobility-swap {with mu_n and mu_p exchanged s2_p comes out narrower th
 if {$::tcltest::numTests(Failed) == 0} {
     file delete -force $work
 }
+# Specification of a variant
+test size-specification-rows {the tuning ratio is a row of a variant with feedback only} -body {
+    set loss [file join $root designs extraction_loss.tcl]
+    set plain [kerf::sizes::topology [file join $root variants plain.tcl]]
+    list [dict get [kerf::size::specification $topology $limits $loss] rows] \
+        [dict get [kerf::size::specification $plain $limits $loss] rows] \
+        [dict keys [dict get [kerf::size::specification $topology $limits $loss] corners]]
+} -result {{f0_max vpp_floor out_swing tuning_ratio} {f0_max vpp_floor out_swing} {tt ss ff sf fs}}
+
+test size-specification-missing-corner {a loss file missing a corner of the limits file is refused} -body {
+    kerf::size::specification $topology $limits [case size_missing_corner.tcl]
+} -returnCodes error -match glob -result {extraction loss file *size_missing_corner.tcl: no corner fs}
+
 cleanupTests

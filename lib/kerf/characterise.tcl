@@ -307,12 +307,17 @@ proc kerf::characterise::run {corners names directory pdk_root pdk jobs} {
     return $written
 }
 
-# Cached figures of a corner, characterising it first when there is no cache
-proc kerf::characterise::figures {corners name directory pdk_root pdk} {
-    set corner [kerf::corners::get $corners $name]
-    set path [file join $directory $name.tcl]
-    if {![file exists $path]} {
-        run $corners [list $name] $directory $pdk_root $pdk 1
+# Cached figures and supply of each named corner, for the equations
+proc kerf::characterise::figures {corners names directory} {
+    set chars {}
+    foreach name $names {
+        set corner [kerf::corners::get $corners $name]
+        set path [file join $directory $name.tcl]
+        if {![file exists $path]} {
+            error "no characterisation at $path; run tclsh bin/kerf characterise --corner all"
+        }
+        set cache [load $path $corner]
+        dict set chars $name [dict create char [dict get $cache devices] vdd [dict get $corner vdd]]
     }
-    return [dict get [load $path $corner] devices]
+    return $chars
 }

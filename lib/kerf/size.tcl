@@ -189,6 +189,7 @@ proc kerf::size::raw_sizes {topology widths} {
 }
 
 # Equation figures of one design point at every corner it is judged at
+# The OUT swing is not predicted and stands at the supply.
 proc kerf::size::predict {topology chars scale fraction} {
     set slow [dict get $chars ss]
     set fast [dict get $chars ff]
@@ -790,6 +791,18 @@ proc kerf::size::read_loss {path corners} {
         }
     }
     return $loss
+}
+
+# Corners, rows and schematic targets of a variant, from the limits and loss files
+proc kerf::size::specification {topology limits_path loss_path} {
+    set corners [kerf::corners::read $limits_path]
+    set limits [kerf::corners::limits $limits_path]
+    set rows {f0_max vpp_floor out_swing}
+    if {[dict exists $topology feedback]} {
+        lappend rows tuning_ratio
+    }
+    set loss [read_loss $loss_path [dict keys $corners]]
+    return [dict create corners $corners rows $rows targets [targets $limits $loss $rows]]
 }
 
 # Targets on the schematic: each limit times schematic over extracted, plus margin
