@@ -5,7 +5,7 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all size size-winner characterise netlist layout test signoff clean
+.PHONY: all size size-winner characterise netlist layout test signoff vctrl clean
 
 all: size netlist layout signoff
 
@@ -49,6 +49,11 @@ test: netlist
 
 signoff:
 	signoff run signoff/uwb_ring.toml
+
+# VCTRL pin load of the extracted block, at every corner and at ff 85 C
+vctrl:
+	signoff sim signoff/uwb_ring.toml vctrl --out build/vctrl/corners
+	signoff sim signoff/uwb_ring.toml vctrl --corner ff --at temp=85 --out build/vctrl/ff_hot
 
 clean:
 	rm -rf build

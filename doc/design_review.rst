@@ -16,7 +16,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - A buffer with an enable footer leaves buffer stage 1 floating while EN is low, so OUT rests at 0 or 1 by the stop phase of the previous burst and the off current rises at ff 85 C.
      - high
      - The buffer of ``uwb_ring`` has no enable device (``buf1_p``, ``buf1_n``, ``buf2_p``, ``buf2_n`` in ``variants/inverter_pmos.tcl``). With EN low, ``ring`` rests at 1, which holds buffer stage 1 low and OUT high.
-     - Off bench at tt and at ff 85 C on the extracted block (rows off_current_tt and off_current_ff_hot). The burst bench (start_repeat) and the buffer variants in the ranking are not yet built.
+     - Off bench at tt and at ff 85 C on the extracted block (rows off_current_tt and off_current_ff_hot). Burst bench on the block (start_repeat, OUT at the supply before every enable edge at every corner). The buffer variants in the ranking are not yet built.
    * - DR2
      - inverter_pmos sized at tt alone misses the tuning ratio at sf and ff or the Vpp floor at fs, because the feedback width window is narrow.
      - high
@@ -31,22 +31,22 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - Switching the feedback gates between VDD and VCTRL dumps charge onto the pump hold capacitor at every burst, and an off transmission gate leaks into VCTRL.
      - high
      - The gates of ``fb1`` to ``fb3`` stay on VCTRL at all times. Each feedback path has a series transmission gate (``sw1`` to ``sw3``) driven by a delayed copy of EN (``en_dly``, ``en_dly_b``).
-     - Schematic and LVS of the block show the gate wiring. The vctrl bench (kick per burst and pin current) is not yet built.
+     - Schematic and LVS of the block show the gate wiring. The vctrl bench (``make vctrl``, figures in the block's user guide): each burst after the first moves a floating 1 pF hold node by at most 0.03 mV, the first by up to 0.64 mV, and the pin draws under 1 fA with EN low at every corner and at ff 85 C.
    * - DR5
      - A fault that stops the ring leaves a crossing-based swing window empty, so signoff voids the run instead of failing a row.
      - medium
      - The tune bench takes Vpp and OUT swing as maximum minus minimum over the last 2 ns of each transient, measures frequency only where at least seven rising crossings exist, and lists its frequency figures under ``may_fail``.
-     - ``tests/bench.test``: tune-stopped-point, tune-six-rises, tune-seven-rises. The fault entries are not yet built.
+     - ``tests/bench.test``: tune-stopped-point, tune-six-rises, tune-seven-rises. [[fault]] feedback_pmos_4x_f0_max and mobility_swap fail the f0_max row with every run of the tune bench completed.
    * - DR6
      - With the reset drain opened, a first crossing taken in either direction spreads by less than the start_repeat limit, so the fault is missed.
      - high
-     - The burst bench with the first falling crossing of OUT and seven bursts is not yet built. Stage 1 is now a NAND, so the case was worked again at schematic level with ``perf/start_spread.tcl`` (seven bursts, the six stops 1/6 period apart, first falling OUT crossing), at tt and ss and at both ends of the tuning range. With the reset drain opened, the spread stays at 0.7 to 9.1 ps against 30 ps and the latest first crossing at 206 to 280 ps, because stage 1 now pulls ``a`` up through its own PMOS after any stop. The fault shows instead in ``a``, which is left at 0.93 to 1.55 V before the enable edge (340 to 819 mV under VDD). With the reset device drawn, the spread is 0.02 to 0.21 ps.
-     - ``perf/start_spread.tcl`` run outside CI (figures in the block's user guide). Goal on ``a`` (DR13). The reset_drain_open fault entries are not yet built.
+     - The burst bench (``benches/burst.sp``) takes the first falling mid-supply crossing of OUT after each rising crossing of EN, over seven bursts at both ends of the tuning range. The first six bursts are stopped 1/6 of the period apart, with the period measured in the same run, and the first burst starts from the operating point, the state after a long gap. OUT's level is printed before each enable edge. start_spread_ps is the largest minus the smallest delay over the 14 bursts.
+     - [[fault]] reset_drain_open against spec:start_repeat, caught: on the extracted layout with the reset drain opened the spread is 41.4 ps at ss, because burst 1, which starts with ``a`` at its operating-point level, is 37 ps slower than the bursts after a 2 ns gap. The clean block spreads by 21.1 ps at worst (ss). At schematic level at tt the opened drain spreads by only 16.6 ps (``tests/burst.test``: burst-block-reset-open, a listed miss), and a tri-state sketch without the reset device by 324 ps.
    * - DR7
      - A bench probing the ring node finds a different name on the extracted block and under a layout fault, so one of the two runs is voided.
      - medium
      - The ring output net is named ``ring`` in the topology, the schematic and the netlist, and is labelled ``ring`` on metal in the top cell of the layout. The tune bench probes ``v(xdut.ring)``.
-     - The tune bench on the extracted block in ``signoff run``. The reset_drain_open fault run is not yet built.
+     - The tune bench on the extracted block in ``signoff run``. The burst bench probes ``v(xdut.ring)`` on the extracted layout with the reset drain opened, in the reset_drain_open fault run.
    * - DR8
      - At ff -40 C with VCTRL at 0 V the ring swings but OUT never crosses mid-supply into 100 fF, while every ring row passes.
      - high
@@ -70,18 +70,18 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - DR12
      - feedback_pmos_4x on the landed sizes lowered the least ring Vpp only from 1.43 to 1.30 V against the 0.9 V floor.
      - high
-     - Not yet built. The committed feedback sweep gives the figures at four times the feedback width on the new block (feedback table in the block's user guide), which the fault entry will be judged by.
-     - Not yet built: [[fault]] feedback_pmos_4x and its second entry.
+     - None in the block, because a design is never made weaker to show a fault. The entry feedback_pmos_4x (``tests/faults/feedback_pmos_4x.patch``, build ``make netlist layout``) stays against spec:vpp_floor, uncaught and listed in ``signoff/pending`` with the measured least Vpp, and the three attempts to find a design that meets every binding row and drops below the floor under the fault are recorded in the block's user guide. The second entry feedback_pmos_4x_f0_max holds f0_max, which passes on the clean block.
+     - [[fault]] feedback_pmos_4x (uncaught: least ring Vpp 1.32 V at ss on the extracted layout) and feedback_pmos_4x_f0_max (caught: 2.73 GHz at ss).
    * - DR13
      - With a NAND stage 1 and the reset drain opened, ``a`` settles below VDD with EN low while the supply current stays small, so no off row catches it.
      - high
      - ``a`` is labelled on metal in the top cell of the layout. The off bench prints the largest drop of ``a`` below VDD over the tuning range (``a_drop_mv``), a stretch row ``a_hold`` carries it into the run, and a [[goal]] holds ``spec.a_hold`` at 50 mV or less. The schematic run of DR6 left ``a`` 340 to 819 mV under VDD with the drain opened.
-     - Goal ``spec.a_hold`` in ``signoff run`` (0.0014 mV at worst on the extracted block). ``tests/bench.test``: off-a-drop-rising, off-a-drop-falling, off-a-floating, off-a-drop-ss-supply, off-no-a. ``tests/offstate.test``: six stop phases end in one off state. The reset_drain_open entries are not yet built.
+     - Goal ``spec.a_hold`` in ``signoff run`` (0.0010 mV at worst on the extracted block). ``tests/bench.test``: off-a-drop-rising, off-a-drop-falling, off-a-floating, off-a-drop-ss-supply, off-no-a. ``tests/offstate.test``: six stop phases end in one off state. [[fault]] reset_drain_open against spec:start_repeat (caught, DR6) and reset_drain_open_off against spec:off_current_tt. On the extracted layout with the drain opened, ``a`` sits 257 mV under VDD at tt and 897 mV at ff -40 C, and the supply draws 119 nA at tt, so the off row catches the fault as well. signoff does not accept a goal as the target of a fault, so the goal on ``a`` has no entry of its own.
    * - DR14
      - A fault entered against a row that already fails is no catch.
      - high
-     - f0_max passes on the clean block, so the mobility_swap entry against it counts. The feedback_pmos_4x and reset_drain_open entries are not yet built.
-     - signoff faults check (mobility_swap caught). The other entries are not yet built.
+     - Each entry that the acceptance names keeps its row: feedback_pmos_4x against spec:vpp_floor and reset_drain_open against spec:start_repeat. The second entries name rows that pass on the clean block: feedback_pmos_4x_f0_max against spec:f0_max (3.22 GHz at ss clean) and reset_drain_open_off against spec:off_current_tt (2.3 nA clean). f0_max passes on the clean block, so the mobility_swap entry against it counts too.
+     - signoff faults check: mobility_swap, feedback_pmos_4x_f0_max, reset_drain_open and reset_drain_open_off caught, feedback_pmos_4x listed in ``signoff/pending``.
    * - DR15
      - A refine step that mixes schematic and extracted points, or steps the feedback after the scale, moves the sizes the wrong way.
      - medium

@@ -155,4 +155,65 @@ test release-no-cell {no cell netlist gives no release times} -body {
     release_times $log
 } -result {}
 
+# Burst bench on stand-in blocks
+# Count the burst lines, and whether OUT rests within 2 mV of 1.8 V before each
+proc out_levels {log} {
+    set levels [regexp -all -inline -line {^burst \d at vctrl \S+ V: out (\S+) V before enable} $log]
+    set resting 1
+    foreach {line level} $levels {
+        if {abs($level - 1.8) > 2e-3} {
+            set resting 0
+        }
+    }
+    return [list [expr {[llength $levels] / 2}] $resting]
+}
+
+test burst-both-ends {the latest delay and the spread are taken over both ends} -body {
+    lassign [run_bench burst burst_delay.sp] figures log
+    list [near [dict get $figures t_first_ns] 0.1941] \
+        [expr {abs([dict get $figures start_spread_ps] - 124.8) < 1.0}] \
+        [out_levels $log]
+} -result {1 1 {14 1}}
+
+test burst-energy {1 mA from 1.8 V over the 4 ns from one enable edge to the next is 7.2 pJ} -body {
+    lassign [run_bench burst burst_load.sp] figures
+    list [near [dict get $figures energy_pj] 7.2] [expr {abs([dict get $figures t_first_ns] - 0.100) < 0.001}] \
+        [expr {[dict get $figures start_spread_ps] < 0.5}]
+} -result {1 1 1}
+
+test burst-no-cell {no cell netlist gives no burst figures} -body {
+    lassign [run_bench burst {}] figures
+    dict keys $figures
+} -result {}
+
+# Mismatch bench, named by the end of the range and not by the faster ring
+test mc-rising {f0 rising with VCTRL: the 0 V figure is the lower} -body {
+    lassign [run_bench mc ring_rising.sp] figures
+    list [near [dict get $figures f0_fast_ghz] 3.0] [near [dict get $figures f0_slow_ghz] 4.8]
+} -result {1 1}
+
+test mc-falling {f0 falling with VCTRL: the 0 V figure is the higher} -body {
+    lassign [run_bench mc ring_falling.sp] figures
+    list [near [dict get $figures f0_fast_ghz] 5.0] [near [dict get $figures f0_slow_ghz] 3.2]
+} -result {1 1}
+
+test mc-too-few-rises {a ring with too few rises in the run gives no frequency} -body {
+    lassign [run_bench mc ring_six_rises.sp] figures log
+    lmap name {f0_fast_ghz f0_slow_ghz} {
+        expr {[dict exists $figures $name] && [string is double -strict [dict get $figures $name]]}
+    }
+} -result {0 0}
+
+# VCTRL pin bench on a stand-in pin
+test vctrl-pin {2 nA per volt and 2 fC a burst give 3.6 nA and a 2 mV kick} -body {
+    lassign [run_bench vctrl vctrl_pin.sp] figures log
+    list [near [dict get $figures pin_na] 3.6] [expr {abs([dict get $figures kick_mv] - 2.0) < 0.01}] \
+        [regexp -all {burst \d from vctrl} $log]
+} -result {1 1 9}
+
+test vctrl-no-cell {no cell netlist gives no pin figures} -body {
+    lassign [run_bench vctrl {}] figures
+    dict keys $figures
+} -result {}
+
 cleanupTests

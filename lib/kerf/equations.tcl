@@ -1,10 +1,19 @@
-# Delay equations of the ring and its buffer
+# Delay and energy equations of the ring and its buffer
 package require Tcl 8.6
+package require kerf::sizes 1.0
+package require kerf::paths 1.0
 package provide kerf::equations 1.0
 
 namespace eval kerf::equations {
     # Rails and static nets, which load no node
     variable static {VDD VSS EN VCTRL en_dly en_dly_b dly1 dly2}
+
+    # Burst 1 of benches/burst.sp: EN high time and the load on OUT
+    variable burst_on 2e-9
+    variable burst_load 100e-15
+
+    # Bounds of energy_pj over E_hand, which is 0.94 at tt and 0.47 or 1.89 when halved or doubled
+    variable energy_band {0.7 1.3}
 }
 
 # Figure of a device kind and length from a corner's characterisation
@@ -225,4 +234,170 @@ proc kerf::equations::ring {char topology sizes vdd end {wiring 0.0}} {
     set period [period $delays]
     return [dict create f [expr {1.0 / $period}] period $period delays $delays \
         swings $swings capacitances $capacitances stopped 0]
+}
+
+# Whether a net of the block moves every ring cycle
+proc kerf::equations::switching {net} {
+    variable static
+    set quiet [lmap name [list {*}$static 0] {string tolower $name}]
+    return [expr {[string tolower $net] ni $quiet}]
+}
+
+# Check that a figure is a finite positive number
+proc kerf::equations::positive {value what} {
+    if {![kerf::sizes::finite $value]} {
+        error "$what '$value' is not a number"
+    }
+    if {$value <= 0} {
+        error "$what $value is not positive"
+    }
+    return [expr {double($value)}]
+}
+
+# Sum of the extracted capacitors with a terminal on a switching net
+# A capacitor between two switching nets counts once. Errors begin with the
+# label.
+proc kerf::equations::wiring_capacitance {text label} {
+    set lines [kerf::paths::joined_lines $text $label]
+    set total 0.0
+    set count 0
+    foreach entry $lines {
+        lassign $entry number line
+        if {[string tolower [string index $line 0]] ne "c"} continue
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 4 || ![kerf::sizes::finite [lindex $words 3]]} {
+            error "$label line $number: unparsed capacitor '$line'"
+        }
+        lassign $words name first second value
+        if {$value <= 0} {
+            error "$label line $number: capacitor $name has value $value, not positive"
+        }
+        if {[switching [kerf::paths::net $first]] || [switching [kerf::paths::net $second]]} {
+            set total [expr {$total + $value}]
+            incr count
+        }
+    }
+    if {!$count} {
+        error "$label: no capacitor on a switching net"
+    }
+    return $total
+}
+
+# Gate and junction capacitance of the devices on switching nets
+# Every gate on such a net counts cg and every drain or source cd, per
+# micron of width, from the characterisation.
+proc kerf::equations::device_capacitance {char topology sizes} {
+    set gates 0.0
+    set junctions 0.0
+    dict for {name spec} [dict get $topology devices] {
+        lassign [device $topology $sizes $name] kind width length
+        foreach terminal {g d s} {
+            if {![switching [dict get $spec $terminal]]} continue
+            if {$terminal eq "g"} {
+                set gates [expr {$gates + $width * [figure $char $kind $length cg]}]
+            } else {
+                set junctions [expr {$junctions + $width * [figure $char $kind $length cd]}]
+            }
+        }
+    }
+    return [list $gates $junctions]
+}
+
+# Parts of the capacitance switched every ring cycle, in farads
+proc kerf::equations::switched_capacitance {text topology sizes char load {label netlist}} {
+    set load [positive $load "load capacitance"]
+    set wiring [wiring_capacitance $text $label]
+    lassign [device_capacitance $char $topology $sizes] gates junctions
+    set total [positive [expr {$load + $wiring + $gates + $junctions}] "switched capacitance"]
+    return [dict create load $load wiring $wiring gates $gates junctions $junctions total $total]
+}
+
+# Hand energy of a burst: E = C VDD^2 cycles, with cycles = t_on / T
+proc kerf::equations::burst_energy {capacitance vdd period on_time} {
+    set capacitance [positive $capacitance "switched capacitance"]
+    set vdd [positive $vdd "supply"]
+    set period [positive $period "period"]
+    set on_time [positive $on_time "burst length"]
+    set cycles [expr {$on_time / $period}]
+    return [dict create cycles $cycles energy [expr {$capacitance * $vdd * $vdd * $cycles}]]
+}
+
+# Period and burst energy of each tuning end in a burst bench log
+# Gives the ends by their VCTRL, with the period in seconds and the energy
+# in joules, and the end that draws more, whose energy must be the log's
+# energy_pj. On equal energies the end printed first is taken, as the bench
+# does.
+proc kerf::equations::parse_burst_log {text {label log}} {
+    set ends [dict create]
+    set order {}
+    set total {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^\s*(Error|error)\M|Timestep too small|aborted} $line]} {
+            error "$label line $number: ngspice error '$line'"
+        }
+        if {![regexp {^(period|energy|energy_pj)\M} $line -> word]} continue
+
+        # Take the total of the bench
+        if {$word eq "energy_pj"} {
+            if {![regexp {^energy_pj = (\S+)$} $line -> value]} {
+                error "$label line $number: unparsed line '$line'"
+            }
+            if {$total ne {}} {
+                error "$label line $number: a second energy_pj line"
+            }
+            set total [expr {[positive $value "$label line $number: energy_pj"] * 1e-12}]
+            continue
+        }
+
+        # Take a figure of one end
+        if {$word eq "period"} {
+            set pattern {^period (\S+) ps at vctrl (\S+) V$}
+            set figure period
+        } else {
+            set pattern {^energy (\S+) pJ in burst 1 at vctrl (\S+) V$}
+            set figure energy
+        }
+        if {![regexp $pattern $line -> value end]} {
+            error "$label line $number: unparsed line '$line'"
+        }
+        if {![kerf::sizes::finite $end]} {
+            error "$label line $number: vctrl '$end' is not a number"
+        }
+        set value [positive $value "$label line $number: $figure"]
+        if {[dict exists $ends $end $figure]} {
+            error "$label line $number: a second $figure line at vctrl $end V"
+        }
+        dict set ends $end $figure [expr {$value * 1e-12}]
+        if {$end ni $order} {
+            lappend order $end
+        }
+    }
+
+    # Pick the end that draws more
+    if {$total eq {}} {
+        error "$label: no energy_pj line"
+    }
+    set picked {}
+    foreach end $order {
+        foreach figure {period energy} {
+            if {![dict exists $ends $end $figure]} {
+                error "$label: no $figure line at vctrl $end V"
+            }
+        }
+        if {$picked eq {} || [dict get $ends $end energy] > [dict get $ends $picked energy]} {
+            set picked $end
+        }
+    }
+    if {$picked eq {}} {
+        error "$label: no energy lines"
+    }
+    set energy [dict get $ends $picked energy]
+    if {abs($total - $energy) > 1e-6 * $energy} {
+        error [format "%s: energy_pj %g is not the larger burst energy, %g pJ at vctrl %s V" \
+            $label [expr {$total * 1e12}] [expr {$energy * 1e12}] $picked]
+    }
+    return [dict create ends $ends end $picked period [dict get $ends $picked period] energy $energy]
 }

@@ -34,12 +34,9 @@ proc kerf::paths::read_netlist {path} {
     return [dict create devices [dict get $parsed devices] resistors [dict get $parsed resistors]]
 }
 
-# Parse the text of a flat extracted netlist
-# Besides devices and resistors, gives the terminals (d, g, s, b) on each
-# node and, for each resistor, its name and first and last line. Errors
-# begin with the label.
-proc kerf::paths::parse_netlist {text label} {
-    # Join continuation lines
+# Lines of a SPICE netlist with continuations joined
+# Gives each line as its first line number, its text and its last line number.
+proc kerf::paths::joined_lines {text label} {
     set lines {}
     set number 0
     foreach line [split $text \n] {
@@ -55,6 +52,15 @@ proc kerf::paths::parse_netlist {text label} {
             lappend lines [list $number $line $number]
         }
     }
+    return $lines
+}
+
+# Parse the text of a flat extracted netlist
+# Besides devices and resistors, gives the terminals (d, g, s, b) on each
+# node and, for each resistor, its name and first and last line. Errors
+# begin with the label.
+proc kerf::paths::parse_netlist {text label} {
+    set lines [joined_lines $text $label]
 
     set devices [dict create]
     set terminals [dict create]

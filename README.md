@@ -9,9 +9,9 @@ You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayou
 | command | what it does |
 | --- | --- |
 | `make` | sizes every variant, emits the schematics and netlists, builds the layout, and runs `signoff run signoff/uwb_ring.toml` |
-| `make test` | emits the netlists and runs the tcltest suites, ending with a line `N passed, N failed` |
+| `make test` | emits the netlists and runs the tcltest suites, ending with a line `N passed, N failed`, followed by the count of listed misses (`tests/misses`), which are printed but do not fail the run |
 
-The smaller targets are `make characterise`, `make size`, `make size-winner`, `make netlist`, `make layout` and `make signoff`. `make size` runs `kerf size` for the plain and inverter_pmos variants and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `.ci/run` is what CI runs: it installs missing system packages, sizes the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, and prints `signoff/pending` with the time of each step and of each fault build.
+The smaller targets are `make characterise`, `make size`, `make size-winner`, `make netlist`, `make layout`, `make signoff` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the plain and inverter_pmos variants and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `.ci/run` is what CI runs: it installs missing system packages, sizes the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, and prints `signoff/pending` with the time of each step and of each fault build.
 
 ## Sizing
 
@@ -36,7 +36,7 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 | `variants/` | the topology of each variant, as a Tcl dict: devices, stages, feedback paths, lengths and the devices of fixed size |
 | `designs/` | sizes files written by `kerf size`, the extraction loss that it sizes against, and `designs/winner`, which names the variant that is laid out |
 | `xschem/` | schematics and symbols of the block and of each sized variant, written by `bin/kerf emit` and committed |
-| `benches/` | ngspice testbenches (`tune`, `off`, `release`); the `predict` bench is `bin/kerf predict` |
+| `benches/` | ngspice testbenches (`tune`, `off`, `release`, `burst`, `mc`, `vctrl`); the `predict` bench is `bin/kerf predict` |
 | `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies (`sweep.tcl`), extraction loss by resistor group (`loss.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
 | `layout/` | the Magic script that draws the block |
 | `signoff/` | sign-off configuration, locked limits, open items |

@@ -64,7 +64,15 @@ The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extra
 | off_current_ff_hot (ff, 85 C) | 1000 nA | 442 nA | 442 nA |
 | goal on `a` (`spec.a_hold`, largest drop of `a` below VDD with EN low) | 50 mV | 0.0010 mV | 0.0010 mV |
 
-Every measured row of the tune and off benches is met at every corner on the extracted block, with 3.8% of margin on f0_max at ss and 2.0% on the tuning ratio at sf. The schematic runs about 25% faster than the layout. The block's bounding box is 316 um2 against the 400 um2 stretch goal.
+| row | limit | extracted, worst | where |
+| --- | --- | --- | --- |
+| first_crossing | 0.5 ns | 0.340 ns | ss, VCTRL = 0 V |
+| start_repeat | 30 ps | 21.1 ps | ss, over both ends |
+| burst_energy | 10 pJ | 7.76 pJ | tt, VCTRL = 0 V |
+| f0_mismatch_fast | 0.03 | 0.0040 | tt, 40 samples |
+| f0_mismatch_slow | 0.03 | 0.0050 | tt, 40 samples |
+
+The burst and mismatch figures are described under "Bursts" and "Mismatch". Every binding row of the specification is met at every corner on the extracted block, with 3.8% of margin on f0_max at ss and 2.0% on the tuning ratio at sf. The schematic runs about 25% faster than the layout. The block's bounding box is 316 um2 against the 400 um2 stretch goal.
 
 ## Extraction loss and f0_max
 
@@ -123,7 +131,7 @@ Three forms of stage 1 were compared at ss: the tri-state stage as first built, 
 
 The NAND keeps the start-up and off figures of the tri-state stage and gains 4.5% of f0_max. The resized block's higher off current comes from `s2_p` at L = 0.15 um. `tests/offstate.test` runs `tests/cases/burst_stop.sp` on the schematic at tt: bursts stopped at six phases, 1/6 of the measured period apart, at both ends of the tuning range, all end with `a`, `b`, `ring` and OUT within 8.3 mV of their rails and within 1.2 mV of each other (`make test` prints the levels).
 
-With the reset drain opened, the NAND no longer shows the fault in the start of the bursts. `tclsh perf/start_spread.tcl` runs seven bursts on the schematic with and without the reset device's drain, at tt and ss and both ends of the range. With the drain opened, the spread of the first crossing is 0.7 to 9.1 ps against 30 ps and the latest first crossing 206 to 280 ps, but `a` is left at 0.93 to 1.55 V before the enable edge, 340 to 819 mV under VDD. The off bench therefore prints the largest drop of `a` below VDD (`a_drop_mv`), and a goal holds it at 50 mV or less. As drawn, `a` is 43 mV under VDD at ss after the 2 ns gaps of that deck, because the 0.5 um reset device alone pulls `a` up after a stop with `ring` high, so the spread there is still 0.2 ps.
+With the reset drain opened, the NAND no longer shows the fault in the start of the bursts. `tclsh perf/start_spread.tcl` runs seven bursts on the schematic with and without the reset device's drain, at tt and ss and both ends of the range. With the drain opened, the spread of the first crossing is 0.7 to 9.1 ps against 30 ps and the latest first crossing 206 to 280 ps, but `a` is left at 0.93 to 1.55 V before the enable edge, 340 to 819 mV under VDD. The off bench therefore prints the largest drop of `a` below VDD (`a_drop_mv`), and a goal holds it at 50 mV or less. As drawn, `a` is 43 mV under VDD at ss after the 2 ns gaps of that deck, because the 0.5 um reset device alone pulls `a` up after a stop with `ring` high, so the spread there is still 0.2 ps. That deck takes the spread over bursts 2 to 7 only. The signoff burst bench takes burst 1 as well, which starts from the operating point, and on the extracted layout it catches the opened drain (see "Planted faults").
 
 ### Feedback
 
@@ -171,7 +179,68 @@ The switches close on `en_dly_b` (switch PMOS) and `en_dly` (switch NMOS), after
 | sf | 0.262 to 0.274 | 0.368 to 0.369 | 0.482 to 0.483 |
 | fs | 0.259 to 0.276 | 0.307 to 0.308 | 0.399 to 0.402 |
 
-At ss the first crossing is 0.340 ns at VCTRL = 0 V and 0.321 ns at VDD. The switch PMOS closes about 30 to 110 ps after the first OUT crossing. The burst bench, which holds the first crossing over bursts stopped at every phase, is not built yet.
+At ss the first crossing is 0.340 ns at VCTRL = 0 V and 0.321 ns at VDD. The switch PMOS closes about 30 to 110 ps after the first OUT crossing.
+
+### Bursts
+
+The burst bench (`benches/burst.sp`) holds the rows first_crossing, start_repeat and burst_energy. At each end of the tuning range it first holds EN high for 4 ns and measures the ring period over four periods after the third rising crossing. It then runs seven 2 ns bursts with 2 ns gaps, into 100 fF, and stops each of the first six bursts a sixth of that period later than the previous one, so the bursts after them start from six stop phases. The first burst starts from the operating point with EN low, which is the state after a long gap. For each burst the bench prints OUT's level 20 ps before the enable edge and the delay from the rising mid-supply crossing of EN to the first falling mid-supply crossing of OUT.
+
+| figure | meaning |
+| --- | --- |
+| t_first_ns | the latest delay over the 14 bursts of both ends |
+| start_spread_ps | the largest minus the smallest of those 14 delays |
+| energy_pj | supply energy of burst 1, from its enable edge to the next one, at the end that draws more |
+
+The spread is taken over both ends together, so it carries the difference between the start delays at VCTRL = 0 V and at VDD as well as the spread over stop phases. The bench also prints the spread at each end on its own. The figures below come from `signoff run signoff/uwb_ring.toml` on the extracted block of the sizes above.
+
+| corner | t_first_ns | start_spread_ps | spread at VCTRL 0 V / VDD (ps) | energy_pj, VCTRL 0 V / VDD |
+| --- | --- | --- | --- | --- |
+| tt | 0.274 | 15.4 | 2.7 / 1.1 | 7.76 / 7.43 |
+| ss | 0.340 | 21.1 | 4.7 / 1.6 | 5.93 / 5.87 |
+| ff | 0.221 | 11.1 | 1.5 / 0.7 | 10.34 / 10.27 |
+| sf | 0.274 | 13.2 | 2.6 / 1.2 | 7.69 / 7.27 |
+| fs | 0.276 | 17.7 | 2.6 / 1.3 | 7.78 / 7.55 |
+
+Every row is met at every corner it names: the first crossing is at most 0.340 ns (ss) against 0.5 ns, the spread at most 21.1 ps (ss) against 30 ps, and the burst energy 7.76 pJ at tt against 10 pJ. OUT rests at exactly the supply before every enable edge at every corner. At each end the slowest start is burst 1, from the operating point, by 1 to 5 ps. The energy row holds at tt alone, and at ff the block draws 10.3 pJ a burst.
+
+The energy figure is compared with C VDD^2 per cycle times the cycles in 2 ns. `bin/kerf energy` sums the 100 fF load, the extracted wiring capacitance on every net that switches each cycle, and the gate and junction capacitance of the devices on those nets from the characterisation of the corner. CI runs it on the tt run of `signoff run` and fails outside a ratio of 0.7 to 1.3, a band that a halved or doubled energy falls outside. On the extracted block at tt the sum is 317 fF (100 fF load, 32.8 fF wiring, 94.5 fF gates, 89.6 fF junctions), 8.01 cycles give 8.22 pJ, and the bench's 7.76 pJ is 0.944 of it. The ratio is below 1 at VCTRL = 0 V, where the feedback keeps the ring nodes off the rails, and 1.09 at VDD, where the full swing adds crowbar current.
+
+`tests/burst.test` runs the bench on the schematic at tt. A tri-state sketch of stage 1 (`tests/cases/burst_sketch_no_reset.sp`) without the reset device starts one burst on the opposite edge and spreads by 324 ps, and with it (`burst_sketch_reset.sp`) by 1.1 ps. The block's netlist spreads by 13.2 ps, most of it the difference between the two ends, and by 16.6 ps with the reset drain opened, so that case is a listed miss in `tests/misses`. `tests/bench.test` checks the bench's arithmetic on stand-in blocks: a delay set by VCTRL gives the latest delay and the spread over both ends, and a 1.8 kohm load gives 7.2 pJ over the 4 ns from one enable edge to the next.
+
+## Mismatch
+
+The mc bench (`benches/mc.sp`) runs one mismatch sample at a time and measures f0 at VCTRL = 0 V (f0_fast_ghz) and at VDD (f0_slow_ghz) on the same sample. The rows f0_mismatch_fast and f0_mismatch_slow take sigma over mean of 40 samples with fixed seeds at tt. On the extracted block, `signoff sim signoff/uwb_ring.toml mc` gives 0.0040 and 0.0050 against 0.03, and the same 40 samples drawn again with `--seed 2` give 0.0039 and 0.0046, so one sigma of mismatch moves f0 by about 0.5% at either end. `tests/bench.test` checks on stand-in rings that each figure is named by its end of the range and not by the faster ring, in both orders, and that a ring with too few crossings in the run gives no frequency.
+
+## VCTRL pin
+
+The VCTRL pin drives only the gates of the three feedback PMOS, which stay on VCTRL at all times. The vctrl bench (`benches/vctrl.sp`) puts the pin on a 1 pF hold capacitor, as on the charge pump's hold node, and leaves it floating while the block runs three 2 ns bursts with 2 ns gaps. The kick of a burst is the change of the hold node between the points 20 ps before one enable edge and 20 ps before the next. The figures below come from `make vctrl` (`signoff sim signoff/uwb_ring.toml vctrl` at every corner, and at ff with `--at temp=85`) on the extracted block. Each cell gives VCTRL = 0 V, VDD/2 and VDD.
+
+| corner | kick of burst 1 (mV) | kick of bursts 2 and 3 (mV) |
+| --- | --- | --- |
+| tt | +0.29, +0.05, -0.18 | -0.011 to 0 |
+| ss | +0.16, -0.09, -0.41 | -0.009 to +0.002 |
+| ff | +0.33, -0.35, -0.64 | -0.024 to +0.029 |
+| sf | +0.21, -0.08, -0.10 | -0.011 to +0.001 |
+| fs | +0.33, +0.32, -0.37 | -0.014 to 0 |
+| ff, 85 C | +0.24, +0.29, -0.31 | -0.028 to 0 |
+
+The first burst after the operating point kicks the hold node by up to 0.64 mV (ff, VCTRL = VDD), because the inner nets of the feedback paths between each feedback PMOS and its open switch start from their operating-point levels and settle during that burst. Each later burst moves the hold node by at most 0.03 mV, well under the 10 mV of one pump step. With EN low the pin draws under 1 fA at every corner and at ff 85 C (pin_na = 2.2e-7 nA, the solver's residue), because the kit's FET models carry no gate current (`igcmod = 0`, `igbmod = 0`). A stand-in pin in `tests/bench.test` that takes 2 nA per volt and 2 fC a burst gives 3.6 nA and a 2.0 mV kick.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds with the entry's build, and judges by one row. The figures come from the faults check of `signoff run signoff/uwb_ring.toml` on the committed sizes.
+
+| fault | patch | build | row | result |
+| --- | --- | --- | --- | --- |
+| mobility_swap | mu_n and mu_p exchanged in the width-ratio equation | `make size-winner netlist layout` | f0_max | caught: too few crossings to measure at ss |
+| feedback_pmos_4x | `fb1` to `fb3` four times wider in `designs/uwb_ring.sizes` | `make netlist layout` | vpp_floor | not caught: the least ring Vpp is 1.32 V (ss) |
+| feedback_pmos_4x_f0_max | the same patch | `make netlist layout` | f0_max | caught: 2.73 GHz at ss |
+| reset_drain_open | the wire from the reset drain to `a` removed from the layout script | `make layout` | start_repeat | caught: 41.4 ps at ss, 40.0 ps at fs |
+| reset_drain_open_off | the same patch | `make layout` | off_current_tt | caught: 119 nA at tt |
+
+With the reset drain opened, burst 1, which starts with `a` at its operating-point level, is 37 ps slower at ss than the bursts that follow a 2 ns gap, which start with `a` left partly discharged. Bursts 2 to 7 alone spread by 7.6 ps at VCTRL = 0 V and 17.4 ps at VDD. On the same faulted layout the off bench leaves `a` 257 mV under VDD at tt and 897 mV at ff -40 C, and the supply draws 119 nA at tt against the 100 nA of off_current_tt, because stages 2 and 3 then conduct. These figures come from `signoff sim signoff/uwb_ring.toml off` in a copy of the project with the patch applied and `make layout` run. A second entry, reset_drain_open_off, therefore holds off_current_tt. The goal on `a` would catch the fault too, but signoff does not accept a goal as the target of a fault ("'goals' is not a check that can catch a fault").
+
+Four times the feedback width leaves the least ring Vpp at 1.32 V against the 0.9 V floor, because each feedback PMOS passes high levels only and its series switch, whose NMOS is 0.5 um, conducts weakly at the low end of the swing. The wider devices add capacitance instead, so f0_max falls from 3.22 to 2.73 GHz at ss, which the second entry catches. The feedback_pmos_4x entry stays uncaught under its row in `signoff/pending`.
 
 ## Benches
 
@@ -180,10 +249,13 @@ At ss the first crossing is 0.340 ns at VCTRL = 0 V and 0.321 ns at VDD. The swi
 | tune | `benches/tune.sp` | EN rises at 100 ps; VCTRL from 0 V to VDD in equal steps of at most 0.3 V, one 6 ns transient each. f0 is taken over four periods after the first two rising crossings of `ring`, and only where at least seven rising crossings exist; a point with fewer is printed as stopped. Vpp of `ring` and the swing of OUT are maximum minus minimum over the last 2 ns. Figures: f0_max_ghz, f0_min_ghz, tuning_ratio, vpp_min_v, out_vpp_min_v |
 | off | `benches/off.sp` | EN low, DC sweep of VCTRL from 0 V to VDD in 50 mV steps. Figures: supply_na, the largest VDD current, and a_drop_mv, the largest drop of `a` below VDD |
 | release | `benches/release.sp` | EN rises at 100 ps, one 1.5 ns transient at each end of the tuning range. Prints the first OUT crossing and the switch release edges from EN (no row) |
+| burst | `benches/burst.sp` | a 4 ns period run, then seven 2 ns bursts with 2 ns gaps, the first six stopped a sixth of a period apart, at both ends of the tuning range, with a 2 ps step. Prints OUT's level before each enable edge and each first-fall delay. Figures: t_first_ns, start_spread_ps, energy_pj (see "Bursts") |
+| mc | `benches/mc.sp` | one mismatch sample a run, a 3 ns transient at each end of the tuning range, f0 over four periods after the third rising crossing of `ring`. Figures: f0_fast_ghz (VCTRL = 0 V), f0_slow_ghz (VCTRL = VDD) |
+| vctrl | `benches/vctrl.sp` | VCTRL on a 1 pF hold capacitor that a switch sets in the operating point and leaves floating 100 ps before three 2 ns bursts, at VCTRL = 0 V, VDD/2 and VDD; then the VCTRL pin current with EN low over VCTRL from 0 V to VDD. Figures: kick_mv, the largest change of the hold node over one burst, and pin_na, the largest pin current (no row) |
 | predict | `bin/kerf predict` (a command) | the equations' frequency at both ends of the tuning range against ngspice on the extracted block, with the tune bench's measures. Figure: error_pct, the larger error of the two ends, for the stretch row prediction_error (`doc/sizing.md`) |
 
 OUT carries 100 fF in every bench. signoff supplies the models, the corner and the cell netlist. The off bench's a_drop_mv reaches the run through the stretch row `a_hold` of `signoff/uwb_ring.toml`, and the goal on `spec.a_hold` gates it. To see the per-point lines, run `signoff sim signoff/uwb_ring.toml tune --corner ss` and read `build/signoff/uwb_ring.sim.tune/spec/tune/ss/run.log`.
 
-The benches are checked in `tests/bench.test` on stand-in cells from `tests/cases/`. A stand-in ring of known frequency rising and falling with VCTRL gives the right highest and lowest f0 in both orders, a ring with six rising crossings gives no frequency and one with seven does, a point where the ring stops gives a swing near 0 V, VCTRL reaches 1.71 V in steps of at most 0.3 V, and a missing or broken cell gives no figures. The off bench is checked with stand-in currents and levels of `a` rising and falling with VCTRL, with `a` held at 1.5 V at two supplies, and with a cell that has no node `a`.
+The benches are checked in `tests/bench.test` on stand-in cells from `tests/cases/`. The burst, mc and vctrl checks are described with their figures. A stand-in ring of known frequency rising and falling with VCTRL gives the right highest and lowest f0 in both orders, a ring with six rising crossings gives no frequency and one with seven does, a point where the ring stops gives a swing near 0 V, VCTRL reaches 1.71 V in steps of at most 0.3 V, and a missing or broken cell gives no figures. The off bench is checked with stand-in currents and levels of `a` rising and falling with VCTRL, with `a` held at 1.5 V at two supplies, and with a cell that has no node `a`.
 
 The scripts under `perf/` run outside CI: `baseline.tcl` (Nelder-Mead against `kerf size`, `doc/sizing.md`), `sweep.tcl` (size sweeps in their own copies), `loss.tcl` with `f0_ss.sp` (extraction loss by resistor group) and `start_spread.tcl` with `start_spread.sp` (start of seven bursts with and without the reset drain). Their own parsing and reduction are checked in `tests/baseline.test`, `tests/sweep.test`, `tests/loss.test` and `tests/start_spread.test`, and `kerf paths` in `tests/paths.test`, whose resistances are compared with ngspice runs of the same resistor networks.
