@@ -25,11 +25,12 @@ Cload out 0 100f
 
 .control
 * Read the supply
-* With the reset drain opened, a 2 ps step moves the level left on the floating a
-* after a stop by up to 0.6 V against a 1 ps step, but each first-fall delay by
-* only 0.35 ps (schematic, tt and ss), so the bench keeps the faster 2 ps step.
+* The step is 5 ps. Against a 2 ps step it moved each first-fall delay by under
+* 0.1 ps on the extracted block at tt and ss, and by under 0.6 ps with the reset
+* drain opened at ss, although the level left on the floating a then moves with
+* the step.
 op
-let tmax = 2e-12
+let tmax = 5e-12
 set tmax = "$&tmax"
 let supply = v(vdd)
 let middle = supply / 2
@@ -48,7 +49,7 @@ foreach vcs 0 $vsupply
   alterparam lead = 4n
   alterparam step = 0
   reset
-  stop after 6000
+  stop after 2400
   tran $tmax 3n 0 $tmax
   meas tran third when v(xdut.ring)=$vmid rise=3
   meas tran seventh when v(xdut.ring)=$vmid rise=7

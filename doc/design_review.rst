@@ -41,7 +41,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - With the reset drain opened, a first crossing taken in either direction spreads by less than the start_repeat limit, so the fault is missed.
      - high
      - The burst bench (``benches/burst.sp``) takes the first falling mid-supply crossing of OUT after each rising crossing of EN, over seven bursts at both ends of the tuning range. The first six bursts are stopped 1/6 of the period apart, with the period measured in the same run, and the first burst starts from the operating point, the state after a long gap. OUT's level is printed before each enable edge. start_spread_ps is the largest minus the smallest delay over the 14 bursts.
-     - [[fault]] reset_drain_open against spec:start_repeat, caught: on the extracted layout with the reset drain opened the spread is 41.4 ps at ss, because burst 1, which starts with ``a`` at its operating-point level, is 37 ps slower than the bursts after a 2 ns gap. The clean block spreads by 21.1 ps at worst (ss). At schematic level at tt the opened drain spreads by only 16.6 ps (``tests/burst.test``: burst-block-reset-open, a listed miss), and a tri-state sketch without the reset device by 324 ps.
+     - [[fault]] reset_drain_open against spec:start_repeat, caught: on the extracted layout with the reset drain opened the spread is 40.9 ps at ss, because burst 1, which starts with ``a`` at its operating-point level, is 32 to 40 ps slower than the bursts after a 2 ns gap. The clean block spreads by 21.1 ps at worst (ss). At schematic level at tt the opened drain spreads by only 16.9 ps (``tests/burst.test``: burst-block-reset-open, a listed miss), and a tri-state sketch without the reset device by 313 ps.
    * - DR7
      - A bench probing the ring node finds a different name on the extracted block and under a layout fault, so one of the two runs is voided.
      - medium
@@ -70,7 +70,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - DR12
      - feedback_pmos_4x on the landed sizes lowered the least ring Vpp only from 1.43 to 1.30 V against the 0.9 V floor.
      - high
-     - None in the block, because a design is never made weaker to show a fault. The entry feedback_pmos_4x (``tests/faults/feedback_pmos_4x.patch``, build ``make netlist layout``) stays against spec:vpp_floor, uncaught and listed in ``signoff/pending`` with the measured least Vpp, and the three attempts to find a design that meets every binding row and drops below the floor under the fault are recorded in the block's user guide. The second entry feedback_pmos_4x_f0_max holds f0_max, which passes on the clean block.
+     - None in the block, because a design is never made weaker to show a fault. The entry feedback_pmos_4x (``tests/faults/feedback_pmos_4x.patch``, build ``make netlist layout``) stays against spec:vpp_floor, uncaught and listed in ``signoff/pending`` with the measured least Vpp, and three attempts to find a design that meets every binding row and drops below the floor under the fault are recorded in the block's user guide (a 2 um switch NMOS, a switch PMOS 1.5 times wider, the feedback PMOS at L = 0.15 um, giving 1.03, 1.20 and 1.30 V with the fault, and the first misses f0_max and the tuning ratio clean). The second entry feedback_pmos_4x_f0_max holds f0_max, which passes on the clean block.
      - [[fault]] feedback_pmos_4x (uncaught: least ring Vpp 1.32 V at ss on the extracted layout) and feedback_pmos_4x_f0_max (caught: 2.73 GHz at ss).
    * - DR13
      - With a NAND stage 1 and the reset drain opened, ``a`` settles below VDD with EN low while the supply current stays small, so no off row catches it.

@@ -11,7 +11,7 @@ You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayou
 | `make` | sizes every variant, emits the schematics and netlists, builds the layout, and runs `signoff run signoff/uwb_ring.toml` |
 | `make test` | emits the netlists and runs the tcltest suites, ending with a line `N passed, N failed`, followed by the count of listed misses (`tests/misses`), which are printed but do not fail the run |
 
-The smaller targets are `make characterise`, `make size`, `make size-winner`, `make netlist`, `make layout`, `make signoff` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the plain and inverter_pmos variants and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `.ci/run` is what CI runs: it installs missing system packages, sizes the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, and prints `signoff/pending` with the time of each step and of each fault build.
+The smaller targets are `make characterise`, `make size`, `make size-winner`, `make netlist`, `make layout`, `make signoff` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the plain and inverter_pmos variants and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `.ci/run` is what CI runs: it installs missing system packages, sizes the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build.
 
 ## Sizing
 
@@ -21,6 +21,7 @@ The smaller targets are `make characterise`, `make size`, `make size-winner`, `m
 | `bin/kerf size VARIANT` | sizes a variant from the delay equations, refines the feedback fraction and the ring width scale in ngspice against the binding points, and writes `designs/VARIANT.sizes` |
 | `bin/kerf loss` | writes `designs/extraction_loss.tcl` from a schematic and an extracted run of the tune bench, for the next `kerf size` |
 | `bin/kerf predict` | the `predict` bench: the equations' frequency against ngspice on the extracted block, run by `signoff` |
+| `bin/kerf energy` | compares the burst bench's energy_pj with C VDD^2 per cycle times the cycles of a burst, with C from the extracted netlist, the characterisation and the 100 fF load; CI runs it on the tt run of `signoff run` |
 
 The equations, the refinement and the figures of the committed sizes are in `doc/sizing.md`.
 

@@ -68,7 +68,7 @@ The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extra
 | --- | --- | --- | --- |
 | first_crossing | 0.5 ns | 0.340 ns | ss, VCTRL = 0 V |
 | start_repeat | 30 ps | 21.1 ps | ss, over both ends |
-| burst_energy | 10 pJ | 7.76 pJ | tt, VCTRL = 0 V |
+| burst_energy | 10 pJ | 7.77 pJ | tt, VCTRL = 0 V |
 | f0_mismatch_fast | 0.03 | 0.0040 | tt, 40 samples |
 | f0_mismatch_slow | 0.03 | 0.0050 | tt, 40 samples |
 
@@ -195,21 +195,21 @@ The spread is taken over both ends together, so it carries the difference betwee
 
 | corner | t_first_ns | start_spread_ps | spread at VCTRL 0 V / VDD (ps) | energy_pj, VCTRL 0 V / VDD |
 | --- | --- | --- | --- | --- |
-| tt | 0.274 | 15.4 | 2.7 / 1.1 | 7.76 / 7.43 |
-| ss | 0.340 | 21.1 | 4.7 / 1.6 | 5.93 / 5.87 |
-| ff | 0.221 | 11.1 | 1.5 / 0.7 | 10.34 / 10.27 |
-| sf | 0.274 | 13.2 | 2.6 / 1.2 | 7.69 / 7.27 |
-| fs | 0.276 | 17.7 | 2.6 / 1.3 | 7.78 / 7.55 |
+| tt | 0.274 | 15.4 | 2.7 / 1.2 | 7.77 / 7.44 |
+| ss | 0.340 | 21.1 | 4.7 / 1.7 | 5.91 / 5.87 |
+| ff | 0.221 | 11.1 | 1.6 / 0.8 | 10.35 / 10.27 |
+| sf | 0.274 | 13.2 | 2.7 / 1.2 | 7.69 / 7.28 |
+| fs | 0.276 | 17.8 | 2.7 / 1.4 | 7.79 / 7.56 |
 
-Every row is met at every corner it names: the first crossing is at most 0.340 ns (ss) against 0.5 ns, the spread at most 21.1 ps (ss) against 30 ps, and the burst energy 7.76 pJ at tt against 10 pJ. OUT rests at exactly the supply before every enable edge at every corner. At each end the slowest start is burst 1, from the operating point, by 1 to 5 ps. The energy row holds at tt alone, and at ff the block draws 10.3 pJ a burst.
+Every row is met at every corner it names: the first crossing is at most 0.340 ns (ss) against 0.5 ns, the figure that the release bench gives for its single burst at ss and VCTRL = 0 V, the spread at most 21.1 ps (ss) against 30 ps, and the burst energy 7.77 pJ at tt against 10 pJ. OUT rests at exactly the supply before every enable edge at every corner. At each end the slowest start is burst 1, from the operating point, by 1 to 5 ps. The energy row holds at tt alone, and at ff the block draws 10.4 pJ a burst.
 
-The energy figure is compared with C VDD^2 per cycle times the cycles in 2 ns. `bin/kerf energy` sums the 100 fF load, the extracted wiring capacitance on every net that switches each cycle, and the gate and junction capacitance of the devices on those nets from the characterisation of the corner. CI runs it on the tt run of `signoff run` and fails outside a ratio of 0.7 to 1.3, a band that a halved or doubled energy falls outside. On the extracted block at tt the sum is 317 fF (100 fF load, 32.8 fF wiring, 94.5 fF gates, 89.6 fF junctions), 8.01 cycles give 8.22 pJ, and the bench's 7.76 pJ is 0.944 of it. The ratio is below 1 at VCTRL = 0 V, where the feedback keeps the ring nodes off the rails, and 1.09 at VDD, where the full swing adds crowbar current.
+The energy figure is compared with C VDD^2 per cycle times the cycles in 2 ns. `bin/kerf energy` sums the 100 fF load, the extracted wiring capacitance on every net that switches each cycle, and the gate and junction capacitance of the devices on those nets from the characterisation of the corner. CI runs it on the tt run of `signoff run` and fails outside a ratio of 0.7 to 1.3, a band that a halved or doubled energy falls outside. On the extracted block at tt the sum is 317 fF (100 fF load, 32.8 fF wiring, 94.5 fF gates, 89.6 fF junctions), 8.00 cycles give 8.22 pJ, and the bench's 7.77 pJ is 0.946 of it. The hand figure takes a full swing on every switching net. At VCTRL = 0 V the ring swings 1.53 V at tt, less than the supply, and the ratio is 0.946. At VDD the ring swings 1.77 V and the same sum gives 1.09, the crowbar current included.
 
-`tests/burst.test` runs the bench on the schematic at tt. A tri-state sketch of stage 1 (`tests/cases/burst_sketch_no_reset.sp`) without the reset device starts one burst on the opposite edge and spreads by 324 ps, and with it (`burst_sketch_reset.sp`) by 1.1 ps. The block's netlist spreads by 13.2 ps, most of it the difference between the two ends, and by 16.6 ps with the reset drain opened, so that case is a listed miss in `tests/misses`. `tests/bench.test` checks the bench's arithmetic on stand-in blocks: a delay set by VCTRL gives the latest delay and the spread over both ends, and a 1.8 kohm load gives 7.2 pJ over the 4 ns from one enable edge to the next.
+`tests/burst.test` runs the bench on the schematic at tt. A tri-state sketch of stage 1 (`tests/cases/burst_sketch_no_reset.sp`) without the reset device starts one burst on the opposite edge and spreads by 313 ps, and with it (`burst_sketch_reset.sp`) by 1.2 ps. The block's netlist spreads by 13.3 ps, most of it the difference between the two ends, and by 16.9 ps with the reset drain opened, so that case is a listed miss in `tests/misses`. `tests/bench.test` checks the bench's arithmetic on stand-in blocks: a delay set by VCTRL gives the latest delay and the spread over both ends, and a 1.8 kohm load gives 7.2 pJ over the 4 ns from one enable edge to the next.
 
 ## Mismatch
 
-The mc bench (`benches/mc.sp`) runs one mismatch sample at a time and measures f0 at VCTRL = 0 V (f0_fast_ghz) and at VDD (f0_slow_ghz) on the same sample. The rows f0_mismatch_fast and f0_mismatch_slow take sigma over mean of 40 samples with fixed seeds at tt. On the extracted block, `signoff sim signoff/uwb_ring.toml mc` gives 0.0040 and 0.0050 against 0.03, and the same 40 samples drawn again with `--seed 2` give 0.0039 and 0.0046, so one sigma of mismatch moves f0 by about 0.5% at either end. `tests/bench.test` checks on stand-in rings that each figure is named by its end of the range and not by the faster ring, in both orders, and that a ring with too few crossings in the run gives no frequency.
+The mc bench (`benches/mc.sp`) runs one mismatch sample at a time and measures f0 at VCTRL = 0 V (f0_fast_ghz) and at VDD (f0_slow_ghz) on the same sample. The rows f0_mismatch_fast and f0_mismatch_slow take sigma over mean of 40 samples with fixed seeds at tt. On the extracted block, `signoff run` gives 0.0040 and 0.0050 against 0.03, and a second draw of 40 samples outside CI (`signoff sim signoff/uwb_ring.toml mc --seed 2`) gives 0.0039 and 0.0046, so one sigma of mismatch moves f0 by about 0.5% at either end, close to the estimate from the kit's mismatch coefficients in the kerf-tune architecture ("Budgets"). `tests/bench.test` checks on stand-in rings that each figure is named by its end of the range and not by the faster ring, in both orders, and that a ring with too few crossings in the run gives no frequency.
 
 ## VCTRL pin
 
@@ -235,12 +235,23 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | mobility_swap | mu_n and mu_p exchanged in the width-ratio equation | `make size-winner netlist layout` | f0_max | caught: too few crossings to measure at ss |
 | feedback_pmos_4x | `fb1` to `fb3` four times wider in `designs/uwb_ring.sizes` | `make netlist layout` | vpp_floor | not caught: the least ring Vpp is 1.32 V (ss) |
 | feedback_pmos_4x_f0_max | the same patch | `make netlist layout` | f0_max | caught: 2.73 GHz at ss |
-| reset_drain_open | the wire from the reset drain to `a` removed from the layout script | `make layout` | start_repeat | caught: 41.4 ps at ss, 40.0 ps at fs |
+| reset_drain_open | the wire from the reset drain to `a` removed from the layout script | `make layout` | start_repeat | caught: 40.9 ps at ss, 39.8 ps at fs |
 | reset_drain_open_off | the same patch | `make layout` | off_current_tt | caught: 119 nA at tt |
 
-With the reset drain opened, burst 1, which starts with `a` at its operating-point level, is 37 ps slower at ss than the bursts that follow a 2 ns gap, which start with `a` left partly discharged. Bursts 2 to 7 alone spread by 7.6 ps at VCTRL = 0 V and 17.4 ps at VDD. On the same faulted layout the off bench leaves `a` 257 mV under VDD at tt and 897 mV at ff -40 C, and the supply draws 119 nA at tt against the 100 nA of off_current_tt, because stages 2 and 3 then conduct. These figures come from `signoff sim signoff/uwb_ring.toml off` in a copy of the project with the patch applied and `make layout` run. A second entry, reset_drain_open_off, therefore holds off_current_tt. The goal on `a` would catch the fault too, but signoff does not accept a goal as the target of a fault ("'goals' is not a check that can catch a fault").
+With the reset drain opened, burst 1, which starts with `a` at its operating-point level, is 32 to 40 ps slower at ss and VCTRL = 0 V than the bursts that follow a 2 ns gap, which start with `a` left partly discharged. Bursts 2 to 7 alone spread by 7.7 ps at VCTRL = 0 V and 16.9 ps at VDD. On the same faulted layout the off bench leaves `a` 257 mV under VDD at tt and 897 mV at ff -40 C, and the supply draws 119 nA at tt against the 100 nA of off_current_tt, because stages 2 and 3 then conduct. These figures come from `signoff sim signoff/uwb_ring.toml off` in a copy of the project with the patch applied and `make layout` run. A second entry, reset_drain_open_off, therefore holds off_current_tt. The goal on `a` would catch the fault too, but signoff does not accept a goal as the target of a fault ("'goals' is not a check that can catch a fault").
 
 Four times the feedback width leaves the least ring Vpp at 1.32 V against the 0.9 V floor, because each feedback PMOS passes high levels only and its series switch, whose NMOS is 0.5 um, conducts weakly at the low end of the swing. The wider devices add capacitance instead, so f0_max falls from 3.22 to 2.73 GHz at ss, which the second entry catches. The feedback_pmos_4x entry stays uncaught under its row in `signoff/pending`.
+
+Three attempts looked for a design that meets every row of the tune bench and drops below the floor under the fault. Each strengthens the feedback path where the switch limits it, and each was measured clean and with the fault's four-times feedback width, on the extracted layout at all five corners, with `tclsh perf/sweep.tcl fb4x -points perf/feedback_4x.points`. Each figure is the least over the corners, with its corner.
+
+| point | change | f0_max (GHz) | tuning ratio | ring Vpp (V) | OUT swing (V) | clean meets every row | ring Vpp with the fault (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| as drawn | none | 3.22 (ss) | 1.173 (sf) | 1.45 (ss) | 1.49 (ss) | yes | 1.32 (ss) |
+| attempt 1 | switch NMOS 2 um (from 0.5 um) | 2.97 (ss) | 1.138 (sf) | 1.38 (ss) | 1.57 (ss) | no: f0_max, tuning ratio | 1.03 (fs) |
+| attempt 2 | switch PMOS 1.5 times wider | 3.13 (ss) | 1.200 (sf) | 1.42 (ss) | 1.51 (ss) | yes | 1.20 (fs) |
+| attempt 3 | feedback PMOS at L = 0.15 um | 3.29 (ss) | 1.204 (sf) | 1.43 (ss) | 1.45 (ss) | yes | 1.30 (fs) |
+
+No attempt breaks the floor. The strongest path, attempt 1, brings the faulted swing closest at 1.03 V but costs the clean block 8% of f0_max and its tuning ratio, and its layout has 18 errors in Magic's rules where the 2 um single-finger switch NMOS is drawn (`tests/layout.test`: layout-switch-nmos-2u, a listed miss), so its extracted figures are of a layout that fails DRC (on the schematic its clean tuning ratio is 1.128 at sf and its faulted swing 1.04 V). The off current was not measured on any point, and attempt 3 puts a PMOS that sees the full supply with EN low at L = 0.15 um. In every faulted point f0_max falls to 2.72 to 2.78 GHz at ss, so the fault is always caught by the f0_max row and never by the swing floor.
 
 ## Benches
 
@@ -249,7 +260,7 @@ Four times the feedback width leaves the least ring Vpp at 1.32 V against the 0.
 | tune | `benches/tune.sp` | EN rises at 100 ps; VCTRL from 0 V to VDD in equal steps of at most 0.3 V, one 6 ns transient each. f0 is taken over four periods after the first two rising crossings of `ring`, and only where at least seven rising crossings exist; a point with fewer is printed as stopped. Vpp of `ring` and the swing of OUT are maximum minus minimum over the last 2 ns. Figures: f0_max_ghz, f0_min_ghz, tuning_ratio, vpp_min_v, out_vpp_min_v |
 | off | `benches/off.sp` | EN low, DC sweep of VCTRL from 0 V to VDD in 50 mV steps. Figures: supply_na, the largest VDD current, and a_drop_mv, the largest drop of `a` below VDD |
 | release | `benches/release.sp` | EN rises at 100 ps, one 1.5 ns transient at each end of the tuning range. Prints the first OUT crossing and the switch release edges from EN (no row) |
-| burst | `benches/burst.sp` | a 4 ns period run, then seven 2 ns bursts with 2 ns gaps, the first six stopped a sixth of a period apart, at both ends of the tuning range, with a 2 ps step. Prints OUT's level before each enable edge and each first-fall delay. Figures: t_first_ns, start_spread_ps, energy_pj (see "Bursts") |
+| burst | `benches/burst.sp` | a 4 ns period run, then seven 2 ns bursts with 2 ns gaps, the first six stopped a sixth of a period apart, at both ends of the tuning range, with a 5 ps step. Prints OUT's level before each enable edge and each first-fall delay. Figures: t_first_ns, start_spread_ps, energy_pj (see "Bursts") |
 | mc | `benches/mc.sp` | one mismatch sample a run, a 3 ns transient at each end of the tuning range, f0 over four periods after the third rising crossing of `ring`. Figures: f0_fast_ghz (VCTRL = 0 V), f0_slow_ghz (VCTRL = VDD) |
 | vctrl | `benches/vctrl.sp` | VCTRL on a 1 pF hold capacitor that a switch sets in the operating point and leaves floating 100 ps before three 2 ns bursts, at VCTRL = 0 V, VDD/2 and VDD; then the VCTRL pin current with EN low over VCTRL from 0 V to VDD. Figures: kick_mv, the largest change of the hold node over one burst, and pin_na, the largest pin current (no row) |
 | predict | `bin/kerf predict` (a command) | the equations' frequency at both ends of the tuning range against ngspice on the extracted block, with the tune bench's measures. Figure: error_pct, the larger error of the two ends, for the stretch row prediction_error (`doc/sizing.md`) |
