@@ -33,8 +33,10 @@ set vmid = "$&middle"
 set vhalf = "$&half"
 set kick_max = 0
 
-* Take the pin current with EN low, from 0 V to the supply
-dc vc 0 $vsupply 0.1
+* Take the pin current with EN low, from 0 V to the supply in 18 steps
+let dc_step = supply / 18
+let dc_stop = supply + dc_step / 2
+dc vc 0 $&dc_stop $&dc_step
 let pin = -i(vc) * 1e9
 let pin_abs = abs(pin)
 let pin_max = vecmax(pin_abs)
