@@ -4,7 +4,6 @@
 .param r1=200p     f1={r1+on}
 .param r2={f1+gap} f2={r2+on}
 .param r3={f2+gap} f3={r3+on}
-.param finish={f3+gap}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Ven en 0 pwl(0 0

@@ -6,17 +6,6 @@ package require kerf::corners
 set figure_names {t_first_ns start_spread_ps energy_pj}
 set number_pattern {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 
-# Kit root, with the Makefile default when PDK_ROOT is unset
-proc kit_root {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne {}} {
-        return $::env(PDK_ROOT)
-    }
-    if {![regexp -line {^PDK_ROOT \?= (\S+)$} [slurp [file join $::root Makefile]] -> path]} {
-        error "PDK_ROOT is unset and the Makefile gives no default"
-    }
-    return $path
-}
-
 # Largest value of one row of a limits file
 proc row_max {path name} {
     set rows [lmap row [kerf::corners::tables $path spec] {

@@ -9,6 +9,17 @@ lappend auto_path [file join $root lib]
 package require kerf::sizes
 package require kerf::run
 
+# Kit root, with the Makefile default when PDK_ROOT is unset
+proc kit_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne {}} {
+        return $::env(PDK_ROOT)
+    }
+    if {![regexp -line {^PDK_ROOT \?= (\S+)$} [slurp [file join $::root Makefile]] -> path]} {
+        error "PDK_ROOT is unset and the Makefile gives no default"
+    }
+    return $path
+}
+
 # Path of a hand-written case
 proc case {name} {
     return [file join $::root tests cases $name]

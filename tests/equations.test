@@ -13,17 +13,6 @@ proc sizing_scratch {name} {
     return $directory
 }
 
-# Kit root, with the Makefile default when PDK_ROOT is unset
-proc kit_root {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne {}} {
-        return $::env(PDK_ROOT)
-    }
-    if {![regexp -line {^PDK_ROOT \?= (\S+)$} [slurp [file join $::root Makefile]] -> path]} {
-        error "PDK_ROOT is unset and the Makefile gives no default"
-    }
-    return $path
-}
-
 # Run one ngspice deck in its own folder, giving the log
 # ngspice can exit 0 after a failed analysis, so its error lines fail the run too.
 proc run_ngspice {directory name text} {

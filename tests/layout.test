@@ -1,14 +1,9 @@
 # Layout script on changed sizes
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# Magic's rc file, with the Makefile default when PDK_ROOT is unset
+# Magic's rc file of the kit
 proc magic_rc {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne {}} {
-        set kit $::env(PDK_ROOT)
-    } elseif {![regexp -line {^PDK_ROOT \?= (\S+)$} [slurp [file join $::root Makefile]] -> kit]} {
-        error "PDK_ROOT is unset and the Makefile gives no default"
-    }
-    set rc [file join $kit sky130A libs.tech magic sky130A.magicrc]
+    set rc [file join [kit_root] sky130A libs.tech magic sky130A.magicrc]
     if {![file isfile $rc]} {
         error "no Magic rc file at $rc"
     }
@@ -33,6 +28,7 @@ proc drc_errors {name changes} {
     puts "   running the layout script on $name"
     set here [pwd]
     cd $directory
+    set ::env(PDK_ROOT) [kit_root]
     set status [catch {exec magic -dnull -noconsole -rcfile [magic_rc] layout/uwb_ring.tcl < /dev/null 2>@1} log]
     cd $here
     if {$status} {

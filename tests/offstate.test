@@ -7,17 +7,6 @@ set rail_limit 0.050
 set spread_limit 0.010
 set number_pattern {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 
-# Kit root, with the Makefile default when PDK_ROOT is unset
-proc kit_root {} {
-    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne {}} {
-        return $::env(PDK_ROOT)
-    }
-    if {![regexp -line {^PDK_ROOT \?= (\S+)$} [slurp [file join $::root Makefile]] -> path]} {
-        error "PDK_ROOT is unset and the Makefile gives no default"
-    }
-    return $path
-}
-
 # Run the burst stop deck on a cell, giving the ngspice log
 proc run_burst_stop {cell {models 1}} {
     if {![file isfile $cell]} {
