@@ -9,7 +9,7 @@ TCLSH ?= tclsh
 
 all: size netlist layout signoff
 
-VARIANTS = plain inverter_pmos
+VARIANTS = plain inverter_pmos inverter_resistor buffer_resistor buffer_pmos
 WINNER = $(shell cat designs/winner)
 
 # Device figures of every corner

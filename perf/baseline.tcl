@@ -35,8 +35,10 @@ set ::usage "usage: tclsh perf/baseline.tcl ?--variant inverter_pmos? ?--jobs 2?
 source [file join $::root perf common.tcl]
 
 # Accepted slack band of a row, with an empty upper edge for none
+# The Vpp aim of kerf size serves the resistor variants alone, which the
+# baseline does not run, so Vpp only has to meet its floor here.
 proc baseline::band {row} {
-    if {[dict exists $kerf::size::aims $row]} {
+    if {$row ne "vpp_floor" && [dict exists $kerf::size::aims $row]} {
         lassign [dict get $kerf::size::aims $row] aim least most
         return [list $least $most]
     }

@@ -78,12 +78,12 @@ test char-corners-get-unknown {a corner that the limits file does not hold is re
 } -returnCodes error -result {no corner nosuch (corners: tt, ss, ff, sf, fs)}
 
 # Output of a characterisation run
-test char-parse-good {a finished run gives every figure of both kinds at both lengths} -body {
+test char-parse-good {a finished run gives every figure of both transistor kinds at both lengths, and the resistors} -body {
     set devices [kerf::characterise::parse [slurp [case char_output_good.txt]]]
     list [dict keys $devices] [dict keys [dict get $devices pfet]] \
         [dict get $devices nfet 0.15 ieff] [dict get $devices pfet 0.18 cgd] \
         [llength [dict keys [dict get $devices pfet 0.18]]]
-} -result {{nfet pfet} {0.15 0.18} 0.000236863 7.08471e-17 12}
+} -result {{nfet pfet res} {0.15 0.18} 0.000236863 7.08471e-17 12}
 
 test char-parse-no-done {output without its end line is refused} -body {
     kerf::characterise::parse [slurp [case char_output_no_done.txt]]
@@ -180,7 +180,7 @@ test char-run-tt {kerf characterise at tt writes a cache that loads for tt} -bod
     set corner [dict get [kerf::corners::read $limits] tt]
     set ::tt [dict get [kerf::characterise::load [file join $work tt.tcl] $corner] devices]
     list [lindex [split [string trim $output] \n] end] [dict keys $::tt]
-} -match glob -result {{kerf characterise: wrote */tt.tcl} {nfet pfet}}
+} -match glob -result {{kerf characterise: wrote */tt.tcl} {nfet pfet res}}
 
 test char-run-tt-drive-sense {the nfet carries more switching current and has the higher mobility at both lengths} -body {
     set order {}

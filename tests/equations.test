@@ -224,9 +224,9 @@ test equations-ring-stopped {a ring with a huge feedback path stops at the feedb
     list [dict get $low stopped] [dict get $low f]
 } -result {1 0.0}
 
-test equations-ring-unknown-end {an end other than low or high is refused} -body {
+test equations-ring-unknown-end {an end other than low, high or off is refused} -body {
     kerf::equations::ring $::char(ss) $topology $committed 1.71 middle
-} -returnCodes error -result {tuning end 'middle' is neither low nor high}
+} -returnCodes error -result {tuning end 'middle' is neither low, high nor off}
 
 # Keep the scratch directory when a case failed
 if {$::tcltest::numTests(Failed) == 0} {

@@ -22,6 +22,11 @@ namespace eval kerf::characterise {
     # The effective mobility mu is the one that gives the switching current
     # ieff in the square law; mu_lin is the triode one, for the record.
     variable figures {ih il idsat ieff ilin vth cg cgd cinv cd mu mu_lin}
+
+    # Resistor bodies are measured at two lengths, which give the figures
+    # per micron of length and the fixed part of the two heads
+    variable resistor_lengths {1.0 4.0}
+    variable resistor_figures {rlen rend clen cend}
 }
 
 # Source and drain geometry as xschem writes it for the kit's devices
@@ -35,6 +40,8 @@ proc kerf::characterise::geometry {} {
 # on the supply): each source holds |Vgs| or |Vds| and the drain current is
 # minus the current of the drain source.
 proc kerf::characterise::deck {corner pdk_root pdk} {
+    variable resistor_lengths
+    variable resistor_figures
     variable lengths
     variable width
     variable vlin
@@ -72,6 +79,18 @@ proc kerf::characterise::deck {corner pdk_root pdk} {
             lappend lines "Vgd_$tag $rail gd_$tag dc 0"
             lappend lines "Vdd_$tag $rail dd_$tag dc $held ac 1"
             lappend lines "Xd_$tag dd_$tag gd_$tag $rail $rail $model L=$length W=$width nf=1 [geometry]"
+        }
+    }
+
+    # Resistor pairs: one across half the supply, one with both ends driven
+    foreach {body key} $kerf::sizes::resistor_widths {
+        set model [kerf::sizes::model res $body]
+        foreach length $resistor_lengths {
+            set tag "res_${key}_[string map {. {}} $length]"
+            lappend lines "Vr_$tag r_$tag 0 dc $half"
+            lappend lines "X$tag r_$tag 0 0 $model L=$length mult=1"
+            lappend lines "Vc_$tag c_$tag 0 dc 0 ac 1"
+            lappend lines "Xc$tag c_$tag c_$tag 0 $model L=$length mult=1"
         }
     }
 
@@ -160,6 +179,31 @@ proc kerf::characterise::deck {corner pdk_root pdk} {
             lappend lines "echo \"char $kind $length $figure \$$figure\""
         }
     }
+    # Resistance and capacitance against length
+    lassign $resistor_lengths short long
+    set span [expr {$long - $short}]
+    foreach {body key} $kerf::sizes::resistor_widths {
+        foreach length $resistor_lengths index {1 2} {
+            set tag "res_${key}_[string map {. {}} $length]"
+            lappend lines "op"
+            lappend lines "let value = $half / abs(i(vr_$tag))"
+            lappend lines "set r$index = \"\$&value\""
+            lappend lines "ac lin 1 $frequency $frequency"
+            lappend lines "let value = abs(imag(i(vc_$tag))) / (2 * pi * $frequency)"
+            lappend lines "set c$index = \"\$&value\""
+        }
+        lappend lines "let value = (\$r2 - \$r1) / $span"
+        lappend lines "set rlen = \"\$&value\""
+        lappend lines "let value = \$r1 - \$rlen * $short"
+        lappend lines "set rend = \"\$&value\""
+        lappend lines "let value = (\$c2 - \$c1) / $span"
+        lappend lines "set clen = \"\$&value\""
+        lappend lines "let value = \$c1 - \$clen * $short"
+        lappend lines "set cend = \"\$&value\""
+        foreach figure $resistor_figures {
+            lappend lines "echo \"char res $body $figure \$$figure\""
+        }
+    }
     lappend lines "echo \"char done\""
     lappend lines .endc
     lappend lines .end
@@ -171,6 +215,7 @@ proc kerf::characterise::units {} {
     return {
         ih A/um il A/um idsat A/um ieff A/um ilin A/um vth V
         cg F/um cgd F/um cinv F/um2 cd F/um mu cm2/Vs mu_lin cm2/Vs
+        rlen ohm/um rend ohm clen F/um cend F
     }
 }
 
@@ -189,7 +234,7 @@ proc kerf::characterise::parse {text} {
             error "characterisation output has an ngspice error: '[string trim $line]'"
         }
         if {![string match "char *" $line]} continue
-        if {![regexp {^char (nfet|pfet) ([0-9.]+) ([a-z_]+) (\S+)$} $line -> kind length figure value]} {
+        if {![regexp {^char (nfet|pfet|res) ([0-9.]+) ([a-z_]+) (\S+)$} $line -> kind length figure value]} {
             error "characterisation output line '$line' is not 'char KIND LENGTH FIGURE VALUE'"
         }
         if {![kerf::sizes::finite $value]} {
@@ -208,21 +253,24 @@ proc kerf::characterise::parse {text} {
 proc kerf::characterise::check {devices what} {
     variable lengths
     variable figures
+    variable resistor_figures
     if {[catch {dict size $devices}]} {
         error "$what: devices is not a Tcl dict"
     }
-    foreach kind {nfet pfet} {
-        foreach length $lengths {
-            foreach figure $figures {
+    set bodies [dict keys $kerf::sizes::resistor_widths]
+    foreach {kind keys names} [list nfet $lengths $figures pfet $lengths $figures res $bodies $resistor_figures] {
+        set axis [expr {$kind eq "res" ? "W" : "L"}]
+        foreach length $keys {
+            foreach figure $names {
                 if {![dict exists $devices $kind $length $figure]} {
-                    error "$what: no $figure for $kind at L = $length um"
+                    error "$what: no $figure for $kind at $axis = $length um"
                 }
                 set value [dict get $devices $kind $length $figure]
                 if {![kerf::sizes::finite $value]} {
-                    error "$what: $kind at L = $length um has $figure '$value', not a number"
+                    error "$what: $kind at $axis = $length um has $figure '$value', not a number"
                 }
                 if {$value <= 0} {
-                    error "$what: $kind at L = $length um has $figure $value, not positive"
+                    error "$what: $kind at $axis = $length um has $figure $value, not positive"
                 }
             }
         }
@@ -232,7 +280,7 @@ proc kerf::characterise::check {devices what} {
 # Text of a cache file
 proc kerf::characterise::cache_text {corner devices} {
     set lines [list "# kerf characterisation of corner [dict get $corner name]" \
-        "# Written by kerf characterise from one ngspice run; figures per micron of width." \
+        "# Written by kerf characterise from one ngspice run; figures per micron of width, or of length for a resistor." \
         [list corner $corner] "devices \{"]
     dict for {kind by_length} $devices {
         lappend lines "    $kind \{"

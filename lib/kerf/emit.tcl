@@ -12,6 +12,7 @@ namespace eval kerf::emit {
     variable pin_offsets {
         nfet {d {20 -30} g {-20 0} s {20 30} b {20 0}}
         pfet {d {20 30} g {-20 0} s {20 -30} b {20 0}}
+        res  {p {0 -30} n {0 30} b {-20 0}}
     }
     variable symbols {
         nfet sky130_fd_pr/nfet_01v8.sym
@@ -33,7 +34,7 @@ proc kerf::emit::port_directions {topology} {
         set drain 0
         set other 0
         dict for {name device} [dict get $topology devices] {
-            foreach terminal {d g s b} {
+            foreach terminal [kerf::sizes::terminals [dict get $device kind]] {
                 if {[dict get $device $terminal] ne $port} continue
                 switch $terminal {
                     g {incr gate}
@@ -94,6 +95,19 @@ proc kerf::emit::schematic {topology sizes} {
             set device [dict get $topology devices $name]
             set kind [dict get $device kind]
             set size [dict get $sizes devices $name]
+
+            # Draw a resistor as the kit symbol of its body width
+            if {$kind eq "res"} {
+                set model [string map {sky130_fd_pr__ {}} [kerf::sizes::model res [dict get $size w]]]
+                lappend lines "C {sky130_fd_pr/$model.sym} $x $y 0 0 {name=$name\nL=[dict get $size l]\nmodel=$model\nspiceprefix=X\nmult=1\n}"
+                dict for {terminal offset} [dict get $pin_offsets res] {
+                    lassign $offset dx dy
+                    incr label_index
+                    lappend lines "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 [expr {$terminal eq "b" ? 0 : 1}] {name=p$label_index sig_type=std_logic lab=[dict get $device $terminal]}"
+                }
+                incr y $row_pitch
+                continue
+            }
             set fingers [dict get $size nf]
             set width [format %.10g [expr {[dict get $size w] / double($fingers)}]]
             set length [dict get $size l]

@@ -104,13 +104,22 @@ proc kerf::equations::joined {topology node} {
 
 # Capacitance on a ring or buffer node
 # Gates count C_gs + C_gd (1 + |A_v|), with the gain the swing ratio of the
-# stage that the gate drives; drains and sources count their junctions.
+# stage that the gate drives; drains and sources count their junctions and
+# each end of a resistor half its body.
 proc kerf::equations::node_capacitance {char topology sizes node swings feedback_on wiring} {
     variable static
     set nets [joined $topology $node]
     set total $wiring
     dict for {name spec} [dict get $topology devices] {
         lassign [device $topology $sizes $name] kind width length
+        if {$kind eq "res"} {
+            foreach terminal {p n} {
+                if {[dict get $spec $terminal] in $nets} {
+                    set total [expr {$total + [resistor_capacitance $char $width $length] / 2.0}]
+                }
+            }
+            continue
+        }
         foreach terminal {g d s} {
             set net [dict get $spec $terminal]
             if {$net in $static || $net ni $nets} continue
@@ -137,6 +146,16 @@ proc kerf::equations::node_capacitance {char topology sizes node swings feedback
     return $total
 }
 
+# Resistance of a res_high_po body: R = R_end + R_len L
+proc kerf::equations::resistance {char width length} {
+    return [expr {[figure $char res $width rend] + [figure $char res $width rlen] * $length}]
+}
+
+# Capacitance of a res_high_po body to its substrate, both ends
+proc kerf::equations::resistor_capacitance {char width length} {
+    return [expr {[figure $char res $width cend] + [figure $char res $width clen] * $length}]
+}
+
 # Drive of a stage: effective currents and mid-swing conductances
 proc kerf::equations::drive {char topology sizes stage vdd} {
     set up [dict get $stage up]
@@ -155,13 +174,19 @@ proc kerf::equations::drive {char topology sizes stage vdd} {
 }
 
 # Conductance of the feedback path into a node, with VCTRL at 0 V
+# A PMOS element counts 2 I_h / VDD and a resistor 1 / R; the switch counts
+# both of its devices at I_eff, because it sees a moving node.
 proc kerf::equations::feedback_conductance {char topology sizes node vdd} {
     if {![dict exists $topology feedback $node]} {
         return 0.0
     }
     lassign [dict get $topology feedback $node] feedback switch_p switch_n
     lassign [device $topology $sizes $feedback] kind width length
-    set element [expr {2.0 * [figure $char pfet $length ih] * $width / $vdd}]
+    if {$kind eq "res"} {
+        set element [expr {1.0 / [resistance $char $width $length]}]
+    } else {
+        set element [expr {2.0 * [figure $char pfet $length ih] * $width / $vdd}]
+    }
     lassign [device $topology $sizes $switch_p] kind width_p length_p
     lassign [device $topology $sizes $switch_n] kind width_n length_n
     set switch [expr {2.0 * ([figure $char pfet $length_p ieff] * $width_p
@@ -169,33 +194,50 @@ proc kerf::equations::feedback_conductance {char topology sizes node vdd} {
     return [series_conductance $element $switch]
 }
 
+# Resting levels of a node driven by a stage and held off each rail by a conductance
+proc kerf::equations::levels {drive held vdd} {
+    set low [expr {$vdd * $held / ([dict get $drive g_down] + $held)}]
+    set high [expr {$vdd - $vdd * $held / ([dict get $drive g_up] + $held)}]
+    return [list $low $high]
+}
+
 # Ring frequency at one end of the tuning range
 # With VCTRL at the supply the feedback PMOS are off and add only their
-# capacitance. With VCTRL at 0 V a node has two paths: G_in from the input of
-# its own stage and G_out to the output of the next stage. At its peak a node
-# is held off the rail by G_in alone, by G_in / (G + G_in) of the supply,
-# because the next node is then crossing mid-supply. While the node switches,
-# its input fights it with G_in Vdd / 2 and the next output, which has not
-# moved yet, helps it with G_out Vdd / 2. Returns f in Hz, the stage delays
-# and the swing of each node.
+# capacitance; a resistor path conducts at both ends. With the feedback on,
+# a node has two paths: G_in from the input of its own stage and G_out to the
+# output of the next stage. At its peak a node is held off the rail by G_in
+# alone, by G_in / (G + G_in) of the supply, because the next node is then
+# crossing mid-supply. While the node switches, its input fights it with
+# G_in Vdd / 2 and the next output, which has not moved yet, helps it with
+# G_out Vdd / 2. A path across buffer stage 1 acts on the ring node as a
+# G_out whose far end, the faster buffer, has reached its rail at the ring's
+# peak, so it holds the node off the rail as well. The end "off" turns every
+# feedback path off, which the high end does for a PMOS path. Returns f in
+# Hz, the stage delays and the swing of each node.
 proc kerf::equations::ring {char topology sizes vdd end {wiring 0.0}} {
-    set feedback_on [expr {$end eq "low"}]
-    if {$end ni {low high}} {
-        error "tuning end '$end' is neither low nor high"
+    if {$end ni {low high off}} {
+        error "tuning end '$end' is neither low, high nor off"
     }
     set stages [dict get $topology stages]
+    set buffer [dict get $topology buffer]
 
     # Paths into and out of each node
     set paths {}
-    dict for {node stage} $stages {
+    foreach node [list {*}[dict keys $stages] {*}[dict keys $buffer]] {
         set g_in 0.0
-        if {$feedback_on} {
+        if {[feedback_on $topology $node $end]} {
             set g_in [feedback_conductance $char $topology $sizes $node $vdd]
         }
-        dict set paths $node in $g_in
+        dict set paths $node [dict create in $g_in out 0.0 across 0.0]
     }
     dict for {node stage} $stages {
         dict set paths [dict get $stage in] out [dict get $paths $node in]
+    }
+    dict for {node stage} $buffer {
+        set input [dict get $stage in]
+        if {[dict exists $stages $input]} {
+            dict set paths $input across [dict get $paths $node in]
+        }
     }
 
     # Resting levels of each node
@@ -203,17 +245,19 @@ proc kerf::equations::ring {char topology sizes vdd end {wiring 0.0}} {
     set swings {}
     dict for {node stage} $stages {
         set drive [drive $char $topology $sizes $stage $vdd]
-        set g_f [dict get $paths $node in]
-        set low [expr {$vdd * $g_f / ([dict get $drive g_down] + $g_f)}]
-        set high [expr {$vdd - $vdd * $g_f / ([dict get $drive g_up] + $g_f)}]
-        dict set levels $node [list $low $high]
+        set held [expr {[dict get $paths $node in] + [dict get $paths $node across]}]
+        dict set levels $node [levels $drive $held $vdd]
+        lassign [dict get $levels $node] low high
         dict set swings $node [expr {$high - $low}]
     }
-    foreach node [dict keys [dict get $topology buffer]] {
-        dict set swings $node $vdd
+    dict for {node stage} $buffer {
+        set drive [drive $char $topology $sizes $stage $vdd]
+        lassign [levels $drive [dict get $paths $node in] $vdd] low high
+        dict set swings $node [expr {$high - $low}]
     }
 
     # Delays of each stage
+    set feedback_on [expr {$end eq "low"}]
     set delays {}
     set capacitances {}
     dict for {node stage} $stages {
@@ -234,6 +278,20 @@ proc kerf::equations::ring {char topology sizes vdd end {wiring 0.0}} {
     set period [period $delays]
     return [dict create f [expr {1.0 / $period}] period $period delays $delays \
         swings $swings capacitances $capacitances stopped 0]
+}
+
+# Whether the feedback path into a node conducts at one end of the tuning range
+# A PMOS element with its gate on VCTRL is off at the high end; a resistor
+# conducts at both.
+proc kerf::equations::feedback_on {topology node end} {
+    if {$end eq "off" || ![dict exists $topology feedback $node]} {
+        return 0
+    }
+    set element [lindex [dict get $topology feedback $node] 0]
+    if {[dict get $topology devices $element kind] eq "res"} {
+        return 1
+    }
+    return [expr {$end eq "low"}]
 }
 
 # Whether a net of the block moves every ring cycle
@@ -285,12 +343,21 @@ proc kerf::equations::wiring_capacitance {text label} {
 
 # Gate and junction capacitance of the devices on switching nets
 # Every gate on such a net counts cg and every drain or source cd, per
-# micron of width, from the characterisation.
+# micron of width, from the characterisation; a resistor end counts with
+# the junctions.
 proc kerf::equations::device_capacitance {char topology sizes} {
     set gates 0.0
     set junctions 0.0
     dict for {name spec} [dict get $topology devices] {
         lassign [device $topology $sizes $name] kind width length
+        if {$kind eq "res"} {
+            foreach terminal {p n} {
+                if {[switching [dict get $spec $terminal]]} {
+                    set junctions [expr {$junctions + [resistor_capacitance $char $width $length] / 2.0}]
+                }
+            }
+            continue
+        }
         foreach terminal {g d s} {
             if {![switching [dict get $spec $terminal]]} continue
             if {$terminal eq "g"} {

@@ -33,6 +33,11 @@ namespace eval kerf::size {
     # Secant steps a scalar
     variable steps 3
 
+    # Resistor conductance per micron of the NMOS width that it feeds back, for
+    # a fraction of 1, and the resistor switch's conductance over the resistor's
+    variable resistor_unit 1e-3
+    variable switch_over_resistor 2.0
+
     # Binding points: row, corners, tuning ends
     variable points {
         f0_max       {corners ss       ends low}
@@ -56,8 +61,18 @@ proc kerf::size::fingers {width} {
 
 # Sizes dict from device widths, with fixed devices and lengths from the topology
 proc kerf::size::assemble {topology variant widths} {
+    variable grid
     set devices {}
     dict for {name spec} [dict get $topology devices] {
+        if {[dict get $spec kind] eq "res"} {
+            if {![dict exists $widths $name]} {
+                error "topology: no equation sets resistor $name"
+            }
+            lassign [dict get $widths $name] body length
+            set length [expr {ceil($length / $grid - 1e-6) * $grid}]
+            dict set devices $name [list w $body l [format %.6g $length] nf 1]
+            continue
+        }
         if {![dict exists $topology lengths $name]} {
             error "topology: device $name has no length"
         }
@@ -77,18 +92,24 @@ proc kerf::size::assemble {topology variant widths} {
 
 # Widths of the ring, feedback and buffer for one design point
 # The NMOS of stage b is the scale, and stages a and ring are set to the same
-# delay at the high end of the tuning range. The feedback PMOS and its switch
-# PMOS are the fraction times the width of the stage that they feed.
+# delay with every feedback path off, as at the high end of a PMOS variant's
+# tuning range. A resistor that stayed in would shrink a stage's swing as
+# the stage narrows, and the equal delays would then narrow it without end. The feedback PMOS and its switch
+# PMOS are the fraction times the width of the stage that they feed. A
+# feedback resistor conducts the fraction times resistor_unit per micron of
+# the scale (of buffer stage 1's NMOS across the buffer), at ss. Resistors
+# are given as {body length}.
 proc kerf::size::widths {topology char_slow char_fast vdd_slow vdd_fast scale fraction} {
     # Stage NMOS widths, equal delays
     set nmos [dict create a $scale b $scale ring $scale]
     set widths {}
     for {set pass 0} {$pass < 12} {incr pass} {
-        set widths [stage_widths $topology $char_slow $nmos $fraction]
+        set widths [stage_widths $topology $char_slow $vdd_slow $nmos $scale $fraction]
         set buffer [buffer_widths $topology $char_fast $vdd_fast $widths $scale $fraction]
         set widths [dict merge $widths $buffer]
+        set widths [dict merge $widths [buffer_feedback $topology $char_slow $vdd_slow $widths $fraction]]
         set sizes [raw_sizes $topology $widths]
-        set result [kerf::equations::ring $char_slow $topology $sizes $vdd_slow high]
+        set result [kerf::equations::ring $char_slow $topology $sizes $vdd_slow off]
         if {[dict get $result stopped]} {
             error "equations: the ring stops at scale $scale, fraction $fraction"
         }
@@ -100,7 +121,7 @@ proc kerf::size::widths {topology char_slow char_fast vdd_slow vdd_fast scale fr
 }
 
 # Ring widths from stage NMOS widths
-proc kerf::size::stage_widths {topology char nmos fraction} {
+proc kerf::size::stage_widths {topology char vdd nmos scale fraction} {
     variable stack
     set lengths [dict get $topology lengths]
     set widths {}
@@ -119,14 +140,67 @@ proc kerf::size::stage_widths {topology char nmos fraction} {
             dict set widths $switching [expr {$width_n * (1.0 + 1.0 / $stack)}]
             dict set widths $foot [expr {$width_n * (1.0 + $stack)}]
         }
-        if {[dict exists $topology feedback $node]} {
-            lassign [dict get $topology feedback $node] element switch_p switch_n
-            set width [expr {$fraction * ($width_n + $ratio * $width_n)}]
-            dict set widths $element $width
-            dict set widths $switch_p $width
-        }
+        set widths [dict merge $widths [feedback_widths $topology $char $vdd $node $width_n [expr {$ratio * $width_n}] $scale $fraction]]
     }
     return $widths
+}
+
+# Feedback element and switch across buffer stage 1
+proc kerf::size::buffer_feedback {topology char vdd widths fraction} {
+    set result {}
+    dict for {node stage} [dict get $topology buffer] {
+        set width_n [dict get $widths [dict get $stage down]]
+        set width_p [dict get $widths [dict get $stage up]]
+        set result [dict merge $result [feedback_widths $topology $char $vdd $node $width_n $width_p $width_n $fraction]]
+    }
+    return $result
+}
+
+# Feedback element and switch into one node, from the widths of its stage
+# A PMOS element and its switch PMOS are the fraction times the stage width.
+# A resistor is set from a reference NMOS width instead: the scale in the
+# ring, so that its three resistors are equal and do not move the stage
+# widths that they are sized from. Its switch conducts switch_over_resistor
+# times the resistor, half through each device, so that the resistor sets
+# the path.
+proc kerf::size::feedback_widths {topology char vdd node width_n width_p reference fraction} {
+    variable resistor_unit
+    variable switch_over_resistor
+    if {![dict exists $topology feedback $node]} {
+        return {}
+    }
+    lassign [dict get $topology feedback $node] element switch_p switch_n
+    set lengths [dict get $topology lengths]
+    set widths {}
+    if {[dict get $topology devices $element kind] ne "res"} {
+        set width [expr {$fraction * ($width_n + $width_p)}]
+        dict set widths $element $width
+        dict set widths $switch_p $width
+        return $widths
+    }
+    set resistance [expr {1.0 / max($fraction * $resistor_unit * $reference, 1e-9)}]
+    dict set widths $element [resistor_geometry $char $resistance]
+    set conductance [expr {$switch_over_resistor / $resistance}]
+    set current_n [kerf::equations::figure $char nfet [dict get $lengths $switch_n] ieff]
+    set current_p [kerf::equations::figure $char pfet [dict get $lengths $switch_p] ieff]
+    dict set widths $switch_n [expr {$conductance * $vdd / (4.0 * $current_n)}]
+    dict set widths $switch_p [expr {$conductance * $vdd / (4.0 * $current_p)}]
+    return $widths
+}
+
+# Narrowest res_high_po body that reaches a resistance, and its length
+# A value under the widest body's least resistance takes that body at its
+# least length.
+proc kerf::size::resistor_geometry {char resistance} {
+    set least $kerf::sizes::resistor_min_length
+    foreach body [dict keys $kerf::sizes::resistor_widths] {
+        set length [expr {($resistance - [kerf::equations::figure $char res $body rend])
+            / [kerf::equations::figure $char res $body rlen]}]
+        if {$length >= $least} {
+            return [list $body $length]
+        }
+    }
+    return [list $body $least]
 }
 
 # Buffer widths, each edge within a share of the fast-end period
@@ -135,9 +209,9 @@ proc kerf::size::buffer_widths {topology char vdd ring_widths scale fraction} {
     variable buffer_share
     set lengths [dict get $topology lengths]
     set sizes [raw_sizes $topology $ring_widths]
-    set result [kerf::equations::ring $char $topology $sizes $vdd low]
-    if {[dict get $result stopped]} {
-        set result [kerf::equations::ring $char $topology $sizes $vdd high]
+    foreach end {low high off} {
+        set result [kerf::equations::ring $char $topology $sizes $vdd $end]
+        if {![dict get $result stopped]} break
     }
     set budget [expr {$buffer_share * [dict get $result period]}]
 
@@ -175,6 +249,12 @@ proc kerf::size::buffer_widths {topology char vdd ring_widths scale fraction} {
 proc kerf::size::raw_sizes {topology widths} {
     set devices {}
     dict for {name spec} [dict get $topology devices] {
+        if {[dict get $spec kind] eq "res"} {
+            set geometry [expr {[dict exists $widths $name] ? [dict get $widths $name] : [list 0.35 $kerf::sizes::resistor_min_length]}]
+            lassign $geometry body length
+            dict set devices $name [list w $body l $length nf 1]
+            continue
+        }
         set length [dict get $topology lengths $name]
         if {[dict exists $topology fixed $name]} {
             set width [dict get $topology fixed $name w]
@@ -257,8 +337,17 @@ proc kerf::size::row_figure {figures row corner} {
 }
 
 # Worst slack of one row from the equations at a design point
+# A point where the equations stop the ring, or where its widths run off to
+# no finite value, counts as a full miss.
 proc kerf::size::equation_slack {topology chars targets row scale fraction} {
-    lassign [predict $topology $chars $scale $fraction] widths figures
+    if {[catch {predict $topology $chars $scale $fraction} result options]} {
+        if {[string match "equations: the ring stops*" $result]
+            || [lindex [dict get $options -errorcode] 0] eq "ARITH"} {
+            return -1.0
+        }
+        return -options $options $result
+    }
+    lassign $result widths figures
     return [lindex [dict get [slacks $figures $targets] $row] 0]
 }
 
@@ -313,7 +402,9 @@ proc kerf::size::buffer_share {topology chars scale fraction} {
 # trims the scale against f0_max.
 proc kerf::size::design {topology chars targets} {
     variable fanout
-    set feedback [dict exists $topology feedback]
+    variable aims
+    set feedback [dict exists $targets tuning_ratio]
+    set resistor [expr {!$feedback && [dict exists $topology feedback]}]
     set scale 4.0
     set fraction 0.0
     set notes {}
@@ -340,6 +431,12 @@ proc kerf::size::design {topology chars targets} {
                     kerf::size::equation_slack $topology $chars $targets tuning_ratio $scale $fraction
                 }} $topology $chars $targets $scale] 0.0 $peak]
             }
+        } elseif {$resistor} {
+            # Take the resistor down until the Vpp slack falls to its aim
+            set aim [lindex [dict get $aims vpp_floor] 0]
+            set fraction [solve [list apply {{topology chars targets scale aim fraction} {
+                expr {$aim - [kerf::size::equation_slack $topology $chars $targets vpp_floor $scale $fraction]}
+            }} $topology $chars $targets $scale $aim] 0.01 1.0]
         }
 
         set loading [solve [list apply {{topology chars share fraction scale} {
@@ -367,6 +464,12 @@ proc kerf::size::subckt {cell topology sizes} {
     set lines [list ".subckt $cell [join [dict get $topology ports]]"]
     dict for {name spec} [dict get $topology devices] {
         set size [dict get $sizes devices $name]
+        if {[dict get $spec kind] eq "res"} {
+            set model [kerf::sizes::model res [dict get $size w]]
+            set nets [lmap terminal {p n b} {dict get $spec $terminal}]
+            lappend lines "X$name [join $nets] $model L=[dict get $size l] mult=1"
+            continue
+        }
         set count [dict get $size nf]
         set width [format %.10g [expr {[dict get $size w] / double($count)}]]
         set model [kerf::sizes::model [dict get $spec kind]]
@@ -526,8 +629,12 @@ proc kerf::size::sizes_text {sizes header} {
 # side of the aim, so it never extrapolates past them. Every step is clamped
 # to the band around the equations' value, and a clamped step is reported as
 # an equation error.
+# A resistor variant refines its resistor against Vpp and aims 60% over the
+# floor's target, because OUT collapses long before the ring's Vpp reaches
+# the floor: at scale 2.5 um and fraction 0.1 the ring swung 0.97 V at ss
+# but OUT only 0.37 V (perf/resistor_aim.tcl).
 namespace eval kerf::size {
-    variable aims {tuning_ratio {0.004 0.0 0.012} f0_max {0.02 0.0 0.05}}
+    variable aims {tuning_ratio {0.004 0.0 0.012} f0_max {0.02 0.0 0.05} vpp_floor {0.60 0.50 0.70}}
     variable budget 40
 }
 
@@ -621,8 +728,10 @@ proc kerf::size::refine {topology chars targets scale fraction evaluate say} {
     {*}$say [describe equations $scale $fraction $slacks $transients]
 
     set scalars {}
-    if {[dict exists $topology feedback] && [dict exists $targets tuning_ratio]} {
+    if {[dict exists $targets tuning_ratio]} {
         lappend scalars fraction tuning_ratio
+    } elseif {[dict exists $topology feedback]} {
+        lappend scalars fraction vpp_floor
     }
     lappend scalars scale f0_max
     foreach {which row} $scalars {
@@ -793,12 +902,26 @@ proc kerf::size::read_loss {path corners} {
     return $loss
 }
 
+# Whether a variant tunes: a feedback PMOS with its gate on VCTRL
+proc kerf::size::tunable {topology} {
+    if {![dict exists $topology feedback]} {
+        return 0
+    }
+    dict for {node path} [dict get $topology feedback] {
+        set element [dict get $topology devices [lindex $path 0]]
+        if {[dict get $element kind] eq "pfet" && [dict get $element g] eq "VCTRL"} {
+            return 1
+        }
+    }
+    return 0
+}
+
 # Corners, rows and schematic targets of a variant, from the limits and loss files
 proc kerf::size::specification {topology limits_path loss_path} {
     set corners [kerf::corners::read $limits_path]
     set limits [kerf::corners::limits $limits_path]
     set rows {f0_max vpp_floor out_swing}
-    if {[dict exists $topology feedback]} {
+    if {[tunable $topology]} {
         lappend rows tuning_ratio
     }
     set loss [read_loss $loss_path [dict keys $corners]]
@@ -917,4 +1040,24 @@ proc kerf::size::loss_text {corners wiring notes} {
     }
     lappend lines "\}"
     return [join $lines \n]\n
+}
+
+# Corners whose ring Vpp lies under a floor, worst first
+# figures holds the low end of each corner; a corner that it lacks is an
+# error, so a run that printed nothing never passes.
+proc kerf::size::vpp_under {figures corners floor} {
+    set under {}
+    foreach corner $corners {
+        if {![dict exists $figures $corner low vpp]} {
+            error "no ring Vpp at corner $corner"
+        }
+        set vpp [dict get $figures $corner low vpp]
+        if {![kerf::sizes::finite $vpp]} {
+            error "ring Vpp at corner $corner is '$vpp', not a number"
+        }
+        if {$vpp < $floor} {
+            lappend under [list $corner $vpp]
+        }
+    }
+    return [lsort -real -index 1 $under]
 }

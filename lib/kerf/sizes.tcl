@@ -7,9 +7,19 @@ namespace eval kerf::sizes {
     variable models {
         nfet sky130_fd_pr__nfet_01v8
         pfet sky130_fd_pr__pfet_01v8
+        res  sky130_fd_pr__res_high_po
+    }
+    variable terminals {
+        nfet {d g s b}
+        pfet {d g s b}
+        res  {p n b}
     }
     variable min_width 0.42
     variable min_length 0.15
+
+    # Body widths of res_high_po, each its own kit subcircuit, and its least length
+    variable resistor_widths {0.35 0p35 0.69 0p69 1.41 1p41}
+    variable resistor_min_length 0.5
 }
 
 # Read a whole file, naming it in the error when it is missing
@@ -51,13 +61,16 @@ proc kerf::sizes::topology {path} {
         if {[catch {dict size $device}]} {
             error "topology file $path: device $name is not a dict"
         }
-        foreach key {kind d g s b} {
-            if {![dict exists $device $key]} {
-                error "topology file $path: device $name has no $key"
-            }
+        if {![dict exists $device kind]} {
+            error "topology file $path: device $name has no kind"
         }
         if {![dict exists $models [dict get $device kind]]} {
             error "topology file $path: device $name has unknown kind [dict get $device kind]"
+        }
+        foreach key [terminals [dict get $device kind]] {
+            if {![dict exists $device $key]} {
+                error "topology file $path: device $name has no $key"
+            }
         }
     }
     return $topology
@@ -105,6 +118,10 @@ proc kerf::sizes::read {path topology} {
         set width [dict get $size w]
         set length [dict get $size l]
         set fingers [dict get $size nf]
+        if {[dict get $topology devices $name kind] eq "res"} {
+            check_resistor $path $name $width $length $fingers
+            continue
+        }
         if {$width <= 0} {
             error "sizes file $path: device $name has width $width um, not positive"
         }
@@ -133,9 +150,48 @@ proc kerf::sizes::check_kit {path sizes} {
     }
 }
 
-# Kit model of a device kind
-proc kerf::sizes::model {kind} {
+# Check the size of a resistor
+proc kerf::sizes::check_resistor {path name width length fingers} {
+    variable resistor_widths
+    variable resistor_min_length
+    if {[resistor_key $width] eq {}} {
+        error "sizes file $path: resistor $name has width $width um, not a body width of the kit ([join [dict keys $resistor_widths] {, }] um)"
+    }
+    if {$length < $resistor_min_length - 1e-9} {
+        error "sizes file $path: resistor $name has length $length um, under the minimum $resistor_min_length um"
+    }
+    if {$fingers != 1} {
+        error "sizes file $path: resistor $name has nf $fingers; a resistor has one body"
+    }
+}
+
+# Key of a resistor body width, or {} for a width the kit does not draw
+proc kerf::sizes::resistor_key {width} {
+    variable resistor_widths
+    dict for {body key} $resistor_widths {
+        if {abs($width - $body) < 1e-6} {
+            return $key
+        }
+    }
+    return {}
+}
+
+# Terminals of a device kind
+proc kerf::sizes::terminals {kind} {
+    variable terminals
+    return [dict get $terminals $kind]
+}
+
+# Kit model of a device kind; a resistor's model follows its body width
+proc kerf::sizes::model {kind {width {}}} {
     variable models
+    if {$kind eq "res"} {
+        set key [resistor_key $width]
+        if {$key eq {}} {
+            error "no res_high_po body of width '$width' um"
+        }
+        return [dict get $models res]_$key
+    }
     return [dict get $models $kind]
 }
 
