@@ -1,7 +1,7 @@
 Design review of uwb_ring and kerf-tune
 =======================================
 
-Findings DR1 to DR10 come from the design review of the plan, held before design work began, and DR11 to DR16 from its review after the first block. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, and F5 to F6 of the sizing work. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
+Findings DR1 to DR10 come from the design review of the plan, held before design work began, and DR11 to DR16 from its review after the first block. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, and F5 to F8 of the sizing work. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - A fault that stops the ring leaves a crossing-based swing window empty, so signoff voids the run instead of failing a row.
      - medium
      - The tune bench takes Vpp and OUT swing as maximum minus minimum over the last 2 ns of each transient, measures frequency only where at least seven rising crossings exist, and lists its frequency figures under ``may_fail``.
-     - ``tests/bench.test``: tune-stopped-point, tune-six-rises, tune-seven-rises. [[fault]] feedback_pmos_4x_f0_max and mobility_swap fail the f0_max row with every run of the tune bench completed.
+     - ``tests/bench.test``: tune-stopped-point, tune-six-rises, tune-seven-rises. [[fault]] feedback_pmos_4x_f0_max and mobility_swap fail the f0_max row with every run of the tune bench completed. [[fault]] feedback_resistor_short runs ``kerf vpp inverter_resistor``, which takes Vpp the same way and prints its ``says`` text for a collapsed or stopped ring (0.542 V at sf with the short).
    * - DR6
      - With the reset drain opened, a first crossing taken in either direction spreads by less than the start_repeat limit, so the fault is missed.
      - high
@@ -122,3 +122,13 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - medium
      - The Miller term takes the overlap capacitance, measured with the channel off, and the width ratio takes the length ratio as well. The equations now read from 0.3% high to 10% low at VCTRL = VDD on the hand sizes.
      - ``tests/equations.test``: equations-width-ratio-longer-pmos, equations-inverter-hand, equations-inverter-ngspice. Prediction error on the extracted block in the sizing report.
+   * - F7
+     - With a feedback resistor in, a narrower stage swings less, so the equations gave it a shorter delay and the equal-delay loop narrowed stage 1 of inverter_resistor towards zero width (0.2 V of swing after seven passes at a 4 um scale).
+     - medium
+     - The stage widths are set to equal delays with every feedback path off, and each resistor is sized from the scale, so the three resistors are equal. A point where the equations still stop the ring or lose a finite width counts as a full miss in the search.
+     - ``kerf size inverter_resistor`` output in the sizing report. ``tests/equations.test``: equations-ring-unknown-end.
+   * - F8
+     - The equations give a node's resting level, which the resistor rings never reach in half a period: at a Vpp slack aim of +20% they gave inverter_resistor a 0.97 um scale at which ngspice found the ring 26% slow and its Vpp 63% under target at fs. OUT also collapses before the ring's Vpp reaches its floor (0.37 V of OUT for 0.97 V of ring Vpp at ss).
+     - medium
+     - A resistor variant aims its Vpp 60% over the floor's target, where the equations and ngspice agree within a few percent, and the refinement trims the resistor against Vpp. The chosen aim and the sweep behind it are in the sizing report (``perf/resistor_aim.tcl``).
+     - ``kerf size`` of inverter_resistor and buffer_resistor meets every row it is sized against on the schematic. ``tests/variants.test``: variants-buffer-miller, a listed miss.

@@ -516,22 +516,30 @@ proc kerf::size::deck {corner ends pdk_root pdk {setup {}} {include ring.spice} 
             "meas tran out_bottom min v(out) from=4n to=6n" \
             "let vpp = ring_top - ring_bottom" \
             "let outpp = out_top - out_bottom" \
-            "let level = v(xdut.ring) - \$vmid" \
-            "let points = length(level)" \
-            "let before = level\[0,points-2\]" \
-            "let after = level\[1,points-1\]" \
-            "let rising = (before lt 0) and (after ge 0)" \
-            "let crossings = mean(rising) * length(rising)" \
-            "let f0 = 0" \
-            "if crossings ge 7" \
-            "  meas tran third when v(xdut.ring)=\$vmid rise=3" \
-            "  meas tran seventh when v(xdut.ring)=\$vmid rise=7" \
-            "  let f0 = 4 / (seventh - third)" \
-            "end" \
+            {*}[frequency_lines] \
             "echo \"point $end f0 \$&f0 vpp \$&vpp out \$&outpp\""
     }
     lappend lines "echo \"points done\"" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# Control lines that set f0 from the ring's rising mid-supply crossings
+# f0 is taken over four periods after the first two, and is 0 for a ring
+# with fewer than seven rising crossings, so a stopped ring still prints.
+proc kerf::size::frequency_lines {} {
+    return [list \
+        "let level = v(xdut.ring) - \$vmid" \
+        "let points = length(level)" \
+        "let before = level\[0,points-2\]" \
+        "let after = level\[1,points-1\]" \
+        "let rising = (before lt 0) and (after ge 0)" \
+        "let crossings = mean(rising) * length(rising)" \
+        "let f0 = 0" \
+        "if crossings ge 7" \
+        "  meas tran third when v(xdut.ring)=\$vmid rise=3" \
+        "  meas tran seventh when v(xdut.ring)=\$vmid rise=7" \
+        "  let f0 = 4 / (seventh - third)" \
+        "end"]
 }
 
 # Figures that a binding-point run printed, by end

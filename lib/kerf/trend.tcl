@@ -2,6 +2,7 @@
 package require Tcl 8.6
 package require kerf::sizes 1.0
 package require kerf::run 1.0
+package require kerf::size 1.0
 package provide kerf::trend 1.0
 
 namespace eval kerf::trend {
@@ -81,18 +82,7 @@ proc kerf::trend::deck {netlist cell sweep values probe pdk_root {step {}}} {
             "meas tran probe_top max v(xdut.$probe) from=4n to=6n" \
             "meas tran probe_bottom min v(xdut.$probe) from=4n to=6n" \
             "let vpp = probe_top - probe_bottom" \
-            "let level = v(xdut.ring) - \$vmid" \
-            "let points = length(level)" \
-            "let before = level\[0,points-2\]" \
-            "let after = level\[1,points-1\]" \
-            "let rising = (before lt 0) and (after ge 0)" \
-            "let crossings = mean(rising) * length(rising)" \
-            "let f0 = 0" \
-            "if crossings ge 7" \
-            "  meas tran third when v(xdut.ring)=\$vmid rise=3" \
-            "  meas tran seventh when v(xdut.ring)=\$vmid rise=7" \
-            "  let f0 = 4 / (seventh - third)" \
-            "end" \
+            {*}[kerf::size::frequency_lines] \
             "echo \"trend $value f0 \$&f0 vpp \$&vpp\""
     }
     lappend lines "echo \"trend done\"" ".endc" ".end"

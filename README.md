@@ -11,14 +11,15 @@ You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayou
 | `make` | sizes every variant, emits the schematics and netlists, builds the layout, and runs `signoff run signoff/uwb_ring.toml` |
 | `make test` | emits the netlists and runs the tcltest suites, ending with a line `N passed, N failed`, followed by the count of listed misses (`tests/misses`), which are printed but do not fail the run |
 
-The smaller targets are `make characterise`, `make size`, `make size-winner`, `make netlist`, `make layout`, `make signoff` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the plain and inverter_pmos variants and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `.ci/run` is what CI runs: it installs missing system packages, sizes the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build.
+The smaller targets are `make characterise`, `make size`, `make size-winner`, `make netlist`, `make layout`, `make signoff` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos) and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `.ci/run` is what CI runs: it installs missing system packages, sizes the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build.
 
 ## Sizing
 
 | command | what it does |
 | --- | --- |
-| `bin/kerf characterise --corner NAME` | measures drive current, gate and drain capacitance, threshold and effective mobility of nfet_01v8 and pfet_01v8 at L = 0.15 and 0.18 um in one ngspice run, and caches them in `build/char/NAME.tcl` (`--corner all` for every corner of the limits file) |
+| `bin/kerf characterise --corner NAME` | measures drive current, gate and drain capacitance, threshold and effective mobility of nfet_01v8 and pfet_01v8 at L = 0.15 and 0.18 um, and the resistance and capacitance of res_high_po bodies of 0.35, 0.69 and 1.41 um, in one ngspice run, and caches them in `build/char/NAME.tcl` (`--corner all` for every corner of the limits file) |
 | `bin/kerf size VARIANT` | sizes a variant from the delay equations, refines the feedback fraction and the ring width scale in ngspice against the binding points, and writes `designs/VARIANT.sizes` |
+| `bin/kerf vpp VARIANT` | runs the variant's netlist from `make netlist` at every corner with the feedback on, and exits 1 with "ring Vpp under the floor" when the ring's Vpp at any corner is under the specification's 0.9 V floor; it is the check of the feedback_resistor_short fault |
 | `bin/kerf loss` | writes `designs/extraction_loss.tcl` from a schematic and an extracted run of the tune bench, for the next `kerf size` |
 | `bin/kerf predict` | the `predict` bench: the equations' frequency against ngspice on the extracted block, run by `signoff` |
 | `bin/kerf energy` | compares the burst bench's energy_pj with C VDD^2 per cycle times the cycles of a burst, with C from the extracted netlist, the characterisation and the 100 fF load; CI runs it on the tt run of `signoff run` |

@@ -1,13 +1,13 @@
 # Sizing with kerf size
 
-`kerf size` sizes a ring variant from delay equations and then trims two scalars in a few ngspice transients on the schematic. The equations set every device ratio, and the refinement moves only the feedback fraction and the ring width scale. You run it through `make size`, which sizes the plain and inverter_pmos variants and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`. The schematic, the netlist and the layout of the block are built from that file, so the signed-off block is the tool's output.
+`kerf size` sizes a ring variant from delay equations and then trims two scalars in a few ngspice transients on the schematic. The equations set every device ratio, and the refinement moves only the feedback fraction and the ring width scale. You run it through `make size`, which sizes the five variants of the reference (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos) and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`. The schematic, the netlist and the layout of the block are built from that file, so the signed-off block is the tool's output.
 
 ## Running it
 
 | command | what it does |
 | --- | --- |
 | `make characterise` | runs `bin/kerf characterise --corner all`, one ngspice process a corner, into `build/char/CORNER.tcl` |
-| `make size` | characterises, then runs `bin/kerf size` for plain and inverter_pmos and copies the winner's sizes to `designs/uwb_ring.sizes` |
+| `make size` | characterises, then runs `bin/kerf size` for every variant and copies the winner's sizes to `designs/uwb_ring.sizes` |
 | `make size-winner` | the same for the winner alone (the build of the mobility_swap fault) |
 | `bin/kerf size VARIANT --refine 0` | the equation design alone, with no transient |
 | `bin/kerf loss --schematic RUN --extracted RUN --netlist FILE --design TEXT` | writes `designs/extraction_loss.tcl` from two runs of the tune bench |
@@ -27,6 +27,8 @@
 | `cgd` | gate-drain overlap capacitance, channel off | 0.24 fF/um | 0.08 fF/um |
 | `cd` | drain capacitance, channel off, drain at VDD/2 | 0.78 fF/um | 0.52 fF/um |
 | `mu` | effective mobility that gives `ieff` in the square law, 2 L ieff / (C_inv (VDD - Vth)^2) | 50.4 cm2/Vs | 19.5 cm2/Vs |
+
+The same run measures res_high_po bodies of 0.35, 0.69 and 1.41 um at L = 1 and 4 um with half the supply across them, and keeps the resistance per micron of length (`rlen`), the fixed part of the two heads (`rend`) and the body capacitance to the substrate in the same two parts. At ss the 0.35 um body gives 995 ohm/um and 947 ohm. `tests/variants.test` (variants-resistor-hand) compares the characterised resistance of a 0.35 by 4 um body at tt with the kit's formula, 590 ohm plus 1112 ohm/um, within 10%.
 
 The triode mobility (`mu_lin`, 121 and 35 cm2/Vs) is cached as well, for the record. Its ratio of 3.4 would make every PMOS wider than the drive currents need, so the equations use `mu`. The figures above are from `make size` on this commit (`build/char/ss.tcl`).
 
@@ -78,6 +80,51 @@ For inverter_pmos, the fraction took two steps (0.303, then 0.279, tuning ratio 
 Nelder-Mead reached a point inside every band (scale 4.638 um, fraction 0.254) at its 15th evaluation, with one more point refused for a negative fraction without a simulation. Its start was 9.2% short of f0_max at ss.
 
 The plain ring has no tuning, so it is sized against f0_max, Vpp and OUT swing alone and cannot meet the tuning ratio. Its equation point met every row at once (f0_max +0.2% at ss), so it took no step. For plain, Nelder-Mead has the scale alone (`tclsh perf/baseline.tcl --variant plain --jobs 2`), and its neutral start of 3 um met every band at its first evaluation (f0_max +0.7%), so the two methods tie there.
+
+## Resistor and buffer variants
+
+The feedback element of the other three variants is a res_high_po body or a PMOS, and every path has a series transmission gate that opens while EN is low, released by the same delayed copy of EN as in inverter_pmos.
+
+| variant | feedback | rows it is sized against | scalar refined first |
+| --- | --- | --- | --- |
+| inverter_resistor | one resistor across each ring inverter | f0_max, Vpp, OUT swing | the resistor, against Vpp |
+| buffer_resistor | one resistor across buffer stage 1 | f0_max, Vpp, OUT swing | the resistor, against Vpp |
+| buffer_pmos | one PMOS across buffer stage 1, gate on VCTRL | f0_max, tuning ratio, Vpp, OUT swing | the PMOS width, against the tuning ratio |
+
+A resistor conducts at both ends of the tuning range, with a conductance of 1/R, R = R_end + R_len L from the characterisation. The fraction of a resistor variant is its conductance in mS per micron of a reference NMOS width: the scale in the ring, so that the three resistors are equal, and buffer stage 1's NMOS across the buffer. The equations take the narrowest body that reaches R at a length of at least 0.5 um. The switch of a resistor conducts twice the resistor, half through each device, so that the resistor sets the path. The stage widths are set to equal delays with every feedback path off, because a resistor that stays in shrinks a stage's swing as the stage narrows, and the equal-delay loop would then narrow that stage without end.
+
+A path across buffer stage 1 holds the ring node off the rail, as a path across a ring inverter does, because the buffer reaches its rail while the ring node peaks. It also lowers the swing of `buf`, so the buffer input seen by the ring, C_in = C_gs + C_gd (1 + |A_v|) with A_v the swing of `buf` over that of `ring`, is Miller loaded by a smaller gain. The equations count no help from that path while the ring node switches. With that help counted, as for a path across a ring inverter, they put buffer_pmos at a 1.3 um scale that ngspice found 12% slow at ss.
+
+A resistor variant aims its Vpp slack at +60% (accepted from +50% to +70%) at fs. OUT collapses long before the ring's Vpp reaches its floor: `tclsh perf/resistor_aim.tcl` gave, for inverter_resistor at a 2.5 um scale and a fraction of 0.1, a ring Vpp of 0.97 V at ss with an OUT swing of 0.37 V. At a fraction of 0.05 the same ring swung 1.46 V and OUT 1.33 V.
+
+The figures below are from the output of `kerf size` for each variant, run as `make size` runs it on the commit that added these variants.
+
+| variant | equations: scale, fraction | equations predict | simulated at the equation point | refined: scale, fraction | refined slacks | transients |
+| --- | --- | --- | --- | --- | --- | --- |
+| inverter_resistor | 1.668 um, 0.098 | f0_max 0.0%, Vpp +60.1% | f0_max -1.4%, Vpp +22.0%, OUT +26.2% | 1.668 um, 0.073 (R = 7.25 um of 0.35 um body, 8.2 kOhm at ss) | f0_max +0.5% (ss), Vpp +52.2% (fs), OUT +77.3% (fs) | 6 |
+| buffer_resistor | 2.048 um, 0.056 | f0_max 0.0%, Vpp +59.1% | f0_max -0.7%, Vpp +89.8%, OUT +82.8% | 2.048 um, 0.070 (R = 3 um of 0.35 um body, 3.9 kOhm at ss) | f0_max +0.1% (ss), Vpp +87.3% (fs), OUT +73.8% (fs) | 6 |
+| buffer_pmos | 1.349 um, 0.837 | f0_max 0.0%, tuning ratio +2.5%, Vpp -23.0% | f0_max -13.8%, tuning ratio -11.7%, Vpp +70.4%, OUT -3.1% | 1.349 um, 0.837 (9.12 um feedback PMOS) | f0_max -13.8% (ss), tuning ratio -11.7% (sf), Vpp +70.4% (fs), OUT -3.1% (fs) | 18 |
+
+The fraction of inverter_resistor took one step, clamped to 75% of the equations' value and reported as an equation error, and that step landed in the Vpp band. The Vpp of buffer_resistor barely moves with its resistor, so its fraction step was clamped at 125% and the scale needed no step.
+
+buffer_pmos does not meet its rows. Its equations put the tuning ratio's peak under its target, at the largest fraction tried, and the refinement found the ratio near 1.02 at sf at every point it ran, against a target of 1.156. The buffer feedback tunes the ring by about 3% at tt (the trend test below), because it acts on one ring node through the buffer input alone. The reference ("Comparison of Feedback Influence on Ring Oscillator Performance for IR-UWB Pulse Generator", Section 4.3) also reports a narrower range for buffer feedback than for PMOS feedback in each inverter. Each scale and fraction step of buffer_pmos asked for more than 25% and was clamped. `kerf size` writes the least short point with its warnings, and the item stands in `signoff/pending`.
+
+## Trend tests
+
+`tests/trends.test` runs each netlist from `make netlist` at tt. It sweeps VCTRL over 0, 0.3 and 0.6 V for inverter_pmos and buffer_pmos, and the length of every feedback resistor over 1, 2 and 4 times its sized value for inverter_resistor and buffer_resistor. f0 is the ring's and Vpp is that of `ring`, or of `buf` for the buffer variants. Every step must raise f0 and lower Vpp as VCTRL or R falls, by more than the resolution of the measure: 0.05% of f0 and 0.5 mV of Vpp, set over the largest change that `tclsh perf/trend_resolution.tcl` found between a 2 ps and a 1 ps step (0.024% and 0.35 mV). `tests/trend.test` tests the check itself on own figures. The last run of the trend tests gave:
+
+| variant | sweep | f0 (GHz) | Vpp (V) |
+| --- | --- | --- | --- |
+| inverter_pmos | VCTRL 0.6, 0.3, 0 V | 4.488, 4.833, 5.162 | 1.715, 1.636, 1.568 |
+| buffer_pmos | VCTRL 0.6, 0.3, 0 V | 4.221, 4.286, 4.354 | 1.392, 1.245, 1.125 |
+| inverter_resistor | R times 4, 2, 1 | 4.024, 4.478, 4.987 | 1.658, 1.561, 1.402 |
+| buffer_resistor | R times 4, 2, 1 | 4.861, 4.936, 5.011 | 1.514, 1.460, 1.390 |
+
+Every variant reproduces the reference's trends on the kit's models.
+
+## The resistor-short fault
+
+`tests/faults/feedback_resistor_short.patch` shorts the feedback resistor of ring stage 2 in the inverter_resistor topology, so its switch joins `a` straight to `b`. Its fault entry rebuilds the netlists and runs `tclsh bin/kerf vpp inverter_resistor`. On the clean variant that check gave a least Vpp of 1.276 V (ss). With the patch applied to a copy it gave 0.542 V at sf and 0.889 V at ff, so it printed "ring Vpp under the floor" and exited 1.
 
 ## The signed-off block
 
