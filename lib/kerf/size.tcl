@@ -94,8 +94,9 @@ proc kerf::size::assemble {topology variant widths} {
 # The NMOS of stage b is the scale, and stages a and ring are set to the same
 # delay with every feedback path off, as at the high end of a PMOS variant's
 # tuning range. A resistor that stayed in would shrink a stage's swing as
-# the stage narrows, and the equal delays would then narrow it without end. The feedback PMOS and its switch
-# PMOS are the fraction times the width of the stage that they feed. A
+# the stage narrows, and the equal delays would then narrow it without end.
+# The feedback PMOS and its switch PMOS are the fraction times the width of
+# the stage that they feed. A
 # feedback resistor conducts the fraction times resistor_unit per micron of
 # the scale (of buffer stage 1's NMOS across the buffer), at ss. Resistors
 # are given as {body length}.
@@ -403,8 +404,8 @@ proc kerf::size::buffer_share {topology chars scale fraction} {
 proc kerf::size::design {topology chars targets} {
     variable fanout
     variable aims
-    set feedback [dict exists $targets tuning_ratio]
-    set resistor [expr {!$feedback && [dict exists $topology feedback]}]
+    set tuning [dict exists $targets tuning_ratio]
+    set resistor [expr {!$tuning && [dict exists $topology feedback]}]
     set scale 4.0
     set fraction 0.0
     set notes {}
@@ -412,7 +413,7 @@ proc kerf::size::design {topology chars targets} {
     set most_scale 30.0
     set share [expr {1.0 / (1.0 + $fanout)}]
     for {set pass 0} {$pass < 3} {incr pass} {
-        if {$feedback} {
+        if {$tuning} {
             # Keep to the rising side of the ratio's peak
             set best -1e9
             set peak 0.05
@@ -595,18 +596,27 @@ proc kerf::size::needed {targets} {
 proc kerf::size::simulate {topology sizes corners targets folder pdk_root pdk jobs} {
     file mkdir $folder
     kerf::run::spill [file join $folder sizes.tcl] [sizes_text $sizes {}]
-    set tasks {}
     set needed [needed $targets]
+    set transients 0
     dict for {name ends} $needed {
         set run [file join $folder $name]
         file mkdir $run
         kerf::run::spill [file join $run ring.spice] [subckt ring $topology $sizes]
         kerf::run::spill [file join $run points.sp] [deck [kerf::corners::get $corners $name] $ends $pdk_root $pdk]
+        incr transients [llength $ends]
+    }
+    return [list [run_points $folder $needed $jobs] $transients]
+}
+
+# Run the points.sp deck of each corner folder and read its figures by corner
+proc kerf::size::run_points {folder needed jobs} {
+    set tasks {}
+    dict for {name ends} $needed {
+        set run [file join $folder $name]
         lappend tasks [list $name $run [file join $run points.sp]]
     }
     set statuses [kerf::run::ngspice_batch $tasks $jobs]
     set figures {}
-    set transients 0
     dict for {name ends} $needed {
         set log [file join $folder $name run.log]
         set failure [kerf::run::failure_text ngspice [dict get $statuses $name]]
@@ -614,9 +624,8 @@ proc kerf::size::simulate {topology sizes corners targets folder pdk_root pdk jo
             error "corner $name: $failure (see $log)"
         }
         dict set figures $name [parse_points [kerf::run::slurp $log] $ends]
-        incr transients [llength $ends]
     }
-    return [list $figures $transients]
+    return $figures
 }
 
 # Text of a sizes file
