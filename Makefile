@@ -5,9 +5,9 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all size size-winner characterise netlist layout test signoff vctrl clean
+.PHONY: all size size-winner characterise rank datasheets cace netlist layout test signoff vctrl clean
 
-all: size netlist layout signoff
+all: size rank netlist layout signoff datasheets
 
 VARIANTS = plain inverter_pmos inverter_resistor buffer_resistor buffer_pmos
 WINNER = $(shell cat designs/winner)
@@ -25,6 +25,20 @@ size: characterise
 size-winner: characterise
 	$(TCLSH) bin/kerf size $(WINNER)
 	cp designs/$(WINNER).sizes designs/uwb_ring.sizes
+
+# Ranked report of every variant, and the winner's name
+rank:
+	$(TCLSH) bin/kerf rank
+
+# CACE in a virtual environment under build/
+# Where it does not install, kerf datasheet runs plain ngspice decks and says so.
+cace:
+	test -x build/cace/bin/cace || { python3 -m venv build/cace && build/cace/bin/pip install -q -r datasheets/requirements.txt; } \
+	    || echo "make cace: cace did not install; kerf datasheet will run plain ngspice decks"
+
+# Datasheet of every variant; the winner's takes the last sign-off run's extracted figures
+datasheets: cace netlist
+	for variant in $(VARIANTS); do $(TCLSH) bin/kerf datasheet $$variant || exit 1; done
 
 # Schematics, symbols and netlists of the block and of every variant
 # Give xschem a ~/.xschem and memory undo, or runs started together can exit 1 with no netlist.
@@ -44,7 +58,7 @@ layout:
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/uwb_ring.tcl < /dev/null
 
-test: netlist
+test: netlist cace
 	$(TCLSH) tests/all.tcl
 
 signoff:

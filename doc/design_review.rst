@@ -16,7 +16,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - A buffer with an enable footer leaves buffer stage 1 floating while EN is low, so OUT rests at 0 or 1 by the stop phase of the previous burst and the off current rises at ff 85 C.
      - high
      - The buffer of ``uwb_ring`` has no enable device (``buf1_p``, ``buf1_n``, ``buf2_p``, ``buf2_n`` in ``variants/inverter_pmos.tcl``). With EN low, ``ring`` rests at 1, which holds buffer stage 1 low and OUT high.
-     - Off bench at tt and at ff 85 C on the extracted block (rows off_current_tt and off_current_ff_hot). Burst bench on the block (start_repeat, OUT at the supply before every enable edge at every corner). The buffer variants in the ranking are not yet built.
+     - Off bench at tt and at ff 85 C on the extracted block (rows off_current_tt and off_current_ff_hot). Burst bench on the block (start_repeat, OUT at the supply before every enable edge at every corner). The buffer variants in the ranking (``doc/ranking.md``: start_repeat at tt and the off current at ff 85 C beside the order) and in their datasheets, which run the burst bench at every corner and the off bench at ff 85 C on the schematic: start_repeat at most 1.3 ps for buffer_resistor and 27.3 ps (ss) for buffer_pmos against 30 ps, and 235 and 155 nA at ff 85 C against 1000 nA (``doc/datasheets/buffer_resistor.md``, ``doc/datasheets/buffer_pmos.md``).
    * - DR2
      - inverter_pmos sized at tt alone misses the tuning ratio at sf and ff or the Vpp floor at fs, because the feedback width window is narrow.
      - high
@@ -90,8 +90,8 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - DR16
      - The feedback window was printed with the wrong switch width, and the window that binds was empty on the first ring.
      - medium
-     - The committed sweep scales the feedback PMOS alone and states the switch width it holds, and prints f0_max at ss after extraction beside the least tuning ratio. ``kerf size`` prints the feedback window from its measured points at the equations' scale, with the lower edge from the tuning ratio and the upper edge from f0_max against its raised target, and states that the switch PMOS equals the feedback PMOS. The ranking report is not yet built.
-     - ``perf/sweep.tcl`` (feedback table in the block's user guide). ``kerf size`` output in the sizing report. Ranking report not yet built.
+     - The committed sweep scales the feedback PMOS alone and states the switch width it holds, and prints f0_max at ss after extraction beside the least tuning ratio. ``kerf size`` prints the feedback window from its measured points at the equations' scale, with the lower edge from the tuning ratio and the upper edge from f0_max against its raised target, and states that the switch PMOS equals the feedback PMOS. The sizes file records that window, and ``kerf rank`` prints it for each tunable variant with the feedback and switch PMOS widths in um, and judges the tuning ratio and f0_max after the loss at every corner.
+     - ``perf/sweep.tcl`` (feedback table in the block's user guide). ``kerf size`` output in the sizing report. Ranking report ``doc/ranking.md``, from ``make rank``; ``tests/rank.test``.
    * - F1
      - With L = 0.18 um on ring stage 2 PMOS (the DR9 fix), f0_max at ss on the extracted block is 3.16 GHz at the committed sizes, against 3.31 GHz with L = 0.15 um (point stage2_pmos_long of ``perf/attempts.points``).
      - medium

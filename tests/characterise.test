@@ -40,10 +40,33 @@ proc logged {log key} {
 set work [sizing_scratch characterise]
 
 # Corners of the limits file
-test char-corners-committed {the committed limits file gives five corners, ss at 1.71 V and 85 C} -body {
+test char-corners-committed {the committed limits file gives five corners, ss at 1.71 V and 85 C with high resistors and capacitors} -body {
     set corners [kerf::corners::read $limits]
     list [dict keys $corners] [dict get $corners ss]
-} -result {{tt ss ff sf fs} {name ss process ss vdd 1.71 temp 85}}
+} -result {{tt ss ff sf fs} {name ss process ss vdd 1.71 temp 85 res high cap high}}
+
+# Model lines of a corner
+test char-model-lines-ss {the ss corner loads the ss transistors with high resistors and capacitors} -body {
+    puts "   writing the model lines of ss"
+    set lines [kerf::corners::model_lines [kerf::corners::get [kerf::corners::read $limits] ss] [kit_root] sky130A]
+    lmap line [lsearch -all -inline -regexp $lines {parameters_|corners/|rescap/}] {file tail [lindex $line 1]}
+} -result {parameters_fet_ss.spice parameters_res_high.spice parameters_cap_high.spice ss.spice specialized_cells.spice res_high__cap_high.spice res_high__cap_high__lin.spice}
+
+test char-model-lines-tt {the tt corner, which names no resistor corner, loads typical resistors and capacitors} -body {
+    puts "   writing the model lines of tt"
+    set lines [kerf::corners::model_lines [kerf::corners::get [kerf::corners::read $limits] tt] [kit_root] sky130A]
+    lmap line [lsearch -all -inline -regexp $lines {parameters_res|rescap/}] {file tail [lindex $line 1]}
+} -result {parameters_res_nom.spice res_typical__cap_typical.spice res_typical__cap_typical__lin.spice}
+
+test char-model-lines-mixed {a corner with high resistors and typical capacitors names a file that the kit does not have} -body {
+    puts "   writing the model lines of res high, cap typical"
+    kerf::corners::model_lines {name odd process ss vdd 1.71 temp 85 res high} [kit_root] sky130A
+} -returnCodes error -match glob -result {corner odd: the kit has no res_high__cap_typical models under */rescap}
+
+test char-corners-bad-res {a resistor corner that is not high, low or typical is an error} -body {
+    puts "   reading a corner with res medium"
+    kerf::corners::check "limits file x" {name ss process ss vdd 1.71 temp 85 res medium}
+} -returnCodes error -result {limits file x: corner ss has res 'medium', not one of high, low, typical}
 
 test char-corners-limits {the committed limits file gives the lower limits of the spec rows} -body {
     kerf::corners::limits $limits

@@ -50,9 +50,8 @@ proc kerf::characterise::deck {corner pdk_root pdk} {
 
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
-    set library [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
     set lines [list "* kerf characterisation, corner [dict get $corner name]"]
-    lappend lines ".lib $library [dict get $corner process]"
+    lappend lines {*}[kerf::corners::model_lines $corner $pdk_root $pdk]
     lappend lines ".temp [dict get $corner temp]"
     lappend lines "Vsupply supply 0 $vdd"
 

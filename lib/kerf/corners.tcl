@@ -5,6 +5,9 @@ package provide kerf::corners 1.0
 namespace eval kerf::corners {
     variable processes {tt ss ff sf fs}
     variable keys {name process vdd temp}
+
+    # Resistor and capacitor corners that a corner may name; typical if absent
+    variable rescap {high low typical}
 }
 
 # Tables of one kind in a limits file, each as a dict of its keys
@@ -76,7 +79,49 @@ proc kerf::corners::check {where corner} {
     if {[dict get $corner vdd] <= 0} {
         error "$where: corner $name has supply [dict get $corner vdd] V, not positive"
     }
-    return [dict filter $corner key {*}$keys]
+    variable rescap
+    foreach key {res cap} {
+        if {[dict exists $corner $key] && [dict get $corner $key] ni $rescap} {
+            error "$where: corner $name has $key '[dict get $corner $key]', not one of [join $rescap {, }]"
+        }
+    }
+    return [dict filter $corner key {*}$keys res cap]
+}
+
+# Model lines of one corner, from the kit's combined library
+# These are the lines of the library's own section for the process, with
+# the resistor and capacitor corners that the limits file names in place of
+# typical ones: the section "ss" alone would hold typical resistors at ss.
+proc kerf::corners::model_lines {corner pdk_root pdk} {
+    set base [file join $pdk_root $pdk libs.tech combined]
+    set process [dict get $corner process]
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typical"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typical"}]
+    set rescap res_${res}__cap_$cap
+    if {![file readable [file join $base rescap $rescap.spice]]} {
+        error "corner [dict get $corner name]: the kit has no $rescap models under [file join $base rescap]"
+    }
+    set lines {}
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $name=0"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $name=1"
+    }
+    set parameter [dict create typical nom high high low low]
+    lappend lines \
+        ".include [file join $base continuous parameters_fet_$process.spice]" \
+        ".include [file join $base continuous parameters_res_[dict get $parameter $res].spice]" \
+        ".include [file join $base continuous parameters_cap_[dict get $parameter $cap].spice]"
+    foreach name {global fet bjt diodes resistors capacitors} {
+        lappend lines ".include [file join $base continuous models_$name.spice]"
+    }
+    lappend lines \
+        ".include [file join $base corners $process.spice]" \
+        ".include [file join $base corners $process specialized_cells.spice]" \
+        ".include [file join $base rescap $rescap.spice]" \
+        ".include [file join $base rescap ${rescap}__lin.spice]"
+    return $lines
 }
 
 # One corner by name

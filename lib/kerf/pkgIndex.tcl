@@ -9,3 +9,6 @@ package ifneeded kerf::characterise 1.0 [list source [file join $dir characteris
 package ifneeded kerf::equations 1.0 [list source [file join $dir equations.tcl]]
 package ifneeded kerf::size 1.0 [list source [file join $dir size.tcl]]
 package ifneeded kerf::trend 1.0 [list source [file join $dir trend.tcl]]
+package ifneeded kerf::bench 1.0 [list source [file join $dir bench.tcl]]
+package ifneeded kerf::rank 1.0 [list source [file join $dir rank.tcl]]
+package ifneeded kerf::datasheet 1.0 [list source [file join $dir datasheet.tcl]]

@@ -491,8 +491,7 @@ proc kerf::size::subckt {cell topology sizes} {
 proc kerf::size::deck {corner ends pdk_root pdk {setup {}} {include ring.spice} {cell ring}} {
     set vdd [dict get $corner vdd]
     if {![llength $setup]} {
-        set library [file join $pdk_root $pdk libs.tech combined sky130.lib.spice]
-        set setup [list ".lib $library [dict get $corner process]" \
+        set setup [list {*}[kerf::corners::model_lines $corner $pdk_root $pdk] \
             ".temp [dict get $corner temp]" ".param vdd=$vdd"]
     }
     set lines [list "* kerf binding points, corner [dict get $corner name]" {*}$setup \
@@ -629,13 +628,22 @@ proc kerf::size::run_points {folder needed jobs} {
 }
 
 # Text of a sizes file
-proc kerf::size::sizes_text {sizes header} {
+# A record of the sizing run, when given, follows the devices as the key
+# sizing: its scale, fraction, transient count and feedback window.
+proc kerf::size::sizes_text {sizes header {record {}}} {
     set lines $header
     lappend lines "kit [dict get $sizes kit]" "variant [dict get $sizes variant]" "devices \{"
     dict for {name size} [dict get $sizes devices] {
         lappend lines [format "    %-8s {w %-6s l %-4s nf %s}" $name [dict get $size w] [dict get $size l] [dict get $size nf]]
     }
     lappend lines "\}"
+    if {[dict size $record]} {
+        lappend lines "sizing \{"
+        dict for {key value} $record {
+            lappend lines [format "    %-10s %s" $key [list $value]]
+        }
+        lappend lines "\}"
+    }
     return [join $lines \n]\n
 }
 
@@ -946,7 +954,8 @@ proc kerf::size::specification {topology limits_path loss_path} {
 }
 
 # Targets on the schematic: each limit times schematic over extracted, plus margin
-proc kerf::size::targets {limits loss rows} {
+# Each row has targets at its binding corners, or at the corners given.
+proc kerf::size::targets {limits loss rows {corners {}}} {
     variable points
     variable margins
     set targets {}
@@ -955,7 +964,11 @@ proc kerf::size::targets {limits loss rows} {
             error "the specification has no lower limit for row $row"
         }
         set limit [dict get $limits $row]
-        foreach corner [dict get $points $row corners] {
+        set row_corners $corners
+        if {![llength $row_corners]} {
+            set row_corners [dict get $points $row corners]
+        }
+        foreach corner $row_corners {
             if {![dict exists $loss corners $corner]} {
                 error "the extraction loss has no corner $corner"
             }

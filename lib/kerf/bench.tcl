@@ -1,0 +1,97 @@
+# Bench runs on a cell netlist
+package require Tcl 8.6
+package require kerf::sizes 1.0
+package require kerf::corners 1.0
+package require kerf::run 1.0
+package provide kerf::bench 1.0
+
+namespace eval kerf::bench {
+    # Benches that the ranking and the datasheets run, with their figures
+    variable figures {
+        tune  {f0_max_ghz f0_min_ghz tuning_ratio vpp_min_v out_vpp_min_v}
+        burst {t_first_ns start_spread_ps energy_pj}
+        off   {supply_na}
+    }
+}
+
+# Deck of one bench at one corner, composed as signoff composes it
+# The corner's model lines, the seed, the temperature, the supply and the
+# cell netlist come first, then the bench's own text from benches/. A
+# temperature given here takes the place of the corner's.
+proc kerf::bench::deck {body corner pdk_root pdk cells {temp {}}} {
+    if {$temp eq {}} {
+        set temp [dict get $corner temp]
+    }
+    set lines [list "* kerf bench run at [dict get $corner name], [dict get $corner vdd] V, $temp C" \
+        {*}[kerf::corners::model_lines $corner $pdk_root $pdk] \
+        ".option seed=1" ".temp $temp" ".param vdd=[dict get $corner vdd]" \
+        ".include $cells"]
+    return "[join $lines \n]\n$body"
+}
+
+# Text of a bench deck under benches/
+proc kerf::bench::body {benches bench} {
+    variable figures
+    if {![dict exists $figures $bench]} {
+        error "no bench $bench (benches: [join [dict keys $figures] {, }])"
+    }
+    return [kerf::sizes::read_text [file join $benches $bench.sp] "bench $bench"]
+}
+
+# Netlist text with its subcircuit renamed, so a bench can place it as uwb_ring
+proc kerf::bench::rename {text from to} {
+    set pattern "^(\\.subckt\\s+)[string map {. \\.} $from](\\s)"
+    set count [regsub -all -line -nocase $pattern $text "\\1$to\\2" renamed]
+    if {$count != 1} {
+        error "netlist has $count subcircuits named $from, not one"
+    }
+    return $renamed
+}
+
+# Figures of a bench run, from its NAME = VALUE lines
+# Only the names given are read. A name printed twice or with a value that is
+# not a number is an error; a name not printed is left out, and the caller
+# decides whether that is a failure.
+proc kerf::bench::parse {text names where} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) = (.*)$} [string trim $line] -> name value]} continue
+        if {$name ni $names} continue
+        if {[dict exists $found $name]} {
+            error "$where: $name printed twice"
+        }
+        if {![kerf::sizes::finite [string trim $value]]} {
+            error "$where: $name = '[string trim $value]' is not a number"
+        }
+        dict set found $name [expr {double([string trim $value])}]
+    }
+    return $found
+}
+
+# Figures of a run that must print every name given
+proc kerf::bench::require {text names where} {
+    set found [parse $text $names $where]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "$where: no $name in the run's output"
+        }
+    }
+    return $found
+}
+
+# Run bench decks, then read each run's log, failing on any ngspice failure
+# Each task is {key folder deck}; the result maps each key to its log text.
+proc kerf::bench::run {tasks jobs} {
+    set statuses [kerf::run::ngspice_batch $tasks $jobs]
+    set logs {}
+    foreach task $tasks {
+        lassign $task key folder
+        set log [file join $folder run.log]
+        set failure [kerf::run::failure_text ngspice [dict get $statuses $key]]
+        if {$failure ne {}} {
+            error "$key: $failure (see $log)"
+        }
+        dict set logs $key [kerf::run::slurp $log]
+    }
+    return $logs
+}

@@ -1,0 +1,2 @@
+* Bench for a rank test: a burst bench
+.end

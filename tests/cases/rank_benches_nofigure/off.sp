@@ -1,0 +1,2 @@
+* Bench for a rank test: an off bench
+.end

@@ -8,10 +8,10 @@ You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayou
 
 | command | what it does |
 | --- | --- |
-| `make` | sizes every variant, emits the schematics and netlists, builds the layout, and runs `signoff run signoff/uwb_ring.toml` |
+| `make` | sizes every variant, ranks them, emits the schematics and netlists, builds the layout, runs `signoff run signoff/uwb_ring.toml`, and writes the datasheet of every variant |
 | `make test` | emits the netlists and runs the tcltest suites, ending with a line `N passed, N failed`, followed by the count of listed misses (`tests/misses`), which are printed but do not fail the run |
 
-The smaller targets are `make characterise`, `make size`, `make size-winner`, `make netlist`, `make layout`, `make signoff` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos) and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `.ci/run` is what CI runs: it installs missing system packages, sizes the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build.
+The smaller targets are `make characterise`, `make size`, `make size-winner`, `make rank`, `make netlist`, `make layout`, `make signoff`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos) and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace`. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build. It fails when the build changes a committed sizes file, schematic, the ranking, the winner or a datasheet.
 
 ## Sizing
 
@@ -22,9 +22,11 @@ The smaller targets are `make characterise`, `make size`, `make size-winner`, `m
 | `bin/kerf vpp VARIANT` | runs the variant's netlist from `make netlist` at every corner with the feedback on, and exits 1 with "ring Vpp under the floor" when the ring's Vpp at any corner is under the specification's 0.9 V floor; it is the check of the feedback_resistor_short fault |
 | `bin/kerf loss` | writes `designs/extraction_loss.tcl` from a schematic and an extracted run of the tune bench, for the next `kerf size` |
 | `bin/kerf predict` | the `predict` bench: the equations' frequency against ngspice on the extracted block, run by `signoff` |
+| `bin/kerf rank` | simulates every variant's sizes at schematic level at every corner, orders the variants against the binding rows and writes `doc/ranking.md` and `designs/winner` |
+| `bin/kerf datasheet VARIANT` | writes the variant's CACE characterisation file, runs it with CACE from `build/cace` (or plain ngspice decks with `--plain 1`, or where CACE is missing, which it says), and writes `doc/datasheets/VARIANT.md` with two plots |
 | `bin/kerf energy` | compares the burst bench's energy_pj with C VDD^2 per cycle times the cycles of a burst, with C from the extracted netlist, the characterisation and the 100 fF load; CI runs it on the tt run of `signoff run` |
 
-The equations, the refinement and the figures of the committed sizes are in `doc/sizing.md`.
+The equations, the refinement, the ranking and the datasheets are described in `doc/sizing.md`; the ranking itself is `doc/ranking.md`, and each variant's datasheet is `doc/datasheets/VARIANT.md`.
 
 ## Sign-off
 
@@ -36,15 +38,16 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 | --- | --- |
 | `bin/kerf`, `lib/kerf/` | the tool: characterisation, delay equations, sizing and refinement, `kerf emit` for schematics and symbols, `kerf paths` for driver-to-gate resistances of the ring nodes in an extracted netlist |
 | `variants/` | the topology of each variant, as a Tcl dict: devices, stages, feedback paths, lengths and the devices of fixed size |
-| `designs/` | sizes files written by `kerf size`, the extraction loss that it sizes against, and `designs/winner`, which names the variant that is laid out |
+| `designs/` | sizes files written by `kerf size`, the extraction loss that it sizes against, and `designs/winner`, written by `kerf rank`, which names the variant that is laid out |
+| `datasheets/` | CACE characterisation files and their templates, written by `kerf datasheet`, and the pinned CACE version (`requirements.txt`) |
 | `xschem/` | schematics and symbols of the block and of each sized variant, written by `bin/kerf emit` and committed |
-| `benches/` | ngspice testbenches (`tune`, `off`, `release`, `burst`, `mc`, `vctrl`); the `predict` bench is `bin/kerf predict` |
+| `benches/` | ngspice testbenches (`tune`, `off`, `release`, `burst`, `mc`, `vctrl`), which signoff, the ranking and the datasheets run; the `predict` bench is `bin/kerf predict` |
 | `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies (`sweep.tcl`), extraction loss by resistor group (`loss.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
 | `layout/` | the Magic script that draws the block |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | tcltest suites, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | the block's user guide, the sizing report and the design review table |
+| `doc/` | the block's user guide, the sizing report, the ranking (`ranking.md`), the datasheets (`datasheets/`) and the design review table |
 
 ## Packages
 
-No package named in the request has been replaced. ngspice, xschem, Magic, netgen, KLayout and tcllib (whose `math::optimize` the baseline script uses) are installed on the machine. CACE, which the datasheets will use, is served from PyPI and is not installed yet.
+No package named in the request has been replaced. ngspice, xschem, Magic, netgen, KLayout and tcllib (whose `math::optimize` the baseline script uses, and whose `csv` the datasheets use) are installed on the machine. CACE 2.13.0 comes from PyPI into a virtual environment under `build/cace` (`make cace`, pinned in `datasheets/requirements.txt`). gnuplot, which draws the datasheet plots, comes from Debian's package gnuplot-nox, which `.ci/run` installs where it is missing.

@@ -16,7 +16,7 @@
 
 ## Characterisation
 
-`kerf characterise` loads `libs.tech/combined/sky130.lib.spice` once for a corner and measures one 2 um finger of nfet_01v8 and pfet_01v8 at L = 0.15 and 0.18 um, with the source and drain geometry that xschem writes. Corners come from `signoff/uwb_ring.limits.toml`. Every figure is per micron of width.
+`kerf characterise` loads the kit's models once for a corner and measures one 2 um finger of nfet_01v8 and pfet_01v8 at L = 0.15 and 0.18 um, with the source and drain geometry that xschem writes. Corners come from `signoff/uwb_ring.limits.toml`. Every figure is per micron of width.
 
 | figure | how it is measured | nfet, L = 0.15 um, at ss | pfet, L = 0.15 um, at ss |
 | --- | --- | --- | --- |
@@ -28,7 +28,9 @@
 | `cd` | drain capacitance, channel off, drain at VDD/2 | 0.78 fF/um | 0.52 fF/um |
 | `mu` | effective mobility that gives `ieff` in the square law, 2 L ieff / (C_inv (VDD - Vth)^2) | 50.4 cm2/Vs | 19.5 cm2/Vs |
 
-The same run measures res_high_po bodies of 0.35, 0.69 and 1.41 um at L = 1 and 4 um with half the supply across them, and keeps the resistance per micron of length (`rlen`), the fixed part of the two heads (`rend`) and the body capacitance to the substrate in the same two parts. At ss the 0.35 um body gives 995 ohm/um and 947 ohm. `tests/variants.test` (variants-resistor-hand) compares the characterised resistance of a 0.35 by 4 um body at tt with the kit's formula, 590 ohm plus 1112 ohm/um, within 10%.
+The same run measures res_high_po bodies of 0.35, 0.69 and 1.41 um at L = 1 and 4 um with half the supply across them, and keeps the resistance per micron of length (`rlen`), the fixed part of the two heads (`rend`) and the body capacitance to the substrate in the same two parts. At ss, with the high resistor corner, the 0.35 um body gives 1133 ohm/um and 1069 ohm. `tests/variants.test` (variants-resistor-hand) compares the characterised resistance of a 0.35 by 4 um body at tt with the kit's formula, 590 ohm plus 1112 ohm/um, within 10%.
+
+Every deck of `kerf characterise`, `kerf size`, `kerf rank` and `kerf datasheet` loads a corner as signoff does: the files of the kit's combined library for the process, with the resistor and capacitor corners that the limits file names (high at ss, low at ff, typical elsewhere). The library's own section for a process, such as `.lib sky130.lib.spice ss`, holds typical resistors at every corner. Until the ranking was built, the tool loaded that section, so the resistor variants were sized with typical resistors at ss; they were sized again when this changed (the figures below). The transistor figures do not depend on it.
 
 The triode mobility (`mu_lin`, 121 and 35 cm2/Vs) is cached as well, for the record. Its ratio of 3.4 would make every PMOS wider than the drive currents need, so the equations use `mu`. The figures above are from `make size` on this commit (`build/char/ss.tcl`).
 
@@ -97,34 +99,46 @@ A path across buffer stage 1 holds the ring node off the rail, as a path across 
 
 A resistor variant aims its Vpp slack at +60% (accepted from +50% to +70%) at fs. OUT collapses long before the ring's Vpp reaches its floor: `tclsh perf/resistor_aim.tcl` gave, for inverter_resistor at a 2.5 um scale and a fraction of 0.1, a ring Vpp of 0.97 V at ss with an OUT swing of 0.37 V. At a fraction of 0.05 the same ring swung 1.46 V and OUT 1.33 V.
 
-The figures below are from the output of `kerf size` for each variant, run as `make size` runs it on the commit that added these variants.
+The figures below are from the output of `kerf size` for each variant, run as `make size` runs it, with the resistor corners of the limits file. The buffer_pmos row is from the commit that added these variants; its sizes did not change, as it holds no resistor.
 
 | variant | equations: scale, fraction | equations predict | simulated at the equation point | refined: scale, fraction | refined slacks | transients |
 | --- | --- | --- | --- | --- | --- | --- |
-| inverter_resistor | 1.668 um, 0.098 | f0_max 0.0%, Vpp +60.1% | f0_max -1.4%, Vpp +22.0%, OUT +26.2% | 1.668 um, 0.073 (R = 7.25 um of 0.35 um body, 8.2 kOhm at ss) | f0_max +0.5% (ss), Vpp +52.2% (fs), OUT +77.3% (fs) | 6 |
-| buffer_resistor | 2.048 um, 0.056 | f0_max 0.0%, Vpp +59.1% | f0_max -0.7%, Vpp +89.8%, OUT +82.8% | 2.048 um, 0.070 (R = 3 um of 0.35 um body, 3.9 kOhm at ss) | f0_max +0.1% (ss), Vpp +87.3% (fs), OUT +73.8% (fs) | 6 |
+| inverter_resistor | 2.077 um, 0.089 | f0_max 0.0%, Vpp +60.1% | f0_max +2.2%, Vpp +28.4%, OUT +56.8% | 2.077 um, 0.066 (R = 5.46 um of 0.35 um body, 7.25 kOhm at ss) | f0_max +3.0% (ss), Vpp +54.5% (fs), OUT +85.9% (fs) | 6 |
+| buffer_resistor | 2.127 um, 0.051 | f0_max 0.0%, Vpp +59.3% | f0_max -0.3%, Vpp +89.9%, OUT +83.6% | 2.127 um, 0.064 (R = 2.77 um of 0.35 um body, 4.21 kOhm at ss) | f0_max +0.5% (ss), Vpp +87.5% (fs), OUT +74.9% (fs) | 6 |
 | buffer_pmos | 1.349 um, 0.837 | f0_max 0.0%, tuning ratio +2.5%, Vpp -23.0% | f0_max -13.8%, tuning ratio -11.7%, Vpp +70.4%, OUT -3.1% | 1.349 um, 0.837 (9.12 um feedback PMOS) | f0_max -13.8% (ss), tuning ratio -11.7% (sf), Vpp +70.4% (fs), OUT -3.1% (fs) | 18 |
 
-The fraction of inverter_resistor took one step, clamped to 75% of the equations' value and reported as an equation error, and that step landed in the Vpp band. The Vpp of buffer_resistor barely moves with its resistor, so its fraction step was clamped at 125% and the scale needed no step.
+The fraction of inverter_resistor took one step, clamped to 75% of the equations' value and reported as an equation error, and that step landed in the Vpp band. The Vpp of buffer_resistor barely moves with its resistor, so its fraction step was clamped at 125%, a second step asked for more again and was not taken, and the scale needed no step.
 
 buffer_pmos does not meet its rows. Its equations put the tuning ratio's peak under its target, at the largest fraction tried, and the refinement found the ratio near 1.02 at sf at every point it ran, against a target of 1.156. The buffer feedback tunes the ring by about 3% at tt (the trend test below), because it acts on one ring node through the buffer input alone. The reference ("Comparison of Feedback Influence on Ring Oscillator Performance for IR-UWB Pulse Generator", Section 4.3) also reports a narrower range for buffer feedback than for PMOS feedback in each inverter. Each scale and fraction step of buffer_pmos asked for more than 25% and was clamped. `kerf size` writes the least short point with its warnings, and the item stands in `signoff/pending`.
 
+## Ranking and datasheets
+
+`kerf rank` (`make rank`) simulates every variant's committed sizes file at schematic level at all five corners, at both ends of the tuning range, with the binding-point decks of `kerf size`, and judges f0_max, the tuning ratio, the Vpp floor and the OUT swing against the same raised targets at every corner. It also runs the burst bench at tt and the off bench at ff 85 C. The order puts the variants that meet every binding row first, then the greater least margin (the figure over its target, less 1, printed to 0.1%), then the lower burst energy at tt (to 0.01 pJ), then the name. It writes `doc/ranking.md`, with each variant's worst corner, figure and margin of every row, its sizing transients, its feedback window and the reason for its place, and writes the first place to `designs/winner`. `make size` copies that variant's sizes to `designs/uwb_ring.sizes`. The ranking needs the sizing record that `kerf size` writes at the end of each sizes file (scale, fraction, transients and feedback window).
+
+On this commit the ranking puts inverter_pmos first, the one variant that meets every binding row at every corner, with a least margin of +1.0% (tuning ratio at sf). The three variants without a tuning PMOS miss the tuning ratio by 13.5% and follow in order of burst energy. buffer_pmos comes last, missing f0_max by 13.8% at ss (`doc/ranking.md`).
+
+`tests/rank.test` holds the order's cases and a hand comparison: the ranking's f0 of inverter_pmos at ss with VCTRL at 0 V against `signoff sim signoff/uwb_ring.toml tune --corner ss --schematic` on the netlist of `make netlist`. In the run that wrote this, they gave 4.0210 and 4.0195 GHz, within 0.04%. The other end of the range is 17% lower, and the test's 1% bound would catch a swapped end.
+
+`kerf datasheet VARIANT` (`make datasheets`) runs every row of the limits file that the tune, burst and off benches measure, at the row's corners, on the variant's schematic netlist. It writes the CACE characterisation file `datasheets/VARIANT.yaml`, with its templates in `datasheets/templates/`, and runs it with CACE 2.13 from `build/cace` (`make cace` installs it from PyPI). CACE takes only xschem testbenches as templates, so each bench deck is wrapped whole in one text block of a schematic. Each figure line of the deck also writes the figure to the data file that CACE reads. The page `doc/datasheets/VARIANT.md` gives every row's figure, limit and margin at each corner, and two plots drawn by gnuplot: f0 and the ring's Vpp against VCTRL at tt, ss and ff, or against the feedback resistance (0.5 to 4 times the sized one) for the resistor variants. The winner's page sets the extracted figures of the last `signoff run` beside the schematic ones.
+
+Where `build/cace/bin/cace` is missing, `kerf datasheet` says so on its first line and runs the same decks with plain ngspice, and the page names the fallback. `kerf datasheet VARIANT --plain 1` asks for the fallback. `tests/datasheet.test` (datasheet-cace-plain) runs both on inverter_pmos at tt and compares all nine figures to 0.01%; in the run that wrote this they were equal in every digit.
+
 ## Trend tests
 
-`tests/trends.test` runs each netlist from `make netlist` at tt. It sweeps VCTRL over 0, 0.3 and 0.6 V for inverter_pmos and buffer_pmos, and the length of every feedback resistor over 1, 2 and 4 times its sized value for inverter_resistor and buffer_resistor. f0 is the ring's and Vpp is that of `ring`, or of `buf` for the buffer variants. Every step must raise f0 and lower Vpp as VCTRL or R falls, by more than the resolution of the measure: 0.05% of f0 and 0.5 mV of Vpp, set over the largest change that `tclsh perf/trend_resolution.tcl` found between a 2 ps and a 1 ps step (0.024% and 0.35 mV). `tests/trend.test` tests the check itself on own figures. The last run of the trend tests gave:
+`tests/trends.test` runs each netlist from `make netlist` at tt. It sweeps VCTRL over 0, 0.3 and 0.6 V for inverter_pmos and buffer_pmos, and the length of every feedback resistor over 1, 2 and 4 times its sized value for inverter_resistor and buffer_resistor. f0 is the ring's and Vpp is that of `ring`, or of `buf` for the buffer variants. Every step must raise f0 and lower Vpp as VCTRL or R falls, by more than the resolution of the measure: 0.05% of f0 and 0.5 mV of Vpp, set over the largest change that `tclsh perf/trend_resolution.tcl` found between a 2 ps and a 1 ps step (0.024% and 0.35 mV). `tests/trend.test` tests the check itself on own figures. The last run of the trend tests gave, with the resistor variants as sized with the resistor corners of the limits file:
 
 | variant | sweep | f0 (GHz) | Vpp (V) |
 | --- | --- | --- | --- |
 | inverter_pmos | VCTRL 0.6, 0.3, 0 V | 4.488, 4.833, 5.162 | 1.715, 1.636, 1.568 |
 | buffer_pmos | VCTRL 0.6, 0.3, 0 V | 4.221, 4.286, 4.354 | 1.392, 1.245, 1.125 |
-| inverter_resistor | R times 4, 2, 1 | 4.024, 4.478, 4.987 | 1.658, 1.561, 1.402 |
-| buffer_resistor | R times 4, 2, 1 | 4.861, 4.936, 5.011 | 1.514, 1.460, 1.390 |
+| inverter_resistor | R times 4, 2, 1 | 4.262, 4.702, 5.177 | 1.658, 1.563, 1.419 |
+| buffer_resistor | R times 4, 2, 1 | 4.902, 4.974, 5.044 | 1.519, 1.465, 1.398 |
 
 Every variant reproduces the reference's trends on the kit's models.
 
 ## The resistor-short fault
 
-`tests/faults/feedback_resistor_short.patch` shorts the feedback resistor of ring stage 2 in the inverter_resistor topology, so its switch joins `a` straight to `b`. Its fault entry rebuilds the netlists and runs `tclsh bin/kerf vpp inverter_resistor`. On the clean variant that check gave a least Vpp of 1.276 V (ss). With the patch applied to a copy it gave 0.542 V at sf and 0.889 V at ff, so it printed "ring Vpp under the floor" and exited 1.
+`tests/faults/feedback_resistor_short.patch` shorts the feedback resistor of ring stage 2 in the inverter_resistor topology, so its switch joins `a` straight to `b`. Its fault entry rebuilds the netlists and runs `tclsh bin/kerf vpp inverter_resistor`. On the clean variant, as sized with the resistor corners of the limits file, that check gave a least Vpp of 1.334 V (ss). With the patch applied to a copy it gave 0.757 V at sf, so it printed "ring Vpp under the floor" and exited 1 (runs of `tclsh bin/kerf vpp inverter_resistor` on the commit that built the ranking).
 
 ## The signed-off block
 

@@ -2,6 +2,8 @@
 
 `uwb_ring` is the switched three-stage ring oscillator of the IR-UWB pulse generator, with its enable logic and a two-stage output buffer, in the inverter_pmos variant. A PMOS across each ring inverter, with its gate on VCTRL, tunes the frequency: at VCTRL = 0 V the feedback is strongest, the swing is smallest and the ring runs fastest. Every device is a `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8` drawn by the project, and the block is laid out whole.
 
+The block is the first place of the ranking of the five variants (`doc/ranking.md`, written by `make rank` into `designs/winner`). Its datasheet, `doc/datasheets/inverter_pmos.md`, gives every row at every corner on the schematic beside the extracted figures of the last sign-off run, with plots of f0 and Vpp against VCTRL.
+
 ## Ports
 
 | port | direction | function |
