@@ -1,7 +1,7 @@
 Design review of uwb_ring and kerf-tune
 =======================================
 
-Findings DR1 to DR10 come from the design review of the plan, held before design work began, and DR11 to DR16 from its review after the first block. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, and F5 to F8 of the sizing work. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
+Findings DR1 to DR10 come from the design review of the plan, held before design work began, and DR11 to DR16 from its review after the first block. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, F5 to F8 of the sizing work, and F9 and F10 of the ranking and datasheet work. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - A buffer with an enable footer leaves buffer stage 1 floating while EN is low, so OUT rests at 0 or 1 by the stop phase of the previous burst and the off current rises at ff 85 C.
      - high
      - The buffer of ``uwb_ring`` has no enable device (``buf1_p``, ``buf1_n``, ``buf2_p``, ``buf2_n`` in ``variants/inverter_pmos.tcl``). With EN low, ``ring`` rests at 1, which holds buffer stage 1 low and OUT high.
-     - Off bench at tt and at ff 85 C on the extracted block (rows off_current_tt and off_current_ff_hot). Burst bench on the block (start_repeat, OUT at the supply before every enable edge at every corner). The buffer variants in the ranking (``doc/ranking.md``: start_repeat at tt and the off current at ff 85 C beside the order) and in their datasheets, which run the burst bench at every corner and the off bench at ff 85 C on the schematic: start_repeat at most 1.3 ps for buffer_resistor and 27.3 ps (ss) for buffer_pmos against 30 ps, and 235 and 155 nA at ff 85 C against 1000 nA (``doc/datasheets/buffer_resistor.md``, ``doc/datasheets/buffer_pmos.md``).
+     - Off bench at tt and at ff 85 C on the extracted block (rows off_current_tt and off_current_ff_hot). Burst bench on the block (start_repeat, OUT at the supply before every enable edge at every corner). The buffer variants in the ranking (``doc/ranking.md``: start_repeat at tt and the off current at ff 85 C beside the order) and in their datasheets, which run the burst bench at every corner and the off bench at ff 85 C on the schematic: start_repeat at most 1.3 ps for buffer_resistor and 27.7 ps (ss) for buffer_pmos against 30 ps, and 231 and 154 nA at ff 85 C against 1000 nA (``doc/datasheets/buffer_resistor.md``, ``doc/datasheets/buffer_pmos.md``).
    * - DR2
      - inverter_pmos sized at tt alone misses the tuning ratio at sf and ff or the Vpp floor at fs, because the feedback width window is narrow.
      - high
@@ -132,3 +132,13 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - medium
      - A resistor variant aims its Vpp 60% over the floor's target, where the equations and ngspice agree within a few percent, and the refinement trims the resistor against Vpp. The chosen aim and the sweep behind it are in the sizing report (``perf/resistor_aim.tcl``).
      - ``kerf size`` of inverter_resistor and buffer_resistor meets every row it is sized against on the schematic. ``tests/variants.test``: variants-buffer-miller, a listed miss.
+   * - F9
+     - The tool's decks loaded the kit's library section for each process, which holds typical resistors and capacitors at every corner, while the limits file and signoff take high ones at ss and low ones at ff. The resistor variants were sized against resistors of the wrong corner.
+     - medium
+     - Every deck of the tool loads a corner through ``kerf::corners::model_lines``, with the resistor and capacitor corners that the limits file names, as signoff does. The resistor variants were sized again; the transistor-only variants did not change.
+     - ``tests/characterise.test``: char-model-lines-ss, char-model-lines-tt, char-model-lines-mixed, char-corners-bad-res. ``tests/datasheet.test``: datasheet-signoff-ss.
+   * - F10
+     - The tool ran ngspice without the kit's HSPICE compatibility mode, which the kit's spinit and signoff set. The same deck of the block at ss then gave f0 0.04%, the tuning ratio 0.06% and the OUT swing 0.3% apart from signoff's run.
+     - low
+     - Every run folder's ``.spiceinit`` sets ``ngbehavior=hsa`` and ``ng_nomodcheck`` as the kit's spinit does, with one thread a run, and so does the CACE characterisation file. Every variant was sized again, and the block's widths moved by under 1%.
+     - ``tests/datasheet.test``: datasheet-signoff-ss. ``tests/rank.test``: rank-hand-signoff.

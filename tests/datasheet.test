@@ -270,6 +270,20 @@ test datasheet-command-garbled-limits {a garbled limits file ends kerf datasheet
     list $status [string trim $errors]
 } -match glob -result {1 {kerf datasheet: limits file */char_limits_not_key_value.toml: line 12 in a corner is not key = value}}
 
+test datasheet-command-missing-sizes {a missing sizes file ends kerf datasheet} -body {
+    puts "   running kerf datasheet with no sizes files"
+    lassign [datasheet_run datasheet_no_sizes plain --plain 1 --designs $stub] status output errors
+    list $status [string trim $errors]
+} -match glob -result {1 {kerf datasheet: sizes file */plain.sizes: not found}}
+
+test datasheet-command-no-record {a sizes file without the sizing record ends kerf datasheet} -body {
+    puts "   running kerf datasheet on a sizes file that kerf size did not write"
+    set designs [scratch datasheet_no_record]
+    file copy [case rank_plain_no_record.sizes] [file join $designs plain.sizes]
+    lassign [datasheet_run datasheet_no_record_run plain --plain 1 --designs $designs] status output errors
+    list $status [string trim $errors]
+} -match glob -result {1 {kerf datasheet: sizes file */plain.sizes: no sizing record; run kerf size again}}
+
 test datasheet-command-missing-netlist {a missing netlist ends kerf datasheet} -body {
     puts "   running kerf datasheet with no netlist"
     lassign [datasheet_run datasheet_no_netlist plain --plain 1 --netlist [file join $stub none.spice]] status output errors
@@ -331,5 +345,38 @@ test datasheet-cace-plain {CACE and the plain decks give every row of inverter_p
     }
     list $compared $differing
 } -result {9 {}}
+
+# Against signoff's own deck
+# The datasheet writes its own corner files; signoff's tune bench on the
+# block's schematic netlist at ss (high resistors and capacitors, 1.71 V,
+# 85 C) must give the same figures, to 0.1%.
+test datasheet-signoff-ss {the plain datasheet decks of inverter_pmos at ss give signoff's tune figures on the schematic} -body {
+    puts "   running kerf datasheet inverter_pmos --plain 1 --corner ss"
+    set out [scratch datasheet_signoff]
+    set work [file join build tests datasheet_signoff-[pid] work]
+    lassign [run_kerf datasheet inverter_pmos --plain 1 --corner ss --out $out \
+        --yaml [file join $out yaml] --work $work] status output errors
+    if {$status} {
+        error "kerf datasheet: $errors"
+    }
+    set ours [dict get [kerf::sizes::read_dict [file join $root $work inverter_pmos figures.tcl] figures] {tune ss}]
+    puts "   running signoff sim tune --corner ss --schematic"
+    set here [pwd]
+    cd $::root
+    set failed [catch {exec signoff sim signoff/uwb_ring.toml tune --corner ss --schematic \
+        --out [file join $out signoff] 2>@1} text]
+    cd $here
+    set differing {}
+    foreach name {f0_max_ghz tuning_ratio vpp_min_v out_vpp_min_v} {
+        if {$failed || ![regexp "$name=(\\S+?)(,|\n|$)" $text -> theirs]} {
+            error "signoff sim gave no $name: $text"
+        }
+        puts [format "   %-14s datasheet %-10s signoff %s" $name [dict get $ours $name] $theirs]
+        if {abs([dict get $ours $name] / $theirs - 1.0) > 0.001} {
+            lappend differing $name
+        }
+    }
+    set differing
+} -result {}
 
 cleanupTests

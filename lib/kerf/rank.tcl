@@ -280,20 +280,6 @@ proc kerf::rank::switches {topology sizes} {
     return [join $parts {; }]
 }
 
-# The sizing record that kerf size wrote into a sizes file
-proc kerf::rank::record {path sizes} {
-    if {![dict exists $sizes sizing]} {
-        error "sizes file $path: no sizing record; run kerf size again"
-    }
-    set record [dict get $sizes sizing]
-    foreach key {scale fraction transients} {
-        if {![dict exists $record $key] || ![kerf::sizes::finite [dict get $record $key]]} {
-            error "sizes file $path: sizing record has no number $key"
-        }
-    }
-    return $record
-}
-
 # Text of a feedback window from a sizing record
 proc kerf::rank::window_text {record} {
     if {![dict exists $record window]} {

@@ -56,12 +56,19 @@ proc kerf::run::drain {pipe log_channel callback} {
     uplevel #0 [list {*}$callback $status]
 }
 
-# Keep ngspice runs in a folder to one thread
-# ngspice starts two OpenMP threads unless its .spiceinit says otherwise,
-# and OMP_NUM_THREADS does not change that. On a two-core machine two runs
-# then spin against each other and take several times as long.
+# Settings of every ngspice run
+# The kit's own spinit sets the HSPICE compatibility mode, which the kit's
+# models are written for, and signoff runs in it too; without it the same
+# deck gave f0 0.04% and the OUT swing 0.3% apart at ss. ngspice starts two
+# OpenMP threads unless told otherwise, and OMP_NUM_THREADS does not change
+# that: on a two-core machine two runs then spin against each other.
+proc kerf::run::settings {} {
+    return "* kit compatibility mode, one thread a run\nset ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+}
+
+# Write the settings into a run folder's .spiceinit
 proc kerf::run::single_thread {folder} {
-    spill [file join $folder .spiceinit] "* one thread a run\nset num_threads=1\n"
+    spill [file join $folder .spiceinit] [settings]
 }
 
 # Failure text of a command that launch ran, empty when it exited 0

@@ -506,21 +506,25 @@ proc kerf::size::deck {corner ends pdk_root pdk {setup {}} {include ring.spice} 
         "set vmid = [expr {$vdd / 2.0}]"]
     foreach end $ends {
         set control [expr {$end eq "low" ? 0 : $vdd}]
-        lappend lines \
-            "alterparam vc = $control" \
-            "reset" \
-            "tran 2p 6n 0 2p" \
-            "meas tran ring_top max v(xdut.ring) from=4n to=6n" \
-            "meas tran ring_bottom min v(xdut.ring) from=4n to=6n" \
-            "meas tran out_top max v(out) from=4n to=6n" \
-            "meas tran out_bottom min v(out) from=4n to=6n" \
-            "let vpp = ring_top - ring_bottom" \
-            "let outpp = out_top - out_bottom" \
-            {*}[frequency_lines] \
-            "echo \"point $end f0 \$&f0 vpp \$&vpp out \$&outpp\""
+        lappend lines "alterparam vc = $control" {*}[point_lines $end]
     }
     lappend lines "echo \"points done\"" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# Control lines of one binding point: a transient, its swings and f0
+proc kerf::size::point_lines {end} {
+    return [list \
+        "reset" \
+        "tran 2p 6n 0 2p" \
+        "meas tran ring_top max v(xdut.ring) from=4n to=6n" \
+        "meas tran ring_bottom min v(xdut.ring) from=4n to=6n" \
+        "meas tran out_top max v(out) from=4n to=6n" \
+        "meas tran out_bottom min v(out) from=4n to=6n" \
+        "let vpp = ring_top - ring_bottom" \
+        "let outpp = out_top - out_bottom" \
+        {*}[frequency_lines] \
+        "echo \"point $end f0 \$&f0 vpp \$&vpp out \$&outpp\""]
 }
 
 # Control lines that set f0 from the ring's rising mid-supply crossings

@@ -214,3 +214,17 @@ proc kerf::sizes::finite {value} {
     }
     return $result
 }
+
+# The sizing record that kerf size writes at the end of a sizes file
+proc kerf::sizes::record {path sizes} {
+    if {![dict exists $sizes sizing]} {
+        error "sizes file $path: no sizing record; run kerf size again"
+    }
+    set record [dict get $sizes sizing]
+    foreach key {scale fraction transients} {
+        if {![dict exists $record $key] || ![finite [dict get $record $key]]} {
+            error "sizes file $path: sizing record has no number $key"
+        }
+    }
+    return $record
+}

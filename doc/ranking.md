@@ -15,116 +15,116 @@ is not a sign-off: the winner's extracted figures are in its datasheet.
 
 | place | variant | binding rows | least margin | burst energy at tt | sizing transients | feedback window |
 |---|---|---|---|---|---|---|
-| 1 | inverter_pmos | all met | +1.0% (tuning_ratio at sf) | 8.78 pJ | 24 | fraction under 0.279 to over 0.356 at scale 5.576 um (measured at 0.279, 0.303, 0.356) |
-| 2 | buffer_resistor | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 6.79 pJ | 6 | not tunable |
-| 3 | inverter_resistor | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 6.92 pJ | 6 | not tunable |
-| 4 | plain | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 7.92 pJ | 3 | not tunable |
-| 5 | buffer_pmos | missed: f0_max, tuning_ratio, out_swing | -13.8% (f0_max at ss) | 5.55 pJ | 18 | fraction over 1.047 to under 0.837 at scale 1.349 um (measured at 0.837, 1.047) |
+| 1 | inverter_pmos | all met | +0.9% (tuning_ratio at sf) | 8.80 pJ | 24 | fraction under 0.279 to over 0.356 at scale 5.586 um (measured at 0.279, 0.303, 0.356) |
+| 2 | buffer_resistor | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 6.71 pJ | 6 | not tunable |
+| 3 | inverter_resistor | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 6.80 pJ | 6 | not tunable |
+| 4 | plain | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 7.85 pJ | 3 | not tunable |
+| 5 | buffer_pmos | missed: f0_max, tuning_ratio, out_swing | -13.9% (f0_max at ss) | 5.45 pJ | 18 | fraction over 1.044 to under 0.836 at scale 1.337 um (measured at 0.836, 1.044) |
 
 The winner, written to designs/winner: inverter_pmos.
 
 ## Why each variant ranks where it does
 
-1. **inverter_pmos** meets every binding row at every corner; least margin +1.0% (tuning_ratio at sf), the greatest of the variants that meet them all.
+1. **inverter_pmos** meets every binding row at every corner; least margin +0.9% (tuning_ratio at sf), the greatest of the variants that meet them all.
 2. **buffer_resistor** misses tuning_ratio (-13.5% at ff), so it ranks below every variant that meets them all; least margin -13.5% (tuning_ratio at ff).
-3. **inverter_resistor** misses tuning_ratio (-13.5% at ff); its least margin ties with buffer_resistor, and its burst energy at tt, 6.92 pJ, is higher than 6.79 pJ.
-4. **plain** misses tuning_ratio (-13.5% at ff); its least margin ties with inverter_resistor, and its burst energy at tt, 7.92 pJ, is higher than 6.92 pJ.
-5. **buffer_pmos** misses f0_max (-13.8% at ss), tuning_ratio (-11.7% at sf), out_swing (-3.1% at fs); its least margin -13.8% (f0_max at ss) is less than the -13.5% of plain.
+3. **inverter_resistor** misses tuning_ratio (-13.5% at ff); its least margin ties with buffer_resistor, and its burst energy at tt, 6.80 pJ, is higher than 6.71 pJ.
+4. **plain** misses tuning_ratio (-13.5% at ff); its least margin ties with inverter_resistor, and its burst energy at tt, 7.85 pJ, is higher than 6.80 pJ.
+5. **buffer_pmos** misses f0_max (-13.9% at ss), tuning_ratio (-11.8% at sf), out_swing (-0.1% at fs); its least margin -13.9% (f0_max at ss) is less than the -13.5% of plain.
 
 ## Figures by variant
 
 ### inverter_pmos
 
-Sized at scale 4.1817 um and feedback fraction 0.2786 in 24 transients.
-Feedback: fb1 3.48 um with switch sw1_p 3.48 um (at a); fb2 4.18 um with switch sw2_p 4.18 um (at b); fb3 5.49 um with switch sw3_p 5.49 um (at ring).
-Feedback window of the sizing: fraction under 0.279 to over 0.356 at scale 5.576 um (measured at 0.279, 0.303, 0.356); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
+Sized at scale 4.1893 um and feedback fraction 0.2785 in 24 transients.
+Feedback: fb1 3.48 um with switch sw1_p 3.48 um (at a); fb2 4.2 um with switch sw2_p 4.2 um (at b); fb3 5.52 um with switch sw3_p 5.52 um (at ring).
+Feedback window of the sizing: fraction under 0.279 to over 0.356 at scale 5.586 um (measured at 0.279, 0.303, 0.356); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 4.021 GHz | 3.950 GHz | +1.8% |
-| tuning_ratio | sf | 1.1670 | 1.1560 | +1.0% |
+| f0_max | ss | 4.019 GHz | 3.950 GHz | +1.8% |
+| tuning_ratio | sf | 1.1670 | 1.1560 | +0.9% |
 | vpp_floor | ss | 1.485 V | 0.920 V | +61.4% |
-| out_swing | ss | 1.358 V | 0.816 V | +66.5% |
+| out_swing | ss | 1.337 V | 0.816 V | +64.0% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 8.785 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.2181 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 13.26 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 446.3 nA | at most 1000 nA | yes |
+| burst_energy | tt | 8.803 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.2184 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 13.24 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 441.7 nA | at most 1000 nA | yes |
 
 ### buffer_resistor
 
-Sized at scale 2.1267 um and feedback fraction 0.0644 in 6 transients.
-Feedback: fb 0.35 by 2.77 um with switch sw_p 4.22 um (at buf).
+Sized at scale 2.1006 um and feedback fraction 0.0635 in 6 transients.
+Feedback: fb 0.35 by 2.81 um with switch sw_p 4.18 um (at buf).
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 3.971 GHz | 3.950 GHz | +0.5% |
+| f0_max | ss | 3.968 GHz | 3.950 GHz | +0.4% |
 | tuning_ratio | ff | 1.0000 | 1.1567 | -13.5% |
 | vpp_floor | ss | 1.644 V | 0.920 V | +78.6% |
-| out_swing | ss | 1.336 V | 0.816 V | +63.8% |
+| out_swing | ss | 1.312 V | 0.816 V | +60.9% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 6.79 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.2115 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.956 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 235.5 nA | at most 1000 nA | yes |
+| burst_energy | tt | 6.707 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.2127 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 0.966 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 231.2 nA | at most 1000 nA | yes |
 
 ### inverter_resistor
 
-Sized at scale 2.0773 um and feedback fraction 0.0665 in 6 transients.
-Feedback: fb1 0.35 by 5.46 um with switch sw1_p 2.44 um (at a); fb2 0.35 by 5.46 um with switch sw2_p 2.44 um (at b); fb3 0.35 by 5.46 um with switch sw3_p 2.44 um (at ring).
+Sized at scale 2.0597 um and feedback fraction 0.0663 in 6 transients.
+Feedback: fb1 0.35 by 5.53 um with switch sw1_p 2.42 um (at a); fb2 0.35 by 5.53 um with switch sw2_p 2.42 um (at b); fb3 0.35 by 5.53 um with switch sw3_p 2.42 um (at ring).
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
 | f0_max | ss | 4.070 GHz | 3.950 GHz | +3.0% |
 | tuning_ratio | ff | 1.0000 | 1.1567 | -13.5% |
-| vpp_floor | ss | 1.334 V | 0.920 V | +44.9% |
-| out_swing | sf | 1.306 V | 0.776 V | +68.3% |
+| vpp_floor | ss | 1.334 V | 0.920 V | +45.0% |
+| out_swing | sf | 1.255 V | 0.776 V | +61.7% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 6.916 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.218 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.911 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 230.3 nA | at most 1000 nA | yes |
+| burst_energy | tt | 6.801 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.2187 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 0.895 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 227.8 nA | at most 1000 nA | yes |
 
 ### plain
 
-Sized at scale 2.9337 um and feedback fraction 0.0000 in 3 transients.
+Sized at scale 2.8939 um and feedback fraction 0.0000 in 3 transients.
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 3.957 GHz | 3.950 GHz | +0.2% |
+| f0_max | ss | 3.961 GHz | 3.950 GHz | +0.3% |
 | tuning_ratio | ff | 1.0000 | 1.1567 | -13.5% |
 | vpp_floor | ss | 1.786 V | 0.920 V | +94.1% |
-| out_swing | ss | 1.603 V | 0.816 V | +96.5% |
+| out_swing | ss | 1.595 V | 0.816 V | +95.6% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 7.923 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.1958 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.894 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 315.4 nA | at most 1000 nA | yes |
+| burst_energy | tt | 7.853 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.1963 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 0.881 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 298.8 nA | at most 1000 nA | yes |
 
 ### buffer_pmos
 
-Sized at scale 1.3491 um and feedback fraction 0.8372 in 18 transients.
-Feedback: fb 9.12 um with switch sw_p 9.12 um (at buf).
-Feedback window of the sizing: fraction over 1.047 to under 0.837 at scale 1.349 um (measured at 0.837, 1.047); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
+Sized at scale 1.3365 um and feedback fraction 0.8356 in 18 transients.
+Feedback: fb 8.96 um with switch sw_p 8.96 um (at buf).
+Feedback window of the sizing: fraction over 1.044 to under 0.836 at scale 1.337 um (measured at 0.836, 1.044); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 3.403 GHz | 3.950 GHz | -13.8% |
-| tuning_ratio | sf | 1.0208 | 1.1560 | -11.7% |
-| vpp_floor | ss | 1.529 V | 0.920 V | +66.1% |
-| out_swing | fs | 0.791 V | 0.816 V | -3.1% |
+| f0_max | ss | 3.402 GHz | 3.950 GHz | -13.9% |
+| tuning_ratio | sf | 1.0198 | 1.1560 | -11.8% |
+| vpp_floor | ss | 1.531 V | 0.920 V | +66.4% |
+| out_swing | fs | 0.815 V | 0.816 V | -0.1% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 5.551 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.2571 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 19.15 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 154.6 nA | at most 1000 nA | yes |
+| burst_energy | tt | 5.451 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.2585 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 19.36 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 153.7 nA | at most 1000 nA | yes |

@@ -30,7 +30,7 @@
 
 The same run measures res_high_po bodies of 0.35, 0.69 and 1.41 um at L = 1 and 4 um with half the supply across them, and keeps the resistance per micron of length (`rlen`), the fixed part of the two heads (`rend`) and the body capacitance to the substrate in the same two parts. At ss, with the high resistor corner, the 0.35 um body gives 1133 ohm/um and 1069 ohm. `tests/variants.test` (variants-resistor-hand) compares the characterised resistance of a 0.35 by 4 um body at tt with the kit's formula, 590 ohm plus 1112 ohm/um, within 10%.
 
-Every deck of `kerf characterise`, `kerf size`, `kerf rank` and `kerf datasheet` loads a corner as signoff does: the files of the kit's combined library for the process, with the resistor and capacitor corners that the limits file names (high at ss, low at ff, typical elsewhere). The library's own section for a process, such as `.lib sky130.lib.spice ss`, holds typical resistors at every corner. Until the ranking was built, the tool loaded that section, so the resistor variants were sized with typical resistors at ss; they were sized again when this changed (the figures below). The transistor figures do not depend on it.
+Every deck of `kerf characterise`, `kerf size`, `kerf rank` and `kerf datasheet` runs in the kit's HSPICE compatibility mode (`set ngbehavior=hsa` in the run folder's `.spiceinit`, as the kit's spinit and signoff set it), and loads a corner as signoff does: the files of the kit's combined library for the process, with the resistor and capacitor corners that the limits file names (high at ss, low at ff, typical elsewhere). The library's own section for a process, such as `.lib sky130.lib.spice ss`, holds typical resistors at every corner. Until the ranking was built, the tool loaded that section without the compatibility mode, so the resistor variants were sized with typical resistors at ss, and every figure was 0.04% to 0.3% off signoff's run of the same deck. Every variant was sized again (the figures below); the block's widths moved by under 1% (F9 and F10 of the design review).
 
 The triode mobility (`mu_lin`, 121 and 35 cm2/Vs) is cached as well, for the record. Its ratio of 3.4 would make every PMOS wider than the drive currents need, so the equations use `mu`. The figures above are from `make size` on this commit (`build/char/ss.tcl`).
 
@@ -74,14 +74,14 @@ The figures below come from `make size` on this commit, with the committed loss 
 
 | variant | equations: scale, fraction | equations' f0_max slack at ss | simulated slack at the equation point | refined: scale, fraction | transients | Nelder-Mead transients |
 | --- | --- | --- | --- | --- | --- | --- |
-| inverter_pmos | 5.576 um, 0.356 | -1.0% | f0_max +2.8%, tuning ratio +2.5% | 4.182 um, 0.279 | 24 | 90 |
-| plain | 2.934 um | 0.0% | f0_max +0.2% | 2.934 um | 3 | 3 |
+| inverter_pmos | 5.586 um, 0.356 | -1.1% | f0_max +2.8%, tuning ratio +2.5% | 4.189 um, 0.279 | 24 | 90 |
+| plain | 2.894 um | 0.0% | f0_max +0.3% | 2.894 um | 3 | 3 |
 
-For inverter_pmos, the fraction took two steps (0.303, then 0.279, tuning ratio +0.6%), and one scale step took f0_max from +5.3% to +1.8%. That step asked for 2.11 um and was clamped at 4.182 um, which `kerf size` reports as an equation error. The design met every row at the clamped point. The feedback window printed at the equations' scale runs from under 0.279 (tuning ratio) to over 0.356 (f0_max), the two ends that the three measured fractions did not bracket, with the switch PMOS equal to the feedback PMOS and the switch NMOS at 0.5 um. The chosen point has slacks of +1.8% (f0_max at ss), +1.0% (tuning ratio at sf), +66.6% (Vpp at fs) and +69.1% (OUT swing at fs).
+For inverter_pmos, the fraction took two steps (0.303, then 0.279, tuning ratio +0.6%), and one scale step took f0_max from +5.3% to +1.8%. That step asked for 2.11 um and was clamped at 4.189 um, which `kerf size` reports as an equation error. The design met every row at the clamped point. The feedback window printed at the equations' scale runs from under 0.279 (tuning ratio) to over 0.356 (f0_max), the two ends that the three measured fractions did not bracket, with the switch PMOS equal to the feedback PMOS and the switch NMOS at 0.5 um. The chosen point has slacks of +1.8% (f0_max at ss), +0.9% (tuning ratio at sf), +66.5% (Vpp at fs) and +66.8% (OUT swing at fs).
 
-Nelder-Mead reached a point inside every band (scale 4.638 um, fraction 0.254) at its 15th evaluation, with one more point refused for a negative fraction without a simulation. Its start was 9.2% short of f0_max at ss.
+The Nelder-Mead columns are from the run of `perf/baseline.tcl` made before the tool's decks took the kit's compatibility mode (F10 of the design review), which was not run again. Nelder-Mead reached a point inside every band (scale 4.638 um, fraction 0.254) at its 15th evaluation, with one more point refused for a negative fraction without a simulation. Its start was 9.2% short of f0_max at ss.
 
-The plain ring has no tuning, so it is sized against f0_max, Vpp and OUT swing alone and cannot meet the tuning ratio. Its equation point met every row at once (f0_max +0.2% at ss), so it took no step. For plain, Nelder-Mead has the scale alone (`tclsh perf/baseline.tcl --variant plain --jobs 2`), and its neutral start of 3 um met every band at its first evaluation (f0_max +0.7%), so the two methods tie there.
+The plain ring has no tuning, so it is sized against f0_max, Vpp and OUT swing alone and cannot meet the tuning ratio. Its equation point met every row at once (f0_max +0.3% at ss), so it took no step. For plain, Nelder-Mead has the scale alone (`tclsh perf/baseline.tcl --variant plain --jobs 2`), and its neutral start of 3 um met every band at its first evaluation (f0_max +0.7%), so the two methods tie there.
 
 ## Resistor and buffer variants
 
@@ -99,13 +99,13 @@ A path across buffer stage 1 holds the ring node off the rail, as a path across 
 
 A resistor variant aims its Vpp slack at +60% (accepted from +50% to +70%) at fs. OUT collapses long before the ring's Vpp reaches its floor: `tclsh perf/resistor_aim.tcl` gave, for inverter_resistor at a 2.5 um scale and a fraction of 0.1, a ring Vpp of 0.97 V at ss with an OUT swing of 0.37 V. At a fraction of 0.05 the same ring swung 1.46 V and OUT 1.33 V.
 
-The figures below are from the output of `kerf size` for each variant, run as `make size` runs it, with the resistor corners of the limits file. The buffer_pmos row is from the commit that added these variants; its sizes did not change, as it holds no resistor.
+The figures below are from the output of `kerf size` for each variant, run as `make size` runs it on the commit that built the ranking, with the resistor corners of the limits file and the kit's compatibility mode.
 
 | variant | equations: scale, fraction | equations predict | simulated at the equation point | refined: scale, fraction | refined slacks | transients |
 | --- | --- | --- | --- | --- | --- | --- |
-| inverter_resistor | 2.077 um, 0.089 | f0_max 0.0%, Vpp +60.1% | f0_max +2.2%, Vpp +28.4%, OUT +56.8% | 2.077 um, 0.066 (R = 5.46 um of 0.35 um body, 7.25 kOhm at ss) | f0_max +3.0% (ss), Vpp +54.5% (fs), OUT +85.9% (fs) | 6 |
-| buffer_resistor | 2.127 um, 0.051 | f0_max 0.0%, Vpp +59.3% | f0_max -0.3%, Vpp +89.9%, OUT +83.6% | 2.127 um, 0.064 (R = 2.77 um of 0.35 um body, 4.21 kOhm at ss) | f0_max +0.5% (ss), Vpp +87.5% (fs), OUT +74.9% (fs) | 6 |
-| buffer_pmos | 1.349 um, 0.837 | f0_max 0.0%, tuning ratio +2.5%, Vpp -23.0% | f0_max -13.8%, tuning ratio -11.7%, Vpp +70.4%, OUT -3.1% | 1.349 um, 0.837 (9.12 um feedback PMOS) | f0_max -13.8% (ss), tuning ratio -11.7% (sf), Vpp +70.4% (fs), OUT -3.1% (fs) | 18 |
+| inverter_resistor | 2.060 um, 0.088 | f0_max 0.0%, Vpp +60.1% | f0_max +2.2%, Vpp +28.7%, OUT +42.9% | 2.060 um, 0.066 (R = 5.53 um of 0.35 um body, 7.33 kOhm at ss) | f0_max +3.0% (ss), Vpp +54.5% (fs), OUT +82.0% (fs) | 6 |
+| buffer_resistor | 2.101 um, 0.051 | f0_max 0.0%, Vpp +59.2% | f0_max -0.4%, Vpp +90.0%, OUT +81.6% | 2.101 um, 0.064 (R = 2.81 um of 0.35 um body, 4.25 kOhm at ss) | f0_max +0.4% (ss), Vpp +87.5% (fs), OUT +72.7% (fs) | 6 |
+| buffer_pmos | 1.337 um, 0.836 | f0_max 0.0%, tuning ratio +2.5%, Vpp -22.8% | f0_max -13.9%, tuning ratio -11.8%, Vpp +70.7%, OUT -0.1% | 1.337 um, 0.836 (8.96 um feedback PMOS) | f0_max -13.9% (ss), tuning ratio -11.8% (sf), Vpp +70.7% (fs), OUT -0.1% (fs) | 18 |
 
 The fraction of inverter_resistor took one step, clamped to 75% of the equations' value and reported as an equation error, and that step landed in the Vpp band. The Vpp of buffer_resistor barely moves with its resistor, so its fraction step was clamped at 125%, a second step asked for more again and was not taken, and the scale needed no step.
 
@@ -115,13 +115,13 @@ buffer_pmos does not meet its rows. Its equations put the tuning ratio's peak un
 
 `kerf rank` (`make rank`) simulates every variant's committed sizes file at schematic level at all five corners, at both ends of the tuning range, with the binding-point decks of `kerf size`, and judges f0_max, the tuning ratio, the Vpp floor and the OUT swing against the same raised targets at every corner. It also runs the burst bench at tt and the off bench at ff 85 C. The order puts the variants that meet every binding row first, then the greater least margin (the figure over its target, less 1, printed to 0.1%), then the lower burst energy at tt (to 0.01 pJ), then the name. It writes `doc/ranking.md`, with each variant's worst corner, figure and margin of every row, its sizing transients, its feedback window and the reason for its place, and writes the first place to `designs/winner`. `make size` copies that variant's sizes to `designs/uwb_ring.sizes`. The ranking needs the sizing record that `kerf size` writes at the end of each sizes file (scale, fraction, transients and feedback window).
 
-On this commit the ranking puts inverter_pmos first, the one variant that meets every binding row at every corner, with a least margin of +1.0% (tuning ratio at sf). The three variants without a tuning PMOS miss the tuning ratio by 13.5% and follow in order of burst energy. buffer_pmos comes last, missing f0_max by 13.8% at ss (`doc/ranking.md`).
+On this commit the ranking puts inverter_pmos first, the one variant that meets every binding row at every corner, with a least margin of +0.9% (tuning ratio at sf). The three variants without a tuning PMOS miss the tuning ratio by 13.5% and follow in order of burst energy. buffer_pmos comes last, missing f0_max by 13.9% at ss (`doc/ranking.md`).
 
-`tests/rank.test` holds the order's cases and a hand comparison: the ranking's f0 of inverter_pmos at ss with VCTRL at 0 V against `signoff sim signoff/uwb_ring.toml tune --corner ss --schematic` on the netlist of `make netlist`. In the run that wrote this, they gave 4.0210 and 4.0195 GHz, within 0.04%. The other end of the range is 17% lower, and the test's 1% bound would catch a swapped end.
+`tests/rank.test` holds the order's cases and a hand comparison: the ranking's f0 of inverter_pmos at ss with VCTRL at 0 V against `signoff sim signoff/uwb_ring.toml tune --corner ss --schematic` on the netlist of `make netlist`. In the run that wrote this, both gave 4.0195 GHz. The other end of the range is 17% lower, and the test's 1% bound would catch a swapped end.
 
 `kerf datasheet VARIANT` (`make datasheets`) runs every row of the limits file that the tune, burst and off benches measure, at the row's corners, on the variant's schematic netlist. It writes the CACE characterisation file `datasheets/VARIANT.yaml`, with its templates in `datasheets/templates/`, and runs it with CACE 2.13 from `build/cace` (`make cace` installs it from PyPI). CACE takes only xschem testbenches as templates, so each bench deck is wrapped whole in one text block of a schematic. Each figure line of the deck also writes the figure to the data file that CACE reads. The page `doc/datasheets/VARIANT.md` gives every row's figure, limit and margin at each corner, and two plots drawn by gnuplot: f0 and the ring's Vpp against VCTRL at tt, ss and ff, or against the feedback resistance (0.5 to 4 times the sized one) for the resistor variants. The winner's page sets the extracted figures of the last `signoff run` beside the schematic ones.
 
-Where `build/cace/bin/cace` is missing, `kerf datasheet` says so on its first line and runs the same decks with plain ngspice, and the page names the fallback. `kerf datasheet VARIANT --plain 1` asks for the fallback. `tests/datasheet.test` (datasheet-cace-plain) runs both on inverter_pmos at tt and compares all nine figures to 0.01%; in the run that wrote this they were equal in every digit.
+Where `build/cace/bin/cace` is missing, `kerf datasheet` says so on its first line and runs the same decks with plain ngspice, and the page names the fallback. `kerf datasheet VARIANT --plain 1` asks for the fallback. `tests/datasheet.test` (datasheet-cace-plain) runs both on inverter_pmos at tt and compares all nine figures to 0.01%; in the run that wrote this they were equal in every digit. datasheet-signoff-ss compares the plain decks' tune figures of inverter_pmos at ss with `signoff sim signoff/uwb_ring.toml tune --corner ss --schematic`, to 0.1%: f0_max 4.0195 GHz, tuning ratio 1.2066, ring Vpp 1.4855 V and OUT swing 1.3373 V on both, to signoff's printed digits.
 
 ## Trend tests
 

@@ -26,39 +26,41 @@ The topology is in `variants/inverter_pmos.tcl` and the sizes in `designs/uwb_ri
 
 ## Sizes
 
-The sizes below are the committed `designs/uwb_ring.sizes`, written by `kerf size inverter_pmos` (ring width scale 4.182 um, feedback fraction 0.279). Widths are totals over the fingers. `doc/sizing.md` gives the equations and the refinement that chose them.
+The sizes below are the committed `designs/uwb_ring.sizes`, written by `kerf size inverter_pmos` (ring width scale 4.189 um, feedback fraction 0.279). Widths are totals over the fingers. `doc/sizing.md` gives the equations and the refinement that chose them.
 
 | devices | W (um) | L (um) | fingers |
 | --- | --- | --- | --- |
-| stage 1 PMOS (`s1_p`) | 9 | 0.15 | 4 |
-| stage 1 NMOS, footer (`s1_n`, `s1_foot`) | 5.22, 10.45 | 0.15 | 3, 5 |
+| stage 1 PMOS (`s1_p`) | 9.04 | 0.15 | 4 |
+| stage 1 NMOS, footer (`s1_n`, `s1_foot`) | 5.25, 10.5 | 0.15 | 3, 5 |
 | stage 2 (`s2_p`, `s2_n`) | 10.85, 4.2 | 0.15 | 5, 2 |
-| stage 3 (`s3_p`, `s3_n`) | 14.22, 5.52 | 0.15 | 6, 3 |
-| feedback PMOS (`fb1`, `fb2`, `fb3`) | 3.48, 4.18, 5.49 | 0.18 | 2, 2, 3 |
+| stage 3 (`s3_p`, `s3_n`) | 14.28, 5.52 | 0.15 | 6, 3 |
+| feedback PMOS (`fb1`, `fb2`, `fb3`) | 3.48, 4.2, 5.52 | 0.18 | 2, 2, 3 |
 | switch PMOS (`sw1_p`, `sw2_p`, `sw3_p`) | as the feedback PMOS | 0.18 | as the feedback PMOS |
 | switch NMOS (`sw1_n` to `sw3_n`) | 0.5 | 0.15 | 1 |
 | reset PMOS (`reset`) | 0.5 | 0.15 | 1 |
-| buffer stage 1 (`buf1_p`, `buf1_n`) | 9.28, 3.24 | 0.18, 0.15 | 4, 2 |
-| buffer stage 2 (`buf2_p`, `buf2_n`) | 22.7, 8.84 | 0.15 | 10, 4 |
+| buffer stage 1 (`buf1_p`, `buf1_n`) | 9.24, 3.28 | 0.18, 0.15 | 4, 2 |
+| buffer stage 2 (`buf2_p`, `buf2_n`) | 22.8, 8.92 | 0.15 | 10, 4 |
 | delay stages 1 and 2 (`dly1`, `dly2`) | 0.42 | 0.18, 0.15 | 1 |
 | delay stage 3 (`dly3_p`, `dly3_n`), drives the switch PMOS gates | 4, 2 | 0.18, 0.15 | 2, 1 |
 | delay stage 4 (`dly4_p`, `dly4_n`) | 1, 0.5 | 0.18, 0.15 | 1 |
 
-Every PMOS is mu_n/mu_p times its NMOS at equal length, scaled by the length ratio for buffer stage 1, so the ring stages are at 2.58 and buffer stage 1 at 2.86, which centres its threshold in the reduced ring swing at VCTRL = 0 V. Stage 1 drives through its series stack, whose footer is twice the width of `s1_n` to the finger grid. Each feedback PMOS and its switch PMOS are 0.279 of the width of the stage that they feed. The switch NMOS stays at 0.5 um: the feedback PMOS conducts only near the top of the swing, where the switch PMOS conducts too, so a wide switch NMOS adds capacitance to the ring nodes and little conductance. The reset device, the switch NMOS and the delay chain are fixed in the topology file.
+Every PMOS is mu_n/mu_p times its NMOS at equal length, scaled by the length ratio for buffer stage 1, so the ring stages are at 2.58 and buffer stage 1 at 2.82, which centres its threshold in the reduced ring swing at VCTRL = 0 V. Stage 1 drives through its series stack, whose footer is twice the width of `s1_n` to the finger grid. Each feedback PMOS and its switch PMOS are 0.279 of the width of the stage that they feed. The switch NMOS stays at 0.5 um: the feedback PMOS conducts only near the top of the swing, where the switch PMOS conducts too, so a wide switch NMOS adds capacitance to the ring nodes and little conductance. The reset device, the switch NMOS and the delay chain are fixed in the topology file.
 
 Before `kerf size` wrote the file the sizes were written by hand, and the runs under "Extraction loss and f0_max" were made on those hand sizes. The hand calculation of the first block is replaced by the equations of `kerf size`, which `doc/sizing.md` compares with ngspice.
 
 ## Figures
 
-The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extraction with wire and contact resistance, `parasitics = "rc"`), and the schematic figures from `signoff sim signoff/uwb_ring.toml tune off --schematic` on the xschem netlist, both on the sizes above. Corners are those of the specification.
+The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extraction with wire and contact resistance, `parasitics = "rc"`), and the schematic figures from the tune and off decks of `kerf datasheet inverter_pmos` on the xschem netlist (the datasheet, `doc/datasheets/inverter_pmos.md`), both on the sizes above, in the run of the commit that built the ranking. `tests/datasheet.test` (datasheet-signoff-ss) checks that those decks give the figures of `signoff sim signoff/uwb_ring.toml tune --schematic` at ss. Corners are those of the specification.
+
+The sizes moved by under 1% when the tool took the kit's compatibility mode (F10 in the design review). The release, burst, energy and VCTRL pin tables further down, and the second mismatch draw, were made on the sizes before that move (ring width scale 4.182 um) and were not run again; the burst rows of the sign-off run below are from the sizes above.
 
 | corner | f0_max (GHz) schematic / extracted | tuning ratio schematic / extracted | ring Vpp min (V) schematic / extracted | OUT swing min (V) schematic / extracted |
 | --- | --- | --- | --- | --- |
-| tt | 5.16 / 4.00 | 1.201 / 1.207 | 1.57 / 1.53 | 1.37 / 1.55 |
-| ss | 4.02 / 3.22 | 1.207 / 1.213 | 1.49 / 1.45 | 1.35 / 1.49 |
-| ff | 6.54 / 4.91 | 1.199 / 1.204 | 1.64 / 1.59 | 1.47 / 1.63 |
-| sf | 4.98 / 3.85 | 1.168 / 1.173 | 1.57 / 1.54 | 1.36 / 1.57 |
-| fs | 5.27 / 4.09 | 1.228 / 1.235 | 1.55 / 1.50 | 1.38 / 1.52 |
+| tt | 5.16 / 4.00 | 1.201 / 1.207 | 1.57 / 1.53 | 1.35 / 1.54 |
+| ss | 4.02 / 3.22 | 1.207 / 1.213 | 1.49 / 1.45 | 1.34 / 1.49 |
+| ff | 6.54 / 4.91 | 1.199 / 1.204 | 1.64 / 1.59 | 1.46 / 1.63 |
+| sf | 4.98 / 3.85 | 1.168 / 1.173 | 1.57 / 1.54 | 1.34 / 1.57 |
+| fs | 5.27 / 4.09 | 1.228 / 1.235 | 1.55 / 1.50 | 1.36 / 1.51 |
 
 | row | limit | schematic | extracted |
 | --- | --- | --- | --- |
@@ -68,13 +70,13 @@ The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extra
 
 | row | limit | extracted, worst | where |
 | --- | --- | --- | --- |
-| first_crossing | 0.5 ns | 0.340 ns | ss, VCTRL = 0 V |
-| start_repeat | 30 ps | 21.1 ps | ss, over both ends |
+| first_crossing | 0.5 ns | 0.341 ns | ss, VCTRL = 0 V |
+| start_repeat | 30 ps | 21.2 ps | ss, over both ends |
 | burst_energy | 10 pJ | 7.77 pJ | tt, VCTRL = 0 V |
-| f0_mismatch_fast | 0.03 | 0.0040 | tt, 40 samples |
-| f0_mismatch_slow | 0.03 | 0.0050 | tt, 40 samples |
+| f0_mismatch_fast | 0.03 | 0.0032 | tt, 40 samples |
+| f0_mismatch_slow | 0.03 | 0.0038 | tt, 40 samples |
 
-The burst and mismatch figures are described under "Bursts" and "Mismatch". Every binding row of the specification is met at every corner on the extracted block, with 3.8% of margin on f0_max at ss and 2.0% on the tuning ratio at sf. The schematic runs about 25% faster than the layout. The block's bounding box is 316 um2 against the 400 um2 stretch goal.
+The burst and mismatch figures are described under "Bursts" and "Mismatch". Every binding row of the specification is met at every corner on the extracted block, with 3.8% of margin on f0_max at ss and 2.0% on the tuning ratio at sf. The schematic runs about 25% faster than the layout. The block's bounding box is 317 um2 against the 400 um2 stretch goal.
 
 ## Extraction loss and f0_max
 
@@ -193,17 +195,17 @@ The burst bench (`benches/burst.sp`) holds the rows first_crossing, start_repeat
 | start_spread_ps | the largest minus the smallest of those 14 delays |
 | energy_pj | supply energy of burst 1, from its enable edge to the next one, at the end that draws more |
 
-The spread is taken over both ends together, so it carries the difference between the start delays at VCTRL = 0 V and at VDD as well as the spread over stop phases. The bench also prints the spread at each end on its own. The figures below come from `signoff run signoff/uwb_ring.toml` on the extracted block of the sizes above.
+The spread is taken over both ends together, so it carries the difference between the start delays at VCTRL = 0 V and at VDD as well as the spread over stop phases. The bench also prints the spread at each end on its own. The figures below come from `signoff run signoff/uwb_ring.toml` on the extracted block of the sizes above, in the run of the commit that built the ranking.
 
 | corner | t_first_ns | start_spread_ps | spread at VCTRL 0 V / VDD (ps) | energy_pj, VCTRL 0 V / VDD |
 | --- | --- | --- | --- | --- |
-| tt | 0.274 | 15.4 | 2.7 / 1.2 | 7.77 / 7.44 |
-| ss | 0.340 | 21.1 | 4.7 / 1.7 | 5.91 / 5.87 |
-| ff | 0.221 | 11.1 | 1.6 / 0.8 | 10.35 / 10.27 |
-| sf | 0.274 | 13.2 | 2.7 / 1.2 | 7.69 / 7.28 |
-| fs | 0.276 | 17.8 | 2.7 / 1.4 | 7.79 / 7.56 |
+| tt | 0.274 | 15.4 | 2.7 / 1.2 | 7.77 / 7.45 |
+| ss | 0.341 | 21.2 | 4.7 / 1.7 | 5.91 / 5.89 |
+| ff | 0.221 | 11.2 | 1.6 / 0.8 | 10.37 / 10.29 |
+| sf | 0.275 | 13.2 | 2.7 / 1.2 | 7.70 / 7.29 |
+| fs | 0.276 | 17.8 | 2.7 / 1.4 | 7.79 / 7.57 |
 
-Every row is met at every corner it names: the first crossing is at most 0.340 ns (ss) against 0.5 ns, the figure that the release bench gives for its single burst at ss and VCTRL = 0 V, the spread at most 21.1 ps (ss) against 30 ps, and the burst energy 7.77 pJ at tt against 10 pJ. OUT rests at exactly the supply before every enable edge at every corner. At each end the slowest start is burst 1, from the operating point, by 1 to 5 ps. The energy row holds at tt alone, and at ff the block draws 10.4 pJ a burst.
+Every row is met at every corner it names: the first crossing is at most 0.341 ns (ss) against 0.5 ns, about the 0.340 ns that the release bench gave for its single burst at ss and VCTRL = 0 V on the sizes before, the spread at most 21.2 ps (ss) against 30 ps, and the burst energy 7.77 pJ at tt against 10 pJ. OUT rests at exactly the supply before every enable edge at every corner. At each end the slowest start is burst 1, from the operating point, by 1 to 5 ps. The energy row holds at tt alone, and at ff the block draws 10.4 pJ a burst.
 
 The energy figure is compared with C VDD^2 per cycle times the cycles in 2 ns. `bin/kerf energy` sums the 100 fF load, the extracted wiring capacitance on every net that switches each cycle, and the gate and junction capacitance of the devices on those nets from the characterisation of the corner. CI runs it on the tt run of `signoff run` and fails outside a ratio of 0.7 to 1.3, a band that a halved or doubled energy falls outside. On the extracted block at tt the sum is 317 fF (100 fF load, 32.8 fF wiring, 94.5 fF gates, 89.6 fF junctions), 8.00 cycles give 8.22 pJ, and the bench's 7.77 pJ is 0.946 of it. The hand figure takes a full swing on every switching net. At VCTRL = 0 V the ring swings 1.53 V at tt, less than the supply, and the ratio is 0.946. At VDD the ring swings 1.77 V and the same sum gives 1.09, the crowbar current included.
 
@@ -211,7 +213,7 @@ The energy figure is compared with C VDD^2 per cycle times the cycles in 2 ns. `
 
 ## Mismatch
 
-The mc bench (`benches/mc.sp`) runs one mismatch sample at a time and measures f0 at VCTRL = 0 V (f0_fast_ghz) and at VDD (f0_slow_ghz) on the same sample. The rows f0_mismatch_fast and f0_mismatch_slow take sigma over mean of 40 samples with fixed seeds at tt. On the extracted block, `signoff run` gives 0.0040 and 0.0050 against 0.03, and a second draw of 40 samples outside CI (`signoff sim signoff/uwb_ring.toml mc --seed 2`) gives 0.0039 and 0.0046, so one sigma of mismatch moves f0 by about 0.5% at either end, close to the estimate from the kit's mismatch coefficients in the kerf-tune architecture ("Budgets"). `tests/bench.test` checks on stand-in rings that each figure is named by its end of the range and not by the faster ring, in both orders, and that a ring with too few crossings in the run gives no frequency.
+The mc bench (`benches/mc.sp`) runs one mismatch sample at a time and measures f0 at VCTRL = 0 V (f0_fast_ghz) and at VDD (f0_slow_ghz) on the same sample. The rows f0_mismatch_fast and f0_mismatch_slow take sigma over mean of 40 samples with fixed seeds at tt. On the extracted block, `signoff run` gives 0.0032 and 0.0038 against 0.03, and on the sizes before the F10 move it gave 0.0040 and 0.0050, with a second draw of 40 samples outside CI (`signoff sim signoff/uwb_ring.toml mc --seed 2`) of 0.0039 and 0.0046, so one sigma of mismatch moves f0 by about 0.5% at either end, close to the estimate from the kit's mismatch coefficients in the kerf-tune architecture ("Budgets"). `tests/bench.test` checks on stand-in rings that each figure is named by its end of the range and not by the faster ring, in both orders, and that a ring with too few crossings in the run gives no frequency.
 
 ## VCTRL pin
 
