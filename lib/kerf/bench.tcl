@@ -2,7 +2,6 @@
 package require Tcl 8.6
 package require kerf::sizes 1.0
 package require kerf::corners 1.0
-package require kerf::run 1.0
 package provide kerf::bench 1.0
 
 namespace eval kerf::bench {
@@ -14,18 +13,24 @@ namespace eval kerf::bench {
     }
 }
 
-# Deck of one bench at one corner, composed as signoff composes it
-# The corner's model lines, the seed, the temperature, the supply and the
-# cell netlist come first, then the bench's own text from benches/. A
+# Lines that set up one corner as signoff sets it up
+# The corner's model lines, the seed, the temperature and the supply; a
 # temperature given here takes the place of the corner's.
-proc kerf::bench::deck {body corner pdk_root pdk cells {temp {}}} {
+proc kerf::bench::corner_lines {corner pdk_root pdk {temp {}}} {
     if {$temp eq {}} {
         set temp [dict get $corner temp]
     }
-    set lines [list "* kerf bench run at [dict get $corner name], [dict get $corner vdd] V, $temp C" \
-        {*}[kerf::corners::model_lines $corner $pdk_root $pdk] \
-        ".option seed=1" ".temp $temp" ".param vdd=[dict get $corner vdd]" \
-        ".include $cells"]
+    return [list {*}[kerf::corners::model_lines $corner $pdk_root $pdk] \
+        ".option seed=1" ".temp $temp" ".param vdd=[dict get $corner vdd]"]
+}
+
+# Deck of one bench at one corner, composed as signoff composes it
+# The corner's lines and the cell netlist come first, then the bench's own
+# text from benches/.
+proc kerf::bench::deck {body corner pdk_root pdk cells {temp {}}} {
+    set shown [expr {$temp eq {} ? [dict get $corner temp] : $temp}]
+    set lines [list "* kerf bench run at [dict get $corner name], [dict get $corner vdd] V, $shown C" \
+        {*}[corner_lines $corner $pdk_root $pdk $temp] ".include $cells"]
     return "[join $lines \n]\n$body"
 }
 
@@ -77,21 +82,4 @@ proc kerf::bench::require {text names where} {
         }
     }
     return $found
-}
-
-# Run bench decks, then read each run's log, failing on any ngspice failure
-# Each task is {key folder deck}; the result maps each key to its log text.
-proc kerf::bench::run {tasks jobs} {
-    set statuses [kerf::run::ngspice_batch $tasks $jobs]
-    set logs {}
-    foreach task $tasks {
-        lassign $task key folder
-        set log [file join $folder run.log]
-        set failure [kerf::run::failure_text ngspice [dict get $statuses $key]]
-        if {$failure ne {}} {
-            error "$key: $failure (see $log)"
-        }
-        dict set logs $key [kerf::run::slurp $log]
-    }
-    return $logs
 }

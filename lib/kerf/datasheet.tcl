@@ -254,7 +254,7 @@ proc kerf::datasheet::write_scaled {cells work} {
     return $folder
 }
 
-# Plain ngspice decks of every run, as tasks for kerf::bench::run
+# Plain ngspice decks of every run, as tasks for kerf::run::logs
 # cells is the variant's netlist with its subcircuit named uwb_ring. Each
 # deck is the CACE template's text without its data file: the corner file,
 # the netlist, then the bench from benches/.
@@ -516,12 +516,9 @@ proc kerf::datasheet::corner_file {corner temp} {
 
 # Text of one corner file: model lines, seed, temperature and supply
 proc kerf::datasheet::corner_text {corner temp pdk_root pdk} {
-    if {$temp eq {}} {
-        set temp [dict get $corner temp]
-    }
-    set lines [list "* corner [dict get $corner name], [dict get $corner vdd] V, $temp C; written by kerf datasheet" \
-        {*}[kerf::corners::model_lines $corner $pdk_root $pdk] \
-        ".option seed=1" ".temp $temp" ".param vdd=[dict get $corner vdd]"]
+    set shown [expr {$temp eq {} ? [dict get $corner temp] : $temp}]
+    set lines [list "* corner [dict get $corner name], [dict get $corner vdd] V, $shown C; written by kerf datasheet" \
+        {*}[kerf::bench::corner_lines $corner $pdk_root $pdk $temp]]
     return [join $lines \n]\n
 }
 

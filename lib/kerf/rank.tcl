@@ -213,7 +213,7 @@ proc kerf::rank::check_runs {} {
     return $runs
 }
 
-# Run folders and decks of one variant, as tasks for kerf::bench::run
+# Run folders and decks of one variant, as tasks for kerf::run::logs
 # Each corner runs the binding points of kerf size at both tuning ends;
 # the checks run the burst and off benches on the same sizes.
 proc kerf::rank::prepare {variant topology sizes corners benches folder pdk_root pdk} {

@@ -127,6 +127,24 @@ proc kerf::run::finished {key status} {
     }
 }
 
+# Run ngspice on several decks, then read each run's log
+# Each task is {key folder deck}; the result maps each key to its log text.
+# Any run that did not exit 0 is an error that names its key and its log.
+proc kerf::run::logs {tasks jobs} {
+    set statuses [ngspice_batch $tasks $jobs]
+    set logs {}
+    foreach task $tasks {
+        lassign $task key folder
+        set log [file join $folder run.log]
+        set failure [failure_text ngspice [dict get $statuses $key]]
+        if {$failure ne {}} {
+            error "$key: $failure (see $log)"
+        }
+        dict set logs $key [slurp $log]
+    }
+    return $logs
+}
+
 # Read a whole file
 proc kerf::run::slurp {path} {
     set channel [open $path r]

@@ -616,17 +616,12 @@ proc kerf::size::run_points {folder needed jobs} {
     set tasks {}
     dict for {name ends} $needed {
         set run [file join $folder $name]
-        lappend tasks [list $name $run [file join $run points.sp]]
+        lappend tasks [list "corner $name" $run [file join $run points.sp]]
     }
-    set statuses [kerf::run::ngspice_batch $tasks $jobs]
+    set logs [kerf::run::logs $tasks $jobs]
     set figures {}
     dict for {name ends} $needed {
-        set log [file join $folder $name run.log]
-        set failure [kerf::run::failure_text ngspice [dict get $statuses $name]]
-        if {$failure ne {}} {
-            error "corner $name: $failure (see $log)"
-        }
-        dict set figures $name [parse_points [kerf::run::slurp $log] $ends]
+        dict set figures $name [parse_points [dict get $logs "corner $name"] $ends]
     }
     return $figures
 }
