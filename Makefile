@@ -5,9 +5,9 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all size size-winner characterise rank datasheets cace netlist layout test signoff vctrl clean
+.PHONY: all size size-winner characterise rank datasheets cace netlist layout model model-fit model-compare test signoff vctrl clean
 
-all: size rank netlist layout signoff datasheets
+all: size rank netlist layout signoff model-fit model-compare datasheets
 
 VARIANTS = plain inverter_pmos inverter_resistor buffer_resistor buffer_pmos
 WINNER = $(shell cat designs/winner)
@@ -53,10 +53,22 @@ netlist:
 	    test -s build/netlist/$$cell.spice || exit 1; \
 	done
 
-# Layout
+# Layout, GDS and LEF
 layout:
-	mkdir -p build/gds
+	mkdir -p build/gds build/lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/uwb_ring.tcl < /dev/null
+
+# Verilog-A model, compiled to OSDI
+model:
+	mkdir -p build/model
+	openvaf views/uwb_ring.va -o build/model/uwb_ring.osdi
+
+# Model tables from the last sign-off run, and the model against the extracted block
+model-fit:
+	$(TCLSH) bin/kerf model
+
+model-compare:
+	$(TCLSH) bin/kerf model --compare
 
 test: netlist cace
 	$(TCLSH) tests/all.tcl

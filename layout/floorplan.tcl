@@ -433,16 +433,23 @@ dict for {net xs} $gate_line_land {
 draw::hwire m1 $edge_y(P) [expr {[pin reset a] - 23}] [expr {[pin s1_p a first] + 23}] 28
 
 # Label ports
-proc port_label {name x y {layer m1}} {
-    box values [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
+# Magic's LEF pin is the metal tile at its label's lower left corner, so
+# the rails are labelled whole and their pins are the rails' left ends.
+proc port_label {name class use x0 y0 x1 y1 layer} {
+    box values $x0 $y0 $x1 $y1
     label $name c $layer
     port make
+    port class $class
+    port use $use
 }
-port_label VDD [expr {$left + 40}] $vdd_y
-port_label VSS [expr {$left + 40}] $vss_y
-port_label EN [expr {$left + 20}] [track_y EN]
-port_label VCTRL [expr {$left + 20}] [dict get $gate_line_y VCTRL] m2
-port_label OUT [expr {$right - 20}] $edge_y(P)
+port_label VDD inout power $left [expr {$vdd_y - 48}] $right [expr {$vdd_y + 48}] m1
+port_label VSS inout ground $left [expr {$vss_y - 48}] $right [expr {$vss_y + 48}] m1
+foreach {name class use x y layer} [list \
+        EN input signal [expr {$left + 20}] [track_y EN] m1 \
+        VCTRL input analog [expr {$left + 20}] [dict get $gate_line_y VCTRL] m2 \
+        OUT output signal [expr {$right - 20}] $edge_y(P) m1] {
+    port_label $name $class $use [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}] $layer
+}
 
 # Label ring nodes for probes
 # a is labelled as well, because its level with EN low is the off state

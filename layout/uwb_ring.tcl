@@ -6,6 +6,7 @@ if {![file isdirectory [file join $root variants]]} {
     set root [pwd]
 }
 set gds_path [file join $root build gds uwb_ring.gds]
+set lef_path [file join $root build lef uwb_ring.lef]
 
 proc fail {message} {
     puts stderr "uwb_ring layout: $message"
@@ -54,4 +55,14 @@ if {[catch {
     fail $message
 }
 puts "uwb_ring layout: wrote $gds_path"
+
+# Write LEF
+# -hide covers everything but the pins with one obstruction a layer.
+if {[catch {
+    file mkdir [file dirname $lef_path]
+    lef write [file rootname $lef_path] -hide
+} message]} {
+    fail $message
+}
+puts "uwb_ring layout: wrote $lef_path"
 quit -noprompt

@@ -10,21 +10,17 @@ proc magic_rc {} {
     return $rc
 }
 
-# Draw the block in a copy with some sizes changed, giving Magic's error count
-proc drc_errors {name changes} {
+# Copy of the project's layout inputs in a scratch folder
+proc layout_copy {name} {
     set directory [scratch layout-$name]
     foreach folder {layout lib variants designs} {
         file copy [file join $::root $folder] [file join $directory $folder]
     }
-    set path [file join $directory designs uwb_ring.sizes]
-    set text [slurp $path]
-    dict for {device size} $changes {
-        if {![regsub -line "^(\\s+$device\\s+)\\{\[^\}\]*\\}" $text "\\1{$size}" text]} {
-            error "no device $device in the sizes file"
-        }
-    }
-    kerf::run::spill $path $text
+    return $directory
+}
 
+# Run the layout script in a copy, giving its log
+proc run_layout {directory name} {
     puts "   running the layout script on $name"
     set here [pwd]
     cd $directory
@@ -34,6 +30,22 @@ proc drc_errors {name changes} {
     if {$status} {
         error "layout script failed: [lindex [split $log \n] end]"
     }
+    return $log
+}
+
+# Draw the block in a copy with some sizes changed, giving Magic's error count
+proc drc_errors {name changes} {
+    set directory [layout_copy $name]
+    set path [file join $directory designs uwb_ring.sizes]
+    set text [slurp $path]
+    dict for {device size} $changes {
+        if {![regsub -line "^(\\s+$device\\s+)\\{\[^\}\]*\\}" $text "\\1{$size}" text]} {
+            error "no device $device in the sizes file"
+        }
+    }
+    kerf::run::spill $path $text
+
+    set log [run_layout $directory $name]
     if {[regexp -all {uwb_ring layout: (\d+) DRC errors in Magic's full rules} $log] != 1} {
         error "no single error count in the layout log"
     }
@@ -55,5 +67,45 @@ test layout-switch-nmos-2u {a 2 um single-finger switch NMOS draws with no error
 test layout-no-device {a change to a device the sizes file lacks is an error} -body {
     drc_errors missing {sw9_n {w 1 l 0.15 nf 1}}
 } -returnCodes error -result {no device sw9_n in the sizes file}
+
+# Pins of a LEF: name -> {direction use layer}
+proc lef_pins {text} {
+    set pins {}
+    foreach {all name body} [regexp -all -inline {PIN (\S+)\n(.*?)END \1\n} $text] {
+        if {![regexp {DIRECTION (\S+) ;} $body -> direction]} {
+            error "pin $name has no direction"
+        }
+        if {![regexp {USE (\S+) ;} $body -> use]} {
+            error "pin $name has no use"
+        }
+        if {![regexp {LAYER (\S+) ;} $body -> layer]} {
+            error "pin $name has no layer"
+        }
+        dict set pins $name [list $direction $use $layer]
+    }
+    return $pins
+}
+
+test layout-lef {the layout script writes a block LEF of the layout's size with every port as a pin} -body {
+    set directory [layout_copy lef]
+    set log [run_layout $directory "the committed sizes for the LEF"]
+    if {![regexp {uwb_ring layout: ([0-9.]+) x ([0-9.]+) um} $log -> width height]} {
+        error "no size in the layout log"
+    }
+    set text [slurp [file join $directory build lef uwb_ring.lef]]
+    if {![regexp {SIZE ([0-9.]+) BY ([0-9.]+) ;} $text -> lef_width lef_height]} {
+        error "no SIZE in the LEF"
+    }
+    regexp {CLASS (\S+) ;} $text -> class
+    set pins [lef_pins $text]
+    file delete -force $directory
+    list $class [expr {abs($lef_width - $width) < 0.005 && abs($lef_height - $height) < 0.005}] \
+        [lsort [dict keys $pins]] [dict get $pins VDD] [dict get $pins VSS] [dict get $pins EN] \
+        [dict get $pins VCTRL] [dict get $pins OUT]
+} -result {BLOCK 1 {EN OUT VCTRL VDD VSS} {INOUT POWER met1} {INOUT GROUND met1} {INPUT SIGNAL met1} {INPUT ANALOG met2} {OUTPUT SIGNAL met1}}
+
+test layout-lef-pins-garbled {a LEF pin with no direction is an error} -body {
+    lef_pins "  PIN EN\n    USE SIGNAL ;\n    PORT\n      LAYER met1 ;\n    END\n  END EN\n"
+} -returnCodes error -result {pin EN has no direction}
 
 cleanupTests

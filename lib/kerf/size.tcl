@@ -994,6 +994,18 @@ proc kerf::size::targets {limits loss rows {corners {}}} {
 
 # Figures at both tuning ends from a tune bench log
 proc kerf::size::parse_tune_log {text} {
+    set rows [tune_rows $text]
+    set result {}
+    foreach end {low high} row [list [lindex $rows 0] [lindex $rows end]] {
+        lassign $row vctrl f0 vpp out
+        dict set result $end [dict create f0 $f0 vpp $vpp out $out]
+    }
+    return $result
+}
+
+# Every point line of a tune log, {vctrl f0 vpp out} in rising VCTRL
+# A stopped ring's point has f0 0.
+proc kerf::size::tune_rows {text} {
     set rows {}
     foreach line [split $text \n] {
         if {![string match "point vctrl *" $line]} continue
@@ -1013,13 +1025,7 @@ proc kerf::size::parse_tune_log {text} {
     if {[llength $rows] < 2} {
         error "tune log has [llength $rows] point lines, not both ends of the range"
     }
-    set rows [lsort -real -index 0 $rows]
-    set result {}
-    foreach end {low high} row [list [lindex $rows 0] [lindex $rows end]] {
-        lassign $row vctrl f0 vpp out
-        dict set result $end [dict create f0 $f0 vpp $vpp out $out]
-    }
-    return $result
+    return [lsort -real -index 0 $rows]
 }
 
 # Mean capacitance on the ring nodes of an extracted netlist, wiring and coupling

@@ -4,14 +4,14 @@ kerf-tune sizes a duty-cycled three-stage ring oscillator for an IR-UWB pulse ge
 
 ## Running it
 
-You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayout), the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. Two commands do everything from a fresh clone:
+You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayout, openvaf), the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command. Two commands do everything from a fresh clone:
 
 | command | what it does |
 | --- | --- |
 | `make` | sizes every variant, ranks them, emits the schematics and netlists, builds the layout, runs `signoff run signoff/uwb_ring.toml`, and writes the datasheet of every variant |
 | `make test` | emits the netlists and runs the tcltest suites, ending with a line `N passed, N failed`, followed by the count of listed misses (`tests/misses`), which are printed but do not fail the run |
 
-The smaller targets are `make characterise`, `make size`, `make size-winner`, `make rank`, `make netlist`, `make layout`, `make signoff`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos) and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace`. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build. It fails when the build changes a committed sizes file, schematic, the ranking, the winner or a datasheet.
+The smaller targets are `make characterise`, `make size`, `make size-winner`, `make rank`, `make netlist`, `make layout`, `make signoff`, `make model`, `make model-fit`, `make model-compare`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos) and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace`. `make layout` writes the GDS and the LEF (`build/lef/uwb_ring.lef`, committed as `views/uwb_ring.lef`). `make model` compiles the Verilog-A model `views/uwb_ring.va` with openvaf into `build/model/uwb_ring.osdi`; `make model-fit` writes its tables from the last `make signoff`, and `make model-compare` compares it with the extracted block. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, fits the model and compares it with the extracted block, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build. It fails when the build changes a committed sizes file, schematic, the ranking, the winner, the model's tables or a datasheet.
 
 ## Sizing
 
@@ -24,6 +24,7 @@ The smaller targets are `make characterise`, `make size`, `make size-winner`, `m
 | `bin/kerf predict` | the `predict` bench: the equations' frequency against ngspice on the extracted block, run by `signoff` |
 | `bin/kerf rank` | simulates every variant's sizes at schematic level at every corner, orders the variants against the binding rows and writes `doc/ranking.md` and `designs/winner` |
 | `bin/kerf datasheet VARIANT` | writes the variant's CACE characterisation file, runs it with CACE from `build/cace` (or plain ngspice decks with `--plain 1`, or where CACE is missing, which it says), and writes `doc/datasheets/VARIANT.md` with two plots |
+| `bin/kerf model` | fits the tables of the Verilog-A model (`views/uwb_ring_fit.va`) to the tt runs of the tune, burst and off benches of the last `signoff run`, and compiles the model; with `--compare` it runs `benches/model.sp` on the model and on the extracted block and prints their agreement at VCTRL = 0 V, VDD/2 and VDD |
 | `bin/kerf energy` | compares the burst bench's energy_pj with C VDD^2 per cycle times the cycles of a burst, with C from the extracted netlist, the characterisation and the 100 fF load; CI runs it on the tt run of `signoff run` |
 
 The equations, the refinement, the ranking and the datasheets are described in `doc/sizing.md`; the ranking itself is `doc/ranking.md`, and each variant's datasheet is `doc/datasheets/VARIANT.md`.
@@ -41,13 +42,14 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 | `designs/` | sizes files written by `kerf size`, the extraction loss that it sizes against, and `designs/winner`, written by `kerf rank`, which names the variant that is laid out |
 | `datasheets/` | CACE characterisation files and their templates, written by `kerf datasheet`, and the pinned CACE version (`requirements.txt`) |
 | `xschem/` | schematics and symbols of the block and of each sized variant, written by `bin/kerf emit` and committed |
-| `benches/` | ngspice testbenches (`tune`, `off`, `release`, `burst`, `mc`, `vctrl`), which signoff, the ranking and the datasheets run; the `predict` bench is `bin/kerf predict` |
+| `benches/` | ngspice testbenches (`tune`, `off`, `release`, `burst`, `mc`, `vctrl`), which signoff, the ranking and the datasheets run; the `predict` bench is `bin/kerf predict`; `model.sp` runs the model and the extracted block for `kerf model --compare` |
+| `views/` | the block's LEF abstract (`uwb_ring.lef`), its Verilog-A model (`uwb_ring.va`) with the tables that `kerf model` writes (`uwb_ring_fit.va`), and the model as a subcircuit for ngspice (`uwb_ring_model.spice`); the symbol is in `xschem/` |
 | `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies (`sweep.tcl`), extraction loss by resistor group (`loss.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
-| `layout/` | the Magic script that draws the block |
+| `layout/` | the Magic script that draws the block and writes its GDS and LEF |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | tcltest suites, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | the block's user guide, the sizing report, the ranking (`ranking.md`), the datasheets (`datasheets/`) and the design review table |
 
 ## Packages
 
-No package named in the request has been replaced. ngspice, xschem, Magic, netgen, KLayout and tcllib (whose `math::optimize` the baseline script uses, and whose `csv` the datasheets use) are installed on the machine. CACE 2.13.0 comes from PyPI into a virtual environment under `build/cace` (`make cace`, pinned in `datasheets/requirements.txt`). gnuplot, which draws the datasheet plots, comes from Debian's package gnuplot-nox, which `.ci/run` installs where it is missing.
+No package named in the request has been replaced. ngspice, xschem, Magic, netgen, KLayout, OpenVAF (openvaf, which compiles the Verilog-A model) and tcllib (whose `math::optimize` the baseline script uses, and whose `csv` the datasheets use) are installed on the machine. CACE 2.13.0 comes from PyPI into a virtual environment under `build/cace` (`make cace`, pinned in `datasheets/requirements.txt`). gnuplot, which draws the datasheet plots, comes from Debian's package gnuplot-nox, which `.ci/run` installs where it is missing.

@@ -274,3 +274,62 @@ OUT carries 100 fF in every bench. signoff supplies the models, the corner and t
 The benches are checked in `tests/bench.test` on stand-in cells from `tests/cases/`. The burst, mc and vctrl checks are described with their figures. A stand-in ring of known frequency rising and falling with VCTRL gives the right highest and lowest f0 in both orders, a ring with six rising crossings gives no frequency and one with seven does, a point where the ring stops gives a swing near 0 V, VCTRL reaches 1.71 V in steps of at most 0.3 V, and a missing or broken cell gives no figures. The off bench is checked with stand-in currents and levels of `a` rising and falling with VCTRL, with `a` held at 1.5 V at two supplies, and with a cell that has no node `a`.
 
 The scripts under `perf/` run outside CI: `baseline.tcl` (Nelder-Mead against `kerf size`, `doc/sizing.md`), `sweep.tcl` (size sweeps in their own copies), `loss.tcl` with `f0_ss.sp` (extraction loss by resistor group) and `start_spread.tcl` with `start_spread.sp` (start of seven bursts with and without the reset drain). Their own parsing and reduction are checked in `tests/baseline.test`, `tests/sweep.test`, `tests/loss.test` and `tests/start_spread.test`, and `kerf paths` in `tests/paths.test`, whose resistances are compared with ngspice runs of the same resistor networks.
+
+## Views
+
+| view | file | written by |
+| --- | --- | --- |
+| symbol | `xschem/uwb_ring.sym` | `bin/kerf emit uwb_ring` (`make netlist`) |
+| LEF abstract | `views/uwb_ring.lef` | a committed copy of `build/lef/uwb_ring.lef`, which `make layout` writes |
+| Verilog-A model | `views/uwb_ring.va`, with its tables in `views/uwb_ring_fit.va` | the model by hand; the tables by `bin/kerf model` (`make model-fit`) |
+| model as a subcircuit | `views/uwb_ring_model.spice` | by hand: places the compiled model as `uwb_ring`, with the block's ports |
+
+### LEF
+
+`layout/uwb_ring.tcl` writes the LEF with Magic's `lef write -hide` after the GDS. The macro is CLASS BLOCK, 35.41 by 8.92 um, with its origin at the lower left of the bounding box (ORIGIN 0.52 0). Each layer that the block draws, from nwell to met2, is one obstruction outside the pins. `signoff run signoff/uwb_ring.toml` checks the abstract against the layout (`lef`: size, pins on their own nets, all metal covered) and the committed copy against the one that `make layout` has just written (`rebuilt`); a change to the layout that moves the LEF therefore fails sign-off until you copy `build/lef/uwb_ring.lef` to `views/` and commit it.
+
+| pin | direction, use | layer | shape (um, in the cell's coordinates) |
+| --- | --- | --- | --- |
+| VDD | inout, power | met1 | -0.32 8.33 to -0.12 8.81 |
+| VSS | inout, ground | met1 | -0.32 0.00 to -0.12 0.48 |
+| EN | input, signal | met1 | -0.52 3.52 to 0.58 3.66 |
+| VCTRL | input, analog | met2 | -0.52 7.99 to 12.175 8.13 |
+| OUT | output, signal | met1 | 30.915 4.72 to 34.85 4.86 |
+
+Magic writes each pin as the metal tile at its label's lower left corner. The rails' contacts split their met1 into tiles, so the VDD and VSS pins are only the rails' left ends, and the rest of each rail lies under the met1 obstruction: connect the supplies at the left edge. The rails are labelled whole in the layout all the same. In the local sign-off run of the commit that added the views, `lef` passed its three items (0 pieces of metal under no PIN or OBS, 5 pins, 35.41 by 8.92 um) and `rebuilt` found the committed LEF equal to the built one.
+
+### Verilog-A model
+
+The model `uwb_ring` has the block's ports in the block's order. It stands for the extracted block at tt, 1.8 V and 27 C, with OUT into about 100 fF, and it is what you simulate in place of the transistor netlist at system level.
+
+- EN is high above VDD/2. A timer inside the model counts from the enable edge, and the ring starts so that OUT first falls at the extracted block's first-fall delay, a quarter period after it starts.
+- f0 and the peak-to-peak swing of OUT follow VCTRL through tables at the tune bench's seven points, 0 V to VDD in 0.3 V steps, linear between points and held beyond the ends. The first-fall delay and the supply current follow f0, between the burst bench's two ends: against f0 they track the ring's speed, which flattens above VDD/2, where a line against VCTRL missed the extracted first fall at VDD/2 by 6.6 ps.
+- OUT is driven through 10 ohm from VDD up and to VSS down, never both, so the load's charge comes from VDD as in the block. The rest of the supply current, the core current, is the burst energy less what OUT draws into 100 fF; `kerf model` finds it from two runs of the model with no core current and with 1 mA.
+- With EN low, OUT rests at VDD, as the block does, and the supply draws the off bench's highest current. Both supply currents scale with VDD over 1.8 V.
+- Not modelled: other corners, temperatures and supplies (f0 does not follow VDD), mismatch and jitter, the current of the VCTRL pin (the model's VCTRL draws none), and the swing's dependence on the load.
+
+To use it in ngspice, compile it with `make model` (openvaf writes `build/model/uwb_ring.osdi`), include `views/uwb_ring_model.spice` in place of the netlist, and load the model at the start of the control section with `pre_osdi build/model/uwb_ring.osdi`, a path from the folder where ngspice runs.
+
+`make model-fit` runs `bin/kerf model`, which reads the tt runs of the tune, burst and off benches of the last `signoff run` in `build/signoff/uwb_ring/spec`, writes `views/uwb_ring_fit.va` and compiles the model. `make model-compare` runs `bin/kerf model --compare`, which runs `benches/model.sp` on the model and on the extracted netlist of that sign-off run (`build/signoff/uwb_ring/netlists/uwb_ring.spice`), with the stimuli of the tune, burst and off benches at VCTRL = 0 V, VDD/2 and VDD, prints the table below and exits 1 when a figure is outside its tolerance. The f0 and first-crossing tolerances, 3% and 20 ps, are those the model was built to; the others are the tool's own. f0 is taken at OUT on both, over four periods after the first two rising crossings. `.ci/run` runs both after sign-off and fails when the fit changes the committed tables.
+
+Agreement at tt, from `kerf model --compare` after the local sign-off run of the commit that added the views:
+
+| VCTRL (V) | figure | model | extracted | error | tolerance |
+|---|---|---|---|---|---|
+| 0 | f0 (GHz) | 4.00254 | 3.99988 | +0.07% | 3 % |
+| 0 | OUT swing (V) | 1.54394 | 1.54436 | -0.03% | 5 % |
+| 0 | first crossing (ps) | 274.854 | 274.009 | +0.8 ps | 20 ps |
+| 0 | burst energy (pJ) | 7.7708 | 7.77069 | +0.00% | 5 % |
+| 0 | off current (nA) | 2.32609 | 2.32609 | +0.00% | 5 % |
+| 0.9 | f0 (GHz) | 3.32744 | 3.32772 | -0.01% | 3 % |
+| 0.9 | OUT swing (V) | 1.77161 | 1.772 | -0.02% | 5 % |
+| 0.9 | first crossing (ps) | 260.739 | 260.297 | +0.4 ps | 20 ps |
+| 0.9 | burst energy (pJ) | 7.45344 | 7.46383 | -0.14% | 5 % |
+| 0.9 | off current (nA) | 2.32609 | 2.32002 | +0.26% | 5 % |
+| 1.8 | f0 (GHz) | 3.31997 | 3.32027 | -0.01% | 3 % |
+| 1.8 | OUT swing (V) | 1.77336 | 1.77375 | -0.02% | 5 % |
+| 1.8 | first crossing (ps) | 260.585 | 259.756 | +0.8 ps | 20 ps |
+| 1.8 | burst energy (pJ) | 7.4521 | 7.4521 | +0.00% | 5 % |
+| 1.8 | off current (nA) | 2.32609 | 2.31538 | +0.46% | 5 % |
+
+At 0 V and VDD the tables were fitted to signoff's runs of the same stimuli, so the close agreement there mostly shows that the compiled model reproduces its tables. VDD/2 is a table point for f0 and the swing only; its first crossing, energy and off current come from between the ends.

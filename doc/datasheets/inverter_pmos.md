@@ -79,7 +79,7 @@ which is the signed-off one.
 
 | row | corner | schematic | extracted | limit | met, extracted |
 |---|---|---|---|---|---|
-| f0_max | tt | 5.162 GHz | 4.004 GHz | at least 3.1 GHz | yes |
+| f0_max | tt | 5.162 GHz | 4.003 GHz | at least 3.1 GHz | yes |
 | f0_max | ss | 4.019 GHz | 3.218 GHz | at least 3.1 GHz | yes |
 | f0_max | ff | 6.54 GHz | 4.908 GHz | at least 3.1 GHz | yes |
 | f0_max | sf | 4.978 GHz | 3.854 GHz | at least 3.1 GHz | yes |
@@ -99,15 +99,15 @@ which is the signed-off one.
 | first_crossing | ff | 0.1703 ns | 0.2209 ns | at most 0.5 ns | yes |
 | first_crossing | sf | 0.2196 ns | 0.2748 ns | at most 0.5 ns | yes |
 | first_crossing | fs | 0.2195 ns | 0.2759 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 13.24 ps | 15.44 ps | at most 30 ps | yes |
+| start_repeat | tt | 13.24 ps | 15.45 ps | at most 30 ps | yes |
 | start_repeat | ss | 18.73 ps | 21.18 ps | at most 30 ps | yes |
 | start_repeat | ff | 9.155 ps | 11.15 ps | at most 30 ps | yes |
-| start_repeat | sf | 10.91 ps | 13.19 ps | at most 30 ps | yes |
-| start_repeat | fs | 15.33 ps | 17.83 ps | at most 30 ps | yes |
+| start_repeat | sf | 10.91 ps | 13.18 ps | at most 30 ps | yes |
+| start_repeat | fs | 15.33 ps | 17.84 ps | at most 30 ps | yes |
 | burst_energy | tt | 8.803 pJ | 7.771 pJ | at most 10 pJ | yes |
 | off_current_tt | tt | 2.326 nA | 2.326 nA | at most 100 nA | yes |
 | off_current_ff_hot | ff 85C | 441.7 nA | 441.6 nA | at most 1000 nA | yes |
-| out_swing | tt | 1.347 V | 1.545 V | at least 0.9 V | yes |
+| out_swing | tt | 1.347 V | 1.544 V | at least 0.9 V | yes |
 | out_swing | ss | 1.337 V | 1.489 V | at least 0.9 V | yes |
 | out_swing | ff | 1.455 V | 1.626 V | at least 0.9 V | yes |
 | out_swing | sf | 1.336 V | 1.569 V | at least 0.9 V | yes |
@@ -115,11 +115,11 @@ which is the signed-off one.
 | f0_mismatch_fast | tt, sigma/mean of 40 samples | not run | 0.003186 | at most 0.03 | |
 | f0_mismatch_slow | tt, sigma/mean of 40 samples | not run | 0.003756 | at most 0.03 | |
 | ring_area | the bounding box of uwb_ring | not run | 316.9 | at most 400 um2 | |
-| prediction_error | tt | not run | 5.692 | at most 15 % | |
-| prediction_error | ss | not run | 4.41 | at most 15 % | |
-| prediction_error | ff | not run | 5.458 | at most 15 % | |
-| prediction_error | sf | not run | 0.6308 | at most 15 % | |
-| prediction_error | fs | not run | 9.662 | at most 15 % | |
+| prediction_error | tt | not run | 5.7 | at most 15 % | |
+| prediction_error | ss | not run | 4.416 | at most 15 % | |
+| prediction_error | ff | not run | 5.466 | at most 15 % | |
+| prediction_error | sf | not run | 0.6233 | at most 15 % | |
+| prediction_error | fs | not run | 9.67 | at most 15 % | |
 
 ## Plots
 
