@@ -229,7 +229,7 @@ proc kerf::characterise::parse {text} {
             set done 1
             continue
         }
-        if {[regexp {^\s*(Error|error)\M|Timestep too small|aborted} $line]} {
+        if {[kerf::run::ngspice_error $line]} {
             error "characterisation output has an ngspice error: '[string trim $line]'"
         }
         if {![string match "char *" $line]} continue

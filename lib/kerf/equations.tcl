@@ -1,6 +1,7 @@
 # Delay and energy equations of the ring and its buffer
 package require Tcl 8.6
 package require kerf::sizes 1.0
+package require kerf::run 1.0
 package require kerf::paths 1.0
 package provide kerf::equations 1.0
 
@@ -402,7 +403,7 @@ proc kerf::equations::parse_burst_log {text {label log}} {
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
-        if {[regexp {^\s*(Error|error)\M|Timestep too small|aborted} $line]} {
+        if {[kerf::run::ngspice_error $line]} {
             error "$label line $number: ngspice error '$line'"
         }
         if {![regexp {^(period|energy|energy_pj)\M} $line -> word]} continue

@@ -43,7 +43,7 @@ proc kerf::model::run_log {report bench} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[regexp {^\s*(Error|error)\M|Timestep too small|aborted} $line]} {
+        if {[kerf::run::ngspice_error $line]} {
             error "$bench run $path line $number: ngspice error '[string trim $line]'"
         }
     }
@@ -145,15 +145,6 @@ proc kerf::model::va_function {name table comment} {
     return [join $lines \n]
 }
 
-# Tables rounded as the model file prints them, so lookup gives the model's values
-proc kerf::model::rounded {table} {
-    set result {}
-    foreach {x y} $table {
-        lappend result [expr {double([format %.6g $x])}] [expr {double([format %.6g $y])}]
-    }
-    return $result
-}
-
 # Text of the table file that views/uwb_ring.va includes
 proc kerf::model::fit_text {runs core source} {
     set lines [list \
@@ -212,7 +203,7 @@ proc kerf::model::parse_bench {text label} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[regexp {^\s*(Error|error)\M|Timestep too small|aborted} $line]} {
+        if {[kerf::run::ngspice_error $line]} {
             error "$label line $number: ngspice error '[string trim $line]'"
         }
         if {![string match "model vctrl *" $line]} continue

@@ -145,6 +145,11 @@ proc kerf::run::logs {tasks jobs} {
     return $logs
 }
 
+# Whether a line of ngspice's output reports an error
+proc kerf::run::ngspice_error {line} {
+    return [regexp {^\s*(Error|error)\M|Timestep too small|aborted} $line]
+}
+
 # Read a whole file
 proc kerf::run::slurp {path} {
     set channel [open $path r]

@@ -214,7 +214,7 @@ proc kerf::trend::parse {text values} {
     set figures {}
     set done 0
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|error)\M|Timestep too small|aborted} $line]} {
+        if {[kerf::run::ngspice_error $line]} {
             error "trend output has an ngspice error: '[string trim $line]'"
         }
         if {$line eq "trend done"} {
