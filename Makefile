@@ -5,7 +5,7 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all size size-winner characterise rank datasheets cace netlist layout model model-fit model-compare test signoff vctrl clean
+.PHONY: all size size-winner size-pump characterise rank datasheets cace netlist layout model model-fit model-compare test signoff vctrl clean
 
 all: size rank netlist layout signoff model-fit model-compare datasheets
 
@@ -16,10 +16,15 @@ WINNER = $(shell cat designs/winner)
 characterise:
 	$(TCLSH) bin/kerf characterise --corner all
 
-# Sizes of every variant, and the winner's as the block's
+# Sizes of every variant, the winner's as the block's, then the charge pump's
 size: characterise
 	for variant in $(VARIANTS); do $(TCLSH) bin/kerf size $$variant || exit 1; done
 	cp designs/$(WINNER).sizes designs/uwb_ring.sizes
+	$(MAKE) size-pump
+
+# Sizes of the charge pump, against the block's netlist on its hold node
+size-pump: characterise netlist
+	$(TCLSH) bin/kerf size charge_pump
 
 # Sizes of the winner alone
 size-winner: characterise
@@ -44,7 +49,7 @@ datasheets: cace netlist
 # Give xschem a ~/.xschem and memory undo, or runs started together can exit 1 with no netlist.
 netlist:
 	mkdir -p $(HOME)/.xschem build/netlist
-	for cell in uwb_ring $(VARIANTS); do \
+	for cell in uwb_ring $(VARIANTS) charge_pump; do \
 	    $(TCLSH) bin/kerf emit $$cell || exit 1; \
 	    rm -f build/netlist/$$cell.spice; \
 	    (cd xschem && PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) xschem -n -s -q -x --rcfile $(XSCHEMRC) \

@@ -41,6 +41,31 @@ test sizes-finger-at-minimum {a finger width just at 0.42 um is accepted} -body 
     dict get [kerf::sizes::read [case finger_at_minimum.sizes] $inverter] devices p1
 } -result {w 1.26 l 0.15 nf 3}
 
+test sizes-integer-fingers {whole-number w 2 and nf 4 give 0.5 um fingers and are accepted} -body {
+    dict get [kerf::sizes::read [case integer_fingers.sizes] $inverter] devices p1
+} -result {w 2 l 0.15 nf 4}
+
+# MIM capacitor sizes
+set hold [kerf::sizes::topology [case hold.tcl]]
+
+test sizes-mim-least {a 2 um square MIM capacitor is accepted} -body {
+    dict get [kerf::sizes::read [case hold_good.sizes] $hold] devices c1
+} -result {w 2.0 l 2.0 nf 1}
+
+test sizes-mim-small {a MIM side just under 2 um is refused} -body {
+    kerf::sizes::read [case hold_small.sizes] $hold
+} -returnCodes error -match glob -result {sizes file *: capacitor c1 has a side of 1.99 um, under the least 2.0 um}
+
+test sizes-mim-fingers {a MIM capacitor of two plates is refused} -body {
+    kerf::sizes::read [case hold_fingers.sizes] $hold
+} -returnCodes error -match glob -result {sizes file *: capacitor c1 has nf 2; a capacitor has one plate}
+
+test sizes-committed-pump {the committed charge_pump sizes are accepted} -body {
+    set topology [kerf::sizes::topology [file join $root variants charge_pump.tcl]]
+    set sizes [kerf::sizes::read [file join $root designs charge_pump.sizes] $topology]
+    list [dict get $sizes variant] [dict size [dict get $sizes devices]] [dict get $topology block]
+} -result {charge_pump 14 pump}
+
 test sizes-committed {the committed uwb_ring sizes are accepted} -body {
     set topology [kerf::sizes::topology [file join $root variants inverter_pmos.tcl]]
     set sizes [kerf::sizes::read [file join $root designs uwb_ring.sizes] $topology]

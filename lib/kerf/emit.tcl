@@ -13,6 +13,7 @@ namespace eval kerf::emit {
         nfet {d {20 -30} g {-20 0} s {20 30} b {20 0}}
         pfet {d {20 30} g {-20 0} s {20 -30} b {20 0}}
         res  {p {0 -30} n {0 30} b {-20 0}}
+        mim  {c0 {0 -30} c1 {0 30}}
     }
     variable symbols {
         nfet sky130_fd_pr/nfet_01v8.sym
@@ -112,6 +113,18 @@ proc kerf::emit::schematic {topology sizes} {
             set width [format %.10g [expr {[dict get $size w] / double($fingers)}]]
             set length [dict get $size l]
             set model [string map {sky130_fd_pr__ {}} [kerf::sizes::model $kind]]
+
+            # Draw a MIM capacitor as the kit symbol, top plate c0
+            if {$kind eq "mim"} {
+                lappend lines "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name\nW=[dict get $size w]\nL=[dict get $size l]\nMF=1\nmodel=cap_mim_m3_1\nspiceprefix=X\n}"
+                dict for {terminal offset} [dict get $pin_offsets mim] {
+                    lassign $offset dx dy
+                    incr label_index
+                    lappend lines "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 1 {name=p$label_index sig_type=std_logic lab=[dict get $device $terminal]}"
+                }
+                incr y $row_pitch
+                continue
+            }
 
             # Draw one instance a finger, because ngspice bins the kit models on the
             # whole W and a multi-finger device lands in a bin that fails at ff 85 C

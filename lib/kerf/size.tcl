@@ -471,6 +471,11 @@ proc kerf::size::subckt {cell topology sizes} {
             lappend lines "X$name [join $nets] $model L=[dict get $size l] mult=1"
             continue
         }
+        if {[dict get $spec kind] eq "mim"} {
+            set nets [lmap terminal {c0 c1} {dict get $spec $terminal}]
+            lappend lines "X$name [join $nets] [kerf::sizes::model mim] W=[dict get $size w] L=[dict get $size l]"
+            continue
+        }
         set count [dict get $size nf]
         set width [format %.10g [expr {[dict get $size w] / double($count)}]]
         set model [kerf::sizes::model [dict get $spec kind]]

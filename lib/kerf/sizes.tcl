@@ -8,11 +8,13 @@ namespace eval kerf::sizes {
         nfet sky130_fd_pr__nfet_01v8
         pfet sky130_fd_pr__pfet_01v8
         res  sky130_fd_pr__res_high_po
+        mim  sky130_fd_pr__cap_mim_m3_1
     }
     variable terminals {
         nfet {d g s b}
         pfet {d g s b}
         res  {p n b}
+        mim  {c0 c1}
     }
     variable min_width 0.42
     variable min_length 0.15
@@ -20,6 +22,9 @@ namespace eval kerf::sizes {
     # Body widths of res_high_po, each its own kit subcircuit, and its least length
     variable resistor_widths {0.35 0p35 0.69 0p69 1.41 1p41}
     variable resistor_min_length 0.5
+
+    # Least side of a MIM capacitor
+    variable mim_min_side 2.0
 }
 
 # Read a whole file, naming it in the error when it is missing
@@ -118,9 +123,15 @@ proc kerf::sizes::read {path topology} {
         set width [dict get $size w]
         set length [dict get $size l]
         set fingers [dict get $size nf]
-        if {[dict get $topology devices $name kind] eq "res"} {
-            check_resistor $path $name $width $length $fingers
-            continue
+        switch [dict get $topology devices $name kind] {
+            res {
+                check_resistor $path $name $width $length $fingers
+                continue
+            }
+            mim {
+                check_mim $path $name $width $length $fingers
+                continue
+            }
         }
         if {$width <= 0} {
             error "sizes file $path: device $name has width $width um, not positive"
@@ -131,8 +142,8 @@ proc kerf::sizes::read {path topology} {
         if {![string is integer -strict $fingers] || $fingers < 1} {
             error "sizes file $path: device $name has nf $fingers, not a whole number of at least 1"
         }
-        if {$width / $fingers < $min_width - 1e-9} {
-            error "sizes file $path: device $name has finger width [expr {$width / $fingers}] um (w / nf), under the minimum $min_width um"
+        if {$width / double($fingers) < $min_width - 1e-9} {
+            error "sizes file $path: device $name has finger width [expr {$width / double($fingers)}] um (w / nf), under the minimum $min_width um"
         }
     }
     return $sizes
@@ -162,6 +173,19 @@ proc kerf::sizes::check_resistor {path name width length fingers} {
     }
     if {$fingers != 1} {
         error "sizes file $path: resistor $name has nf $fingers; a resistor has one body"
+    }
+}
+
+# Check the size of a MIM capacitor
+proc kerf::sizes::check_mim {path name width length fingers} {
+    variable mim_min_side
+    foreach side [list $width $length] {
+        if {$side < $mim_min_side - 1e-9} {
+            error "sizes file $path: capacitor $name has a side of $side um, under the least $mim_min_side um"
+        }
+    }
+    if {$fingers != 1} {
+        error "sizes file $path: capacitor $name has nf $fingers; a capacitor has one plate"
     }
 }
 

@@ -11,7 +11,7 @@ You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayou
 | `make` | sizes every variant, ranks them, emits the schematics and netlists, builds the layout, runs `signoff run signoff/uwb_ring.toml`, and writes the datasheet of every variant |
 | `make test` | emits the netlists and runs the tcltest suites, ending with a line `N passed, N failed`, followed by the count of listed misses (`tests/misses`), which are printed but do not fail the run |
 
-The smaller targets are `make characterise`, `make size`, `make size-winner`, `make rank`, `make netlist`, `make layout`, `make signoff`, `make model`, `make model-fit`, `make model-compare`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos) and copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace`. `make layout` writes the GDS and the LEF (`build/lef/uwb_ring.lef`, committed as `views/uwb_ring.lef`). `make model` compiles the Verilog-A model `views/uwb_ring.va` with openvaf into `build/model/uwb_ring.osdi`; `make model-fit` writes its tables from the last `make signoff`, and `make model-compare` compares it with the extracted block. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, fits the model and compares it with the extracted block, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build. It fails when the build changes a committed sizes file, schematic, the ranking, the winner, the model's tables or a datasheet.
+The smaller targets are `make characterise`, `make size`, `make size-winner`, `make size-pump`, `make rank`, `make netlist`, `make layout`, `make signoff`, `make model`, `make model-fit`, `make model-compare`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos) copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built, and then sizes the charge pump (`make size-pump`, `designs/charge_pump.sizes`) against the block's netlist on its hold node. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace`. `make layout` writes the GDS and the LEF (`build/lef/uwb_ring.lef`, committed as `views/uwb_ring.lef`). `make model` compiles the Verilog-A model `views/uwb_ring.va` with openvaf into `build/model/uwb_ring.osdi`; `make model-fit` writes its tables from the last `make signoff`, and `make model-compare` compares it with the extracted block. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, fits the model and compares it with the extracted block, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build. It fails when the build changes a committed sizes file, schematic, the ranking, the winner, the model's tables or a datasheet.
 
 ## Sizing
 
@@ -19,6 +19,7 @@ The smaller targets are `make characterise`, `make size`, `make size-winner`, `m
 | --- | --- |
 | `bin/kerf characterise --corner NAME` | measures drive current, gate and drain capacitance, threshold and effective mobility of nfet_01v8 and pfet_01v8 at L = 0.15 and 0.18 um, and the resistance and capacitance of res_high_po bodies of 0.35, 0.69 and 1.41 um, in one ngspice run, and caches them in `build/char/NAME.tcl` (`--corner all` for every corner of the limits file) |
 | `bin/kerf size VARIANT` | sizes a variant from the delay equations, refines the feedback fraction and the ring width scale in ngspice against the binding points, and writes `designs/VARIANT.sizes` |
+| `bin/kerf size charge_pump` | sizes the tuning charge pump's hold capacitor and bias resistor from the step and droop equations, with DC runs for the reference gate and the hold leakage, refines the bias resistor in at most three step runs at ff, and writes `designs/charge_pump.sizes` (`doc/sizing.md`, "Charge pump") |
 | `bin/kerf vpp VARIANT` | runs the variant's netlist from `make netlist` at every corner with the feedback on, and exits 1 with "ring Vpp under the floor" when the ring's Vpp at any corner is under the specification's 0.9 V floor; it is the check of the feedback_resistor_short fault |
 | `bin/kerf loss` | writes `designs/extraction_loss.tcl` from a schematic and an extracted run of the tune bench, for the next `kerf size` |
 | `bin/kerf predict` | the `predict` bench: the equations' frequency against ngspice on the extracted block, run by `signoff` |
@@ -38,11 +39,11 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 | path | contents |
 | --- | --- |
 | `bin/kerf`, `lib/kerf/` | the tool: characterisation, delay equations, sizing and refinement, `kerf emit` for schematics and symbols, `kerf paths` for driver-to-gate resistances of the ring nodes in an extracted netlist |
-| `variants/` | the topology of each variant, as a Tcl dict: devices, stages, feedback paths, lengths and the devices of fixed size |
+| `variants/` | the topology of each variant, as a Tcl dict: devices, stages, feedback paths, lengths and the devices of fixed size; `charge_pump.tcl` is the charge pump's |
 | `designs/` | sizes files written by `kerf size`, the extraction loss that it sizes against, and `designs/winner`, written by `kerf rank`, which names the variant that is laid out |
 | `datasheets/` | CACE characterisation files and their templates, written by `kerf datasheet`, and the pinned CACE version (`requirements.txt`) |
-| `xschem/` | schematics and symbols of the block and of each sized variant, written by `bin/kerf emit` and committed |
-| `benches/` | ngspice testbenches (`tune`, `off`, `release`, `burst`, `mc`, `vctrl`), which signoff, the ranking and the datasheets run; the `predict` bench is `bin/kerf predict`; `model.sp` runs the model and the extracted block for `kerf model --compare` |
+| `xschem/` | schematics and symbols of the block, of each sized variant and of the charge pump, written by `bin/kerf emit` and committed |
+| `benches/` | ngspice testbenches (`tune`, `off`, `release`, `burst`, `mc`, `vctrl`, and `pump` for the charge pump), which signoff, the ranking and the datasheets run; the `predict` bench is `bin/kerf predict`; `model.sp` runs the model and the extracted block for `kerf model --compare` |
 | `views/` | the block's LEF abstract (`uwb_ring.lef`), its Verilog-A model (`uwb_ring.va`) with the tables that `kerf model` writes (`uwb_ring_fit.va`), and the model as a subcircuit for ngspice (`uwb_ring_model.spice`); the symbol is in `xschem/` |
 | `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies (`sweep.tcl`), extraction loss by resistor group (`loss.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
 | `layout/` | the Magic script that draws the block and writes its GDS and LEF |

@@ -183,3 +183,66 @@ To measure the loss of a new design, run `signoff run signoff/uwb_ring.toml` and
 - On the hand sizes, the equations gave f0 at VCTRL = VDD from 0.3% over to 10% under the schematic over the five corners, most under at sf, and the rise of the tuning ratio above 1 from 13% to 25% under it.
 - The equations do not predict the OUT swing. It is checked in the refinement only.
 - The size step does not check the off current at ff 85 C. signoff's off_current_ff_hot row does.
+
+## Charge pump
+
+`kerf size charge_pump` (`make size-pump`, which `make size` runs last) sizes the tuning charge pump, `variants/charge_pump.tcl`, at schematic level. The pump is no ring variant: `kerf rank` and `kerf datasheet` leave it out, so its figures are here and in the block's guide and not in `doc/ranking.md` or the datasheets. Its layout is for the next release.
+
+### Circuit
+
+UP switches a PMOS source onto the hold node and DN an NMOS source off it; the hold node is a `sky130_fd_pr__cap_mim_m3_1` to VSS and is the VCTRL output. A `res_high_po` from VDD into a diode NMOS sets the reference current; an NMOS copy feeds a diode PMOS, and each source is a quarter of its reference (`ratio 4`), with an always-on copy of its switch in each reference branch so that the switch's drop is matched. Each switch sits between its source and the rail (source switching), so an open switch leaks and injects onto the node between it and its source, not onto the hold node; sources and switches are drawn at L = 1 um. The price is that a source keeps pulling for a moment after its switch opens, which the step equation counts. An inverter makes UP's low-active drive for the PMOS switch.
+
+### Equations
+
+| quantity | equation | source of the figures |
+| --- | --- | --- |
+| step of one pulse | (I t + q) / C | t = 2 ns, the length of one EN burst, so one timing generator makes both; C from the kit's MIM figures |
+| hold capacitance | C = ca (side + dw)^2, at least 1 pF, at least the leakage over the aimed droop, and at least the inner node's charge over half the aimed step | ca and dw from the kit's `parameters_cap_{nom,low,high}.spice` at the corner's cap corner (2.0 fF/um^2 and 0.15 um nominal) |
+| inner-node charge q | C_n Vov x / (1 + x), x = t_r gm / C_n, gm = 2 I / Vov, C_n = 2/3 W L Cox + Cd (W_source + W_switch) | square law with the characterised mobility and Cox; t_r = 0.9 ns, when the bench reads the step |
+| switch injection | W L Cox (VDD - Vth) / 2 | printed only: with source switching it lands on the inner node |
+| droop | leakage / C | leakage from an ngspice DC run at ff 85 C, hold forced at 0.3 V, VDD/2 and VDD - 0.3 V, both inputs idle, with the block's netlist on the node |
+| bias resistor | R = (VDD - V_gate) / (4 I) | V_gate read in the pump's own bias branch in a DC run at ff |
+
+The aims are half of each row's limit: a 5 mV step and 0.5 mV/us. The step corner is ff (fast devices, low resistor, low capacitor), where the step is largest. A 1 pF floor sets C: the ring's VCTRL pin kicks the node by up to 0.64 mV on a 1 pF node in its first burst (see the block's guide, "VCTRL pin"), and a smaller node would bring that near a step.
+
+### Refinement
+
+The bias resistor is the one scalar. Each step runs three 23 ns transients at ff, one for each hold level, with the same pulses and reading times as the pump bench and EN low, and takes the largest step of up and down over the levels; an up step that lowers the node or a down step that raises it is an error. A step between 4.5 and 5.5 mV is accepted. Otherwise the next resistance follows the equations' slope (step falls as 1/R), or a secant between two measured points on either side of the aim, within 25% of the equations' value, for at most three steps. `kerf size` prints every step and the count of runs and transients, and writes the record (pulse, C, R, step, corner, transients) at the end of `designs/charge_pump.sizes`.
+
+`make size-pump` on the commit that wrote this printed:
+
+| figure | value |
+| --- | --- |
+| hold capacitor | 23.65 um square, 1.000 pF at ff (1.13 pF nominal) |
+| reference gate at ff | 0.743 V |
+| source currents at the equations' R (168.5 kOhm), ff | up 1.700 uA, down 1.762 uA, against 1.702 uA from the equations |
+| inner-node charge | up 1.60 fC, down 1.03 fC |
+| switch injection onto the inner nodes | up_sw 4.38 fC, dn_sw 2.82 fC |
+| worst hold leakage, ff 85 C | 3.6 pA, 0.0036 mV/us on 1 pF |
+| equations' step at ff | 5.00 mV |
+| step run 1 (R 168.5 kOhm) | up 5.357 mV, down 5.683 mV |
+| step run 2 (R 188.7 kOhm) | up 5.033 mV, down 5.321 mV: accepted |
+| transients | 6 (2 runs of 3) |
+
+### Pump bench
+
+`benches/pump.sp` is the bench named pump in `signoff/uwb_ring.toml`, on cell `charge_pump`. The pump drives the block's VCTRL pin (the block's netlist, extracted in `signoff run`). A switch presets the hold node and opens at 100 ps. At 0.3 V, VDD/2 and VDD - 0.3 V the ring bursts twice, UP pulses for 2 ns at 10 ns, the ring bursts again, DN pulses at 20 ns, and both inputs then idle with EN low to 1.1 us. Each step is read from 0.1 ns before its pulse to 0.9 ns after it. A burst pulls the hold node down by about 1 mV and lets it back within about 3 ns (schematic, tt), so each pulse starts 3.8 ns after the last burst. The drift is the change of the node from 100 ns to 1.1 us. A sweep of the same stimulus from VDD/2 outward in 0.2 V steps, up to 0.05 V from either rail, gives the hold range where the smaller of the up and down steps is at least 80% of the larger. A step of the wrong sense is printed as it is, negative, so the row fails.
+
+The figures below come from `signoff sim signoff/uwb_ring.toml pump` on the committed sizes with the block's extracted netlist (the same bench as `signoff run`), in the run of the commit that wrote this.
+
+| corner | largest up (mV) | largest down (mV) | step_mv | droop_mv_per_us | matched range (V) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 3.81 | 4.03 | 4.03 | 0.148 | 0.1 to 1.7 |
+| ss | 2.91 | 3.10 | 3.10 | 0.252 | 0.055 to 1.655 |
+| ff | 4.98 | 5.31 | 5.31 | 0.166 | 0.145 to 1.745 |
+| sf | 3.77 | 4.14 | 4.14 | 0.177 | 0.1 to 1.7 |
+| fs | 3.94 | 3.91 | 3.94 | 0.229 | 0.1 to 1.7 |
+| ff, 85 C | 5.62 | 5.34 | 5.62 | 0.264 | 0.145 to 1.745 |
+
+pump_step (10 mV) and hold_droop (1 mV/us) are met at every corner, and the project's row hold_droop_ff_hot at ff 85 C; signoff prints them "met on the schematic", as the pump has no layout yet. Every sweep point matched, so the matched range is the whole sweep at every corner.
+
+The drift is not the leakage. The DC leakage at ff 85 C is 3.6 pA, 0.004 mV/us; the bench's 0.05 to 0.26 mV/us is the slow, subthreshold end of the inner nodes' discharge after the last pulse, which the equations do not model.
+
+### Tests
+
+`tests/pump.test` checks the step, current and droop equations by hand (2.5 uA for 2 ns on 1 pF is 5 mV), the kit's MIM figures and a garbled or missing parameters file, the side for 1 pF, the bias resistance, the picks of the largest step and leakage with unequal values in both orders, the step-run reader on a good, a missing, a garbled and an ngspice-error log, and rows just past 10 mV and 1 mV/us. The pump bench runs on stand-in cells (`tests/cases/pump_*.spice`): an ideal pump of 1.8 uA for 2 ns on 1 pF reads 3.6 mV both ways, one of twice the current 7.2 mV, and one with UP and DN swapped -3.6 mV. pump-equation-against-run compares the committed pump's steps at ff with (I t + q) / C from its measured source currents, within 25%: the up step is 11% over the equation, the down step 28% over, a listed miss. The equation gives the down source's inner node about 1.0 fC, about half of the 2 fC that the run shows.

@@ -230,6 +230,12 @@ The VCTRL pin drives only the gates of the three feedback PMOS, which stay on VC
 
 The first burst after the operating point kicks the hold node by up to 0.64 mV (ff, VCTRL = VDD), because the inner nets of the feedback paths between each feedback PMOS and its open switch start from their operating-point levels and settle during that burst. Each later burst moves the hold node by at most 0.03 mV, well under the 10 mV of one pump step. With EN low the pin draws under 1 fA at every corner and at ff 85 C (pin_na = 2.2e-7 nA, the solver's residue), because the kit's FET models carry no gate current (`igcmod = 0`, `igbmod = 0`). A stand-in pin in `tests/bench.test` that takes 2 nA per volt and 2 fC a burst gives 3.6 nA and a 2.0 mV kick.
 
+## Charge pump on VCTRL
+
+The tuning charge pump (`kerf size charge_pump`, at schematic level; `doc/sizing.md`, "Charge pump") drives this pin from its hold node, a MIM capacitor of 1.0 pF at ff to 1.27 pF at ss. In the pump bench, with the extracted block bursting on the node, its up and down steps stay within 20% of each other over the whole sweep at every corner: from 0.1 V to 1.7 V at tt, 0.055 V to 1.655 V at ss and 0.145 V to 1.745 V at ff (`signoff sim signoff/uwb_ring.toml pump`, on the commit that wrote this). The steps are 2.9 to 5.6 mV and the drift with both inputs idle at most 0.26 mV/us.
+
+At tt the extracted block runs at 4.003 GHz with VCTRL at 0 V and 3.318 GHz at its slowest (1.2 V), a tuning ratio of 1.207 (the tune run of `signoff run`). The pump's range leaves out VCTRL under 0.1 V and over 1.7 V. f0 at 0.1 V is 3.914 GHz by linear interpolation between the tune points at 0 V and 0.3 V (3.736 GHz), so over the range that the pump reaches f_hi/f_lo is 3.914 / 3.318 = 1.180 at tt, and it spans 0.596 of the block's 0.685 GHz (87%). Above about 1 V the feedback PMOS are off and f0 moves by under 0.3%, so the part over 1.7 V adds nothing to the tuning.
+
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds with the entry's build, and judges by one row. The figures come from the faults check of `signoff run signoff/uwb_ring.toml` on the committed sizes.
@@ -267,6 +273,7 @@ No attempt breaks the floor. The strongest path, attempt 1, brings the faulted s
 | burst | `benches/burst.sp` | a 4 ns period run, then seven 2 ns bursts with 2 ns gaps, the first six stopped a sixth of a period apart, at both ends of the tuning range, with a 5 ps step. Prints OUT's level before each enable edge and each first-fall delay. Figures: t_first_ns, start_spread_ps, energy_pj (see "Bursts") |
 | mc | `benches/mc.sp` | one mismatch sample a run, a 3 ns transient at each end of the tuning range, f0 over four periods after the third rising crossing of `ring`. Figures: f0_fast_ghz (VCTRL = 0 V), f0_slow_ghz (VCTRL = VDD) |
 | vctrl | `benches/vctrl.sp` | VCTRL on a 1 pF hold capacitor that a switch sets in the operating point and leaves floating 100 ps before three 2 ns bursts, at VCTRL = 0 V, VDD/2 and VDD; then the VCTRL pin current with EN low over VCTRL from 0 V to VDD. Figures: kick_mv, the largest change of the hold node over one burst, and pin_na, the largest pin current (no row) |
+| pump | `benches/pump.sp` | the charge pump on the block's VCTRL pin while EN bursts: single up and down pulses at 0.3 V, VDD/2 and VDD - 0.3 V, then 1 us idle, and a sweep of the hold levels. Figures: step_mv, step_up_mv, step_down_mv, droop_mv_per_us, match_low_v, match_high_v (`doc/sizing.md`, "Charge pump") |
 | predict | `bin/kerf predict` (a command) | the equations' frequency at both ends of the tuning range against ngspice on the extracted block, with the tune bench's measures. Figure: error_pct, the larger error of the two ends, for the stretch row prediction_error (`doc/sizing.md`) |
 
 OUT carries 100 fF in every bench. signoff supplies the models, the corner and the cell netlist. The off bench's a_drop_mv reaches the run through the stretch row `a_hold` of `signoff/uwb_ring.toml`, and the goal on `spec.a_hold` gates it. To see the per-point lines, run `signoff sim signoff/uwb_ring.toml tune --corner ss` and read `build/signoff/uwb_ring.sim.tune/spec/tune/ss/run.log`.
