@@ -151,6 +151,28 @@ test pump-not-a-variant {the charge pump is no ring variant for the datasheets} 
     list $status [lindex [split $errors \n] 0]
 } -result {1 {kerf datasheet: unknown variant 'charge_pump' (known variants: buffer_pmos, buffer_resistor, inverter_pmos, inverter_resistor, plain)}}
 
+# Hold capacitance from the rows
+proc plan {leakage} {
+    set topology [kerf::sizes::topology [file join $::root variants charge_pump.tcl]]
+    set sizes [kerf::sizes::read [file join $::root designs charge_pump.sizes] $topology]
+    set char [dict get [kerf::characterise::load [case pump_char_ff.tcl]] devices]
+    set mim [kerf::pump::mim $::pdk_root sky130A low]
+    return [kerf::pump::design $char $topology $sizes 10 1 $leakage $mim]
+}
+
+test pump-design-floor {with no leakage the 1 pF floor sets C, and I gives 5 mV with the inner charge} -body {
+    set plan [plan 0.0]
+    set step [kerf::pump::step_mv [dict get $plan current] 2e-9 [dict get $plan capacitance] \
+        [tcl::mathfunc::max {*}[dict values [dict get $plan tails]]]]
+    list [dict get $plan side] [expr {[dict get $plan capacitance] >= 1e-12 && [dict get $plan capacitance] < 1.001e-12}] [six $step]
+} -result {23.65 1 5}
+
+test pump-design-leakage {1 nA of leakage against the 0.5 mV/us aim asks for 2 pF: sqrt(2 pF / 1.78 fF/um^2) - 0.055 um, 33.47 um on the grid} -body {
+    set plan [plan 1e-9]
+    list [dict get $plan side] [expr {[dict get $plan capacitance] >= 2e-12}] \
+        [expr {[kerf::pump::droop 1e-9 [dict get $plan capacitance]] <= 0.5}]
+} -result {33.47 1 1}
+
 # Pump bench on stand-in cells
 # The stand-in pump is ideal, so the bench must print the hand step exactly:
 # 1.8 uA for 2 ns on 1 pF is 3.6 mV; doubled it is 7.2 mV, swapped -3.6 mV.

@@ -493,6 +493,13 @@ proc kerf::pump::size {topology variant corners chars limits_path ring pdk_root 
     } else {
         set step $predicted
     }
+    if {![met $step $step_limit]} {
+        lappend errors [format "the largest step at %s, %.3f mV, misses the pump_step row's %s mV" $step_corner $step $step_limit]
+    }
+    set drift [droop $leakage [dict get $plan capacitance]]
+    if {![met $drift $droop_limit]} {
+        lappend errors [format "the leakage drifts the hold node %.4f mV/us at %s %d C, over the hold_droop row's %s mV/us" $drift $leak_corner $leak_temp $droop_limit]
+    }
     set record [dict create pulse_ns [format %.1f [expr {$width * 1e9}]] \
         capacitance_pf [format %.4f [expr {[dict get $plan capacitance] * 1e12}]] \
         resistance_kohm [format %.2f [expr {$resistance / 1e3}]] \

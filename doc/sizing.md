@@ -245,4 +245,4 @@ The drift is not the leakage. The DC leakage at ff 85 C is 3.6 pA, 0.004 mV/us; 
 
 ### Tests
 
-`tests/pump.test` checks the step, current and droop equations by hand (2.5 uA for 2 ns on 1 pF is 5 mV), the kit's MIM figures and a garbled or missing parameters file, the side for 1 pF, the bias resistance, the picks of the largest step and leakage with unequal values in both orders, the step-run reader on a good, a missing, a garbled and an ngspice-error log, and rows just past 10 mV and 1 mV/us. The pump bench runs on stand-in cells (`tests/cases/pump_*.spice`): an ideal pump of 1.8 uA for 2 ns on 1 pF reads 3.6 mV both ways, one of twice the current 7.2 mV, and one with UP and DN swapped -3.6 mV. pump-equation-against-run compares the committed pump's steps at ff with (I t + q) / C from its measured source currents, within 25%: the up step is 11% over the equation, the down step 28% over, a listed miss. The equation gives the down source's inner node about 1.0 fC, about half of the 2 fC that the run shows.
+`tests/pump.test` checks the step, current and droop equations by hand (2.5 uA for 2 ns on 1 pF is 5 mV), the kit's MIM figures and a garbled or missing parameters file, the side for 1 pF, the capacitance rule at its 1 pF floor and with 1 nA of leakage (2 pF, a 33.47 um side at ff), the bias resistance, the picks of the largest step and leakage with unequal values in both orders, the step-run reader on a good, a missing, a garbled and an ngspice-error log, and rows just past 10 mV and 1 mV/us. The pump bench runs on stand-in cells (`tests/cases/pump_*.spice`): an ideal pump of 1.8 uA for 2 ns on 1 pF reads 3.6 mV both ways, one of twice the current 7.2 mV, and one with UP and DN swapped -3.6 mV. pump-equation-against-run compares the committed pump's steps at ff with (I t + q) / C from its measured source currents, within 25%: the up step is 11% over the equation, the down step 28% over, a listed miss. The equation gives the down source's inner node about 1.0 fC, about half of the 2 fC that the run shows.
