@@ -5,9 +5,13 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all size size-winner size-pump characterise rank datasheets cace netlist layout model model-fit model-compare test signoff vctrl clean
+.PHONY: all packages size size-winner size-pump characterise rank datasheets cace netlist layout model model-fit model-compare test signoff vctrl clean
 
-all: size rank netlist layout signoff model-fit model-compare datasheets
+all: packages size rank netlist layout signoff model-fit model-compare datasheets
+
+# System packages that are missing, installed with apt-get
+packages:
+	bin/install-packages
 
 VARIANTS = plain inverter_pmos inverter_resistor buffer_resistor buffer_pmos
 WINNER = $(shell cat designs/winner)
@@ -37,13 +41,25 @@ rank:
 
 # CACE in a virtual environment under build/
 # Where it does not install, kerf datasheet runs plain ngspice decks and says so.
+# A cace that installed but cannot start (CACE 2.13 without tkinter, say) stops
+# here with its last error line, so no datasheet runs on a broken CACE.
+CACE_ENV ?= build/cace
 cace:
-	test -x build/cace/bin/cace || { python3 -m venv build/cace && build/cace/bin/pip install -q -r datasheets/requirements.txt; } \
+	test -x $(CACE_ENV)/bin/cace || { python3 -m venv $(CACE_ENV) && $(CACE_ENV)/bin/pip install -q -r datasheets/requirements.txt; } \
 	    || echo "make cace: cace did not install; kerf datasheet will run plain ngspice decks"
+	@if [ -x $(CACE_ENV)/bin/cace ]; then \
+	    if $(CACE_ENV)/bin/cace --version > $(CACE_ENV)/start.log 2>&1; then \
+	        echo "make cace: $$(tail -n 1 $(CACE_ENV)/start.log) starts"; \
+	    else \
+	        last=$$(grep -v '^[[:space:]]*$$' $(CACE_ENV)/start.log | tail -n 1); \
+	        echo "make cace: $(CACE_ENV)/bin/cace cannot start: $${last:-it printed nothing}"; \
+	        exit 1; \
+	    fi; \
+	fi
 
 # Datasheet of every variant; the winner's takes the last sign-off run's extracted figures
 datasheets: cace netlist
-	for variant in $(VARIANTS); do $(TCLSH) bin/kerf datasheet $$variant || exit 1; done
+	for variant in $(VARIANTS); do $(TCLSH) bin/kerf datasheet $$variant --cace $(CACE_ENV)/bin/cace || exit 1; done
 
 # Schematics, symbols and netlists of the block and of every variant
 # Give xschem a ~/.xschem and memory undo, or runs started together can exit 1 with no netlist.
@@ -75,7 +91,7 @@ model-fit:
 model-compare:
 	$(TCLSH) bin/kerf model --compare
 
-test: netlist cace
+test: packages characterise netlist cace
 	$(TCLSH) tests/all.tcl
 
 signoff:

@@ -39,25 +39,46 @@ set vmid = "$&middle"
 set latest = 0
 set earliest = 1e99
 set energy_max = 0
+set found = 1
 
 foreach vcs 0 $vsupply
   * Measure the period on a first burst held for 4 ns
-  * A run cut short by the step limit leaves a crossing unmeasured, so its meas fails.
   destroy all
   delete all
   alterparam vc = $vcs
   alterparam lead = 4n
   alterparam step = 0
   reset
-  stop after 2400
-  tran $tmax 3n 0 $tmax
-  meas tran third when v(xdut.ring)=$vmid rise=3
-  meas tran seventh when v(xdut.ring)=$vmid rise=7
-  let period = (seventh - third) / 4
-  let period_ps = period * 1e12
-  let step = period / 6
-  set step = "$&step"
-  echo "period $&period_ps ps at vctrl $vcs V"
+  stop after 3200
+  tran $tmax 4n 0 $tmax
+
+  * Count the ring's rising mid-supply crossings before measuring the period
+  * A measure that finds no crossing voids the whole run, so a slow or stopped
+  * ring, or a run cut short by the step limit, is counted here instead. Its
+  * bursts then run without stop phases, and the start figures are not found.
+  * Counts are rounded, because mean times length can land just under a whole
+  * number.
+  let level = v(xdut.ring) - $vmid
+  let points = length(level)
+  let ring_before = level[0,points-2]
+  let ring_after = level[1,points-1]
+  let rising = (ring_before lt 0) and (ring_after ge 0)
+  let rises = floor(mean(rising) * length(rising) + 0.5)
+  if rises ge 7
+    meas tran third when v(xdut.ring)=$vmid rise=3
+    meas tran seventh when v(xdut.ring)=$vmid rise=7
+    let period = (seventh - third) / 4
+    let period_ps = period * 1e12
+    let step = period / 6
+    set step = "$&step"
+    echo "period $&period_ps ps at vctrl $vcs V"
+    set end_found = 1
+  else
+    set step = 0
+    set found = 0
+    set end_found = 0
+    echo "period not found at vctrl $vcs V: $&rises rising crossings of ring in 4 ns, 7 needed"
+  end
 
   * Run seven bursts, each of the first six stopped a sixth of a period after the last
   destroy all
@@ -85,6 +106,14 @@ foreach vcs 0 $vsupply
     set energy_max = "$&energy_pj"
   end
 
+  * Find OUT's falling mid-supply crossings, each by the time point before it
+  let out_offset = v(out) - $vmid
+  let points = length(out_offset)
+  let out_before = out_offset[0,points-2]
+  let out_after = out_offset[1,points-1]
+  let falling = (out_before ge 0) and (out_after lt 0)
+  let fall_times = time[0,points-2]
+
   * Time the first fall of OUT after each enable edge, with OUT's level just before it
   set index = 1
   set end_latest = 0
@@ -95,33 +124,48 @@ foreach vcs 0 $vsupply
     set before = "$&before"
     set enable = "$&enable"
     meas tran out_level find v(out) at=$before
-    meas tran fall when v(out)=$vmid fall=1 td=$enable
-    let delay_ps = (fall - enable) * 1e12
-    echo "burst $index at vctrl $vcs V: out $&out_level V before enable, first fall $&delay_ps ps"
-    if delay_ps gt $latest
-      set latest = "$&delay_ps"
-    end
-    if delay_ps lt $earliest
-      set earliest = "$&delay_ps"
-    end
-    if delay_ps gt $end_latest
-      set end_latest = "$&delay_ps"
-    end
-    if delay_ps lt $end_earliest
-      set end_earliest = "$&delay_ps"
+    let falls = floor(mean(falling and (fall_times gt $enable)) * length(falling) + 0.5)
+    if falls ge 1
+      meas tran fall when v(out)=$vmid fall=1 td=$enable
+      let delay_ps = (fall - enable) * 1e12
+      echo "burst $index at vctrl $vcs V: out $&out_level V before enable, first fall $&delay_ps ps"
+      if delay_ps gt $latest
+        set latest = "$&delay_ps"
+      end
+      if delay_ps lt $earliest
+        set earliest = "$&delay_ps"
+      end
+      if delay_ps gt $end_latest
+        set end_latest = "$&delay_ps"
+      end
+      if delay_ps lt $end_earliest
+        set end_earliest = "$&delay_ps"
+      end
+    else
+      set found = 0
+      set end_found = 0
+      echo "burst $index at vctrl $vcs V: out $&out_level V before enable, first fall not found"
     end
     let next = $index + 1
     set index = "$&next"
   end
-  let end_spread = $end_latest - $end_earliest
-  echo "spread $&end_spread ps over the seven bursts at vctrl $vcs V"
+  if $end_found eq 1
+    let end_spread = $end_latest - $end_earliest
+    echo "spread $&end_spread ps over the seven bursts at vctrl $vcs V"
+  end
 end
 
 * Figures of the start-up and energy rows, over every burst and both ends
-let t_first_ns = $latest / 1000
-let start_spread_ps = $latest - $earliest
-echo "t_first_ns = $&t_first_ns"
-echo "start_spread_ps = $&start_spread_ps"
+* Without a period or a first fall the start figures are not printed, so
+* signoff reads the first_crossing and start_repeat rows as missed.
+if $found eq 1
+  let t_first_ns = $latest / 1000
+  let start_spread_ps = $latest - $earliest
+  echo "t_first_ns = $&t_first_ns"
+  echo "start_spread_ps = $&start_spread_ps"
+else
+  echo "first crossing not found: t_first_ns and start_spread_ps are not printed"
+end
 echo "energy_pj = $energy_max"
 .endc
 .end

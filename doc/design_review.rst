@@ -1,7 +1,7 @@
 Design review of uwb_ring and kerf-tune
 =======================================
 
-Findings DR1 to DR10 come from the design review of the plan, held before design work began, and DR11 to DR16 from its review after the first block. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, F5 to F8 of the sizing work, and F9 and F10 of the ranking and datasheet work. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
+Findings DR1 to DR10 come from the design review of the plan, held before design work began, DR11 to DR16 from its review after the first block, and DR23 from its review after the ranking, the views and the pump. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, F5 to F8 of the sizing work, F9 and F10 of the ranking and datasheet work, and F11 and F12 of the repairs that followed DR23. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,18 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - low
      - Every run folder's ``.spiceinit`` sets ``ngbehavior=hsa`` and ``ng_nomodcheck`` as the kit's spinit does, with one thread a run, and so does the CACE characterisation file. Every variant was sized again, and the block's widths moved by under 1%.
      - ``tests/datasheet.test``: datasheet-signoff-ss. ``tests/rank.test``: rank-hand-signoff.
+   * - DR23
+     - On a fresh machine whose python3 has no tkinter, CACE 2.13 stops at start-up with "No module named 'tkinter'", because it loads matplotlib's TkAgg backend. The install step of ``.ci/run`` checked ``python3 -m venv`` but not tkinter, so it passed only where python3-tk was already present, and ``make`` stopped at the datasheets.
+     - medium
+     - The install step, ``bin/install-packages``, which ``make``, ``make test`` and ``.ci/run`` call first, checks ``import tkinter`` and installs python3-tk, and checks the tcllib packages and the DejaVu font of the plots as well. It checks again after the install and stops with the names still missing, since python3-tk serves only Debian's own python3. ``make test`` also characterises the devices first, which its tests of the equations read. ``make cace`` runs ``cace --version`` and, where it fails, prints cace's last error line and exits 1, so no datasheet runs on a broken CACE. A CACE that does not install at all still falls back to plain ngspice decks.
+     - ``tests/packages.test``: packages-present, packages-no-gnuplot, packages-no-tkinter, packages-no-tcllib. ``tests/cace.test``: cace-starts, cace-no-tkinter, cace-silent-failure. ``make cace`` on a venv of Debian's python3 3.13 without tkinter printed ``cannot start: ModuleNotFoundError: No module named 'tkinter'`` and exited non-zero.
+   * - F11
+     - In a random width draw (buffer stage 1 PMOS four times wider) the burst bench at ss measured no period at VCTRL = VDD, because the seventh rising crossing of ``ring`` came at about 3.02 ns, after the 3 ns period run, and ended with ``Error: Wrong format in line 'alterparam step='``. signoff voided the run instead of failing first_crossing and start_repeat. A first fall of OUT that never comes voided the run the same way.
+     - medium
+     - The burst bench counts the rising crossings of ``ring`` over a 4 ns period run (3 ns before) and the falling crossings of OUT after each enable edge before it measures them. Without a period, or without a first fall, it says "not found", runs the bursts without stop phases and prints no t_first_ns or start_spread_ps, which signoff reads as missed rows. The burst energy is still printed. The mc bench counts its crossings the same way. ``kerf rank`` and ``kerf datasheet`` read a start figure not found as an infinite delay, and the CACE template starts those figures at inf, so no reader takes a missing first crossing as met.
+     - ``tests/bench.test``: burst-out-stuck, burst-ring-stopped, burst-six-rises, burst-seven-rises, mc-too-few-rises-said. ``tests/datasheet.test``: datasheet-figures-not-found, datasheet-figures-found-and-not, datasheet-template-unfound, datasheet-cace-inf-first. ``tests/energy.test``: energy-log-period-not-found. The same draw, signed off with ``--only drc,lvs,pex,spec`` in a copy, now gives its burst figures at every corner and fails f0_max and out_swing (the block's user guide, "Bursts").
+   * - F12
+     - The tune bench and the size step counted crossings as the mean of a 0/1 vector times its length and compared the count with 7. For 392 of the lengths from 8 to 5,000 points, 7/N times N is just under 7 in double precision, so a ring with exactly seven rising crossings could be read as stopped.
+     - low
+     - Every crossing count is rounded to a whole number before it is compared.
+     - ``tests/bench.test``: tune-seven-rises, burst-seven-rises.

@@ -186,6 +186,42 @@ test burst-no-cell {no cell netlist gives no burst figures} -body {
     dict keys $figures
 } -result {}
 
+# Burst bench on rings and outputs that do not toggle enough
+# Count the lines of first falls and periods not found, and the ngspice error lines
+proc not_found {log} {
+    set errors 0
+    foreach line [split $log \n] {
+        incr errors [kerf::run::ngspice_error $line]
+    }
+    list [regexp -all -line {^burst \d at vctrl \S+ V: out \S+ V before enable, first fall not found$} $log] \
+        [regexp -all -line {^period not found at vctrl \S+ V: } $log] $errors
+}
+
+test burst-out-stuck {an OUT that never crosses mid-supply prints no start figures and no error} -body {
+    lassign [run_bench burst burst_out_stuck.sp] figures log
+    list [not_found $log] [dict exists $figures t_first_ns] [dict exists $figures start_spread_ps] \
+        [dict exists $figures energy_pj] [regexp -line {^period 250 ps at vctrl 0 V$} $log]
+} -result {{14 0 0} 0 0 1 1}
+
+test burst-ring-stopped {a ring that never toggles gives no period and no start figures} -body {
+    lassign [run_bench burst burst_ring_stopped.sp] figures log
+    list [not_found $log] [dict exists $figures t_first_ns] [dict exists $figures start_spread_ps] \
+        [dict exists $figures energy_pj] [regexp -line {^spread } $log]
+} -result {{0 2 0} 0 0 1 0}
+
+# Period count just under and at seven rises in the 4 ns run
+test burst-six-rises {six rising crossings give no period and no start figures} -body {
+    lassign [run_bench burst burst_ring_six.sp] figures log
+    list [not_found $log] [regexp -line {^period not found at vctrl 0 V: 6 rising crossings} $log] \
+        [dict exists $figures t_first_ns] [dict exists $figures start_spread_ps]
+} -result {{0 2 0} 1 0 0}
+
+test burst-seven-rises {seven rising crossings give the period and the start figures} -body {
+    lassign [run_bench burst burst_ring_seven.sp] figures log
+    list [not_found $log] [regexp -line {^period 588.2\d* ps at vctrl 0 V$} $log] \
+        [expr {abs([dict get $figures t_first_ns] - 0.100) < 0.001}] [expr {[dict get $figures start_spread_ps] < 0.5}]
+} -result {{0 0 0} 1 1 1}
+
 # Mismatch bench, named by the end of the range and not by the faster ring
 test mc-rising {f0 rising with VCTRL: the 0 V figure is the lower} -body {
     lassign [run_bench mc ring_rising.sp] figures
@@ -203,6 +239,12 @@ test mc-too-few-rises {a ring with too few rises in the run gives no frequency} 
         expr {[dict exists $figures $name] && [string is double -strict [dict get $figures $name]]}
     }
 } -result {0 0}
+
+test mc-too-few-rises-said {a ring with too few rises is said in the log, with no ngspice error} -body {
+    lassign [run_bench mc ring_six_rises.sp] figures log
+    list [regexp -all -line {^f0 not found at vctrl \S+ V: 3 rising crossings of ring in 3 ns, 7 needed$} $log] \
+        [lindex [not_found $log] 2]
+} -result {2 0}
 
 # VCTRL pin bench on a stand-in pin
 test vctrl-pin {2 nA per volt and 2 fC a burst give 3.6 nA and a 2 mV kick} -body {

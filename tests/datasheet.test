@@ -91,6 +91,25 @@ test datasheet-figures-stopped {a ring stopped at every point reads 0 GHz} -body
     dict get [kerf::datasheet::figures tune $text {tune tt}] f0_max_ghz
 } -result 0.0
 
+test datasheet-figures-not-found {a burst run whose first crossing was not found reads it as infinite, a miss} -body {
+    puts "   reading a burst log whose OUT never fell"
+    set figures [kerf::datasheet::figures burst "first crossing not found: t_first_ns and start_spread_ps are not printed\nenergy_pj = 6.1\n" {burst ss}]
+    set rows [dict create first_crossing [row burst t_first_ns max 0.5 ss]]
+    set worst [dict get [kerf::datasheet::judge $rows [dict create {burst ss} $figures]] first_crossing worst]
+    list [dict get $figures t_first_ns] [dict get $figures start_spread_ps] [expr {[dict get $worst margin] < 0}] \
+        [kerf::datasheet::shown [dict get $worst value] ns] [kerf::datasheet::margin_text [dict get $worst margin]]
+} -result {Inf Inf 1 {not found} none}
+
+test datasheet-figures-found-and-not {a start figure printed beside the not-found line is an error} -body {
+    puts "   reading a burst log that says both"
+    kerf::datasheet::figures burst "first crossing not found: t_first_ns and start_spread_ps are not printed\nt_first_ns = 0.2\nenergy_pj = 6.1\n" {burst ss}
+} -returnCodes error -result {burst ss: t_first_ns printed although the first crossing was not found}
+
+test datasheet-figures-burst-missing {a burst run without its start figures or the not-found line is an error} -body {
+    puts "   reading a burst log cut after its energy"
+    kerf::datasheet::figures burst "energy_pj = 6.1\n" {burst ss}
+} -returnCodes error -result {burst ss: no t_first_ns in the run's output}
+
 test datasheet-points-garbled {a point line that is not parsed is an error} -body {
     puts "   reading a point line with no unit"
     kerf::datasheet::points "point vctrl 0 V f0 5.1 vpp 1.5 V out 1.3 V\n" {tune tt}
@@ -133,6 +152,66 @@ test datasheet-extracted-missing {a missing values file is an error} -body {
     kerf::datasheet::extracted [file join [scratch datasheet_values] values.csv]
 } -returnCodes error -match glob -result {sign-off values *values.csv: not found}
 
+# Plots
+set plot_series [dict create tt {{0 5.0 1.5} {1.8 4.0 1.6}} ss {{0 4.0 1.4} {1.8 stopped 0.1}}]
+
+test datasheet-plot-limit {the f0 plot draws the limit as a dashed line at its value} -body {
+    puts "   writing an f0 plot script with the f0_max limit"
+    set script [kerf::datasheet::plot_script f0.png VCTRL f0 $plot_series 1 0 {{f0_max limit} 3.1 GHz}]
+    list [regexp -line {, 3.1 with lines linecolor rgb "#c00000" dashtype 2 title "f0_max limit, 3.1 GHz"$} $script] \
+        [regexp -all -line {^e$} $script] [regexp -all -line {^[0-9.]+ [0-9.]+$} $script]
+} -result {1 2 3}
+
+test datasheet-plot-extracted {extracted points take their corner's colour, unjoined, and name themselves extracted} -body {
+    puts "   writing a Vpp plot script with extracted points at ss and tt"
+    set script [kerf::datasheet::plot_script vpp.png VCTRL Vpp $plot_series 2 0 {{vpp_floor limit} 0.9 V} \
+        [dict create ss {{0 3.2 1.38}} tt {{0 4.0 1.45}}]]
+    list [regexp {"-" using 1:2 with points linecolor 2 pointtype 7 title "ss extracted"} $script] \
+        [regexp {"-" using 1:2 with points linecolor 1 pointtype 7 title "tt extracted"} $script] \
+        [regexp -line {^0 1.38$} $script] [regexp -all -line {^e$} $script]
+} -result {1 1 1 4}
+
+test datasheet-plot-extracted-unknown-corner {extracted points at a corner with no schematic line are an error} -body {
+    puts "   writing a plot script with extracted points at ff only"
+    kerf::datasheet::plot_script f0.png VCTRL f0 $plot_series 1 0 {} [dict create ff {{0 6.0 1.5}}]
+} -returnCodes error -result {extracted points at ff, which has no schematic line}
+
+test datasheet-plot-garbled-limit {a limit that is not a number is an error} -body {
+    puts "   writing a plot script with a limit of 3.1.0"
+    kerf::datasheet::plot_script f0.png VCTRL f0 $plot_series 1 0 {{f0_max limit} 3.1.0 GHz}
+} -returnCodes error -result {limit of f0_max limit is '3.1.0', not a number}
+
+# A made-up signoff report folder with tune logs at the given corners
+proc fake_report {corners {text {}}} {
+    set report [scratch datasheet_report]
+    foreach corner $corners {
+        file mkdir [file join $report spec tune $corner]
+        set log [expr {$text ne {} ? $text : "point vctrl 0 V f0 3.2 GHz vpp 1.45 V out 1.49 V\npoint vctrl 1.71 V f0 2.6 GHz vpp 1.6 V out 1.6 V\nf0_max_ghz = 3.2\n"}]
+        kerf::run::spill [file join $report spec tune $corner run.log] $log
+    }
+    return $report
+}
+
+test datasheet-extracted-points {the tune logs of a signoff run give each corner's VCTRL, f0 and Vpp} -body {
+    puts "   reading made-up sign-off tune logs at tt and ss"
+    kerf::datasheet::extracted_points [fake_report {tt ss}] {tt ss}
+} -result {tt {{0 3.2 1.45} {1.71 2.6 1.6}} ss {{0 3.2 1.45} {1.71 2.6 1.6}}}
+
+test datasheet-extracted-points-missing {a corner without its tune log is an error} -body {
+    puts "   reading sign-off tune logs with ff missing"
+    kerf::datasheet::extracted_points [fake_report {tt ss}] {tt ss ff}
+} -returnCodes error -match glob -result {sign-off tune log */spec/tune/ff/run.log: not found}
+
+test datasheet-extracted-points-none {a tune log without point lines is an error} -body {
+    puts "   reading a sign-off tune log with no points"
+    kerf::datasheet::extracted_points [fake_report tt "f0_max_ghz = 3.2\n"] tt
+} -returnCodes error -match glob -result {sign-off tune log */run.log: no point lines}
+
+test datasheet-extracted-points-garbled {a garbled point line is an error} -body {
+    puts "   reading a sign-off tune log with a point that has no unit"
+    kerf::datasheet::extracted_points [fake_report tt "point vctrl 0 V f0 3.2 vpp 1.45 V out 1.49 V\n"] tt
+} -returnCodes error -match glob -result {*: point line 'point vctrl 0 V f0 3.2 vpp 1.45 V out 1.49 V' is not parsed}
+
 # CACE templates
 test datasheet-template {the tune template places the DUT, includes the corner and writes every figure to CACE's data file} -body {
     puts "   making the tune template"
@@ -142,6 +221,13 @@ test datasheet-template {the tune template places the DUT, includes the corner a
         [regexp -line {^echo \$kerf_f0_max_ghz \$kerf_f0_min_ghz \$kerf_tuning_ratio \$kerf_vpp_min_v \$kerf_out_vpp_min_v > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}\.data$} $deck] \
         [regexp -line {^  set kerf_tuning_ratio = "\$&ratio"$} $deck]
 } -result {1 1 1 1}
+
+test datasheet-template-unfound {the burst template starts its start figures at inf and its energy at 0} -body {
+    puts "   making the burst template"
+    set deck [kerf::datasheet::template_deck burst [slurp [file join $root benches burst.sp]] CORNERS]
+    list [regexp -line {^set kerf_t_first_ns = inf$} $deck] [regexp -line {^set kerf_start_spread_ps = inf$} $deck] \
+        [regexp -line {^set kerf_energy_pj = 0$} $deck]
+} -result {1 1 1}
 
 test datasheet-template-no-figure {a bench that never prints one of its figures is an error} -body {
     puts "   making a burst template from a deck without energy_pj"
@@ -190,6 +276,30 @@ test datasheet-cace-nan {a CACE data value of nan is an error, though CACE passe
     puts "   reading a CACE run with nan"
     kerf::datasheet::cace_results [fake_cace_run "nan\n"] $off_rows {} {}
 } -returnCodes error -match glob -result {CACE run */run_0: data value 'nan' is not a number}
+
+test datasheet-cace-inf-first {a CACE data value of inf reads as not found for a start figure} -body {
+    puts "   reading a CACE burst run with inf for the first crossing"
+    set runs [scratch datasheet_cace_runs]
+    set folder [file join $runs RUN_1 parameters burst run_0]
+    file mkdir $folder
+    kerf::run::spill [file join $runs RUN_1 summary.md] "# CACE Summary\n"
+    kerf::run::spill [file join $folder conditions.yaml] "N: 0\ncorner: ss\nfilename: burst\n"
+    kerf::run::spill [file join $folder burst_0.data] "inf inf 6.1\n"
+    set rows [dict create first_crossing [row burst t_first_ns max 0.5 ss] start_repeat [row burst start_spread_ps max 30 ss]]
+    dict get [kerf::datasheet::cace_results $runs $rows {} {}] figures
+} -result {{burst ss} {t_first_ns Inf start_spread_ps Inf energy_pj 6.1}}
+
+test datasheet-cace-inf-energy {a CACE data value of inf for the burst energy is an error} -body {
+    puts "   reading a CACE burst run with inf for the energy"
+    set runs [scratch datasheet_cace_runs]
+    set folder [file join $runs RUN_1 parameters burst run_0]
+    file mkdir $folder
+    kerf::run::spill [file join $runs RUN_1 summary.md] "# CACE Summary\n"
+    kerf::run::spill [file join $folder conditions.yaml] "N: 0\ncorner: ss\nfilename: burst\n"
+    kerf::run::spill [file join $folder burst_0.data] "0.3 12 inf\n"
+    set rows [dict create first_crossing [row burst t_first_ns max 0.5 ss] start_repeat [row burst start_spread_ps max 30 ss]]
+    kerf::datasheet::cace_results $runs $rows {} {}
+} -returnCodes error -match glob -result {CACE run */run_0: data value 'inf' is not a number}
 
 test datasheet-cace-short {a CACE data line with a column missing is an error} -body {
     puts "   reading a CACE run with two values for one variable"
@@ -257,6 +367,27 @@ test datasheet-command-fallback {with cace missing, kerf datasheet says so on it
     list $status [lindex [split $output \n] 0] [regexp {not from CACE: cace is not installed at } $page] \
         [file exists [file join $out plain_f0.png]]
 } -match glob -result {0 {kerf datasheet: cace is missing at *nocace, so plain runs from plain ngspice decks} 1 1}
+
+test datasheet-command-winner {the winner's page draws the extracted tune points of the sign-off run} -body {
+    puts "   running kerf datasheet on the winner with a made-up sign-off run"
+    set report [fake_report {tt ss ff}]
+    file copy [file join $root tests fixtures signoff_values.csv] [file join $report spec values.csv]
+    set winner [string trim [slurp [file join $root designs winner]]]
+    lassign [datasheet_run datasheet_winner $winner --plain 1 --report $report] status output errors out
+    set page [slurp [file join $out $winner.md]]
+    list $status [string trim $errors] [regexp -line {extracted tune points at tt, ss, ff from } $output] \
+        [regexp {f0 of the ring node against VCTRL at tt, ss and ff on the schematic \(lines\), with the extracted block of the last sign-off run \(filled points\) and the f0_max limit of 3.1 GHz \(dashed\)\.} $page] \
+        [file exists [file join $out ${winner}_vpp.png]]
+} -result {0 {} 1 1 1}
+
+test datasheet-command-winner-no-tune-log {the winner's page without the sign-off tune logs ends kerf datasheet} -body {
+    puts "   running kerf datasheet on the winner with a sign-off run that has no tune log at ff"
+    set report [fake_report {tt ss}]
+    file copy [file join $root tests fixtures signoff_values.csv] [file join $report spec values.csv]
+    set winner [string trim [slurp [file join $root designs winner]]]
+    lassign [datasheet_run datasheet_winner_no_log $winner --plain 1 --report $report] status output errors out
+    list $status [string trim $errors]
+} -match glob -result {1 {kerf datasheet: sign-off tune log */spec/tune/ff/run.log: not found}}
 
 test datasheet-command-unknown-variant {an unknown variant name lists the known ones} -body {
     puts "   running kerf datasheet on nosuch"

@@ -137,6 +137,10 @@ test energy-log-no-period {an energy line whose end has no period line is refuse
     burst energy_log_no_period.txt
 } -returnCodes error -result {log: no period line at vctrl 1.8 V}
 
+test energy-log-period-not-found {an end whose period the bench did not find is refused} -body {
+    burst energy_log_period_not_found.txt
+} -returnCodes error -result {log line 3: the ring gave no period at vctrl 1.8 V, so its cycles are not known}
+
 test energy-log-no-energy {a period line whose end has no energy line is refused} -body {
     burst energy_log_no_energy.txt
 } -returnCodes error -result {log: no energy line at vctrl 1.8 V}

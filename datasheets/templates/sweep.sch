@@ -32,7 +32,7 @@ let points = length(level)
 let before = level[0,points-2]
 let after = level[1,points-1]
 let rising = (before lt 0) and (after ge 0)
-let crossings = mean(rising) * length(rising)
+let crossings = floor(mean(rising) * length(rising) + 0.5)
 let f0 = 0
 if crossings ge 7
   meas tran third when v(xdut.ring)=$vmid rise=3

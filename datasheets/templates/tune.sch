@@ -61,12 +61,14 @@ while $index le $steps
   end
 
   * Count rising mid-supply crossings before measuring the period
+  * The count is rounded, because mean times length can land just under a
+  * whole number (7/55*55 is under 7).
   let level = v(xdut.ring) - $vmid
   let points = length(level)
   let before = level[0,points-2]
   let after = level[1,points-1]
   let rising = (before lt 0) and (after ge 0)
-  let crossings = mean(rising) * length(rising)
+  let crossings = floor(mean(rising) * length(rising) + 0.5)
   if crossings ge 7
     meas tran third when v(xdut.ring)=$vmid rise=3
     meas tran seventh when v(xdut.ring)=$vmid rise=7

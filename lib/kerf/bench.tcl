@@ -11,6 +11,13 @@ namespace eval kerf::bench {
         burst {t_first_ns start_spread_ps energy_pj}
         off   {supply_na}
     }
+
+    # Figures that a bench leaves out when it finds nothing, with the value they read as
+    # The burst bench prints no start figures where the ring gave no period or
+    # OUT no first fall. They read as an infinite delay, so their rows are missed.
+    variable unfound {
+        burst {t_first_ns Inf start_spread_ps Inf}
+    }
 }
 
 # Lines that set up one corner as signoff sets it up
@@ -79,6 +86,24 @@ proc kerf::bench::require {text names where} {
     foreach name $names {
         if {![dict exists $found $name]} {
             error "$where: no $name in the run's output"
+        }
+    }
+    return $found
+}
+
+# Figures of a run, with those that the bench found nothing for
+# A burst run says "first crossing not found" where it leaves out its start
+# figures; a figure printed beside that line is an error.
+proc kerf::bench::read {bench text where} {
+    variable figures
+    variable unfound
+    set found [parse $text [dict get $figures $bench] $where]
+    if {[dict exists $unfound $bench] && [regexp -line {^first crossing not found: } $text]} {
+        dict for {name value} [dict get $unfound $bench] {
+            if {[dict exists $found $name]} {
+                error "$where: $name printed although the first crossing was not found"
+            }
+            dict set found $name $value
         }
     }
     return $found

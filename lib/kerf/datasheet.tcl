@@ -17,7 +17,7 @@ namespace eval kerf::datasheet {
     variable resistor_factors {0.5 1 2 4}
 
     # Plot size in pixels
-    variable plot_size {480 300}
+    variable plot_size {560 330}
 }
 
 # Rows of the specification that the datasheet runs, from a limits file
@@ -132,10 +132,11 @@ proc kerf::datasheet::folder_name {key} {
 
 # Figures of one run's log
 # The tune bench prints no f0 figures when the ring stops at every point,
-# and then each of them reads as 0 GHz; any other missing figure is an error.
+# and then each of them reads as 0 GHz. A burst run's start figures not found
+# read as infinite. Any other missing figure is an error.
 proc kerf::datasheet::figures {bench text where} {
     set names [dict get $kerf::bench::figures $bench]
-    set found [kerf::bench::parse $text $names $where]
+    set found [kerf::bench::read $bench $text $where]
     if {$bench eq "tune" && ![dict exists $found f0_max_ghz]} {
         set points [points $text $where]
         if {[llength $points] && [llength [lsearch -all -index 1 $points stopped]] == [llength $points]} {
@@ -345,35 +346,57 @@ proc kerf::datasheet::extracted {path} {
     return $values
 }
 
-# PNG plot of one figure against x at each plot corner, drawn by gnuplot
-# Points where the ring stopped are left out of the line.
-# A factor axis is drawn on a log scale of base 2.
-proc kerf::datasheet::plot {path xlabel ylabel series column {logx 0}} {
+# Gnuplot script of one figure against x at each plot corner
+# Points where the ring stopped are left out of the line. A factor axis is
+# drawn on a log scale of base 2. limit holds the row's name, limit and unit,
+# drawn as a dashed line; extracted holds points of the extracted block by
+# corner, drawn unjoined in the colour of their corner's schematic line.
+proc kerf::datasheet::plot_script {file xlabel ylabel series column {logx 0} {limit {}} {extracted {}}} {
     variable plot_size
-    if {[auto_execok gnuplot] eq {}} {
-        error "gnuplot is not on PATH (Debian package gnuplot-nox); it draws the datasheet plots"
-    }
     lassign $plot_size width height
-    set lines [list "set terminal pngcairo size $width,$height font \"DejaVu Sans,9\"" \
-        "set output \"[file tail $path]\"" "set xlabel \"$xlabel\"" "set ylabel \"$ylabel\"" \
+    set lines [list "set terminal pngcairo noenhanced size $width,$height font \"DejaVu Sans,9\"" \
+        "set output \"$file\"" "set xlabel \"$xlabel\"" "set ylabel \"$ylabel\"" \
         "set grid" "set key outside right top"]
+
+    # Pad the y range, since a limit on a tic mark would lie on the frame
+    lappend lines "set offsets 0, 0, graph 0.05, graph 0.05"
     if {$logx} {
         lappend lines "set logscale x 2"
     }
     set plots {}
     set data {}
+    set colours {}
+    set colour 0
     dict for {corner points} $series {
-        lappend plots "\"-\" using 1:2 with linespoints title \"$corner\""
-        foreach point [lsort -real -index 0 $points] {
-            set value [lindex $point $column]
-            if {$value eq "stopped"} continue
-            lappend data "[lindex $point 0] $value"
+        dict set colours $corner [incr colour]
+        lappend plots "\"-\" using 1:2 with linespoints linecolor $colour title \"$corner\""
+        lappend data {*}[plot_data $points $column] e
+    }
+    dict for {corner points} $extracted {
+        if {![dict exists $colours $corner]} {
+            error "extracted points at $corner, which has no schematic line"
         }
-        lappend data e
+        lappend plots "\"-\" using 1:2 with points linecolor [dict get $colours $corner] pointtype 7 title \"$corner extracted\""
+        lappend data {*}[plot_data $points $column] e
+    }
+    if {$limit ne {}} {
+        lassign $limit name value unit
+        if {![kerf::sizes::finite $value]} {
+            error "limit of $name is '$value', not a number"
+        }
+        lappend plots "$value with lines linecolor rgb \"#c00000\" dashtype 2 title \"$name, [string trim "$value $unit"]\""
     }
     lappend lines "plot [join $plots {, }]" {*}$data
+    return [join $lines \n]\n
+}
+
+# PNG plot drawn by gnuplot from plot_script's arguments
+proc kerf::datasheet::plot {path args} {
+    if {[auto_execok gnuplot] eq {}} {
+        error "gnuplot is not on PATH (Debian package gnuplot-nox); it draws the datasheet plots"
+    }
     set script [file rootname $path].gp
-    kerf::run::spill $script [join $lines \n]\n
+    kerf::run::spill $script [plot_script [file tail $path] {*}$args]
     set here [pwd]
     cd [file dirname $path]
     set failed [catch {exec gnuplot [file tail $script] 2>@1} message]
@@ -384,12 +407,53 @@ proc kerf::datasheet::plot {path xlabel ylabel series column {logx 0}} {
     }
 }
 
+# Data lines of one series, in x order, without the stopped points
+proc kerf::datasheet::plot_data {points column} {
+    set data {}
+    foreach point [lsort -real -index 0 $points] {
+        set value [lindex $point $column]
+        if {$value eq "stopped"} continue
+        lappend data "[lindex $point 0] $value"
+    }
+    return $data
+}
+
+# Tune points of the extracted block at each plot corner, from a signoff run
+# Each comes from that corner's tune log under spec/tune/, as VCTRL, f0 in
+# GHz or "stopped", and Vpp.
+proc kerf::datasheet::extracted_points {report corners} {
+    set result {}
+    foreach corner $corners {
+        set path [file join $report spec tune $corner run.log]
+        set points [points [kerf::sizes::read_text $path "sign-off tune log"] $path]
+        if {![llength $points]} {
+            error "sign-off tune log $path: no point lines"
+        }
+        dict set result $corner [lmap point $points {
+            lassign $point vctrl f0 vpp
+            list $vctrl $f0 $vpp
+        }]
+    }
+    return $result
+}
+
 # A figure with its unit
 proc kerf::datasheet::shown {value unit} {
     if {$value eq {}} {
         return "not run"
     }
+    if {[string is double -strict $value] && abs($value) == Inf} {
+        return "not found"
+    }
     return [string trim "[format %.4g $value] $unit"]
+}
+
+# A margin in percent, or none where the figure was not found
+proc kerf::datasheet::margin_text {margin} {
+    if {abs($margin) == Inf} {
+        return none
+    }
+    return [format %+.1f%% [expr {$margin * 100}]]
 }
 
 # A limit with its sense
@@ -430,16 +494,16 @@ proc kerf::datasheet::page {variant how record rows skipped judged plots extract
     dict for {name row} $rows {
         foreach entry [dict get $judged $name entries] {
             set margin [dict get $entry margin]
-            lappend lines [format "| %s | %s | %s | %s | %+.1f%% | %s |" $name [where $row [dict get $entry corner]] \
-                [shown [dict get $entry value] [dict get $row unit]] [limit_text $row] [expr {$margin * 100}] \
+            lappend lines [format "| %s | %s | %s | %s | %s | %s |" $name [where $row [dict get $entry corner]] \
+                [shown [dict get $entry value] [dict get $row unit]] [limit_text $row] [margin_text $margin] \
                 [expr {$margin >= 0 ? "yes" : "no"}]]
         }
     }
     lappend lines "" "## Worst corner of each row" "" "| row | worst corner | figure | margin |" "|---|---|---|---|"
     dict for {name row} $rows {
         set worst [dict get $judged $name worst]
-        lappend lines [format "| %s | %s | %s | %+.1f%% |" $name [where $row [dict get $worst corner]] \
-            [shown [dict get $worst value] [dict get $row unit]] [expr {[dict get $worst margin] * 100}]]
+        lappend lines [format "| %s | %s | %s | %s |" $name [where $row [dict get $worst corner]] \
+            [shown [dict get $worst value] [dict get $row unit]] [margin_text [dict get $worst margin]]]
     }
     if {[dict size $skipped]} {
         lappend lines "" "Rows not run here:" ""
@@ -522,6 +586,16 @@ proc kerf::datasheet::corner_text {corner temp pdk_root pdk} {
     return [join $lines \n]\n
 }
 
+# Value that a figure's variable starts with in a CACE template
+# A figure that the bench leaves out keeps it: 0 for a stopped ring's f0,
+# inf for a first crossing not found.
+proc kerf::datasheet::unfound_value {bench name} {
+    if {[dict exists $kerf::bench::unfound $bench $name]} {
+        return [string tolower [dict get $kerf::bench::unfound $bench $name]]
+    }
+    return 0
+}
+
 # CACE template deck of a bench, from its text under benches/
 proc kerf::datasheet::template_deck {bench body corners_path} {
     set names [dict get $kerf::bench::figures $bench]
@@ -538,7 +612,7 @@ proc kerf::datasheet::template_deck {bench body corners_path} {
             incr placed
         }
         if {[string tolower $trimmed] eq ".control"} {
-            lappend lines $line {*}[lmap name $names {string cat "set kerf_$name = 0"}]
+            lappend lines $line {*}[lmap name $names {string cat "set kerf_$name = " [unfound_value $bench $name]}]
             continue
         }
         if {[string tolower $trimmed] eq ".endc"} {
@@ -807,8 +881,8 @@ proc kerf::datasheet::cace_results {runs_dir rows sweeps plot_corners} {
             if {[llength [split $values \n]] != 1 || [llength $values] != [llength $names]} {
                 error "CACE run $folder: data '$values' is not one line of [llength $names] numbers"
             }
-            foreach value $values {
-                if {![kerf::sizes::finite $value]} {
+            foreach value $values name $names {
+                if {![kerf::sizes::finite $value] && !($value eq [unfound_value $bench $name] && $value eq "inf")} {
                     error "CACE run $folder: data value '$value' is not a number"
                 }
             }

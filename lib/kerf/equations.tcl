@@ -406,6 +406,9 @@ proc kerf::equations::parse_burst_log {text {label log}} {
         if {[kerf::run::ngspice_error $line]} {
             error "$label line $number: ngspice error '$line'"
         }
+        if {[regexp {^period not found at vctrl (\S+) V} $line -> end]} {
+            error "$label line $number: the ring gave no period at vctrl $end V, so its cycles are not known"
+        }
         if {![regexp {^(period|energy|energy_pj)\M} $line -> word]} continue
 
         # Take the total of the bench

@@ -252,7 +252,10 @@ proc kerf::rank::read_runs {variant corners logs} {
     set values {}
     dict for {name check} $checks {
         set label [label $check]
-        set found [kerf::bench::require [dict get $logs $variant/$label] [list [dict get $check figure]] $variant/$label]
+        set found [kerf::bench::read [dict get $check bench] [dict get $logs $variant/$label] $variant/$label]
+        if {![dict exists $found [dict get $check figure]]} {
+            error "$variant/$label: no [dict get $check figure] in the run's output"
+        }
         dict set values $name [dict get $found [dict get $check figure]]
     }
     return [list $figures $values]
@@ -361,7 +364,8 @@ proc kerf::rank::report {ordered corner_names limits} {
             if {[dict get $check temp] ne {}} {
                 append where " [dict get $check temp] C"
             }
-            lappend lines [format "| %s | %s | %.4g %s | at most %s %s | %s |" $name $where $value [dict get $limit unit] \
+            set shown [expr {$value == Inf ? "not found" : [format "%.4g %s" $value [dict get $limit unit]]}]
+            lappend lines [format "| %s | %s | %s | at most %s %s | %s |" $name $where $shown \
                 [dict get $limit max] [dict get $limit unit] [expr {$value <= [dict get $limit max] ? "yes" : "no"}]]
         }
     }

@@ -535,6 +535,8 @@ proc kerf::size::point_lines {end} {
 # Control lines that set f0 from the ring's rising mid-supply crossings
 # f0 is taken over four periods after the first two, and is 0 for a ring
 # with fewer than seven rising crossings, so a stopped ring still prints.
+# The count is rounded, because mean times length can land just under a
+# whole number.
 proc kerf::size::frequency_lines {} {
     return [list \
         "let level = v(xdut.ring) - \$vmid" \
@@ -542,7 +544,7 @@ proc kerf::size::frequency_lines {} {
         "let before = level\[0,points-2\]" \
         "let after = level\[1,points-1\]" \
         "let rising = (before lt 0) and (after ge 0)" \
-        "let crossings = mean(rising) * length(rising)" \
+        "let crossings = floor(mean(rising) * length(rising) + 0.5)" \
         "let f0 = 0" \
         "if crossings ge 7" \
         "  meas tran third when v(xdut.ring)=\$vmid rise=3" \

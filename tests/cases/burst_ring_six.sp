@@ -1,0 +1,7 @@
+* Stand-in ring with six rising mid-supply crossings in the 4 ns period run
+.subckt uwb_ring VDD VSS EN VCTRL OUT
+Bring ring VSS V = 0.9 - 0.7 * cos(2 * pi * 1.45e9 * time)
+Bcharge VSS x I = (V(EN) - V(x)) / 1k
+Cx x VSS 144.27f
+Bout OUT VSS V = V(VDD) - V(x)
+.ends

@@ -8,10 +8,10 @@ You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayou
 
 | command | what it does |
 | --- | --- |
-| `make` | sizes every variant, ranks them, emits the schematics and netlists, builds the layout, runs `signoff run signoff/uwb_ring.toml`, and writes the datasheet of every variant |
-| `make test` | emits the netlists and runs the tcltest suites, ending with a line `N passed, N failed`, followed by the count of listed misses (`tests/misses`), which are printed but do not fail the run |
+| `make` | installs the missing system packages (`bin/install-packages`), sizes every variant, ranks them, emits the schematics and netlists, builds the layout, runs `signoff run signoff/uwb_ring.toml`, and writes the datasheet of every variant |
+| `make test` | installs the missing system packages, characterises the devices, emits the netlists, installs CACE and checks that it starts, and runs the tcltest suites, ending with a line `N passed, N failed`, followed by the count of listed misses (`tests/misses`), which are printed but do not fail the run |
 
-The smaller targets are `make characterise`, `make size`, `make size-winner`, `make size-pump`, `make rank`, `make netlist`, `make layout`, `make signoff`, `make model`, `make model-fit`, `make model-compare`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos) copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built, and then sizes the charge pump (`make size-pump`, `designs/charge_pump.sizes`) against the block's netlist on its hold node. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace`. `make layout` writes the GDS and the LEF (`build/lef/uwb_ring.lef`, committed as `views/uwb_ring.lef`). `make model` compiles the Verilog-A model `views/uwb_ring.va` with openvaf into `build/model/uwb_ring.osdi`; `make model-fit` writes its tables from the last `make signoff`, and `make model-compare` compares it with the extracted block. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, fits the model and compares it with the extracted block, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build. It fails when the build changes a committed sizes file, schematic, the ranking, the winner, the model's tables or a datasheet.
+The smaller targets are `make characterise`, `make size`, `make size-winner`, `make size-pump`, `make rank`, `make netlist`, `make layout`, `make signoff`, `make model`, `make model-fit`, `make model-compare`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos) copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built, and then sizes the charge pump (`make size-pump`, `designs/charge_pump.sizes`) against the block's netlist on its hold node. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace` and checks that it starts: where `build/cace/bin/cace --version` fails, it prints cace's last error line and exits 1, so `make datasheets` stops there. Where CACE does not install at all, `kerf datasheet` runs plain ngspice decks and says so on the page. `make layout` writes the GDS and the LEF (`build/lef/uwb_ring.lef`, committed as `views/uwb_ring.lef`). `make model` compiles the Verilog-A model `views/uwb_ring.va` with openvaf into `build/model/uwb_ring.osdi`; `make model-fit` writes its tables from the last `make signoff`, and `make model-compare` compares it with the extracted block. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, runs `make test` and `signoff run` whole, fits the model and compares it with the extracted block, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build. It fails when the build changes a committed sizes file, schematic, the ranking, the winner, the model's tables or a datasheet.
 
 ## Sizing
 
@@ -39,6 +39,7 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 | path | contents |
 | --- | --- |
 | `bin/kerf`, `lib/kerf/` | the tool: characterisation, delay equations, sizing and refinement, `kerf emit` for schematics and symbols, `kerf paths` for driver-to-gate resistances of the ring nodes in an extracted netlist |
+| `bin/install-packages` | installs the Debian packages that `make`, `make test` and CI need, where they are missing (see "Packages") |
 | `variants/` | the topology of each variant, as a Tcl dict: devices, stages, feedback paths, lengths and the devices of fixed size; `charge_pump.tcl` is the charge pump's |
 | `designs/` | sizes files written by `kerf size`, the extraction loss that it sizes against, and `designs/winner`, written by `kerf rank`, which names the variant that is laid out |
 | `datasheets/` | CACE characterisation files and their templates, written by `kerf datasheet`, and the pinned CACE version (`requirements.txt`) |
@@ -53,4 +54,19 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 
 ## Packages
 
-No package named in the request has been replaced. ngspice, xschem, Magic, netgen, KLayout, OpenVAF (openvaf, which compiles the Verilog-A model) and tcllib (whose `math::optimize` the baseline script uses, and whose `csv` the datasheets use) are installed on the machine. CACE 2.13.0 comes from PyPI into a virtual environment under `build/cace` (`make cace`, pinned in `datasheets/requirements.txt`). gnuplot, which draws the datasheet plots, comes from Debian's package gnuplot-nox, which `.ci/run` installs where it is missing.
+No package named in the request has been replaced. ngspice, xschem, Magic, netgen, KLayout and OpenVAF (openvaf, which compiles the Verilog-A model) are installed on the machine. CACE 2.13.0 comes from PyPI into a virtual environment under `build/cace` (`make cace`, pinned in `datasheets/requirements.txt`).
+
+`bin/install-packages`, which `make`, `make test` and `.ci/run` call first, installs these Debian packages with apt-get where they are missing, and stops if one is still missing afterwards. It needs root only to install; run as another user, or with `--check`, it names the missing packages and exits 1.
+
+| package | why |
+| --- | --- |
+| python3-venv | `make cace` builds CACE's virtual environment with `python3 -m venv` |
+| python3-tk | CACE 2.13 loads matplotlib's TkAgg backend when it starts, so without tkinter `cace --version` ends with "No module named 'tkinter'" |
+| tcllib | `csv` reads signoff's values for the datasheets, `json` its report for the fault times, and `math::optimize` runs the baseline script |
+| gnuplot-nox | draws the datasheet plots |
+| fonts-dejavu-core | the plots name DejaVu Sans, and another font changes the committed PNG files |
+| tcl, make | the tool and the build |
+| patch | `tests/size.test` applies the mobility_swap patch to a copy |
+| rsync | copies the locked limits file and pending list into `signoff/` when the lock changes |
+
+python3-tk gives tkinter to Debian's own python3. Where `python3` on PATH is another build without tkinter, the install step stops with that name, and you need a python3 with tkinter first on PATH.

@@ -119,9 +119,9 @@ On this commit the ranking puts inverter_pmos first, the one variant that meets 
 
 `tests/rank.test` holds the order's cases and a hand comparison: the ranking's f0 of inverter_pmos at ss with VCTRL at 0 V against `signoff sim signoff/uwb_ring.toml tune --corner ss --schematic` on the netlist of `make netlist`. In the run that wrote this, both gave 4.0195 GHz. The other end of the range is 17% lower, and the test's 1% bound would catch a swapped end.
 
-`kerf datasheet VARIANT` (`make datasheets`) runs every row of the limits file that the tune, burst and off benches measure, at the row's corners, on the variant's schematic netlist. It writes the CACE characterisation file `datasheets/VARIANT.yaml`, with its templates in `datasheets/templates/`, and runs it with CACE 2.13 from `build/cace` (`make cace` installs it from PyPI). CACE takes only xschem testbenches as templates, so each bench deck is wrapped whole in one text block of a schematic. Each figure line of the deck also writes the figure to the data file that CACE reads. The page `doc/datasheets/VARIANT.md` gives every row's figure, limit and margin at each corner, and two plots drawn by gnuplot: f0 and the ring's Vpp against VCTRL at tt, ss and ff, or against the feedback resistance (0.5 to 4 times the sized one) for the resistor variants. The winner's page sets the extracted figures of the last `signoff run` beside the schematic ones.
+`kerf datasheet VARIANT` (`make datasheets`) runs every row of the limits file that the tune, burst and off benches measure, at the row's corners, on the variant's schematic netlist. It writes the CACE characterisation file `datasheets/VARIANT.yaml`, with its templates in `datasheets/templates/`, and runs it with CACE 2.13 from `build/cace` (`make cace` installs it from PyPI). CACE takes only xschem testbenches as templates, so each bench deck is wrapped whole in one text block of a schematic. Each figure line of the deck also writes the figure to the data file that CACE reads. The page `doc/datasheets/VARIANT.md` gives every row's figure, limit and margin at each corner, and two plots drawn by gnuplot: f0 and the ring's Vpp against VCTRL at tt, ss and ff, or against the feedback resistance (0.5 to 4 times the sized one) for the resistor variants. Each f0 plot draws the f0_max limit (3.1 GHz) as a dashed line, and each Vpp plot the 0.9 V floor of vpp_floor, both read from the limits file. Note that the f0_max row holds the highest f0 of the range, so only the left end of each curve must clear the line. The winner's page sets the extracted figures of the last `signoff run` beside the schematic ones, and its plots draw the extracted block's tune points at tt, ss and ff as filled points in the colour of their corner, read from the tune logs of that run (`build/signoff/uwb_ring/spec/tune/CORNER/run.log`).
 
-Where `build/cace/bin/cace` is missing, `kerf datasheet` says so on its first line and runs the same decks with plain ngspice, and the page names the fallback. `kerf datasheet VARIANT --plain 1` asks for the fallback. `tests/datasheet.test` (datasheet-cace-plain) runs both on inverter_pmos at tt and compares all nine figures to 0.01%; in the run that wrote this they were equal in every digit. datasheet-signoff-ss compares the plain decks' tune figures of inverter_pmos at ss with `signoff sim signoff/uwb_ring.toml tune --corner ss --schematic`, to 0.1%: f0_max 4.0195 GHz, tuning ratio 1.2066, ring Vpp 1.4855 V and OUT swing 1.3373 V on both, to signoff's printed digits.
+Where `build/cace/bin/cace` is missing, `kerf datasheet` says so on its first line and runs the same decks with plain ngspice, and the page names the fallback. A cace that is installed but cannot start is not a fallback case: `make cace` stops with cace's last error line, and `make datasheets` does not run. `kerf datasheet VARIANT --plain 1` asks for the fallback. `tests/datasheet.test` (datasheet-cace-plain) runs both on inverter_pmos at tt and compares all nine figures to 0.01%; in the run that wrote this they were equal in every digit. datasheet-signoff-ss compares the plain decks' tune figures of inverter_pmos at ss with `signoff sim signoff/uwb_ring.toml tune --corner ss --schematic`, to 0.1%: f0_max 4.0195 GHz, tuning ratio 1.2066, ring Vpp 1.4855 V and OUT swing 1.3373 V on both, to signoff's printed digits.
 
 ## Trend tests
 

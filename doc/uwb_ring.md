@@ -195,6 +195,10 @@ The burst bench (`benches/burst.sp`) holds the rows first_crossing, start_repeat
 | start_spread_ps | the largest minus the smallest of those 14 delays |
 | energy_pj | supply energy of burst 1, from its enable edge to the next one, at the end that draws more |
 
+A slow or stopped ring, or an OUT that does not toggle, must fail the start rows and not void the run. The bench therefore counts the rising crossings of `ring` in the 4 ns period run, and the falling crossings of OUT after each enable edge, before it measures them, because ngspice voids a run whose measure finds nothing. With fewer than seven rising crossings it prints "period not found" and runs the bursts without stop phases. A burst whose OUT never falls prints "first fall not found". In either case the bench prints no t_first_ns or start_spread_ps, and signoff reads first_crossing and start_repeat as missed. The burst energy is printed as usual.
+
+A random width draw showed the need: with buffer stage 1's PMOS four times wider (36.96 um in 16 fingers) the extracted block runs at 2.34 GHz at ss with VCTRL = VDD. The period run then lasted 3 ns, and the seventh rising crossing would have come at about 3.02 ns, so the bench ended with `Error: Wrong format in line 'alterparam step='` and signoff marked the rows as errors. With the 4 ns run the bench measures a 428 ps period there and prints a first crossing of 0.316 ns and a spread of 21.5 ps at ss, and the draw fails f0_max (2.85 GHz at ss) and out_swing (0.57 V at fs) instead. These figures come from `signoff run signoff/uwb_ring.toml --only drc,lvs,pex,spec` in a copy of the project with that change, and from the former bench run by hand on the same extracted netlist at ss. A configuration holding the burst bench alone, run with `signoff run --only spec` on the stand-in whose ring rests at VDD as the schematic of `uwb_ring`, marks first_crossing as an error with the former bench and as failed ("no line 't_first_ns = number' was printed") with this one.
+
 The spread is taken over both ends together, so it carries the difference between the start delays at VCTRL = 0 V and at VDD as well as the spread over stop phases. The bench also prints the spread at each end on its own. The figures below come from `signoff run signoff/uwb_ring.toml` on the extracted block of the sizes above, in the run of the commit that built the ranking.
 
 | corner | t_first_ns | start_spread_ps | spread at VCTRL 0 V / VDD (ps) | energy_pj, VCTRL 0 V / VDD |
@@ -209,7 +213,7 @@ Every row is met at every corner it names: the first crossing is at most 0.341 n
 
 The energy figure is compared with C VDD^2 per cycle times the cycles in 2 ns. `bin/kerf energy` sums the 100 fF load, the extracted wiring capacitance on every net that switches each cycle, and the gate and junction capacitance of the devices on those nets from the characterisation of the corner. CI runs it on the tt run of `signoff run` and fails outside a ratio of 0.7 to 1.3, a band that a halved or doubled energy falls outside. On the extracted block at tt the sum is 317 fF (100 fF load, 32.8 fF wiring, 94.5 fF gates, 89.6 fF junctions), 8.00 cycles give 8.22 pJ, and the bench's 7.77 pJ is 0.946 of it. The hand figure takes a full swing on every switching net. At VCTRL = 0 V the ring swings 1.53 V at tt, less than the supply, and the ratio is 0.946. At VDD the ring swings 1.77 V and the same sum gives 1.09, the crowbar current included.
 
-`tests/burst.test` runs the bench on the schematic at tt. A tri-state sketch of stage 1 (`tests/cases/burst_sketch_no_reset.sp`) without the reset device starts one burst on the opposite edge and spreads by 313 ps, and with it (`burst_sketch_reset.sp`) by 1.2 ps. The block's netlist spreads by 13.3 ps, most of it the difference between the two ends, and by 16.9 ps with the reset drain opened, so that case is a listed miss in `tests/misses`. `tests/bench.test` checks the bench's arithmetic on stand-in blocks: a delay set by VCTRL gives the latest delay and the spread over both ends, and a 1.8 kohm load gives 7.2 pJ over the 4 ns from one enable edge to the next.
+`tests/burst.test` runs the bench on the schematic at tt. A tri-state sketch of stage 1 (`tests/cases/burst_sketch_no_reset.sp`) without the reset device starts one burst on the opposite edge and spreads by 313 ps, and with it (`burst_sketch_reset.sp`) by 1.2 ps. The block's netlist spreads by 13.3 ps, most of it the difference between the two ends, and by 16.9 ps with the reset drain opened, so that case is a listed miss in `tests/misses`. `tests/bench.test` checks the bench's arithmetic on stand-in blocks: a delay set by VCTRL gives the latest delay and the spread over both ends, and a 1.8 kohm load gives 7.2 pJ over the 4 ns from one enable edge to the next. It also runs a block whose OUT never crosses mid-supply (`tests/cases/burst_out_stuck.sp`), one whose ring rests at VDD, and rings with six and seven rising crossings in the period run. Each run ends without an ngspice error, and only the last prints the start figures.
 
 ## Mismatch
 
@@ -263,6 +267,21 @@ Three attempts looked for a design that meets every row of the tune bench and dr
 
 No attempt breaks the floor. The strongest path, attempt 1, brings the faulted swing closest at 1.03 V but costs the clean block 8% of f0_max and its tuning ratio, and its layout has 18 errors in Magic's rules where the 2 um single-finger switch NMOS is drawn (`tests/layout.test`: layout-switch-nmos-2u, a listed miss), so its extracted figures are of a layout that fails DRC (on the schematic its clean tuning ratio is 1.128 at sf and its faulted swing 1.04 V). The off current was not measured on any point, and attempt 3 puts a PMOS that sees the full supply with EN low at L = 0.15 um. In every faulted point f0_max falls to 2.72 to 2.78 GHz at ss, so the fault is always caught by the f0_max row and never by the swing floor.
 
+### Width changes that no row catches
+
+A random width draw changes one device of the block and asks whether some row catches it. Three such changes pass every row. Each was measured again on the committed sizes in a copy of the project with the one device changed in `designs/uwb_ring.sizes` (finger widths kept, finger count scaled), `make netlist layout`, and `signoff run signoff/uwb_ring.toml --only drc,lvs,pex,spec`. DRC and LVS passed on each. The block column is the clean block in the same sign-off run as the rest of this guide. The OUT duty cycle is the share of the last 2 ns of the tune bench's transient at fs and VCTRL = 0 V that OUT spends above mid-supply, from a copy of that run's deck with three extra measures (no bench prints it).
+
+| change | f0_max at ss (GHz) | tuning ratio at sf | least OUT swing (V) | burst energy at tt (pJ) | first crossing at ss (ns) | OUT at fs, VCTRL 0 V: low / high level (V), duty |
+| --- | --- | --- | --- | --- | --- | --- |
+| none (block) | 3.218 | 1.173 | 1.489 (ss) | 7.77 | 0.341 | 0.21 / 1.72, 57% |
+| `buf2_n` x4 (buffer output NMOS, 35.68 um in 16 fingers) | 3.215 | 1.172 | 1.139 (fs) | 8.32 | 0.344 | 0.01 / 1.14, 27% |
+| `dly3_n` x0.25 (delay-chain NMOS, 0.5 um) | 3.219 | 1.173 | 1.491 (ss) | 7.80 | 0.340 | not measured |
+| `s2_n` x2 (ring stage 2 NMOS, 8.4 um in 4 fingers) | 3.285 | 1.152 | 1.071 (fs) | 7.44 | 0.352 | 0.76 / 1.83, 79% |
+
+The `dly3_n` change is harmless. The smaller NMOS pulls `en_dly_b` low later, so at ss the feedback switches close about 100 ps (PMOS) and 150 ps (NMOS) later after EN rises (`signoff sim signoff/uwb_ring.toml release --corner ss`: 0.524 and 0.702 ns against 0.423 and 0.551 ns). The first crossing does not move, because the ring starts at full gain in either case, and the release still comes before the third rising crossing of `ring`, where the tune bench starts to time the period. Every row's figure moves by under 0.4%, except the mismatch sigma at VDD, a statistic of 40 samples, at 0.0039 against 0.0038. No row should catch it, because the specification sets no limit on the release time.
+
+The `buf2_n` and `s2_n` changes show a weakness of the benches. Both skew OUT: the wide buffer NMOS keeps OUT low for 73% of the period at fs and lets it rise only to 1.14 V, and the strong stage 2 NMOS skews the ring so that OUT stays high for 79% of the period and falls only to 0.76 V. The only figure of OUT that any bench prints is its swing, so the out_swing row sees the skew only once it has cut the swing under 0.9 V, here from 1.49 V to 1.14 and 1.07 V. No row could catch either change as drawn, because the specification sets no limit on OUT's duty cycle or levels, and both designs meet every row that it does set. The `buf2_n` change also costs 0.55 pJ a burst and 26 um2 of area (342.7 against 316.9 um2), within their limits. The `s2_n` change raises f0_max but leaves the tuning ratio at sf 0.2% over its limit, against 2.0% on the block.
+
 ## Benches
 
 | bench | deck | what it prints |
@@ -270,8 +289,8 @@ No attempt breaks the floor. The strongest path, attempt 1, brings the faulted s
 | tune | `benches/tune.sp` | EN rises at 100 ps; VCTRL from 0 V to VDD in equal steps of at most 0.3 V, one 6 ns transient each. f0 is taken over four periods after the first two rising crossings of `ring`, and only where at least seven rising crossings exist; a point with fewer is printed as stopped. Vpp of `ring` and the swing of OUT are maximum minus minimum over the last 2 ns. Figures: f0_max_ghz, f0_min_ghz, tuning_ratio, vpp_min_v, out_vpp_min_v |
 | off | `benches/off.sp` | EN low, DC sweep of VCTRL from 0 V to VDD in 50 mV steps. Figures: supply_na, the largest VDD current, and a_drop_mv, the largest drop of `a` below VDD |
 | release | `benches/release.sp` | EN rises at 100 ps, one 1.5 ns transient at each end of the tuning range. Prints the first OUT crossing and the switch release edges from EN (no row) |
-| burst | `benches/burst.sp` | a 4 ns period run, then seven 2 ns bursts with 2 ns gaps, the first six stopped a sixth of a period apart, at both ends of the tuning range, with a 5 ps step. Prints OUT's level before each enable edge and each first-fall delay. Figures: t_first_ns, start_spread_ps, energy_pj (see "Bursts") |
-| mc | `benches/mc.sp` | one mismatch sample a run, a 3 ns transient at each end of the tuning range, f0 over four periods after the third rising crossing of `ring`. Figures: f0_fast_ghz (VCTRL = 0 V), f0_slow_ghz (VCTRL = VDD) |
+| burst | `benches/burst.sp` | a 4 ns period run, then seven 2 ns bursts with 2 ns gaps, the first six stopped a sixth of a period apart, at both ends of the tuning range, with a 5 ps step. Prints OUT's level before each enable edge and each first-fall delay, or "not found". Figures: t_first_ns, start_spread_ps (left out where a period or a first fall is not found), energy_pj (see "Bursts") |
+| mc | `benches/mc.sp` | one mismatch sample a run, a 3 ns transient at each end of the tuning range, f0 over four periods after the third rising crossing of `ring`, where at least seven exist, and "none" otherwise. Figures: f0_fast_ghz (VCTRL = 0 V), f0_slow_ghz (VCTRL = VDD) |
 | vctrl | `benches/vctrl.sp` | VCTRL on a 1 pF hold capacitor that a switch sets in the operating point and leaves floating 100 ps before three 2 ns bursts, at VCTRL = 0 V, VDD/2 and VDD; then the VCTRL pin current with EN low over VCTRL from 0 V to VDD. Figures: kick_mv, the largest change of the hold node over one burst, and pin_na, the largest pin current (no row) |
 | pump | `benches/pump.sp` | the charge pump on the block's VCTRL pin while EN bursts: single up and down pulses at 0.3 V, VDD/2 and VDD - 0.3 V, then 1 us idle, and a sweep of the hold levels. Figures: step_mv, step_up_mv, step_down_mv, droop_mv_per_us, match_low_v, match_high_v (`doc/sizing.md`, "Charge pump") |
 | predict | `bin/kerf predict` (a command) | the equations' frequency at both ends of the tuning range against ngspice on the extracted block, with the tune bench's measures. Figure: error_pct, the larger error of the two ends, for the stretch row prediction_error (`doc/sizing.md`) |

@@ -123,11 +123,11 @@ which is the signed-off one.
 
 ## Plots
 
-![f0 of the ring node against VCTRL, at tt, ss, ff](inverter_pmos_f0.png)
+![f0 of the ring node against VCTRL at tt, ss and ff on the schematic (lines), with the extracted block of the last sign-off run (filled points) and the f0_max limit of 3.1 GHz (dashed)](inverter_pmos_f0.png)
 
-f0 of the ring node against VCTRL, at tt, ss, ff.
+f0 of the ring node against VCTRL at tt, ss and ff on the schematic (lines), with the extracted block of the last sign-off run (filled points) and the f0_max limit of 3.1 GHz (dashed).
 
-![Peak-to-peak swing of the ring node against VCTRL, at tt, ss, ff](inverter_pmos_vpp.png)
+![Peak-to-peak swing of the ring node against VCTRL at tt, ss and ff on the schematic (lines), with the extracted block of the last sign-off run (filled points) and the vpp_floor limit of 0.9 V (dashed)](inverter_pmos_vpp.png)
 
-Peak-to-peak swing of the ring node against VCTRL, at tt, ss, ff.
+Peak-to-peak swing of the ring node against VCTRL at tt, ss and ff on the schematic (lines), with the extracted block of the last sign-off run (filled points) and the vpp_floor limit of 0.9 V (dashed).
 

@@ -73,11 +73,11 @@ Rows not run here:
 
 ## Plots
 
-![f0 of the ring node against the feedback resistance, as a factor of the sized one, at VCTRL 0 V, at tt, ss, ff](inverter_resistor_f0.png)
+![f0 of the ring node against the feedback resistance (a factor of the sized one, VCTRL 0 V) at tt, ss and ff on the schematic (lines), with the f0_max limit of 3.1 GHz (dashed)](inverter_resistor_f0.png)
 
-f0 of the ring node against the feedback resistance, as a factor of the sized one, at VCTRL 0 V, at tt, ss, ff.
+f0 of the ring node against the feedback resistance (a factor of the sized one, VCTRL 0 V) at tt, ss and ff on the schematic (lines), with the f0_max limit of 3.1 GHz (dashed).
 
-![Peak-to-peak swing of the ring node against the feedback resistance, as a factor of the sized one, at VCTRL 0 V, at tt, ss, ff](inverter_resistor_vpp.png)
+![Peak-to-peak swing of the ring node against the feedback resistance (a factor of the sized one, VCTRL 0 V) at tt, ss and ff on the schematic (lines), with the vpp_floor limit of 0.9 V (dashed)](inverter_resistor_vpp.png)
 
-Peak-to-peak swing of the ring node against the feedback resistance, as a factor of the sized one, at VCTRL 0 V, at tt, ss, ff.
+Peak-to-peak swing of the ring node against the feedback resistance (a factor of the sized one, VCTRL 0 V) at tt, ss and ff on the schematic (lines), with the vpp_floor limit of 0.9 V (dashed).
 
