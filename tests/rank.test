@@ -124,6 +124,24 @@ test rank-entry-garbled-energy {an energy that is not a number is an error} -bod
 } -returnCodes error -result {variant bad: burst energy 'pJ' is not a number}
 
 # Reasons
+# Checks beside the order, read from the run logs
+# Logs of a variant's check runs, with the burst run's text given
+proc check_logs {variant burst} {
+    return [dict create $variant/burst_tt $burst $variant/off_ff_85c "supply_na = 150\n"]
+}
+
+test rank-read-not-found {a burst run whose first crossing was not found reads as infinite, printed as not found} -body {
+    puts "   reading check runs whose OUT never fell"
+    set logs [check_logs plain "first crossing not found: t_first_ns and start_spread_ps are not printed\nenergy_pj = 6.2\n"]
+    lassign [kerf::rank::read_runs plain {} $logs] figures values
+    list [dict get $values first_crossing] [dict get $values start_repeat] [dict get $values burst_energy]
+} -result {Inf Inf 6.2}
+
+test rank-read-missing {a burst run without its start figures or the not-found line is an error} -body {
+    puts "   reading check runs whose burst log ends after the energy"
+    kerf::rank::read_runs plain {} [check_logs plain "energy_pj = 6.2\n"]
+} -returnCodes error -result {plain/burst_tt: no t_first_ns in the run's output}
+
 test rank-reasons {each place gives the reason against the one above it} -body {
     puts "   writing the reasons of four places"
     set ordered [kerf::rank::order [list [margin_entry best 0.05 9.0] [margin_entry second 0.02 6.0] \
