@@ -151,7 +151,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - In a random width draw (buffer stage 1 PMOS four times wider) the burst bench at ss measured no period at VCTRL = VDD, because the seventh rising crossing of ``ring`` came at about 3.02 ns, after the 3 ns period run, and ended with ``Error: Wrong format in line 'alterparam step='``. signoff voided the run instead of failing first_crossing and start_repeat. A first fall of OUT that never comes voided the run the same way.
      - medium
      - The burst bench counts the rising crossings of ``ring`` over a 4 ns period run (3 ns before) and the falling crossings of OUT after each enable edge before it measures them. Without a period, or without a first fall, it says "not found", runs the bursts without stop phases and prints no t_first_ns or start_spread_ps, which signoff reads as missed rows. The burst energy is still printed. The mc bench counts its crossings the same way. ``kerf rank`` and ``kerf datasheet`` read a start figure not found as an infinite delay, and the CACE template starts those figures at inf, so no reader takes a missing first crossing as met.
-     - ``tests/bench.test``: burst-out-stuck, burst-ring-stopped, burst-six-rises, burst-seven-rises, mc-too-few-rises-said. ``tests/datasheet.test``: datasheet-figures-not-found, datasheet-figures-found-and-not, datasheet-template-unfound, datasheet-cace-inf-first. ``tests/energy.test``: energy-log-period-not-found. The same draw, signed off with ``--only drc,lvs,pex,spec`` in a copy, now gives its burst figures at every corner and fails f0_max and out_swing (the block's user guide, "Bursts").
+     - ``tests/bench.test``: burst-out-stuck, burst-ring-stopped, burst-six-rises, burst-seven-rises, mc-too-few-rises-said. ``tests/datasheet.test``: datasheet-figures-not-found, datasheet-figures-found-and-not, datasheet-template-unfound, datasheet-cace-inf-first. ``tests/energy.test``: energy-log-period-not-found. ``tests/rank.test``: rank-read-not-found, rank-read-missing. The same draw, signed off with ``--only drc,lvs,pex,spec`` in a copy, now gives its burst figures at every corner and fails f0_max and out_swing (the block's user guide, "Bursts").
    * - F12
      - The tune bench and the size step counted crossings as the mean of a 0/1 vector times its length and compared the count with 7. For 392 of the lengths from 8 to 5,000 points, 7/N times N is just under 7 in double precision, so a ring with exactly seven rising crossings could be read as stopped.
      - low
