@@ -195,10 +195,6 @@ The burst bench (`benches/burst.sp`) holds the rows first_crossing, start_repeat
 | start_spread_ps | the largest minus the smallest of those 14 delays |
 | energy_pj | supply energy of burst 1, from its enable edge to the next one, at the end that draws more |
 
-A slow or stopped ring, or an OUT that does not toggle, must fail the start rows and not void the run. The bench therefore counts the rising crossings of `ring` in the 4 ns period run, and the falling crossings of OUT after each enable edge, before it measures them, because ngspice voids a run whose measure finds nothing. With fewer than seven rising crossings it prints "period not found" and runs the bursts without stop phases. A burst whose OUT never falls prints "first fall not found". In either case the bench prints no t_first_ns or start_spread_ps, and signoff reads first_crossing and start_repeat as missed. The burst energy is printed as usual.
-
-A random width draw showed the need: with buffer stage 1's PMOS four times wider (36.96 um in 16 fingers) the extracted block runs at 2.34 GHz at ss with VCTRL = VDD. The period run then lasted 3 ns, and the seventh rising crossing would have come at about 3.02 ns, so the bench ended with `Error: Wrong format in line 'alterparam step='` and signoff marked the rows as errors. With the 4 ns run the bench measures a 428 ps period there and prints a first crossing of 0.316 ns and a spread of 21.5 ps at ss, and the draw fails f0_max (2.85 GHz at ss) and out_swing (0.57 V at fs) instead. These figures come from `signoff run signoff/uwb_ring.toml --only drc,lvs,pex,spec` in a copy of the project with that change, and from the former bench run by hand on the same extracted netlist at ss. A configuration holding the burst bench alone, run with `signoff run --only spec` on the stand-in whose ring rests at VDD as the schematic of `uwb_ring`, marks first_crossing as an error with the former bench and as failed ("no line 't_first_ns = number' was printed") with this one.
-
 The spread is taken over both ends together, so it carries the difference between the start delays at VCTRL = 0 V and at VDD as well as the spread over stop phases. The bench also prints the spread at each end on its own. The figures below come from `signoff run signoff/uwb_ring.toml` on the extracted block of the sizes above, in the run of the commit that built the ranking.
 
 | corner | t_first_ns | start_spread_ps | spread at VCTRL 0 V / VDD (ps) | energy_pj, VCTRL 0 V / VDD |
@@ -212,6 +208,10 @@ The spread is taken over both ends together, so it carries the difference betwee
 Every row is met at every corner it names: the first crossing is at most 0.341 ns (ss) against 0.5 ns, about the 0.340 ns that the release bench gave for its single burst at ss and VCTRL = 0 V on the sizes before, the spread at most 21.2 ps (ss) against 30 ps, and the burst energy 7.77 pJ at tt against 10 pJ. OUT rests at exactly the supply before every enable edge at every corner. At each end the slowest start is burst 1, from the operating point, by 1 to 5 ps. The energy row holds at tt alone, and at ff the block draws 10.4 pJ a burst.
 
 The energy figure is compared with C VDD^2 per cycle times the cycles in 2 ns. `bin/kerf energy` sums the 100 fF load, the extracted wiring capacitance on every net that switches each cycle, and the gate and junction capacitance of the devices on those nets from the characterisation of the corner. CI runs it on the tt run of `signoff run` and fails outside a ratio of 0.7 to 1.3, a band that a halved or doubled energy falls outside. On the extracted block at tt the sum is 317 fF (100 fF load, 32.8 fF wiring, 94.5 fF gates, 89.6 fF junctions), 8.00 cycles give 8.22 pJ, and the bench's 7.77 pJ is 0.946 of it. The hand figure takes a full swing on every switching net. At VCTRL = 0 V the ring swings 1.53 V at tt, less than the supply, and the ratio is 0.946. At VDD the ring swings 1.77 V and the same sum gives 1.09, the crowbar current included.
+
+A slow or stopped ring, or an OUT that does not toggle, must fail the start rows and not void the run. The bench therefore counts the rising crossings of `ring` in the 4 ns period run, and the falling crossings of OUT after each enable edge, before it measures them, because ngspice voids a run whose measure finds nothing. With fewer than seven rising crossings it prints "period not found" and runs the bursts without stop phases. A burst whose OUT never falls prints "first fall not found". In either case the bench prints no t_first_ns or start_spread_ps, and signoff reads first_crossing and start_repeat as missed. The burst energy is printed as usual.
+
+A random width draw showed the need. With buffer stage 1's PMOS four times wider (36.96 um in 16 fingers) the extracted block runs at 2.34 GHz at ss with VCTRL = VDD. The period run then lasted 3 ns, and the seventh rising crossing would have come at about 3.02 ns, so the bench ended with `Error: Wrong format in line 'alterparam step='` and signoff marked the rows as errors. With the 4 ns run the bench measures a 428 ps period there and prints a first crossing of 0.316 ns and a spread of 21.5 ps at ss, and the draw fails f0_max (2.85 GHz at ss) and out_swing (0.57 V at fs) instead. These figures come from `signoff run signoff/uwb_ring.toml --only drc,lvs,pex,spec` in a copy of the project with that change, and from the former bench run by hand on the same extracted netlist at ss. A configuration holding the burst bench alone, run with `signoff run --only spec` on the stand-in whose ring rests at VDD as the schematic of `uwb_ring`, marks first_crossing as an error with the former bench and as failed ("no line 't_first_ns = number' was printed") with this one.
 
 `tests/burst.test` runs the bench on the schematic at tt. A tri-state sketch of stage 1 (`tests/cases/burst_sketch_no_reset.sp`) without the reset device starts one burst on the opposite edge and spreads by 313 ps, and with it (`burst_sketch_reset.sp`) by 1.2 ps. The block's netlist spreads by 13.3 ps, most of it the difference between the two ends, and by 16.9 ps with the reset drain opened, so that case is a listed miss in `tests/misses`. `tests/bench.test` checks the bench's arithmetic on stand-in blocks: a delay set by VCTRL gives the latest delay and the spread over both ends, and a 1.8 kohm load gives 7.2 pJ over the 4 ns from one enable edge to the next. It also runs a block whose OUT never crosses mid-supply (`tests/cases/burst_out_stuck.sp`), one whose ring rests at VDD, and rings with six and seven rising crossings in the period run. Each run ends without an ngspice error, and only the last prints the start figures.
 
