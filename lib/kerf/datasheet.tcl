@@ -178,6 +178,11 @@ proc kerf::datasheet::points {text where} {
     return $points
 }
 
+# Tune points of a log as the plots take them: VCTRL, f0 in GHz or "stopped", and Vpp
+proc kerf::datasheet::plot_points {text where} {
+    return [lmap point [points $text $where] {lrange $point 0 2}]
+}
+
 # Margin of a figure against its limit, as a fraction of the limit
 # A lower limit is met at or above it and an upper one at or below it; the
 # margin is positive when the row is met.
@@ -295,10 +300,7 @@ proc kerf::datasheet::plain_results {runs sweeps logs plot_corners} {
         set text [dict get $logs $key]
         dict set figures $key [figures [dict get $run bench] $text $key]
         if {[dict get $run bench] eq "tune" && [dict get $run temp] eq {} && [dict get $run corner] in $plot_corners} {
-            dict set plots vctrl [dict get $run corner] [lmap point [points $text $key] {
-                lassign $point vctrl f0 vpp
-                list $vctrl $f0 $vpp
-            }]
+            dict set plots vctrl [dict get $run corner] [plot_points $text $key]
         }
     }
     dict for {key sweep} $sweeps {
@@ -425,14 +427,11 @@ proc kerf::datasheet::extracted_points {report corners} {
     set result {}
     foreach corner $corners {
         set path [file join $report spec tune $corner run.log]
-        set points [points [kerf::sizes::read_text $path "sign-off tune log"] $path]
+        set points [plot_points [kerf::sizes::read_text $path "sign-off tune log"] $path]
         if {![llength $points]} {
             error "sign-off tune log $path: no point lines"
         }
-        dict set result $corner [lmap point $points {
-            lassign $point vctrl f0 vpp
-            list $vctrl $f0 $vpp
-        }]
+        dict set result $corner $points
     }
     return $result
 }
@@ -904,10 +903,7 @@ proc kerf::datasheet::cace_results {runs_dir rows sweeps plot_corners} {
             dict set figures $key $result
             if {$bench eq "tune" && $temp eq {} && $corner in $plot_corners} {
                 set text [kerf::sizes::read_text [file join $folder ngspice_stdout.out] "CACE ngspice output"]
-                dict set plots vctrl $corner [lmap point [points $text $folder] {
-                    lassign $point vctrl f0 vpp
-                    list $vctrl $f0 $vpp
-                }]
+                dict set plots vctrl $corner [plot_points $text $folder]
             }
         }
     }
