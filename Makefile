@@ -5,15 +5,22 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all packages size size-winner size-pump characterise rank datasheets cace netlist layout model model-fit model-compare test signoff vctrl clean
+.PHONY: all packages size size-winner size-pump characterise rank datasheets cace netlist layout extract model model-fit model-compare test signoff vctrl clean
 
-all: packages size rank netlist layout signoff model-fit model-compare datasheets
+all: packages size rank netlist layout extract signoff model-fit model-compare datasheets
 
 # System packages that are missing, installed with apt-get
 packages:
 	bin/install-packages
 
 VARIANTS = plain inverter_pmos inverter_resistor buffer_resistor buffer_pmos
+
+# Extraction loss that make size, make size-winner and make rank size against
+# designs/extraction_loss.tcl is the loss on each corner's own wiring, which
+# kerf size reads by default; at ss it puts f0_max out of reach for the ring
+# as drawn. The committed sizes and ranking were made against the loss on
+# nominal wiring, and stay so until the design of the ss RC corner.
+SIZING_LOSS ?= designs/extraction_loss_nominal.tcl
 WINNER = $(shell cat designs/winner)
 
 # Device figures of every corner
@@ -22,7 +29,7 @@ characterise:
 
 # Sizes of every variant, the winner's as the block's, then the charge pump's
 size: characterise
-	for variant in $(VARIANTS); do $(TCLSH) bin/kerf size $$variant || exit 1; done
+	for variant in $(VARIANTS); do $(TCLSH) bin/kerf size $$variant --loss $(SIZING_LOSS) || exit 1; done
 	cp designs/$(WINNER).sizes designs/uwb_ring.sizes
 	$(MAKE) size-pump
 
@@ -32,12 +39,12 @@ size-pump: characterise netlist
 
 # Sizes of the winner alone
 size-winner: characterise
-	$(TCLSH) bin/kerf size $(WINNER)
+	$(TCLSH) bin/kerf size $(WINNER) --loss $(SIZING_LOSS)
 	cp designs/$(WINNER).sizes designs/uwb_ring.sizes
 
 # Ranked report of every variant, and the winner's name
 rank:
-	$(TCLSH) bin/kerf rank
+	$(TCLSH) bin/kerf rank --loss $(SIZING_LOSS)
 
 # CACE in a virtual environment under build/
 # Where it does not install, kerf datasheet runs plain ngspice decks and says so.
@@ -79,6 +86,11 @@ layout:
 	mkdir -p build/gds build/lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/uwb_ring.tcl < /dev/null
 
+# Corner extractions: the GDS at the Magic style of each corner's res and cap
+# The wiring bench of signoff/uwb_ring.toml runs on these.
+extract:
+	$(TCLSH) bin/kerf extract
+
 # Verilog-A model, compiled to OSDI
 model:
 	mkdir -p build/model
@@ -91,10 +103,10 @@ model-fit:
 model-compare:
 	$(TCLSH) bin/kerf model --compare
 
-test: packages characterise netlist cace
+test: packages characterise netlist layout cace
 	$(TCLSH) tests/all.tcl
 
-signoff:
+signoff: extract
 	signoff run signoff/uwb_ring.toml
 
 # VCTRL pin load of the extracted block, at every corner and at ff 85 C

@@ -1,28 +1,28 @@
 # Extraction loss of the uwb_ring block
 # Written by bin/kerf loss; kerf size raises its schematic targets by it.
-# Measured on the block of the committed sizes before this loss (scale 4.191 um, feedback fraction 0.278), by signoff run and signoff sim tune --schematic.
-# Tune bench logs: build/signoff/n3_sch (schematic) and build/loss_n3 (extracted).
-# Wiring is the mean capacitance on nodes a, b and ring of build/loss_n3/uwb_ring_rc.spice.
-wiring 8.019e-15
+# Measured on the committed block (inverter_pmos, scale 4.1893 um, feedback fraction 0.2785), by signoff sim signoff/uwb_ring.toml tune --schematic --out build/loss/schematic and signoff sim signoff/uwb_ring.toml wiring --out build/loss/wiring, on the corner extractions of make extract.
+# Tune bench logs: build/loss/schematic (schematic) and the wiring bench of build/loss/wiring (extracted at each corner's own R and C).
+# Wiring is the mean capacitance on nodes a, b and ring of build/loss/wiring/netlists/uwb_ring.spice.
+wiring 8.018e-15
 corners {
     tt {
-        low {f0 {schematic 5.16225 extracted 4.00398} vpp {schematic 1.56733 extracted 1.52535} out {schematic 1.36591 extracted 1.54857}}
-        high {f0 {schematic 4.30284 extracted 3.32079} vpp {schematic 1.78313 extracted 1.77098} out {schematic 1.73152 extracted 1.7727}}
+        low {f0 {schematic 5.16181 extracted 3.99836} vpp {schematic 1.56721 extracted 1.52704} out {schematic 1.34735 extracted 1.55145}}
+        high {f0 {schematic 4.30276 extracted 3.31828} vpp {schematic 1.78335 extracted 1.77216} out {schematic 1.73403 extracted 1.77435}}
     }
     ss {
-        low {f0 {schematic 4.01978 extracted 3.21794} vpp {schematic 1.48547 extracted 1.45261} out {schematic 1.35247 extracted 1.49257}}
-        high {f0 {schematic 3.33545 extracted 2.65627} vpp {schematic 1.69691 extracted 1.69336} out {schematic 1.66615 extracted 1.7036}}
+        low {f0 {schematic 4.01948 extracted 2.86561} vpp {schematic 1.48549 extracted 1.43402} out {schematic 1.33734 extracted 1.5057}}
+        high {f0 {schematic 3.3354 extracted 2.35409} vpp {schematic 1.69712 extracted 1.68548} out {schematic 1.66811 extracted 1.70606}}
     }
     ff {
-        low {f0 {schematic 6.54008 extracted 4.90867} vpp {schematic 1.63759 extracted 1.58603} out {schematic 1.46526 extracted 1.62522}}
-        high {f0 {schematic 5.46172 extracted 4.08242} vpp {schematic 1.86453 extracted 1.84348} out {schematic 1.7882 extracted 1.83955}}
+        low {f0 {schematic 6.53952 extracted 5.41669} vpp {schematic 1.6373 extracted 1.60876} out {schematic 1.45536 extracted 1.62607}}
+        high {f0 {schematic 5.46166 extracted 4.52839} vpp {schematic 1.86461 extracted 1.85608} out {schematic 1.79364 extracted 1.84306}}
     }
     sf {
-        low {f0 {schematic 4.97892 extracted 3.85424} vpp {schematic 1.56829 extracted 1.53633} out {schematic 1.35572 extracted 1.5717}}
-        high {f0 {schematic 4.26633 extracted 3.28693} vpp {schematic 1.76292 extracted 1.75896} out {schematic 1.70295 extracted 1.75828}}
+        low {f0 {schematic 4.97842 extracted 3.85054} vpp {schematic 1.56805 extracted 1.53765} out {schematic 1.33619 extracted 1.57416}}
+        high {f0 {schematic 4.26618 extracted 3.2849} vpp {schematic 1.7631 extracted 1.76007} out {schematic 1.70605 extracted 1.76}}
     }
     fs {
-        low {f0 {schematic 5.27267 extracted 4.09431} vpp {schematic 1.54736 extracted 1.49823} out {schematic 1.37856 extracted 1.5197}}
-        high {f0 {schematic 4.30101 extracted 3.32072} vpp {schematic 1.79969 extracted 1.78026} out {schematic 1.75028 extracted 1.78204}}
+        low {f0 {schematic 5.27235 extracted 4.08687} vpp {schematic 1.54743 extracted 1.5005} out {schematic 1.36167 extracted 1.52257}}
+        high {f0 {schematic 4.30099 extracted 3.31791} vpp {schematic 1.79982 extracted 1.78147} out {schematic 1.75235 extracted 1.78372}}
     }
 }

@@ -380,6 +380,21 @@ test datasheet-command-winner {the winner's page draws the extracted tune points
         [file exists [file join $out ${winner}_vpp.png]]
 } -result {0 {} 1 1 1}
 
+test datasheet-command-winner-wiring {the winner's page lists the wiring bench's rows under their limits} -body {
+    puts "   running kerf datasheet on the winner with a sign-off run that has the wiring bench"
+    set report [fake_report {tt ss ff}]
+    set values [slurp [file join $root tests fixtures signoff_values.csv]]
+    set wiring [lrange [split [string trim [slurp [file join $root tests fixtures signoff_values_wiring.csv]]] \n] 1 end]
+    kerf::run::spill [file join $report spec values.csv] "[string trimright $values \n]\n[join $wiring \n]\n"
+    set winner [string trim [slurp [file join $root designs winner]]]
+    lassign [datasheet_run datasheet_winner_wiring $winner --plain 1 --report $report] status output errors out
+    set page [slurp [file join $out $winner.md]]
+    list $status [regexp {### On each corner's own wiring} $page] \
+        [regexp -line {^\| f0_max \| ss \| 2\.866 GHz \| at least 3\.1 GHz \| no \|$} $page] \
+        [regexp -line {^\| f0_max \| ff \| 5\.417 GHz \| at least 3\.1 GHz \| yes \|$} $page] \
+        [regexp -line {^\| first_crossing \| ss \| 0\.381 ns \| at most 0\.5 ns \| yes \|$} $page]
+} -result {0 1 1 1 1}
+
 test datasheet-command-winner-no-tune-log {the winner's page without the sign-off tune logs ends kerf datasheet} -body {
     puts "   running kerf datasheet on the winner with a sign-off run that has no tune log at ff"
     set report [fake_report {tt ss}]

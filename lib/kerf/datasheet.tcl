@@ -534,6 +534,24 @@ proc kerf::datasheet::page {variant how record rows skipped judged plots extract
                 lappend lines [format "| %s | %s | not run | %.4g | %s | |" $name $key $value [dict get $entry limit]]
             }
         }
+
+        # Rows of the wiring bench, each under its specification row's limit
+        set wiring {}
+        dict for {name row} $rows {
+            if {[dict exists $extracted ${name}_wiring]} {
+                dict for {key value} [dict get $extracted ${name}_wiring] {
+                    lappend wiring [format "| %s | %s | %s | %s | %s |" $name $key [shown $value [dict get $row unit]] \
+                        [limit_text $row] [expr {[margin [dict get $row sense] [dict get $row limit] $value] >= 0 ? "yes" : "no"}]]
+                }
+            }
+        }
+        if {[llength $wiring]} {
+            lappend lines "" "### On each corner's own wiring" "" \
+                "signoff extracts the wiring once, at nominal R and C, for every corner. The rows above therefore hold the" \
+                "ss corner on nominal wiring. The wiring bench of the same run ran the tune and burst benches on the project's" \
+                "extraction at the style of each corner's res and cap (hrhc at ss, lrlc at ff, nominal at the others):" "" \
+                "| row | corner | extracted, corner's wiring | limit | met |" "|---|---|---|---|---|" {*}$wiring
+        }
     }
     lappend lines "" "## Plots" ""
     foreach {file caption} $plots {

@@ -306,7 +306,7 @@ proc kerf::rank::shown {row value} {
 # Text of the ranking report
 # ordered holds the entries in ranked order, each with the keys of entry and
 # record, switches, tunable and checks; limits holds the limits of the checks.
-proc kerf::rank::report {ordered corner_names limits} {
+proc kerf::rank::report {ordered corner_names limits {loss designs/extraction_loss.tcl}} {
     variable rows
     variable checks
     set lines [list "# Ranking of the uwb_ring variants" "" \
@@ -315,7 +315,7 @@ proc kerf::rank::report {ordered corner_names limits} {
         "at every corner of the limits file ([join $corner_names {, }]), at both ends of the tuning range (VCTRL 0 V and the supply)," \
         "with the binding-point decks of `kerf size`; it ran the burst bench at tt and the off bench at ff 85 C on the same sizes." "" \
         "You read each binding row against its target on the schematic: the specification's limit, raised by the" \
-        "committed extraction loss of that corner (designs/extraction_loss.tcl) and by the design margin of `kerf size`." \
+        "committed extraction loss of that corner ($loss) and by the design margin of `kerf size`." \
         "A margin is the figure over its target, less 1. The order puts the variants that meet every binding row at" \
         "every corner first, then the greater least margin, then the lower burst energy at tt. A schematic figure" \
         "is not a sign-off: the winner's extracted figures are in its datasheet." "" \

@@ -895,6 +895,19 @@ proc kerf::size::edge {rows column rising} {
     return [format "over %.3f" $most]
 }
 
+# Out-of-reach line of a row, with its figures
+# The target is the limit raised by the loss and the margin, so the text
+# gives the loss's factor as the target over the limit and margin.
+proc kerf::size::out_of_reach {row corner target limit figure scale fraction why} {
+    variable margins
+    set unit [expr {$row eq "f0_max" ? 1e9 : 1.0}]
+    set factor [expr {$target / $unit / ($limit * (1.0 + [dict get $margins $row]))}]
+    set name [expr {$row eq "f0_max" ? "%.3f GHz" : "%.4g"}]
+    return [format "out of reach: %s at %s needs $name on the schematic (the limit %g times %.3f for the extraction loss at %s, with a %g%% margin); the best point, scale %.3f um and fraction %.3f, gives $name, %.1f%% short, and the refinement stopped on: %s" \
+        $row $corner [expr {$target / $unit}] $limit $factor $corner [expr {[dict get $margins $row] * 100}] \
+        $scale $fraction [expr {$figure / $unit}] [expr {(1.0 - $figure / $target) * 100}] $why]
+}
+
 # Extraction loss
 # The loss file holds, for each corner and tuning end, a figure on the
 # schematic and on the extracted block, from tune bench runs of one design.

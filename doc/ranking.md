@@ -6,7 +6,7 @@ at every corner of the limits file (tt, ss, ff, sf, fs), at both ends of the tun
 with the binding-point decks of `kerf size`; it ran the burst bench at tt and the off bench at ff 85 C on the same sizes.
 
 You read each binding row against its target on the schematic: the specification's limit, raised by the
-committed extraction loss of that corner (designs/extraction_loss.tcl) and by the design margin of `kerf size`.
+committed extraction loss of that corner (designs/extraction_loss_nominal.tcl) and by the design margin of `kerf size`.
 A margin is the figure over its target, less 1. The order puts the variants that meet every binding row at
 every corner first, then the greater least margin, then the lower burst energy at tt. A schematic figure
 is not a sign-off: the winner's extracted figures are in its datasheet.
