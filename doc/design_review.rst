@@ -1,7 +1,7 @@
 Design review of uwb_ring and kerf-tune
 =======================================
 
-Findings DR1 to DR10 come from the design review of the plan, held before design work began, DR11 to DR16 from its review after the first block, and DR23 from its review after the ranking, the views and the pump. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, F5 to F8 of the sizing work, F9 and F10 of the ranking and datasheet work, and F11 and F12 of the repairs that followed DR23. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
+Findings DR1 to DR10 come from the design review of the plan, held before design work began, DR11 to DR16 from its review after the first block, and DR17 and DR23 from its review after the ranking, the views and the pump. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, F5 to F8 of the sizing work, F9 and F10 of the ranking and datasheet work, and F11 and F12 of the repairs that followed DR23. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +85,18 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - DR15
      - A refine step that mixes schematic and extracted points, or steps the feedback after the scale, moves the sizes the wrong way.
      - medium
-     - Every refine step simulates the schematic against targets raised by the committed extraction loss (``designs/extraction_loss.tcl``, written by ``kerf loss`` from a schematic and an extracted run of the tune bench). The feedback fraction is refined first and the ring width scale last. A secant is taken only between two measured points on either side of the aim, and any other step follows the equations' slope inside the band. The winner is extracted after sizing by ``signoff run``, and the loss is written for the next sizing outside CI. The mobility_swap build sizes the winner alone. CI prints each fault build's time.
+     - Every refine step simulates the schematic against targets raised by the committed extraction loss (written by ``kerf loss`` from a schematic and an extracted run of the tune bench; ``make size`` reads ``designs/extraction_loss_nominal.tcl``, see DR17). The feedback fraction is refined first and the ring width scale last. A secant is taken only between two measured points on either side of the aim, and any other step follows the equations' slope inside the band. The winner is extracted after sizing by ``signoff run``, and the loss is written for the next sizing outside CI. The mobility_swap build sizes the winner alone. CI prints each fault build's time.
      - ``tests/size.test``: size-next-secant, size-next-both-under, size-next-both-over, size-next-closest-bracket, size-targets-f0, size-targets-ratio. ``tests/fault_times.test``. CI step times.
    * - DR16
      - The feedback window was printed with the wrong switch width, and the window that binds was empty on the first ring.
      - medium
      - The committed sweep scales the feedback PMOS alone and states the switch width it holds, and prints f0_max at ss after extraction beside the least tuning ratio. ``kerf size`` prints the feedback window from its measured points at the equations' scale, with the lower edge from the tuning ratio and the upper edge from f0_max against its raised target, and states that the switch PMOS equals the feedback PMOS. The sizes file records that window, and ``kerf rank`` prints it for each tunable variant with the feedback and switch PMOS widths in um, and judges the tuning ratio and f0_max after the loss at every corner.
      - ``perf/sweep.tcl`` (feedback table in the block's user guide). ``kerf size`` output in the sizing report. Ranking report ``doc/ranking.md``, from ``make rank``; ``tests/rank.test``.
+   * - DR17
+     - signoff extracts the layout once, at Magic's nominal R and C, and its ``res`` and ``cap`` corner switch only the kit's resistor and capacitor models, so every corner ran on nominal wiring and f0_max at ss read 3.22 GHz. On the project's extraction at the hrhc style, which the ss corner's high resistors and capacitors name, the block runs at 2.87 GHz at ss. A corner extraction taken straight from Magic's resistive netlist counts coupling twice: at the nominal style it holds 50.6% more capacitance than signoff's netlist and runs 3.09% slower at ss.
+     - high
+     - ``kerf extract`` (``layout/extract.tcl``, ``make extract``) extracts the block at the style of each corner's res and cap (hrhc at ss, lrlc at ff, nominal elsewhere) with signoff's settings, and writes one netlist with the resistive run's resistors and every capacitance of the lumped run placed on the pieces of its nets, so coupling counts once. The wiring bench of ``signoff/uwb_ring.toml`` (``kerf wiring``) runs the tune and burst benches on it at every corner, after checking its nominal extraction against signoff's netlist of the run (same devices, capacitance within 2%), and six project rows hold its figures at the binding limits. f0_max_wiring misses at ss and stands in ``signoff/pending`` under a reason that starts with 'tool:' and names the gap. ``kerf loss`` reads the wiring bench, ``designs/extraction_loss.tcl`` holds the loss at each corner's own wiring, and ``kerf size`` against it prints f0_max at ss as out of reach (4.6% short at 6.99 um). ``make size`` and ``make rank`` keep the loss on nominal wiring, which made the committed sizes, until the design change for the ss corner (not yet built; pending row ``kerf:tool:size:corner_loss``).
+     - ``tests/rc.test``: rc-styles-limits, rc-styles-both-orders, rc-merge-counts-once, rc-merge-swapped-pieces, rc-extract-magic-fails, rc-extract-magic-silent, rc-wiring-missing-extraction, rc-nominal-capacitance, rc-nominal-f0, rc-raw-capacitance-fails, rc-raw-f0-fails, rc-loss-wiring-logs, rc-size-out-of-reach. ``tests/datasheet.test``: datasheet-command-winner-wiring. The wiring rows in ``signoff run``, and the before-and-after margin table in the block's user guide, "RC corners".
    * - F1
      - With L = 0.18 um on ring stage 2 PMOS (the DR9 fix), f0_max at ss on the extracted block is 3.16 GHz at the committed sizes, against 3.31 GHz with L = 0.15 um (point stage2_pmos_long of ``perf/attempts.points``).
      - medium

@@ -230,9 +230,9 @@ test rc-wiring-missing-extraction {kerf wiring without the corner extraction end
 
 test rc-wiring-unknown-corner {kerf wiring at a corner that the limits file lacks ends with exit 1} -body {
     set folder [scratch rc-wiring-corner]
-    lassign [run_kerf_env [list SIGNOFF_CORNER=nokit SIGNOFF_HEADER=h SIGNOFF_NETLIST=n SIGNOFF_DIR=$folder] wiring] status output
+    lassign [run_kerf_env [list SIGNOFF_CORNER=hot SIGNOFF_HEADER=h SIGNOFF_NETLIST=n SIGNOFF_DIR=$folder] wiring] status output
     list $status $output
-} -result {1 {kerf wiring: no corner nokit (corners: tt, ss, ff, sf, fs)}}
+} -result {1 {kerf wiring: no corner hot (corners: tt, ss, ff, sf, fs)}}
 
 test rc-wiring-res-disagrees {kerf wiring where signoff's res is not the limits file's ends with exit 1} -body {
     set folder [scratch rc-wiring-res]

@@ -18,7 +18,7 @@ namespace eval kerf::rc {
     # Eight parts gave f0 at ss 0.03% above four and took 1.4 times as long.
     variable points 4
 
-    # Resistors of a node that the star-mesh step removes however many it adds
+    # Most resistors on a node that the star-mesh step removes
     variable star_limit 10
 
     # Ports of the block, in the order of its symbol
@@ -336,9 +336,10 @@ proc kerf::rc::merge {lumped_text resistive_text title {cell uwb_ring}} {
 
 # Resistors as seen from the kept nodes
 # A node that no device, capacitor or port touches goes by the star-mesh
-# step, which is exact, where that adds no more resistors than it removes;
-# parallel resistors are joined. Nodes go in rising count of resistors, in
-# passes until one removes none. Returns {{a b ohms}} sorted.
+# step, which is exact, where it has at most star_limit resistors and adds
+# no more new resistors between kept nodes than it removes; parallel
+# resistors are joined. Nodes go in rising count of resistors, in passes
+# until one removes none. Returns {{a b ohms}} sorted.
 proc kerf::rc::reduce {resistors kept} {
     set links [dict create]
     foreach resistor $resistors {

@@ -10,7 +10,7 @@
 | `make size` | characterises, then runs `bin/kerf size` for every variant and copies the winner's sizes to `designs/uwb_ring.sizes` |
 | `make size-winner` | the same for the winner alone (the build of the mobility_swap fault) |
 | `bin/kerf size VARIANT --refine 0` | the equation design alone, with no transient |
-| `bin/kerf loss --schematic RUN --extracted RUN --netlist FILE --design TEXT` | writes `designs/extraction_loss.tcl` from two runs of the tune bench |
+| `bin/kerf loss --schematic RUN --extracted RUN --netlist FILE --design TEXT` | writes `designs/extraction_loss.tcl` from the tune bench on the schematic and the wiring bench on the corner extractions |
 
 `kerf size` prints its targets, the equation design, one line a simulated point with the slack of every row and the running transient count, the feedback window and any warning. A sized design that misses a target is still written, with a warning, and the tool exits 0. A missing corner, a garbled limits, loss or cache file, or an ngspice failure ends it with a message and exit status 1. Each run of the binding points keeps its decks and logs under `build/size/VARIANT/`.
 
@@ -57,7 +57,7 @@ The equations set the fraction where the worst tuning ratio of sf and ff meets i
 
 ## Refinement
 
-The targets are the specification's limits scaled by the schematic-to-extracted ratio of each figure at each corner, from `designs/extraction_loss.tcl`, with a margin of 2% on f0_max and 1% on the tuning ratio. For f0_max that raises the limit by the extraction loss. For the OUT swing the extracted block swings more than the schematic, so its schematic target is lower than the limit (F4 in the design review table).
+The targets are the specification's limits scaled by the schematic-to-extracted ratio of each figure at each corner, from the loss file (`--loss`, by default `designs/extraction_loss.tcl`; `make size` gives `designs/extraction_loss_nominal.tcl`, see "Extraction loss"), with a margin of 2% on f0_max and 1% on the tuning ratio. For f0_max that raises the limit by the extraction loss. For the OUT swing the extracted block swings more than the schematic, so its schematic target is lower than the limit (F4 in the design review table).
 
 | row | binding points | target on the schematic |
 | --- | --- | --- |
@@ -173,9 +173,15 @@ The equations carry no wire or contact resistance, which cost 16.8% of f0_max at
 
 ## Extraction loss
 
-The loss file records a schematic and an extracted run of the tune bench on one design. It was made in passes. The first sizing used the loss of the hand sizes (20.6% of f0_max at ss), and each later sizing used the loss of the block that the one before it gave (19.7%, 19.9% and 19.9%). The committed loss was measured on the third sized block (scale 4.191 um, fraction 0.278) with `signoff run` and `signoff sim signoff/uwb_ring.toml tune off --schematic`. `make size` with it gives the committed sizes, which differ from that block's by under 1% in every width, partly because the equations now also bound the scale by f0_max (see Equations).
+A loss file records a schematic and an extracted run of the tune bench on one design. There are two.
 
-To measure the loss of a new design, run `signoff run signoff/uwb_ring.toml` and `signoff sim signoff/uwb_ring.toml tune --schematic --out build/signoff/tune_sch`, copy `build/signoff/uwb_ring/spec` and `build/signoff/uwb_ring/netlists/uwb_ring.spice` aside, run `bin/kerf loss` on the two runs and the netlist, and then `make size` again. CI never writes the loss.
+`designs/extraction_loss_nominal.tcl` holds the loss on signoff's netlist, which has nominal wiring at every corner. It was made in passes. The first sizing used the loss of the hand sizes (20.6% of f0_max at ss), and each later sizing used the loss of the block that the one before it gave (19.7%, 19.9% and 19.9%). The committed loss was measured on the third sized block (scale 4.191 um, fraction 0.278) with `signoff run` and `signoff sim signoff/uwb_ring.toml tune off --schematic`. `make size` with it gives the committed sizes, which differ from that block's by under 1% in every width, partly because the equations now also bound the scale by f0_max (see Equations).
+
+`designs/extraction_loss.tcl` holds the loss at each corner's own wiring: `kerf loss` takes the extracted figures from the wiring bench, which runs the tune bench on the project's extraction at the corner's Magic style (the block's user guide, "RC corners"). At ss the schematic runs 1.40 times as fast as the hrhc wiring, where signoff's netlist gave 1.25. `kerf size` reads this file unless `--loss` names another. Against it f0_max at ss is out of reach for inverter_pmos, and `kerf size` prints an "out of reach" line with the target, the loss factor, the best point and where the refinement stopped. Every variant takes the same loss, and all of them move (plain from 2.89 to 8.75 um), so `make size`, `make size-winner` and `make rank` pass the nominal loss (`SIZING_LOSS` in the Makefile) until the block is changed for its ss corner.
+
+A row that a variant's best point misses is printed as out of reach where the refinement stopped on an equation error (a step past its band) or the equations already put it under its target; otherwise it is only a warning. Either way the tool still writes the design and exits 0, as before; giving a design that misses a non-zero exit is part of the next piece of work on the tool.
+
+To measure the loss of a new design, run `make extract`, `signoff sim signoff/uwb_ring.toml wiring --out build/loss/wiring` and `signoff sim signoff/uwb_ring.toml tune --schematic --out build/loss/schematic`, then `bin/kerf loss --schematic build/loss/schematic --extracted build/loss/wiring --netlist build/loss/wiring/netlists/uwb_ring.spice --design TEXT`, and `make size` again. CI never writes the loss.
 
 ## Limits of the equations
 

@@ -76,7 +76,7 @@ The sizes moved by under 1% when the tool took the kit's compatibility mode (F10
 | f0_mismatch_fast | 0.03 | 0.0032 | tt, 40 samples |
 | f0_mismatch_slow | 0.03 | 0.0038 | tt, 40 samples |
 
-The burst and mismatch figures are described under "Bursts" and "Mismatch". Every binding row of the specification is met at every corner on the extracted block, with 3.8% of margin on f0_max at ss and 2.0% on the tuning ratio at sf. The schematic runs about 25% faster than the layout. The block's bounding box is 317 um2 against the 400 um2 stretch goal.
+The burst and mismatch figures are described under "Bursts" and "Mismatch". Every binding row of the specification is met at every corner on signoff's extracted block, with 3.8% of margin on f0_max at ss and 2.0% on the tuning ratio at sf. signoff's extraction holds nominal wiring at every corner; at the ss corner's own wiring f0_max is 2.87 GHz, 7.6% under its limit (see "RC corners"). The schematic runs about 25% faster than the layout. The block's bounding box is 317 um2 against the 400 um2 stretch goal.
 
 ## Extraction loss and f0_max
 
@@ -170,6 +170,65 @@ Each attempt below names the run that gave its figure. The sizes points are in `
 | hand sizes | NAND stage 1, `s2_p` at L = 0.15 um, stage-1 stack and PMOS resized, li gate links 0.34 um (point as_drawn) | 3.31 | |
 
 Attempts 10 and 11 reach higher frequencies but leave under 3% of margin on OUT swing or the tuning ratio, so the hand sizes kept 7% on f0_max, 3% on the tuning ratio at sf and 47% on OUT swing.
+
+## RC corners
+
+The specification's ss corner has high resistors and capacitors and its ff corner low ones, in the wiring as in the kit's devices. signoff extracts the layout once, at Magic's nominal R and C, and its `res` and `cap` corner switches only the kit's resistor and capacitor model sections. The ring has no kit resistor or capacitor, so every row of the sign-off run holds nominal wiring at every corner, and the ss figures above are optimistic. The project extracts the block at each corner's own wiring and holds its figures with rows of its own.
+
+### Corner extractions
+
+`make extract` runs `kerf extract`, which runs `layout/extract.tcl` in Magic on `build/gds/uwb_ring.gds` at the style that each corner's `res` and `cap` name: hrhc at ss, lrlc at ff, and the tech file's nominal style at tt, sf and fs, which name neither. A corner that names only one of `res` and `cap` has no style in the tech file, and `kerf extract` stops there. Each style gets two Magic runs in `build/extract/STYLE/` with signoff's settings: a lumped run (`extract no resistance`, coupling on, `cthresh 0`) and a resistive run (`extresist` with threshold 0). The script reads the style back from the `.ext` file, so a style that Magic did not take stops the run.
+
+Magic's resistive netlist holds each net's whole capacitance on the net's pieces, and the coupling between labelled nets again, so it counts coupling twice: 108.3 fF against 71.9 fF in the lumped run at the nominal style. `kerf extract` therefore writes `build/extract/STYLE/uwb_ring.spice` with the resistive run's devices and resistors and every capacitance of the lumped run, each split into four equal parts at quantile points of both of its nets. A net's pieces are weighted by the capacitance that the resistive run gives each of them, and part k joins the piece of each net where the k-th quantile falls. Nodes that then carry no device, capacitor or port are taken out by star-mesh steps, which are exact. You could instead keep the resistive netlist and scale its piece capacitances down, but the coupling between named nets would still sit at the label of each net rather than along it. Eight parts in place of four gave f0 at ss 0.03% higher and took 1.4 times as long.
+
+The nominal extraction holds signoff's netlist of the same GDS within 2% in capacitance and 1.5% in f0 at ss (`tests/rc.test`, which runs `signoff run --only pex` for the reference): in the last run the capacitance agreed to +0.00% and f0 was 3.2140 GHz against 3.2175 GHz, -0.11%. Magic's raw resistive netlist fails both checks, +50.6% in capacitance and -3.09% in f0.
+
+### Figures at each style
+
+The table below is `tclsh perf/rc_styles.tcl -jobs 6` on the committed block. It extracts at every style, then runs one point at ss (85 C, 1.71 V, VCTRL = 0 V, 100 fF on OUT, f0 over rises 3 to 7 of `ring`) on the project's extraction and on Magic's raw resistive netlist. Summed R is over the resistive run's resistors; the capacitances are the lumped run's, to VSS and between other nets.
+
+| style | summed R | lumped C to VSS / between nets | f0 at ss, Magic's resistive netlist | f0 at ss, the project's extraction |
+| --- | --- | --- | --- | --- |
+| nominal | 310.4 kohm | 37.45 / 34.44 fF | 3.118 GHz | 3.214 GHz |
+| hrlc | +35.0% | -5.4% / -13.5% | 3.004 GHz (-3.7%) | 3.086 GHz (-4.0%) |
+| lrhc | -31.6% | +10.0% / +28.7% | 3.119 GHz (+0.0%) | 3.230 GHz (+0.5%) |
+| hrhc | +35.0% | +10.0% / +28.7% | 2.768 GHz (-11.2%) | 2.866 GHz (-10.8%) |
+| lrlc | -31.6% | -5.4% / -13.5% | 3.388 GHz (+8.7%) | 3.481 GHz (+8.3%) |
+
+So the block runs at 2.87 GHz at its ss corner's own R and C, 7.6% under f0_max. The high style raises the coupling between nets (+28.7%) more than the capacitance to VSS (+10.0%).
+
+### The wiring bench and its rows
+
+The `wiring` bench of `signoff/uwb_ring.toml` is a command, `kerf wiring`, that signoff runs at every corner. It runs `benches/tune.sp` and `benches/burst.sp` unchanged, with signoff's header for the corner, on `build/extract/STYLE/uwb_ring.spice`, one run at a time, and prints their figures. Before it runs, it checks that the nominal extraction holds the same devices as signoff's netlist of the run and its capacitance within 2%, so an extraction of another layout stops the bench. The rows f0_max_wiring, tuning_ratio_wiring, vpp_floor_wiring, out_swing_wiring, first_crossing_wiring and start_repeat_wiring hold its figures at the limits of the specification's rows. `make signoff` runs `make extract` first.
+
+f0_max_wiring misses at ss and stands in `signoff/pending` under a reason that starts with 'tool:', since signoff itself judges its f0_max row on nominal wiring. The winner's datasheet lists the wiring rows after the extracted table. The margins below are from `signoff run` (nominal wiring, in a clean clone of this project before the corner extractions) and `signoff sim signoff/uwb_ring.toml wiring --out build/loss/wiring` on the same block.
+
+| row | corner | nominal wiring | corner's wiring | margin before | margin after |
+| --- | --- | --- | --- | --- | --- |
+| f0_max | ss | 3.218 GHz | 2.866 GHz | +3.8% | -7.6% |
+| f0_max | ff | 4.908 GHz | 5.417 GHz | +58.3% | +74.7% |
+| tuning_ratio | ss | 1.213 | 1.218 | +5.5% | +6.0% |
+| tuning_ratio | ff | 1.204 | 1.197 | +4.7% | +4.1% |
+| vpp_floor | ss | 1.453 V | 1.434 V | +61.4% | +59.3% |
+| vpp_floor | ff | 1.586 V | 1.609 V | +76.2% | +78.8% |
+| out_swing | ss | 1.489 V | 1.506 V | +65.5% | +67.3% |
+| out_swing | ff | 1.626 V | 1.626 V | +80.7% | +80.7% |
+| first_crossing | ss | 0.341 ns | 0.381 ns | +31.9% | +23.8% |
+| first_crossing | ff | 0.221 ns | 0.199 ns | +55.8% | +60.2% |
+| start_repeat | ss | 21.2 ps | 23.4 ps | +29.4% | +21.9% |
+| start_repeat | ff | 11.1 ps | 10.2 ps | +62.8% | +66.0% |
+
+At tt, sf and fs, where both run on nominal wiring, the two runs agree within 0.6% on every row (f0_max within 0.17%: 3.998 against 4.003 GHz at tt).
+
+### The tool's loss at the corners
+
+`kerf loss` reads the extracted tune figures from the wiring bench's logs, so `designs/extraction_loss.tcl` holds the loss at each corner's own wiring. It was written by `kerf loss --schematic build/loss/schematic --extracted build/loss/wiring`, from `signoff sim signoff/uwb_ring.toml tune --schematic --out build/loss/schematic` and the wiring run above. At ss it gives 4.019 GHz on the schematic against 2.866 GHz on the hrhc wiring, a factor of 1.40 where the loss on nominal wiring gave 1.25.
+
+`kerf size inverter_pmos --out /tmp/inverter_pmos.sizes` against it raises the f0_max target at ss to 4.435 GHz on the schematic. It grows the ring from 4.19 to 6.99 um, where the scale step reaches the edge of its band, and prints:
+
+    kerf size: out of reach: f0_max at ss needs 4.435 GHz on the schematic (the limit 3.1 times 1.403 for the extraction loss at ss, with a 2% margin); the best point, scale 6.990 um and fraction 0.280, gives 4.233 GHz, 4.6% short, and the refinement stopped on: scale: equation error: the step asks for 15.5, over 125% of the equations' 5.59
+
+The other variants move as well (plain from 2.89 to 8.75 um), since every variant takes the one loss measured on this block. `make size`, `make size-winner` and `make rank` therefore still size against the loss on nominal wiring, `designs/extraction_loss_nominal.tcl` (the Makefile's `SIZING_LOSS`), which made the committed sizes. They stay on it until the block is changed for its ss corner, which the next part of the work does through the ring node's load, the layout's contacts and stage 1. `signoff/pending` holds this under `kerf:tool:size:corner_loss`.
 
 ## Start-up
 
@@ -293,13 +352,14 @@ The `buf2_n` and `s2_n` changes show a weakness of the benches. Both skew OUT: t
 | mc | `benches/mc.sp` | one mismatch sample a run, a 3 ns transient at each end of the tuning range, f0 over four periods after the third rising crossing of `ring`, where at least seven exist, and "none" otherwise. Figures: f0_fast_ghz (VCTRL = 0 V), f0_slow_ghz (VCTRL = VDD) |
 | vctrl | `benches/vctrl.sp` | VCTRL on a 1 pF hold capacitor that a switch sets in the operating point and leaves floating 100 ps before three 2 ns bursts, at VCTRL = 0 V, VDD/2 and VDD; then the VCTRL pin current with EN low over VCTRL from 0 V to VDD. Figures: kick_mv, the largest change of the hold node over one burst, and pin_na, the largest pin current (no row) |
 | pump | `benches/pump.sp` | the charge pump on the block's VCTRL pin while EN bursts: single up and down pulses at 0.3 V, VDD/2 and VDD - 0.3 V, then 1 us idle, and a sweep of the hold levels. Figures: step_mv, step_up_mv, step_down_mv, droop_mv_per_us, match_low_v, match_high_v (`doc/sizing.md`, "Charge pump") |
+| wiring | `bin/kerf wiring` (a command) | the tune and burst benches, unchanged, on the project's extraction at the corner's own wiring (see "RC corners"). Figures: those of the tune and burst benches |
 | predict | `bin/kerf predict` (a command) | the equations' frequency at both ends of the tuning range against ngspice on the extracted block, with the tune bench's measures. Figure: error_pct, the larger error of the two ends, for the stretch row prediction_error (`doc/sizing.md`) |
 
 OUT carries 100 fF in every bench. signoff supplies the models, the corner and the cell netlist. The off bench's a_drop_mv reaches the run through the stretch row `a_hold` of `signoff/uwb_ring.toml`, and the goal on `spec.a_hold` gates it. To see the per-point lines, run `signoff sim signoff/uwb_ring.toml tune --corner ss` and read `build/signoff/uwb_ring.sim.tune/spec/tune/ss/run.log`.
 
 The benches are checked in `tests/bench.test` on stand-in cells from `tests/cases/`. The burst, mc and vctrl checks are described with their figures. A stand-in ring of known frequency rising and falling with VCTRL gives the right highest and lowest f0 in both orders, a ring with six rising crossings gives no frequency and one with seven does, a point where the ring stops gives a swing near 0 V, VCTRL reaches 1.71 V in steps of at most 0.3 V, and a missing or broken cell gives no figures. The off bench is checked with stand-in currents and levels of `a` rising and falling with VCTRL, with `a` held at 1.5 V at two supplies, and with a cell that has no node `a`.
 
-The scripts under `perf/` run outside CI: `baseline.tcl` (Nelder-Mead against `kerf size`, `doc/sizing.md`), `sweep.tcl` (size sweeps in their own copies), `loss.tcl` with `f0_ss.sp` (extraction loss by resistor group) and `start_spread.tcl` with `start_spread.sp` (start of seven bursts with and without the reset drain). Their own parsing and reduction are checked in `tests/baseline.test`, `tests/sweep.test`, `tests/loss.test` and `tests/start_spread.test`, and `kerf paths` in `tests/paths.test`, whose resistances are compared with ngspice runs of the same resistor networks.
+The scripts under `perf/` run outside CI: `baseline.tcl` (Nelder-Mead against `kerf size`, `doc/sizing.md`), `sweep.tcl` (size sweeps in their own copies), `loss.tcl` with `f0_ss.sp` (extraction loss by resistor group), `rc_styles.tcl` (f0 at ss at each of Magic's extraction styles, "RC corners") and `start_spread.tcl` with `start_spread.sp` (start of seven bursts with and without the reset drain). Their own parsing and reduction are checked in `tests/baseline.test`, `tests/sweep.test`, `tests/loss.test` and `tests/start_spread.test`, and `kerf paths` in `tests/paths.test`, whose resistances are compared with ngspice runs of the same resistor networks.
 
 ## Views
 

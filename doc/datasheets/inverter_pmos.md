@@ -115,11 +115,50 @@ which is the signed-off one.
 | f0_mismatch_fast | tt, sigma/mean of 40 samples | not run | 0.003186 | at most 0.03 | |
 | f0_mismatch_slow | tt, sigma/mean of 40 samples | not run | 0.003756 | at most 0.03 | |
 | ring_area | the bounding box of uwb_ring | not run | 316.9 | at most 400 um2 | |
-| prediction_error | tt | not run | 5.7 | at most 15 % | |
-| prediction_error | ss | not run | 4.416 | at most 15 % | |
-| prediction_error | ff | not run | 5.466 | at most 15 % | |
-| prediction_error | sf | not run | 0.6233 | at most 15 % | |
-| prediction_error | fs | not run | 9.67 | at most 15 % | |
+| prediction_error | tt | not run | 5.702 | at most 15 % | |
+| prediction_error | ss | not run | 4.418 | at most 15 % | |
+| prediction_error | ff | not run | 5.469 | at most 15 % | |
+| prediction_error | sf | not run | 0.6214 | at most 15 % | |
+| prediction_error | fs | not run | 9.672 | at most 15 % | |
+
+### On each corner's own wiring
+
+signoff extracts the wiring once, at nominal R and C, for every corner. The rows above therefore hold the
+ss corner on nominal wiring. The wiring bench of the same run ran the tune and burst benches on the project's
+extraction at the style of each corner's res and cap (hrhc at ss, lrlc at ff, nominal at the others):
+
+| row | corner | extracted, corner's wiring | limit | met |
+|---|---|---|---|---|
+| f0_max | tt | 3.998 GHz | at least 3.1 GHz | yes |
+| f0_max | ss | 2.866 GHz | at least 3.1 GHz | no |
+| f0_max | ff | 5.417 GHz | at least 3.1 GHz | yes |
+| f0_max | sf | 3.851 GHz | at least 3.1 GHz | yes |
+| f0_max | fs | 4.087 GHz | at least 3.1 GHz | yes |
+| tuning_ratio | tt | 1.206 | at least 1.15 | yes |
+| tuning_ratio | ss | 1.218 | at least 1.15 | yes |
+| tuning_ratio | ff | 1.197 | at least 1.15 | yes |
+| tuning_ratio | sf | 1.173 | at least 1.15 | yes |
+| tuning_ratio | fs | 1.233 | at least 1.15 | yes |
+| vpp_floor | tt | 1.527 V | at least 0.9 V | yes |
+| vpp_floor | ss | 1.434 V | at least 0.9 V | yes |
+| vpp_floor | ff | 1.609 V | at least 0.9 V | yes |
+| vpp_floor | sf | 1.538 V | at least 0.9 V | yes |
+| vpp_floor | fs | 1.5 V | at least 0.9 V | yes |
+| first_crossing | tt | 0.2734 ns | at most 0.5 ns | yes |
+| first_crossing | ss | 0.381 ns | at most 0.5 ns | yes |
+| first_crossing | ff | 0.1988 ns | at most 0.5 ns | yes |
+| first_crossing | sf | 0.2742 ns | at most 0.5 ns | yes |
+| first_crossing | fs | 0.2754 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 15.45 ps | at most 30 ps | yes |
+| start_repeat | ss | 23.43 ps | at most 30 ps | yes |
+| start_repeat | ff | 10.19 ps | at most 30 ps | yes |
+| start_repeat | sf | 13.16 ps | at most 30 ps | yes |
+| start_repeat | fs | 17.84 ps | at most 30 ps | yes |
+| out_swing | tt | 1.551 V | at least 0.9 V | yes |
+| out_swing | ss | 1.506 V | at least 0.9 V | yes |
+| out_swing | ff | 1.626 V | at least 0.9 V | yes |
+| out_swing | sf | 1.574 V | at least 0.9 V | yes |
+| out_swing | fs | 1.523 V | at least 0.9 V | yes |
 
 ## Plots
 
