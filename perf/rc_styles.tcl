@@ -1,10 +1,10 @@
 # uwb_ring f0 at ss at each of Magic's extraction styles
 # Run outside CI, from the project's root, after make layout:
 #     tclsh perf/rc_styles.tcl ?-jobs 4?
-# For each style it runs kerf extract into build/rc_styles, then one point at
-# ss (VCTRL 0 V, 100 fF on OUT, f0 over rises 3 to 7) on the project's
-# extraction and on Magic's raw resistive netlist, and prints the table of
-# the block's guide, "RC corners".
+# For each style it extracts the block as kerf extract does, into
+# build/rc_styles, then runs one point at ss (VCTRL 0 V, 100 fF on OUT, f0
+# over rises 3 to 7) on the project's extraction and on Magic's raw
+# resistive netlist, and prints the table of the block's guide, "RC corners".
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require kerf::rc
@@ -26,32 +26,19 @@ set styles {nominal hrlc lrhc hrhc lrlc}
 set corner [kerf::corners::get [kerf::corners::read [file join $root signoff uwb_ring.limits.toml]] ss]
 
 # Extractions
+set gds [file join $root build gds uwb_ring.gds]
+set magicrc [file join $pdk_root $pdk libs.tech magic $pdk.magicrc]
 set figures {}
 foreach style $styles {
     puts "rc_styles: extracting at $style"
     flush stdout
-    if {[catch {exec [info nameofexecutable] [file join $root bin kerf] extract --style $style --out $out 2>@1} message]} {
-        puts stderr "rc_styles: kerf extract failed at $style: $message"
+    set folder [file join $out $style]
+    if {[catch {kerf::rc::extract $gds $style $folder [file join $root layout extract.tcl] $magicrc} summary]} {
+        puts stderr "rc_styles: extraction failed at $style: $summary"
         exit 1
     }
-    set folder [file join $out $style]
-    set lumped [kerf::rc::parse [kerf::run::slurp [file join $folder lumped lumped.spice]] lumped]
-    set resistive [kerf::rc::parse [kerf::run::slurp [file join $folder resistive resistive.spice]] resistive]
-    set ohms 0.0
-    foreach resistor [dict get $resistive resistors] {
-        set ohms [expr {$ohms + [lindex $resistor 2]}]
-    }
-    set ground 0.0
-    set between 0.0
-    foreach capacitor [dict get $lumped capacitors] {
-        lassign $capacitor a b farads
-        if {"VSS" in [list $a $b]} {
-            set ground [expr {$ground + $farads}]
-        } else {
-            set between [expr {$between + $farads}]
-        }
-    }
-    dict set figures $style [dict create ohms $ohms ground $ground between $between]
+    dict set figures $style [dict create ohms [dict get $summary ohms] \
+        ground [dict get $summary to_substrate] between [dict get $summary between]]
 
     # Magic's raw resistive netlist as the block
     set text [kerf::run::slurp [file join $folder resistive resistive.spice]]

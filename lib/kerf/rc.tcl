@@ -3,6 +3,7 @@ package require Tcl 8.6
 package provide kerf::rc 1.0
 package require kerf::run
 package require kerf::corners
+package require kerf::paths
 
 namespace eval kerf::rc {
     # Magic's sky130 extraction style for each res,cap pair of a corner
@@ -82,17 +83,10 @@ proc kerf::rc::name {word} {
 # {{a b ohms}}, capacitors {{a b farads floating}}; a capacitor that Magic
 # marks FLOATING is one of the resistive run's pieces to the substrate.
 proc kerf::rc::parse {text what} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
     set result [dict create ports {} devices {} resistors {} capacitors {}]
     set subckts 0
-    foreach line $lines {
+    foreach entry [kerf::paths::joined_lines $text $what] {
+        set line [lindex $entry 1]
         set floating [string match {*\$ \*\*FLOATING*} $line]
         set line [string trim [regsub {\$.*$} $line {}]]
         if {$line eq {} || [string match {\**} $line]} continue
@@ -519,8 +513,9 @@ proc kerf::rc::figures {text what} {
 
 # Devices and summed capacitance of a netlist, against another's
 # Returns the capacitance error in percent; a different set of devices is
-# an error, since then the two are not the same layout.
-proc kerf::rc::compare {text reference what reference_what} {
+# an error, since then the two are not the same layout, and so is an error
+# past limit percent where a limit is given.
+proc kerf::rc::compare {text reference what reference_what {limit {}}} {
     set devices [device_count $text $what]
     set reference_devices [device_count $reference $reference_what]
     if {$devices != $reference_devices} {
@@ -530,6 +525,9 @@ proc kerf::rc::compare {text reference what reference_what} {
     set reference_farads [capacitance $reference $reference_what]
     if {$reference_farads <= 0} {
         error "$reference_what holds no capacitance"
+    }
+    if {$limit ne {}} {
+        return [agree "the capacitance of $what against $reference_what" $farads $reference_farads $limit]
     }
     return [expr {($farads - $reference_farads) / $reference_farads * 100.0}]
 }

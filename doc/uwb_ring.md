@@ -224,7 +224,7 @@ At tt, sf and fs, where both run on nominal wiring, the two runs agree within 0.
 
 `kerf loss` reads the extracted tune figures from the wiring bench's logs, so `designs/extraction_loss.tcl` holds the loss at each corner's own wiring. It was written by `kerf loss --schematic build/loss/schematic --extracted build/loss/wiring`, from `signoff sim signoff/uwb_ring.toml tune --schematic --out build/loss/schematic` and the wiring run above. At ss it gives 4.019 GHz on the schematic against 2.866 GHz on the hrhc wiring, a factor of 1.40 where the loss on nominal wiring gave 1.25.
 
-`kerf size inverter_pmos --out /tmp/inverter_pmos.sizes` against it raises the f0_max target at ss to 4.435 GHz on the schematic. It grows the ring from 4.19 to 6.99 um, where the scale step reaches the edge of its band, and prints:
+`kerf size inverter_pmos --out build/corner_loss/inverter_pmos.sizes --work build/corner_loss/work` against it raises the f0_max target at ss to 4.435 GHz on the schematic. It grows the ring from 4.19 to 6.99 um, where the scale step reaches the edge of its band, and prints:
 
     kerf size: out of reach: f0_max at ss needs 4.435 GHz on the schematic (the limit 3.1 times 1.403 for the extraction loss at ss, with a 2% margin); the best point, scale 6.990 um and fraction 0.280, gives 4.233 GHz, 4.6% short, and the refinement stopped on: scale: equation error: the step asks for 15.5, over 125% of the equations' 5.59
 
