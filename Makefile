@@ -28,8 +28,19 @@ characterise:
 	$(TCLSH) bin/kerf characterise --corner all
 
 # Sizes of every variant, the winner's as the block's, then the charge pump's
+# kerf size exits 1 when its design misses a row. That stops make size for the
+# winner; another variant's miss is printed and left to the ranking, but any
+# other failure (no summary line in its log) stops make size too.
 size: characterise
-	for variant in $(VARIANTS); do $(TCLSH) bin/kerf size $$variant --loss $(SIZING_LOSS) || exit 1; done
+	mkdir -p build/size
+	for variant in $(VARIANTS); do \
+	    $(TCLSH) bin/kerf size $$variant --loss $(SIZING_LOSS) > build/size/$$variant.log 2>&1; status=$$?; \
+	    cat build/size/$$variant.log; \
+	    [ $$status -eq 0 ] && continue; \
+	    [ $$variant = $(WINNER) ] && exit 1; \
+	    grep -q "^kerf size: $$variant misses " build/size/$$variant.log || exit 1; \
+	    echo "make size: $$variant misses a row; the ranking shows it"; \
+	done
 	cp designs/$(WINNER).sizes designs/uwb_ring.sizes
 	$(MAKE) size-pump
 

@@ -3,6 +3,8 @@
 # Measured on the committed block (inverter_pmos, scale 4.1893 um, feedback fraction 0.2785), by signoff sim signoff/uwb_ring.toml tune --schematic --out build/loss/schematic and signoff sim signoff/uwb_ring.toml wiring --out build/loss/wiring, on the corner extractions of make extract.
 # Tune bench logs: build/loss/schematic (schematic) and the wiring bench of build/loss/wiring (extracted at each corner's own R and C).
 # Wiring is the mean capacitance on nodes a, b and ring of build/loss/wiring/netlists/uwb_ring.spice.
+# The scale line below was taken from the note above when kerf loss began to write it.
+scale 4.1893
 wiring 8.018e-15
 corners {
     tt {

@@ -7,6 +7,8 @@
 # Measured on the block of the committed sizes before this loss (scale 4.191 um, feedback fraction 0.278), by signoff run and signoff sim tune --schematic.
 # Tune bench logs: build/signoff/n3_sch (schematic) and build/loss_n3 (extracted).
 # Wiring is the mean capacitance on nodes a, b and ring of build/loss_n3/uwb_ring_rc.spice.
+# The scale line below was taken from the note above when kerf loss began to write it.
+scale 4.191
 wiring 8.019e-15
 corners {
     tt {

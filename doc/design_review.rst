@@ -1,7 +1,7 @@
 Design review of uwb_ring and kerf-tune
 =======================================
 
-Findings DR1 to DR10 come from the design review of the plan, held before design work began, DR11 to DR16 from its review after the first block, and DR17 and DR23 from its review after the ranking, the views and the pump. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, F5 to F8 of the sizing work, F9 and F10 of the ranking and datasheet work, and F11 and F12 of the repairs that followed DR23. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
+Findings DR1 to DR10 come from the design review of the plan, held before design work began, DR11 to DR16 from its review after the first block, and DR17, DR21 and DR23 from its review after the ranking, the views and the pump. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, F5 to F8 of the sizing work, F9 and F10 of the ranking and datasheet work, and F11 and F12 of the repairs that followed DR23. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - The planted mobility swap changes ``designs/inverter_pmos.sizes`` while the layout reads a hand-written ``designs/uwb_ring.sizes``, so the fault never reaches the block.
      - high
      - ``make size`` runs ``kerf size`` for every variant and copies the sizes of the variant named in ``designs/winner`` to ``designs/uwb_ring.sizes``, which the schematic, the netlist and the layout all read. CI runs ``make size`` before it builds them.
-     - [[fault]] mobility_swap, whose build is ``make size-winner netlist layout``, caught by signoff as a failing f0_max row. ``tests/size.test``: size-mobility-swap.
+     - [[fault]] mobility_swap, whose command is ``make size-winner``: the sizing's check at every corner finds f0_max at ss missed and ``kerf size`` exits 1 (DR21); until that check was built its build went on through ``make netlist layout`` and signoff caught it as a failing f0_max row. ``tests/size.test``: size-mobility-swap.
    * - DR4
      - Switching the feedback gates between VDD and VCTRL dumps charge onto the pump hold capacitor at every burst, and an off transmission gate leaks into VCTRL.
      - high
@@ -36,7 +36,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - A fault that stops the ring leaves a crossing-based swing window empty, so signoff voids the run instead of failing a row.
      - medium
      - The tune bench takes Vpp and OUT swing as maximum minus minimum over the last 2 ns of each transient, measures frequency only where at least seven rising crossings exist, and lists its frequency figures under ``may_fail``.
-     - ``tests/bench.test``: tune-stopped-point, tune-six-rises, tune-seven-rises. [[fault]] feedback_pmos_4x_f0_max and mobility_swap fail the f0_max row with every run of the tune bench completed. [[fault]] feedback_resistor_short runs ``kerf vpp inverter_resistor``, which takes Vpp the same way and prints its ``says`` text for a collapsed or stopped ring (0.542 V at sf with the short).
+     - ``tests/bench.test``: tune-stopped-point, tune-six-rises, tune-seven-rises. [[fault]] feedback_pmos_4x_f0_max fails the f0_max row with every run of the tune bench completed. [[fault]] feedback_resistor_short runs ``kerf vpp inverter_resistor``, which takes Vpp the same way and prints its ``says`` text for a collapsed or stopped ring (0.542 V at sf with the short).
    * - DR6
      - With the reset drain opened, a first crossing taken in either direction spreads by less than the start_repeat limit, so the fault is missed.
      - high
@@ -56,12 +56,12 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - pfet_01v8 at L = 0.15 um leaks about 120 nA at W = 4 um at ff 85 C, and a whole-block model drew up to 1,145 nA against 1,000 nA.
      - medium
      - The PMOS of buffer stage 1 (``buf1_p``), the feedback devices, the switches and the delay chain are drawn at L = 0.18 um. Ring stage 2 (``s2_p``) is drawn at L = 0.15 um since the f0_max work (F1), with the off current measured at ff 85 C.
-     - Row off_current_ff_hot on the extracted block (442 nA against 1000 nA). The size-step check at ff 85 C is not yet built.
+     - Row off_current_ff_hot on the extracted block (442 nA against 1000 nA). ``kerf size`` runs the off bench at ff 85 C on every point that it writes (DR21).
    * - DR10
      - With an unbounded refine, the mobility-swapped ring is scaled back up until it passes f0_max, so the fault is missed.
      - medium
      - A refine step never moves a scalar more than 25% from the equations' value. A step that asks for more is clamped to the band edge and reported as an equation error, and a step that would land on a measured point ends the scalar.
-     - ``tests/size.test``: size-next-inside-band, size-next-over-band, size-next-inside-band-low, size-next-under-band, size-mobility-swap (the patched tool writes s2_p narrower than s2_n). [[fault]] mobility_swap: the swapped ring stops at ss on the extracted block.
+     - ``tests/size.test``: size-next-inside-band, size-next-over-band, size-next-inside-band-low, size-next-under-band, size-mobility-swap (the patched tool writes s2_p narrower than s2_n). [[fault]] mobility_swap: ``kerf size`` of the winner misses f0_max at ss by about 49% on the schematic and exits 1 (on the extracted block, before the check was built, the swapped ring stopped at ss).
    * - DR11
      - f0_max at ss after RC extraction was 2.96 GHz against 3.1 GHz, and no feedback size closed it.
      - high
@@ -95,8 +95,13 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - DR17
      - signoff extracts the layout once, at Magic's nominal R and C, and its ``res`` and ``cap`` corner switch only the kit's resistor and capacitor models, so every corner ran on nominal wiring and f0_max at ss read 3.22 GHz. On the project's extraction at the hrhc style, which the ss corner's high resistors and capacitors name, the block runs at 2.87 GHz at ss. A corner extraction taken straight from Magic's resistive netlist counts coupling twice: at the nominal style it holds 50.6% more capacitance than signoff's netlist and runs 3.09% slower at ss.
      - high
-     - ``kerf extract`` (``layout/extract.tcl``, ``make extract``) extracts the block at the style of each corner's res and cap (hrhc at ss, lrlc at ff, nominal elsewhere) with signoff's settings, and writes one netlist with the resistive run's resistors and every capacitance of the lumped run placed on the pieces of its nets, so coupling counts once. The wiring bench of ``signoff/uwb_ring.toml`` (``kerf wiring``) runs the tune and burst benches on it at every corner, after checking its nominal extraction against signoff's netlist of the run (same devices, capacitance within 2%), and six project rows hold its figures at the binding limits. f0_max_wiring misses at ss and stands in ``signoff/pending`` under a reason that starts with 'tool:' and names the gap. ``kerf loss`` reads the wiring bench, ``designs/extraction_loss.tcl`` holds the loss at each corner's own wiring, and ``kerf size`` against it prints f0_max at ss as out of reach (4.6% short at 6.99 um). ``make size`` and ``make rank`` keep the loss on nominal wiring, which made the committed sizes, until the design change for the ss corner (not yet built; pending row ``kerf:tool:size:corner_loss``).
+     - ``kerf extract`` (``layout/extract.tcl``, ``make extract``) extracts the block at the style of each corner's res and cap (hrhc at ss, lrlc at ff, nominal elsewhere) with signoff's settings, and writes one netlist with the resistive run's resistors and every capacitance of the lumped run placed on the pieces of its nets, so coupling counts once. The wiring bench of ``signoff/uwb_ring.toml`` (``kerf wiring``) runs the tune and burst benches on it at every corner, after checking its nominal extraction against signoff's netlist of the run (same devices, capacitance within 2%), and six project rows hold its figures at the binding limits. f0_max_wiring misses at ss and stands in ``signoff/pending`` under a reason that starts with 'tool:' and names the gap. ``kerf loss`` reads the wiring bench, ``designs/extraction_loss.tcl`` holds the loss at each corner's own wiring, and ``kerf size`` against it prints f0_max at ss as out of reach (5.3% short at 6.99 um, with the burst energy at tt 21.4% over its limit there). ``make size`` and ``make rank`` keep the loss on nominal wiring, which made the committed sizes, until the design change for the ss corner (not yet built; pending row ``kerf:tool:size:corner_loss``).
      - ``tests/rc.test``: rc-styles-limits, rc-styles-both-orders, rc-merge-counts-once, rc-merge-swapped-pieces, rc-extract-magic-fails, rc-extract-magic-silent, rc-wiring-missing-extraction, rc-nominal-capacitance, rc-nominal-f0, rc-raw-capacitance-fails, rc-raw-f0-fails, rc-loss-wiring-logs, rc-size-out-of-reach. ``tests/datasheet.test``: datasheet-command-winner-wiring. The wiring rows in ``signoff run``, and the before-and-after margin table in the block's user guide, "RC corners".
+   * - DR21
+     - ``kerf size`` on edited limits files: six of eight designs missed a row against the tool's own targets or a binding row that it did not check, and every run exited 0. With an easier f0_max limit each scalar took one clamped step and stopped with 22 of 40 transients left; a design at a smaller scale met the swing rows at fs and ff but not at sf; burst energy and start_repeat were never checked; ``--work`` deleted a folder with another file in it. Laid out, the designs kept 74% of f0 at ss at 1.34 um against 80% at the committed scale.
+     - high
+     - The refinement (``lib/kerf/refine.tcl``) corrects the equations by the measured over predicted figure of each corner after a clamped or far-off step and steps again while transients remain, one step of each scalar a round, both together once both follow the corrected equations. f0_max met by more than its band waits while another row is missed. The equations' scale of a tunable variant is no less than where the buffer makes up half of the ring's last node. The chosen point is checked at every corner with the burst and off benches, a tune row missed at a new corner adds it, and ``kerf size`` exits 1 with one line naming each missed row, and says when a row looks out of reach with the figures that show it. The loss file names its scale, and a design outside half to twice it says so. ``--work`` refuses a non-empty folder without kerf's marker. The mobility_swap fault is now refused by ``make size-winner``. ``perf/specs.tcl`` sized inverter_pmos and inverter_resistor on eight limits files; every design that the tool wrote as met also met the tune bench at every corner. The f0_max 2.6 GHz design of inverter_pmos (1.71 um), laid out and run through signoff with its limits, passed DRC, LVS and 17 of 18 spec rows, with f0_max at ss 2.612 GHz against a predicted 2.705 GHz (77.3% kept, against 80.1% in the loss file); it misses f0_max_wiring at ss, as the committed block does.
+     - ``tests/refine.test``: refine-correction-factor, refine-check-adds-corner, refine-check-bench-miss, refine-reach-ceiling, refine-reach-stall, refine-claim-foreign, refine-size-work-foreign. ``tests/size.test``: size-spec-lower-f0, size-spec-out-of-reach. The specification table in ``doc/sizing.md``, "Other specifications".
    * - F1
      - With L = 0.18 um on ring stage 2 PMOS (the DR9 fix), f0_max at ss on the extracted block is 3.16 GHz at the committed sizes, against 3.31 GHz with L = 0.15 um (point stage2_pmos_long of ``perf/attempts.points``).
      - medium

@@ -266,4 +266,13 @@ test rank-hand-signoff {the ranking's f0_max of inverter_pmos at ss matches sign
     expr {abs($ranked / $signed - 1.0) < 0.01}
 } -result 1
 
+# Feedback window text
+test rank-window-empty {an empty window prints as empty, not as a range} -body {
+    kerf::rank::window_text {window {scale 1.337 lower {over 0.836} upper {under 0.836} measured {0.836 1.044} empty yes}}
+} -result {empty at scale 1.337 um: the tuning ratio needs a fraction of over 0.836 and f0_max one of under 0.836 (measured at 0.836, 1.044)}
+
+test rank-window-range {a window with room prints as a range of fractions} -body {
+    kerf::rank::window_text {window {scale 5.586 lower {under 0.279} upper {over 0.356} measured {0.279 0.303 0.356} empty no}}
+} -result {fraction under 0.279 to over 0.356 at scale 5.586 um (measured at 0.279, 0.303, 0.356)}
+
 cleanupTests

@@ -389,7 +389,7 @@ test size-characterise {kerf characterise writes the four corners that the bindi
 # and fraction, for the binding points of the targets below, so no ngspice runs.
 set fake_targets {f0_max {ss 4.0e9} vpp_floor {fs 0.93} out_swing {ff 0.81 fs 0.84} tuning_ratio {sf 1.16 ff 1.16}}
 
-proc fake_evaluate {response count scale fraction label} {
+proc fake_evaluate {response count scale fraction label {targets {}}} {
     lappend ::calls $label
     lassign [{*}$response $scale $fraction] ratio_slack f0_slack
     set figures {}
@@ -507,6 +507,40 @@ test size-mobility-swap {with mu_n and mu_p exchanged s2_p comes out narrower th
     lassign $ratios clean swapped
     list [expr {$clean > 1.0}] [expr {$swapped < 1.0}]
 } -result {1 1}
+
+# Edited specifications
+# Each case writes the committed limits with one limit changed and sizes
+# inverter_pmos against the loss that make size reads.
+proc edited_limits {name row value} {
+    set path [file join $::work $name.toml]
+    kerf::run::spill $path [kerf::corners::edited [slurp $::limits] $row min $value]
+    return $path
+}
+
+test size-spec-lower-f0 {with f0_max at 2.6 GHz kerf size writes a smaller ring that meets every row and exits 0} -body {
+    puts "   running kerf size inverter_pmos with f0_max at 2.6 GHz (about 40 transients and 7 bench runs)"
+    set out [file join $work lower_f0.sizes]
+    lassign [run_kerf size inverter_pmos --limits [edited_limits lower_f0 f0_max 2.6] \
+        --loss [file join $root designs extraction_loss_nominal.tcl] --work [file join $work lower_f0] \
+        --out $out --jobs 2] status output errors
+    set last [lindex [split [string trim $output] \n] end]
+    set record [kerf::sizes::record $out [kerf::sizes::read $out $topology]]
+    set committed [kerf::sizes::record [file join $root designs inverter_pmos.sizes] \
+        [kerf::sizes::read [file join $root designs inverter_pmos.sizes] $topology]]
+    list $status [string match "kerf size: inverter_pmos meets every row at every corner on the schematic*" $last] \
+        [expr {[dict get $record scale] < [dict get $committed scale]}] [expr {[dict get $record transients] <= 40}]
+} -result {0 1 1 1}
+
+test size-spec-out-of-reach {with f0_max at 3.8 GHz kerf size says that f0_max is out of reach, writes its best point and exits 1} -body {
+    puts "   running kerf size inverter_pmos with f0_max at 3.8 GHz"
+    set out [file join $work high_f0.sizes]
+    lassign [run_kerf size inverter_pmos --limits [edited_limits high_f0 f0_max 3.8] \
+        --loss [file join $root designs extraction_loss_nominal.tcl] --work [file join $work high_f0] \
+        --out $out --jobs 2] status output errors
+    set last [lindex [split [string trim $output] \n] end]
+    list $status [string match "kerf size: inverter_pmos misses f0_max at ss by *" $last] \
+        [llength [regexp -all -line -inline {^kerf size: out of reach: f0_max at ss needs .*$} $output]] [file exists $out]
+} -result {1 1 1 1}
 
 # Keep the scratch directory when a case failed
 if {$::tcltest::numTests(Failed) == 0} {

@@ -145,3 +145,31 @@ proc kerf::corners::limits {path} {
     }
     return $limits
 }
+
+# Text of a limits file with one limit of one [[spec]] row changed
+# The row must exist and already hold the key, so an edit never adds a
+# limit that the specification lacks.
+proc kerf::corners::edited {text row key value} {
+    set lines [split $text \n]
+    set inside 0
+    set found 0
+    set changed 0
+    set index 0
+    foreach line $lines {
+        set bare [string trim [regsub {#.*$} $line {}]]
+        if {[string match {\[*} $bare]} {
+            set inside [expr {$bare eq {[[spec]]}}]
+            set found 0
+        } elseif {$inside && [regexp "^name\\s*=\\s*\"?$row\"?\$" $bare]} {
+            set found 1
+        } elseif {$found && [regexp "^$key\\s*=" $bare]} {
+            lset lines $index "$key = $value"
+            incr changed
+        }
+        incr index
+    }
+    if {$changed != 1} {
+        error "limits text: row $row has [expr {$changed ? "$changed $key lines" : "no $key"}], not one to change"
+    }
+    return [join $lines \n]
+}

@@ -289,6 +289,10 @@ proc kerf::rank::window_text {record} {
         return "none measured"
     }
     set window [dict get $record window]
+    if {[dict exists $window empty] && [dict get $window empty] eq "yes"} {
+        return "empty at scale [dict get $window scale] um: the tuning ratio needs a fraction of [dict get $window lower]\
+            and f0_max one of [dict get $window upper] (measured at [join [dict get $window measured] {, }])"
+    }
     return "fraction [dict get $window lower] to [dict get $window upper] at scale [dict get $window scale] um\
         (measured at [join [dict get $window measured] {, }])"
 }

@@ -7,6 +7,9 @@ namespace eval kerf::run {
     variable running 0
     variable results {}
     variable done 0
+
+    # Marker file of a work folder that kerf created
+    variable marker .kerf-work
 }
 
 # Run a command in a folder, logging its output, then call back with its status
@@ -163,4 +166,33 @@ proc kerf::run::spill {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# Take a work folder for a command, emptied
+# A folder is emptied only when it holds kerf's marker, so a folder that
+# kerf did not create is never deleted. A new or empty folder gets the
+# marker; any other folder is refused and left as it is.
+proc kerf::run::claim {folder command} {
+    variable marker
+    set path [file join $folder $marker]
+    if {[file exists $folder] && ![file isdirectory $folder]} {
+        error "work folder $folder is a file, not a folder"
+    }
+    set entries {}
+    if {[file isdirectory $folder]} {
+        foreach entry [glob -nocomplain -directory $folder * .*] {
+            if {[file tail $entry] ni {. ..}} {
+                lappend entries $entry
+            }
+        }
+    }
+    if {[llength $entries] && ![file isfile $path]} {
+        error "work folder $folder holds [llength $entries] files or folders and no $marker marker, so kerf did not create it; give a new or empty folder"
+    }
+    foreach entry $entries {
+        file delete -force $entry
+    }
+    file mkdir $folder
+    spill $path "Work folder of kerf $command; kerf may empty it on its next run.\n"
+    return $folder
 }

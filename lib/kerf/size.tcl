@@ -22,16 +22,25 @@ namespace eval kerf::size {
     variable load 100e-15
     variable buffer_share 0.25
 
-    # Largest correction of a refined scalar, as a fraction of the equations' value
+    # Largest step of a refined scalar, as a fraction of the value it steps from
     variable band 0.25
 
     # Ring node capacitance over the buffer input at the ring's last node
     variable fanout 4.0
 
+    # Largest share of the buffer input in the ring's last node at the
+    # equations' scale of a tunable variant. The buffer does not shrink with
+    # the ring, and where it dominates the node the equations err most: for
+    # inverter_pmos at a 67% share (0.5 um) f0 at ss was 18% slower than
+    # they said, and at 60% the tuning ratio at sf 6.9% lower, so the
+    # fraction steps ran out of transients. At 50% the f0_2.2 and f0_2.6
+    # cases of perf/specs.tcl met every row.
+    variable floor_share 0.5
+
     # Design margins over the raised targets
     variable margins {f0_max 0.02 tuning_ratio 0.01 vpp_floor 0.0 out_swing 0.0}
 
-    # Secant steps a scalar
+    # Steps a scalar takes from the equations' slope or a secant
     variable steps 3
 
     # Resistor conductance per micron of the NMOS width that it feeds back, for
@@ -298,8 +307,7 @@ proc kerf::size::slacks {figures targets} {
         if {![dict exists $targets $row]} continue
         set worst {}
         set where {}
-        foreach corner [dict get $point corners] {
-            if {![dict exists $targets $row $corner]} continue
+        foreach corner [dict keys [dict get $targets $row]] {
             set value [row_figure $figures $row $corner]
             set target [dict get $targets $row $corner]
             set slack [expr {$value / $target - 1.0}]
@@ -400,10 +408,12 @@ proc kerf::size::buffer_share {topology chars scale fraction} {
 # The scale is the least one at which the equations meet f0_max, but no more
 # than where the ring's last node is fanout times the buffer input: the ring
 # loads itself, so f0 rises slowly with the scale, and a small error in the
-# equations would otherwise ask for a very wide ring. The refinement then
-# trims the scale against f0_max.
+# equations would otherwise ask for a very wide ring. For a tunable variant
+# it is not less than where the buffer input makes up floor_share of that
+# node. The refinement then trims the scale against f0_max.
 proc kerf::size::design {topology chars targets} {
     variable fanout
+    variable floor_share
     variable aims
     set tuning [dict exists $targets tuning_ratio]
     set resistor [expr {!$tuning && [dict exists $topology feedback]}]
@@ -427,7 +437,7 @@ proc kerf::size::design {topology chars targets} {
             }
             if {$best < 0.0} {
                 set fraction $peak
-                lappend notes "the equations' tuning ratio peaks under its target, at fraction $peak"
+                lappend notes [format "the equations' tuning ratio peaks under its target, at fraction %.2f" $peak]
             } else {
                 set fraction [bisect [list apply {{topology chars targets scale fraction} {
                     kerf::size::equation_slack $topology $chars $targets tuning_ratio $scale $fraction
@@ -447,7 +457,13 @@ proc kerf::size::design {topology chars targets} {
         set speed [solve [list apply {{topology chars targets fraction scale} {
             kerf::size::equation_slack $topology $chars $targets f0_max $scale $fraction
         }} $topology $chars $targets $fraction] $least_scale $most_scale]
-        set scale [expr {min($loading, $speed)}]
+        set floor $least_scale
+        if {$tuning} {
+            set floor [solve [list apply {{topology chars share fraction scale} {
+                expr {$share - [kerf::size::buffer_share $topology $chars $scale $fraction]}
+            }} $topology $chars $floor_share $fraction] $least_scale $most_scale]
+        }
+        set scale [expr {max(min($loading, $speed), $floor)}]
     }
     if {[dict exists $targets f0_max]} {
         # The bisection leaves the scale within a hair of the target, so only
@@ -586,13 +602,14 @@ proc kerf::size::parse_points {text ends} {
 }
 
 # Corners and ends that the binding points need
+# A row's corners are those of its targets, so a corner added to the targets
+# joins the points.
 proc kerf::size::needed {targets} {
     variable points
     set needed {}
     dict for {row point} $points {
         if {![dict exists $targets $row]} continue
-        foreach corner [dict get $point corners] {
-            if {![dict exists $targets $row $corner]} continue
+        foreach corner [dict keys [dict get $targets $row]] {
             foreach end [dict get $point ends] {
                 if {![dict exists $needed $corner] || $end ni [dict get $needed $corner]} {
                     dict lappend needed $corner $end
@@ -661,10 +678,13 @@ proc kerf::size::sizes_text {sizes header {record {}}} {
 # Read a loss file, which must hold every corner named
 proc kerf::size::read_loss {path corners} {
     set loss [kerf::sizes::read_dict $path "extraction loss"]
-    foreach key {corners wiring} {
+    foreach key {corners wiring scale} {
         if {![dict exists $loss $key]} {
             error "extraction loss file $path: no $key"
         }
+    }
+    if {![string is double -strict [dict get $loss scale]] || [dict get $loss scale] <= 0} {
+        error "extraction loss file $path: scale '[dict get $loss scale]' is not a width in um"
     }
     if {![string is double -strict [dict get $loss wiring]] || [dict get $loss wiring] < 0} {
         error "extraction loss file $path: wiring '[dict get $loss wiring]' is not a capacitance"
@@ -824,10 +844,11 @@ proc kerf::size::wiring {text nodes} {
 }
 
 # Text of a loss file
-proc kerf::size::loss_text {corners wiring notes} {
+# scale is that of the design measured, which kerf size compares with its own.
+proc kerf::size::loss_text {corners wiring scale notes} {
     set lines [list "# Extraction loss of the uwb_ring block" \
         "# Written by bin/kerf loss; kerf size raises its schematic targets by it." {*}[lmap note $notes {string cat "# " $note}] \
-        "wiring [format %.4g $wiring]" "corners \{"]
+        "scale $scale" "wiring [format %.4g $wiring]" "corners \{"]
     dict for {corner ends} $corners {
         lappend lines "    $corner \{"
         dict for {end views} $ends {

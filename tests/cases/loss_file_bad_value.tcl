@@ -1,4 +1,5 @@
 # Extraction loss with a value that is not a number
+scale 4.0
 wiring 8.0e-15
 corners {
     tt {

@@ -1,4 +1,5 @@
 # Extraction loss missing one figure
+scale 4.0
 wiring 8.0e-15
 corners {
     tt {

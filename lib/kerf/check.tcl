@@ -1,0 +1,115 @@
+# Check of a sized point at every corner
+package require Tcl 8.6
+package require kerf::sizes 1.0
+package require kerf::corners 1.0
+package require kerf::run 1.0
+package require kerf::bench 1.0
+package require kerf::size 1.0
+package require kerf::datasheet 1.0
+package provide kerf::check 1.0
+
+namespace eval kerf::check {
+    # Benches whose rows the check runs beside the binding points
+    variable benches {burst off}
+}
+
+# Rows of the limits file that the burst and off benches measure
+# Each row is judged at its own corners and temperature, as the datasheet
+# runs it.
+proc kerf::check::rows {limits_path} {
+    variable benches
+    lassign [kerf::datasheet::rows $limits_path] rows skipped
+    set kept {}
+    dict for {name row} $rows {
+        if {[dict get $row bench] in $benches} {
+            dict set kept $name $row
+        }
+    }
+    return $kept
+}
+
+# Corner and end pairs of every corner that figures lacks
+proc kerf::check::missing {corners figures} {
+    set missing {}
+    foreach name [dict keys $corners] {
+        foreach end {low high} {
+            if {![dict exists $figures $name $end]} {
+                dict lappend missing $name $end
+            }
+        }
+    }
+    return $missing
+}
+
+# Decks of one check, as tasks for kerf::run::logs
+# The binding-point deck runs each corner's missing ends; each bench run of
+# the rows runs once, on the same sizes, as signoff composes it.
+proc kerf::check::tasks {topology sizes corners rows missing bench_folder folder pdk_root pdk} {
+    set tasks {}
+    dict for {name ends} $missing {
+        set run [file join $folder $name]
+        file mkdir $run
+        kerf::run::spill [file join $run ring.spice] [kerf::size::subckt ring $topology $sizes]
+        kerf::run::spill [file join $run points.sp] [kerf::size::deck [kerf::corners::get $corners $name] $ends $pdk_root $pdk]
+        lappend tasks [list "points $name" $run [file join $run points.sp]]
+    }
+    set cells [kerf::size::subckt uwb_ring $topology $sizes]
+    dict for {key run} [kerf::datasheet::runs $rows {}] {
+        set directory [file join $folder [kerf::datasheet::folder_name $key]]
+        file mkdir $directory
+        kerf::run::spill [file join $directory cells.spice] $cells
+        kerf::run::spill [file join $directory run.sp] [kerf::bench::deck \
+            [kerf::bench::body $bench_folder [dict get $run bench]] \
+            [kerf::corners::get $corners [dict get $run corner]] $pdk_root $pdk cells.spice [dict get $run temp]]
+        lappend tasks [list $key $directory [file join $directory run.sp]]
+    }
+    return $tasks
+}
+
+# Figures and rows of one check from its logs
+# The result holds the points' figures by corner and end, and each row as a
+# list of {corner slack figure}, the slack being the margin to its limit.
+proc kerf::check::judge {rows missing logs} {
+    set figures {}
+    dict for {name ends} $missing {
+        dict set figures $name [kerf::size::parse_points [dict get $logs "points $name"] $ends]
+    }
+    set results {}
+    dict for {key run} [kerf::datasheet::runs $rows {}] {
+        dict set results $key [kerf::bench::read [dict get $run bench] [dict get $logs $key] $key]
+    }
+    set judged {}
+    dict for {name row} $rows {
+        set entries {}
+        foreach corner [dict get $row corners] {
+            set key [kerf::datasheet::run_name [dict get $row bench] $corner [dict get $row temp]]
+            if {![dict exists $results $key [dict get $row figure]]} {
+                error "row $name: no [dict get $row figure] from run $key"
+            }
+            set value [dict get $results $key [dict get $row figure]]
+            set where $corner
+            if {[dict get $row temp] ne {}} {
+                append where " [dict get $row temp] C"
+            }
+            lappend entries [list $where [kerf::datasheet::margin [dict get $row sense] [dict get $row limit] $value] $value]
+        }
+        dict set judged $name $entries
+    }
+    return [list $figures $judged]
+}
+
+# Run one check of a sized design and give its result for the refinement
+proc kerf::check::run {topology sizes corners rows figures bench_folder folder pdk_root pdk jobs} {
+    set missing [missing $corners $figures]
+    file mkdir $folder
+    kerf::run::spill [file join $folder sizes.tcl] [kerf::size::sizes_text $sizes {}]
+    set tasks [tasks $topology $sizes $corners $rows $missing $bench_folder $folder $pdk_root $pdk]
+    set logs [kerf::run::logs $tasks $jobs]
+    lassign [judge $rows $missing $logs] found judged
+    set transients 0
+    dict for {name ends} $missing {
+        incr transients [llength $ends]
+    }
+    return [dict create figures $found rows $judged transients $transients \
+        runs [expr {[llength $tasks] - [dict size $missing]}]]
+}

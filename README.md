@@ -11,19 +11,19 @@ You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayou
 | `make` | installs the missing system packages (`bin/install-packages`), sizes every variant, ranks them, emits the schematics and netlists, builds the layout and extracts it at each corner's own wiring, runs `signoff run signoff/uwb_ring.toml`, and writes the datasheet of every variant |
 | `make test` | installs the missing system packages, characterises the devices, emits the netlists, installs CACE and checks that it starts, and runs the tcltest suites, ending with a line `N passed, N failed`, followed by the count of listed misses (`tests/misses`), which are printed but do not fail the run |
 
-The smaller targets are `make characterise`, `make size`, `make size-winner`, `make size-pump`, `make rank`, `make netlist`, `make layout`, `make extract`, `make signoff`, `make model`, `make model-fit`, `make model-compare`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos) copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built, and then sizes the charge pump (`make size-pump`, `designs/charge_pump.sizes`) against the block's netlist on its hold node. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace` and checks that it starts: where `build/cace/bin/cace --version` fails, it prints cace's last error line and exits 1, so `make datasheets` stops there. Where CACE does not install at all, `kerf datasheet` runs plain ngspice decks and says so on the page. `make layout` writes the GDS and the LEF (`build/lef/uwb_ring.lef`, committed as `views/uwb_ring.lef`). `make extract` runs `kerf extract` on the GDS, and `make signoff` runs it first. `make size`, `make size-winner` and `make rank` size against `designs/extraction_loss_nominal.tcl` (the Makefile's `SIZING_LOSS`), the loss on nominal wiring that made the committed sizes; the block's user guide, "RC corners", says why. `make model` compiles the Verilog-A model `views/uwb_ring.va` with openvaf into `build/model/uwb_ring.osdi`; `make model-fit` writes its tables from the last `make signoff`, and `make model-compare` compares it with the extracted block. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, extracts the layout at each corner's wiring, runs `make test` and `signoff run` whole, fits the model and compares it with the extracted block, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build. It fails when the build changes a committed sizes file, schematic, the ranking, the winner, the model's tables or a datasheet.
+The smaller targets are `make characterise`, `make size`, `make size-winner`, `make size-pump`, `make rank`, `make netlist`, `make layout`, `make extract`, `make signoff`, `make model`, `make model-fit`, `make model-compare`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos), stops if the winner misses a row and leaves another variant's miss to the ranking, copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built, and then sizes the charge pump (`make size-pump`, `designs/charge_pump.sizes`) against the block's netlist on its hold node. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace` and checks that it starts: where `build/cace/bin/cace --version` fails, it prints cace's last error line and exits 1, so `make datasheets` stops there. Where CACE does not install at all, `kerf datasheet` runs plain ngspice decks and says so on the page. `make layout` writes the GDS and the LEF (`build/lef/uwb_ring.lef`, committed as `views/uwb_ring.lef`). `make extract` runs `kerf extract` on the GDS, and `make signoff` runs it first. `make size`, `make size-winner` and `make rank` size against `designs/extraction_loss_nominal.tcl` (the Makefile's `SIZING_LOSS`), the loss on nominal wiring that made the committed sizes; the block's user guide, "RC corners", says why. `make model` compiles the Verilog-A model `views/uwb_ring.va` with openvaf into `build/model/uwb_ring.osdi`; `make model-fit` writes its tables from the last `make signoff`, and `make model-compare` compares it with the extracted block. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, extracts the layout at each corner's wiring, runs `make test` and `signoff run` whole, fits the model and compares it with the extracted block, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build. It fails when the build changes a committed sizes file, schematic, the ranking, the winner, the model's tables or a datasheet.
 
 ## Sizing
 
 | command | what it does |
 | --- | --- |
 | `bin/kerf characterise --corner NAME` | measures drive current, gate and drain capacitance, threshold and effective mobility of nfet_01v8 and pfet_01v8 at L = 0.15 and 0.18 um, and the resistance and capacitance of res_high_po bodies of 0.35, 0.69 and 1.41 um, in one ngspice run, and caches them in `build/char/NAME.tcl` (`--corner all` for every corner of the limits file) |
-| `bin/kerf size VARIANT` | sizes a variant from the delay equations, refines the feedback fraction and the ring width scale in ngspice against the binding points, and writes `designs/VARIANT.sizes`; a row that no step can reach is printed as out of reach with its target and best figure |
+| `bin/kerf size VARIANT` | sizes a variant from the delay equations, refines the feedback fraction and the ring width scale in ngspice against the binding points, checks the chosen point at every corner with the burst and off benches as well, and writes `designs/VARIANT.sizes`; it exits 1 with a line naming each missed row when the design misses one, and prints a row that looks out of reach with its target and best figure |
 | `bin/kerf size charge_pump` | sizes the tuning charge pump's hold capacitor and bias resistor from the step and droop equations, with DC runs for the reference gate and the hold leakage, refines the bias resistor in at most three step runs at ff, and writes `designs/charge_pump.sizes` (`doc/sizing.md`, "Charge pump") |
 | `bin/kerf vpp VARIANT` | runs the variant's netlist from `make netlist` at every corner with the feedback on, and exits 1 with "ring Vpp under the floor" when the ring's Vpp at any corner is under the specification's 0.9 V floor; it is the check of the feedback_resistor_short fault |
 | `bin/kerf extract` | extracts `build/gds/uwb_ring.gds` with `layout/extract.tcl` in Magic at the style of each corner's res and cap (hrhc at ss, lrlc at ff, nominal elsewhere), a lumped and a resistive run each, and writes `build/extract/STYLE/uwb_ring.spice` with the resistive run's resistors and the lumped run's capacitances, so coupling counts once |
 | `bin/kerf wiring` | the `wiring` bench, run by `signoff` at every corner: the tune and burst benches on the corner's extraction from `kerf extract`, after checking its nominal extraction against signoff's netlist |
-| `bin/kerf loss` | writes `designs/extraction_loss.tcl` from the tune bench on the schematic and the wiring bench on the corner extractions, for `kerf size` |
+| `bin/kerf loss` | writes `designs/extraction_loss.tcl` from the tune bench on the schematic and the wiring bench on the corner extractions, with the scale of the design measured, for `kerf size` |
 | `bin/kerf predict` | the `predict` bench: the equations' frequency against ngspice on the extracted block, run by `signoff` |
 | `bin/kerf rank` | simulates every variant's sizes at schematic level at every corner, orders the variants against the binding rows and writes `doc/ranking.md` and `designs/winner` |
 | `bin/kerf datasheet VARIANT` | writes the variant's CACE characterisation file, runs it with CACE from `build/cace` (or plain ngspice decks with `--plain 1`, or where CACE is missing, which it says), and writes `doc/datasheets/VARIANT.md` with two plots |
@@ -48,7 +48,7 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 | `xschem/` | schematics and symbols of the block, of each sized variant and of the charge pump, written by `bin/kerf emit` and committed |
 | `benches/` | ngspice testbenches (`tune`, `off`, `release`, `burst`, `mc`, `vctrl`, and `pump` for the charge pump), which signoff, the ranking and the datasheets run; the `predict` bench is `bin/kerf predict`; `model.sp` runs the model and the extracted block for `kerf model --compare` |
 | `views/` | the block's LEF abstract (`uwb_ring.lef`), its Verilog-A model (`uwb_ring.va`) with the tables that `kerf model` writes (`uwb_ring_fit.va`), and the model as a subcircuit for ngspice (`uwb_ring_model.spice`); the symbol is in `xschem/` |
-| `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies (`sweep.tcl`), extraction loss by resistor group (`loss.tcl`), f0 at ss at each of Magic's extraction styles (`rc_styles.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
+| `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies (`sweep.tcl`), `kerf size` on edited specifications (`specs.tcl`), extraction loss by resistor group (`loss.tcl`), f0 at ss at each of Magic's extraction styles (`rc_styles.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
 | `layout/` | the Magic scripts that draw the block and write its GDS and LEF (`uwb_ring.tcl`), and that extract it at one style (`extract.tcl`, run by `kerf extract`) |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | tcltest suites, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |

@@ -15,11 +15,11 @@ is not a sign-off: the winner's extracted figures are in its datasheet.
 
 | place | variant | binding rows | least margin | burst energy at tt | sizing transients | feedback window |
 |---|---|---|---|---|---|---|
-| 1 | inverter_pmos | all met | +0.9% (tuning_ratio at sf) | 8.80 pJ | 24 | fraction under 0.279 to over 0.356 at scale 5.586 um (measured at 0.279, 0.303, 0.356) |
-| 2 | buffer_resistor | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 6.71 pJ | 6 | not tunable |
-| 3 | inverter_resistor | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 6.80 pJ | 6 | not tunable |
-| 4 | plain | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 7.85 pJ | 3 | not tunable |
-| 5 | buffer_pmos | missed: f0_max, tuning_ratio, out_swing | -13.9% (f0_max at ss) | 5.45 pJ | 18 | fraction over 1.044 to under 0.836 at scale 1.337 um (measured at 0.836, 1.044) |
+| 1 | inverter_pmos | all met | +0.9% (tuning_ratio at sf) | 8.80 pJ | 28 | fraction under 0.279 to over 0.356 at scale 5.586 um (measured at 0.279, 0.303, 0.356) |
+| 2 | buffer_resistor | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 6.71 pJ | 31 | not tunable |
+| 3 | inverter_resistor | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 6.80 pJ | 13 | not tunable |
+| 4 | plain | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 7.85 pJ | 10 | not tunable |
+| 5 | buffer_pmos | missed: f0_max, tuning_ratio, out_swing | -13.9% (f0_max at ss) | 5.45 pJ | 40 | empty at scale 1.337 um: the tuning ratio needs a fraction of over 1.044 and f0_max one of under 0.836 (measured at 0.836, 1.044) |
 
 The winner, written to designs/winner: inverter_pmos.
 
@@ -35,7 +35,7 @@ The winner, written to designs/winner: inverter_pmos.
 
 ### inverter_pmos
 
-Sized at scale 4.1893 um and feedback fraction 0.2785 in 24 transients.
+Sized at scale 4.1893 um and feedback fraction 0.2785 in 28 transients.
 Feedback: fb1 3.48 um with switch sw1_p 3.48 um (at a); fb2 4.2 um with switch sw2_p 4.2 um (at b); fb3 5.52 um with switch sw3_p 5.52 um (at ring).
 Feedback window of the sizing: fraction under 0.279 to over 0.356 at scale 5.586 um (measured at 0.279, 0.303, 0.356); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
 
@@ -55,7 +55,7 @@ Feedback window of the sizing: fraction under 0.279 to over 0.356 at scale 5.586
 
 ### buffer_resistor
 
-Sized at scale 2.1006 um and feedback fraction 0.0635 in 6 transients.
+Sized at scale 2.1006 um and feedback fraction 0.0635 in 31 transients.
 Feedback: fb 0.35 by 2.81 um with switch sw_p 4.18 um (at buf).
 
 | binding row | worst corner | figure | target | margin |
@@ -74,7 +74,7 @@ Feedback: fb 0.35 by 2.81 um with switch sw_p 4.18 um (at buf).
 
 ### inverter_resistor
 
-Sized at scale 2.0597 um and feedback fraction 0.0663 in 6 transients.
+Sized at scale 2.0597 um and feedback fraction 0.0663 in 13 transients.
 Feedback: fb1 0.35 by 5.53 um with switch sw1_p 2.42 um (at a); fb2 0.35 by 5.53 um with switch sw2_p 2.42 um (at b); fb3 0.35 by 5.53 um with switch sw3_p 2.42 um (at ring).
 
 | binding row | worst corner | figure | target | margin |
@@ -93,7 +93,7 @@ Feedback: fb1 0.35 by 5.53 um with switch sw1_p 2.42 um (at a); fb2 0.35 by 5.53
 
 ### plain
 
-Sized at scale 2.8939 um and feedback fraction 0.0000 in 3 transients.
+Sized at scale 2.8939 um and feedback fraction 0.0000 in 10 transients.
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
@@ -111,9 +111,9 @@ Sized at scale 2.8939 um and feedback fraction 0.0000 in 3 transients.
 
 ### buffer_pmos
 
-Sized at scale 1.3365 um and feedback fraction 0.8356 in 18 transients.
+Sized at scale 1.3365 um and feedback fraction 0.8356 in 40 transients.
 Feedback: fb 8.96 um with switch sw_p 8.96 um (at buf).
-Feedback window of the sizing: fraction over 1.044 to under 0.836 at scale 1.337 um (measured at 0.836, 1.044); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
+Feedback window of the sizing: empty at scale 1.337 um: the tuning ratio needs a fraction of over 1.044 and f0_max one of under 0.836 (measured at 0.836, 1.044); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|

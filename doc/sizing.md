@@ -8,11 +8,12 @@
 | --- | --- |
 | `make characterise` | runs `bin/kerf characterise --corner all`, one ngspice process a corner, into `build/char/CORNER.tcl` |
 | `make size` | characterises, then runs `bin/kerf size` for every variant and copies the winner's sizes to `designs/uwb_ring.sizes` |
-| `make size-winner` | the same for the winner alone (the build of the mobility_swap fault) |
+| `make size-winner` | the same for the winner alone (the command of the mobility_swap fault) |
 | `bin/kerf size VARIANT --refine 0` | the equation design alone, with no transient |
-| `bin/kerf loss --schematic RUN --extracted RUN --netlist FILE --design TEXT` | writes `designs/extraction_loss.tcl` from the tune bench on the schematic and the wiring bench on the corner extractions |
+| `bin/kerf loss --schematic RUN --extracted RUN --netlist FILE --design TEXT` | writes `designs/extraction_loss.tcl` from the tune bench on the schematic and the wiring bench on the corner extractions, with the scale of `designs/uwb_ring.sizes` |
+| `tclsh perf/specs.tcl` | sizes inverter_pmos and inverter_resistor on edited limits files and runs the tune bench at every corner on each design (see "Other specifications") |
 
-`kerf size` prints its targets, the equation design, one line a simulated point with the slack of every row and the running transient count, the feedback window and any warning. A sized design that misses a target is still written, with a warning, and the tool exits 0. A missing corner, a garbled limits, loss or cache file, or an ngspice failure ends it with a message and exit status 1. Each run of the binding points keeps its decks and logs under `build/size/VARIANT/`.
+`kerf size` prints its targets, the equation design, one line a simulated point with the slack of every row and the running transient count, one line a check at every corner, the feedback window and any warning, and ends with a line that says whether the design meets every row (see "Refinement"). A design that misses a row is still written, and the tool exits 1. A missing corner, a garbled limits, loss or cache file, or an ngspice failure ends it with a message and exit status 1 too, and writes nothing. Each run keeps its decks and logs under `build/size/VARIANT/`, or the folder that `--work` names. kerf marks the folders that it makes with a `.kerf-work` file and empties only those: it refuses a folder that holds other files and no marker, and leaves it as it was.
 
 ## Characterisation
 
@@ -66,7 +67,17 @@ The targets are the specification's limits scaled by the schematic-to-extracted 
 | vpp_floor | fs, VCTRL = 0 V | 0.930 V |
 | out_swing | ff and fs, VCTRL = 0 V | 0.811 V (ff), 0.816 V (fs) |
 
-Every point simulates its binding points together (six transients for inverter_pmos, three for plain), one ngspice process a corner, with the tune bench's measures. The feedback fraction is refined first, against the tuning ratio, and the scale last, against f0_max, since a change of scale keeps the fraction and so the ratio. A row is accepted when its slack lies between 0 and 1.2% (tuning ratio) or 0 and 5% (f0_max). Each scalar takes at most three steps. A step takes the secant only between two measured points on either side of the aim. Otherwise it follows the equations' slope, because the ratio peaks with the feedback width and a secant across the peak or past the measured points can step to a negative width. A step is clamped to 25% of the equations' value and the clamp is reported as an equation error. The tool stops before a step that would take it past 40 transients, and writes the smallest measured point that meets every row.
+Every point simulates its binding points together (six transients for inverter_pmos, three for plain), one ngspice process a corner, with the tune bench's measures. The feedback fraction is refined first, against the tuning ratio, and the scale second, against f0_max, since a change of scale keeps the fraction and so the ratio. A row is accepted when its slack lies between 0 and 1.2% (tuning ratio) or 0 and 5% (f0_max). Each round gives each scalar one step, and the rounds go on until every row with a lever is accepted or the transients run out. While another row with a lever is missed, f0_max waits even when it is met by more than its band, because a narrower ring can only cost the row that is short. The fraction never waits: trimming it for a tuning ratio over its band gains f0.
+
+A scalar takes at most three steps from the equations' slope or from a secant. A secant is taken only between two measured points on either side of the aim, because the ratio peaks with the feedback width and a secant across the peak or past the measured points can step to a negative width. Every step stays within 25% of the value it steps from. A step that is clamped to that band, or that leaves more than half of its gap to the aim, is an equation error, and from then on the scalar follows the corrected equations. Once both scalars do, they move together, one point a round: the fraction at the last scale and the scale at the new fraction.
+
+The corrected equations multiply each figure that the equations predict, at each corner and end, by the measured over predicted figure of the points measured along the scalar (at the other scalar's value), taken linearly between those points and held past the outermost one. A per-corner factor is the right form here, because the equations' error is mostly a factor that changes slowly with the scalars (the wiring and contacts that they leave out, the buffer's Miller load), while their shape, how f0 flattens as the ring loads itself and where the ratio peaks, is right. With one point measured, the corrected equations pass through it, and a step from them is a Newton step along the equations' own curve. A secant between bracketing points is still taken over them. `tests/refine.test` (refine-correction-factor) runs a stand-in ring 20% slower than its equations: the corrected steps land within 0.5% of the scale where the stand-in meets its aim.
+
+A row looks out of reach when the corrected equations stay under its target over the whole range of its scalar (0.5 to 30 um of scale, or a fraction of 0.01 to 1.5) at the other scalar's value, or when the last step of at least 10% moved its slack by less than 0.1 points towards the aim. The scalar then stops, and `kerf size` prints a line with the target, the loss factor, the best point and the figures that show it.
+
+The chosen point, the smallest measured point that meets every row or else the least short one, is then checked at every corner of the limits file. The check runs the binding-point deck at each corner and end that the point lacks, the burst bench at every corner (first_crossing and start_repeat, and burst_energy at tt) and the off bench at tt and at ff 85 C, each row at the corners and temperature of its own line in the limits file. A tune row missed at a corner that the binding points lack adds that corner to them, and the refinement goes on, up to three checks. The check's transients count against the budget of 40, and a step is taken only while the check still fits. The burst and off runs are counted apart as bench runs. The check judges the tune rows against the same raised targets, and the burst and off rows against the specification's limits on the schematic, because the loss file holds no burst or off figures. The mismatch rows are not checked.
+
+`kerf size` exits 0 only when the written point meets every row that the variant can meet at every corner that its check ran. A variant without a tuning PMOS is not sized against the tuning ratio, and says so. Otherwise the tool writes the best point and ends with one line, `kerf size: VARIANT misses ROW at CORNER by X%`, naming the worst corner of each missed row, and exits 1. `make size` stops when the winner misses; another variant's miss is printed and left to the ranking. The loss file names the scale that it was measured at, and a design under half or over twice that scale says so in a warning and in its last line, because the loss of a much smaller or larger ring differs (see "Other specifications").
 
 ## Results
 
@@ -74,10 +85,10 @@ The figures below come from `make size` on this commit, with the committed loss 
 
 | variant | equations: scale, fraction | equations' f0_max slack at ss | simulated slack at the equation point | refined: scale, fraction | transients | Nelder-Mead transients |
 | --- | --- | --- | --- | --- | --- | --- |
-| inverter_pmos | 5.586 um, 0.356 | -1.1% | f0_max +2.8%, tuning ratio +2.5% | 4.189 um, 0.279 | 24 | 90 |
-| plain | 2.894 um | 0.0% | f0_max +0.3% | 2.894 um | 3 | 3 |
+| inverter_pmos | 5.586 um, 0.356 | -1.1% | f0_max +2.8%, tuning ratio +2.5% | 4.189 um, 0.279 | 28 | 90 |
+| plain | 2.894 um | 0.0% | f0_max +0.3% | 2.894 um | 10 | 3 |
 
-For inverter_pmos, the fraction took two steps (0.303, then 0.279, tuning ratio +0.6%), and one scale step took f0_max from +5.3% to +1.8%. That step asked for 2.11 um and was clamped at 4.189 um, which `kerf size` reports as an equation error. The design met every row at the clamped point. The feedback window printed at the equations' scale runs from under 0.279 (tuning ratio) to over 0.356 (f0_max), the two ends that the three measured fractions did not bracket, with the switch PMOS equal to the feedback PMOS and the switch NMOS at 0.5 um. The chosen point has slacks of +1.8% (f0_max at ss), +0.9% (tuning ratio at sf), +66.5% (Vpp at fs) and +66.8% (OUT swing at fs).
+For inverter_pmos, the fraction took two steps (0.303, then 0.279, tuning ratio +0.6%), and one scale step took f0_max from +5.3% to +1.8%. That step asked for 2.11 um and was clamped at 4.189 um, which `kerf size` reports as an equation error. The design met every row at the clamped point. The feedback window printed at the equations' scale runs from under 0.279 (tuning ratio) to over 0.356 (f0_max), the two ends that the three measured fractions did not bracket, with the switch PMOS equal to the feedback PMOS and the switch NMOS at 0.5 um. The chosen point has slacks of +1.8% (f0_max at ss), +0.9% (tuning ratio at sf), +66.5% (Vpp at fs) and +66.8% (OUT swing at fs). Its check at every corner took four more transients and seven bench runs and met every row, with 12.0% of margin on the burst energy at tt (8.80 pJ) and 37.6% on start_repeat at ss. Each count of `kerf size` includes its check, which the Nelder-Mead runs did not make; without it inverter_pmos took 24 transients and plain 3.
 
 The Nelder-Mead columns are from the run of `perf/baseline.tcl` made before the tool's decks took the kit's compatibility mode (F10 of the design review), which was not run again. Nelder-Mead reached a point inside every band (scale 4.638 um, fraction 0.254) at its 15th evaluation, with one more point refused for a negative fraction without a simulation. Its start was 9.2% short of f0_max at ss.
 
@@ -103,13 +114,13 @@ The figures below are from the output of `kerf size` for each variant, run as `m
 
 | variant | equations: scale, fraction | equations predict | simulated at the equation point | refined: scale, fraction | refined slacks | transients |
 | --- | --- | --- | --- | --- | --- | --- |
-| inverter_resistor | 2.060 um, 0.088 | f0_max 0.0%, Vpp +60.1% | f0_max +2.2%, Vpp +28.7%, OUT +42.9% | 2.060 um, 0.066 (R = 5.53 um of 0.35 um body, 7.33 kOhm at ss) | f0_max +3.0% (ss), Vpp +54.5% (fs), OUT +82.0% (fs) | 6 |
-| buffer_resistor | 2.101 um, 0.051 | f0_max 0.0%, Vpp +59.2% | f0_max -0.4%, Vpp +90.0%, OUT +81.6% | 2.101 um, 0.064 (R = 2.81 um of 0.35 um body, 4.25 kOhm at ss) | f0_max +0.4% (ss), Vpp +87.5% (fs), OUT +72.7% (fs) | 6 |
-| buffer_pmos | 1.337 um, 0.836 | f0_max 0.0%, tuning ratio +2.5%, Vpp -22.8% | f0_max -13.9%, tuning ratio -11.8%, Vpp +70.7%, OUT -0.1% | 1.337 um, 0.836 (8.96 um feedback PMOS) | f0_max -13.9% (ss), tuning ratio -11.8% (sf), Vpp +70.7% (fs), OUT -0.1% (fs) | 18 |
+| inverter_resistor | 2.060 um, 0.088 | f0_max 0.0%, Vpp +60.1% | f0_max +2.2%, Vpp +28.7%, OUT +42.9% | 2.060 um, 0.066 (R = 5.53 um of 0.35 um body, 7.33 kOhm at ss) | f0_max +3.0% (ss), Vpp +54.5% (fs), OUT +82.0% (fs) | 13 |
+| buffer_resistor | 2.101 um, 0.051 | f0_max 0.0%, Vpp +59.2% | f0_max -0.4%, Vpp +90.0%, OUT +81.6% | 2.101 um, 0.064 (R = 2.81 um of 0.35 um body, 4.25 kOhm at ss) | f0_max +0.4% (ss), Vpp +87.5% (fs), OUT +72.7% (fs) | 31 |
+| buffer_pmos | 1.337 um, 0.836 | f0_max 0.0%, tuning ratio +2.5%, Vpp -22.8% | f0_max -13.9%, tuning ratio -11.8%, Vpp +70.7%, OUT -0.1% | 1.337 um, 0.836 (8.96 um feedback PMOS) | f0_max -13.9% (ss), tuning ratio -11.8% (sf), Vpp +70.7% (fs), OUT -0.1% (fs) | 40 |
 
-The fraction of inverter_resistor took one step, clamped to 75% of the equations' value and reported as an equation error, and that step landed in the Vpp band. The Vpp of buffer_resistor barely moves with its resistor, so its fraction step was clamped at 125%, a second step asked for more again and was not taken, and the scale needed no step.
+The fraction of inverter_resistor took one step, clamped to 75% of the equations' value and reported as an equation error, and that step landed in the Vpp band. The Vpp of buffer_resistor barely moves with its resistor, so each of its fraction steps asked for more than 25% and was clamped. After the first clamp the fraction follows the corrected equations, which took it from 0.064 to 0.180 in six more steps before the Vpp slack at fs came into its band (+68.3%), while the OUT swing fell to 1.3% under its target at ff. The point written is still the first step's (2.101 um, 0.064), the smallest that meets every row, as before the corrected steps were built, when the refinement stopped after its second clamp.
 
-buffer_pmos does not meet its rows. Its equations put the tuning ratio's peak under its target, at the largest fraction tried, and the refinement found the ratio near 1.02 at sf at every point it ran, against a target of 1.156. The buffer feedback tunes the ring by about 3% at tt (the trend test below), because it acts on one ring node through the buffer input alone. The reference ("Comparison of Feedback Influence on Ring Oscillator Performance for IR-UWB Pulse Generator", Section 4.3) also reports a narrower range for buffer feedback than for PMOS feedback in each inverter. Each scale and fraction step of buffer_pmos asked for more than 25% and was clamped. `kerf size` writes the least short point with its warnings, and the item stands in `signoff/pending`.
+buffer_pmos does not meet its rows. Its equations put the tuning ratio's peak under its target, at the largest fraction tried, and the refinement found the ratio near 1.02 at sf at every point it ran, against a target of 1.156. The buffer feedback tunes the ring by about 3% at tt (the trend test below), because it acts on one ring node through the buffer input alone. The reference ("Comparison of Feedback Influence on Ring Oscillator Performance for IR-UWB Pulse Generator", Section 4.3) also reports a narrower range for buffer feedback than for PMOS feedback in each inverter. Each scale and fraction step of buffer_pmos asked for more than 25% and was clamped, and the corrected equations put its tuning ratio out of reach (at most -7.1% of the target for any fraction up to 1.5). `kerf size` writes the least short point, the equations' own, and exits 1, so `make size` prints its miss and goes on; the item stands in `signoff/pending`.
 
 ## Ranking and datasheets
 
@@ -155,7 +166,7 @@ Every variant reproduces the reference's trends on the kit's models.
 | ring_area (stretch) | at most 400 um2 | 360 um2 | 316 um2 |
 | prediction_error (stretch) | at most 15% | not measured | 9.6% (fs) |
 
-The mobility_swap fault (`tests/faults/mobility_swap.patch`) exchanges mu_n and mu_p in the width-ratio equation. Its build sizes the winner again, so every ring and buffer PMOS comes out narrower than its NMOS. In the same run the swapped ring gave 2.0 GHz at ff and too few crossings to measure at ss, and signoff counted the fault as caught by the f0_max row.
+The mobility_swap fault (`tests/faults/mobility_swap.patch`) exchanges mu_n and mu_p in the width-ratio equation, so every ring and buffer PMOS comes out narrower than its NMOS. Until the sizing checked its own design at every corner, its build sized the winner again and signoff counted the fault as caught by the f0_max row of the block (the swapped ring gave 2.0 GHz at ff and too few crossings to measure at ss). Now `kerf size` refuses it: its fault entry runs `make size-winner` on the patched copy, and the winner misses f0_max at ss by about 49% and exits 1 before any netlist is built.
 
 ## Prediction error
 
@@ -179,16 +190,49 @@ A loss file records a schematic and an extracted run of the tune bench on one de
 
 `designs/extraction_loss.tcl` holds the loss at each corner's own wiring: `kerf loss` takes the extracted figures from the wiring bench, which runs the tune bench on the project's extraction at the corner's Magic style (the block's user guide, "RC corners"). At ss the schematic runs 1.40 times as fast as the hrhc wiring, where signoff's netlist gave 1.25. `kerf size` reads this file unless `--loss` names another. Against it f0_max at ss is out of reach for inverter_pmos, and `kerf size` prints an "out of reach" line with the target, the loss factor, the best point and where the refinement stopped. Every variant takes the same loss, and all of them move (plain from 2.89 to 8.75 um), so `make size`, `make size-winner` and `make rank` pass the nominal loss (`SIZING_LOSS` in the Makefile) until the block is changed for its ss corner.
 
-A row that a variant's best point misses is printed as out of reach where the refinement stopped on an equation error (a step past its band) or the equations already put it under its target; otherwise it is only a warning. Either way the tool still writes the design and exits 0, as before; giving a design that misses a non-zero exit is part of the next piece of work on the tool.
+Each loss file holds a `scale` line, the ring width scale of the design that it was measured on. `kerf loss` takes it from the sizing record of `designs/uwb_ring.sizes` (`--sizes`), and the two committed files had theirs added from the note that names their design.
 
 To measure the loss of a new design, run `make extract`, `signoff sim signoff/uwb_ring.toml wiring --out build/loss/wiring` and `signoff sim signoff/uwb_ring.toml tune --schematic --out build/loss/schematic`, then `bin/kerf loss --schematic build/loss/schematic --extracted build/loss/wiring --netlist build/loss/wiring/netlists/uwb_ring.spice --design TEXT`, and `make size` again. CI never writes the loss.
+
+## Other specifications
+
+`tclsh perf/specs.tcl -jobs 4` sizes inverter_pmos and inverter_resistor on eight limits files, the committed one and seven with the f0_max or tuning-ratio limit changed, against the loss that `make size` reads. It then runs the tune bench at every corner and the burst bench at tt on each written design, and judges the tune figures against the same schematic targets. The table below is from that run on this commit (`build/specs/table.md`). For every design the tune bench found the same tune rows met or missed as `kerf size` did; the burst energy and the off current are judged by `kerf size` alone. inverter_resistor has no tuning lever, so the tuning-ratio cases leave its rows unchanged.
+
+| limits changed | variant | kerf size | transients | scale, fraction | tune bench at every corner | burst energy at tt |
+| --- | --- | --- | --- | --- | --- | --- |
+| none | inverter_pmos | meets every row | 28 | 4.189 um, 0.279 | meets | 8.80 pJ |
+| none | inverter_resistor | meets every row | 13 | 2.060 um, 0.066 | meets | 6.80 pJ |
+| f0_max 2.2 GHz | inverter_pmos | meets every row | 40 | 1.712 um, 0.315 | meets | 6.42 pJ |
+| f0_max 2.2 GHz | inverter_resistor | meets every row | 25 | 0.602 um, 0.043 | meets | 3.92 pJ |
+| f0_max 2.6 GHz | inverter_pmos | meets every row | 34 | 1.712 um, 0.315 | meets | 6.42 pJ |
+| f0_max 2.6 GHz | inverter_resistor | meets every row | 19 | 0.938 um, 0.067 | meets | 5.13 pJ |
+| f0_max 3.4 GHz | inverter_pmos | exit 1: f0_max at ss 3.0% short (out of reach), burst energy 21.5% over | 22 | 6.996 um, 0.303 | misses f0_max at ss | 12.15 pJ |
+| f0_max 3.4 GHz | inverter_resistor | meets every row | 13 | 4.085 um, 0.056 | meets | 9.33 pJ |
+| f0_max 3.8 GHz | inverter_pmos | exit 1: f0_max at ss 13.2% short (out of reach), burst energy 21.5% over | 22 | 6.996 um, 0.303 | misses f0_max at ss | 12.15 pJ |
+| f0_max 3.8 GHz | inverter_resistor | exit 1: burst energy 84.7% over, off current at ff 85 C 31.1% over | 13 | 12.628 um, 0.064 | meets | 18.46 pJ |
+| tuning ratio 1.25 | inverter_pmos | exit 1: f0_max at ss 4.9% short (out of reach), tuning ratio at sf 2.2% short, start_repeat at ss 13.9% over | 40 | 4.620 um, 0.523 | misses f0_max and the tuning ratio | 8.84 pJ |
+| tuning ratio 1.35 | inverter_pmos | exit 1: f0_max at ss 11.4% short (out of reach), tuning ratio at sf 7.3% short, start_repeat at ss 47.7% over | 40 | 4.146 um, 0.667 | misses f0_max and the tuning ratio | 8.70 pJ |
+| f0_max 3.3 GHz, tuning ratio 1.2 | inverter_pmos | exit 1: f0_max at ss 5.9% short (out of reach), tuning ratio at sf 1.1% short, burst energy 8.4% over | 40 | 6.265 um, 0.443 | misses f0_max and the tuning ratio | 10.84 pJ |
+| f0_max 3.3 GHz, tuning ratio 1.2 | inverter_resistor | meets every row | 13 | 3.207 um, 0.059 | meets | 8.57 pJ |
+
+With an easier f0_max limit, inverter_pmos comes out at less than half of the committed scale and takes 27% less burst energy. At 2.2 GHz it stops at the same point as at 2.6 GHz: f0_max is then 20.6% over its target, but a scale step to 1.284 um took the tuning ratio 0.4% under its target, and the budget left no further step. For the harder specifications, no point that the refinement measured meets every row, and each run says which rows it misses. At 3.4 GHz inverter_pmos already takes 12.15 pJ at 7.0 um and a fraction of 0.303, where f0_max at ss is still 3.0% short, so no wider ring of this variant meets both rows. The tuning-ratio cases miss start_repeat at ss as well: a feedback fraction of 0.5 and more spreads the start of the bursts. None of these misses has been shown to be a true absence of a design, only that the refinement found none within 40 transients.
+
+The f0_max 2.6 GHz design of inverter_pmos was laid out by `layout/uwb_ring.tcl` in a copy of the project, with the edited limits file in place of the committed one and f0_max_wiring set to the same 2.6 GHz, and run through `make netlist layout extract` and `signoff run signoff/uwb_ring.toml --only drc,lvs,spec`. DRC and LVS pass, and 17 of the 18 spec rows pass. f0_max_wiring fails at ss, 2.36 GHz against 2.6 GHz, because the design was sized against the loss on nominal wiring, as the committed block was.
+
+| figure at ss | tool on the schematic | predicted after extraction (schematic over the loss factor 1.249) | extracted, nominal wiring | extracted, hrhc wiring |
+| --- | --- | --- | --- | --- |
+| f0_max | 3.379 GHz | 2.705 GHz | 2.612 GHz | 2.360 GHz |
+| start_repeat | 24.4 ps | (no loss figure) | 27.88 ps | 29.99 ps |
+
+The extraction kept 77.3% of the schematic f0 at ss on this 1.71 um ring, against the 80.1% of the loss file measured at 4.19 um, so the design lands 3.4% under the tool's prediction and only 0.5% over the limit. `kerf size` warned on this design that it lies under half the loss file's scale. The least tuning ratio was 1.165 at sf and the burst energy 5.61 pJ at tt, against 7.77 pJ on the committed block.
 
 ## Limits of the equations
 
 - The scale is a weak lever. A 25% scale step moved f0_max at ss by 3.5% on the schematic, so a scale step of more than a few percent of f0 is clamped and reported as an equation error (F5).
 - On the hand sizes, the equations gave f0 at VCTRL = VDD from 0.3% over to 10% under the schematic over the five corners, most under at sf, and the rise of the tuning ratio above 1 from 13% to 25% under it.
 - The equations do not predict the OUT swing. It is checked in the refinement only.
-- The size step does not check the off current at ff 85 C. signoff's off_current_ff_hot row does.
+- Where the buffer input dominates the ring's last node, the equations err most: for inverter_pmos, f0 at ss was 18% slower than they said at a 67% share (0.5 um) and the tuning ratio at sf 6.9% lower at 60%. The equations' scale of a tunable variant is therefore no less than where the buffer makes up half of that node. At a 60% floor the f0_2.2 and f0_2.6 cases of `perf/specs.tcl` ran out of transients with the tuning ratio about 3% short; at 50% both met every row. No committed variant sits where the floor binds.
+- The out-of-reach test along one scalar holds the other at its value. For f0_max that means the feedback fraction of the last point, so a ring whose tuning ratio has margin could reach a little more f0 at a smaller fraction than the line says.
 
 ## Charge pump
 

@@ -224,9 +224,10 @@ At tt, sf and fs, where both run on nominal wiring, the two runs agree within 0.
 
 `kerf loss` reads the extracted tune figures from the wiring bench's logs, so `designs/extraction_loss.tcl` holds the loss at each corner's own wiring. It was written by `kerf loss --schematic build/loss/schematic --extracted build/loss/wiring`, from `signoff sim signoff/uwb_ring.toml tune --schematic --out build/loss/schematic` and the wiring run above. At ss it gives 4.019 GHz on the schematic against 2.866 GHz on the hrhc wiring, a factor of 1.40 where the loss on nominal wiring gave 1.25.
 
-`kerf size inverter_pmos --out build/corner_loss/inverter_pmos.sizes --work build/corner_loss/work` against it raises the f0_max target at ss to 4.435 GHz on the schematic. It grows the ring from 4.19 to 6.99 um, where the scale step reaches the edge of its band, and prints:
+`kerf size inverter_pmos --out build/corner_loss/inverter_pmos.sizes --work build/corner_loss/work` against it raises the f0_max target at ss to 4.435 GHz on the schematic. It trims the feedback fraction from 0.355 to 0.303 against the tuning ratio and grows the ring from 5.59 to 6.99 um, the edge of the scale step's band. There the equations, corrected by the two points measured at that fraction, reach at most 2.4% under the target at any scale up to 30 um, and the check at every corner puts the burst energy at tt 21.4% over its limit. It prints, and exits 1:
 
-    kerf size: out of reach: f0_max at ss needs 4.435 GHz on the schematic (the limit 3.1 times 1.403 for the extraction loss at ss, with a 2% margin); the best point, scale 6.990 um and fraction 0.280, gives 4.233 GHz, 4.6% short, and the refinement stopped on: scale: equation error: the step asks for 15.5, over 125% of the equations' 5.59
+    kerf size: out of reach: f0_max at ss needs 4.435 GHz on the schematic (the limit 3.1 times 1.403 for the extraction loss at ss, with a 2% margin); the best point, scale 6.990 um and fraction 0.303, gives 4.202 GHz, 5.3% short, and the refinement stopped on: the equations corrected by the measured points (-7.0% at scale 5.592 um, -5.3% at scale 6.990 um) reach at most -2.4% of the target, at scale 30.000 um, for any scale from 0.5 to 30 um at fraction 0.303
+    kerf size: inverter_pmos misses f0_max at ss by 5.3%, burst_energy at tt by 21.4%
 
 The other variants move as well (plain from 2.89 to 8.75 um), since every variant takes the one loss measured on this block. `make size`, `make size-winner` and `make rank` therefore still size against the loss on nominal wiring, `designs/extraction_loss_nominal.tcl` (the Makefile's `SIZING_LOSS`), which made the committed sizes. They stay on it until the block is changed for its ss corner, which the next part of the work does through the ring node's load, the layout's contacts and stage 1. `signoff/pending` holds this under `kerf:tool:size:corner_loss`.
 
@@ -301,11 +302,11 @@ At tt the extracted block runs at 4.003 GHz with VCTRL at 0 V and 3.318 GHz at i
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds with the entry's build, and judges by one row. The figures come from the faults check of `signoff run signoff/uwb_ring.toml` on the committed sizes.
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, rebuilds with the entry's build, and judges by one row, or by a command that must fail and print a given line. The figures come from the faults check of `signoff run signoff/uwb_ring.toml` on the committed sizes.
 
 | fault | patch | build | row | result |
 | --- | --- | --- | --- | --- |
-| mobility_swap | mu_n and mu_p exchanged in the width-ratio equation | `make size-winner netlist layout` | f0_max | caught: too few crossings to measure at ss |
+| mobility_swap | mu_n and mu_p exchanged in the width-ratio equation | none; its command is `make size-winner` | the command's exit and its line "misses f0_max at ss" | caught: `kerf size` of the winner misses f0_max at ss and exits 1, so no netlist is built |
 | feedback_pmos_4x | `fb1` to `fb3` four times wider in `designs/uwb_ring.sizes` | `make netlist layout` | vpp_floor | not caught: the least ring Vpp is 1.32 V (ss) |
 | feedback_pmos_4x_f0_max | the same patch | `make netlist layout` | f0_max | caught: 2.73 GHz at ss |
 | reset_drain_open | the wire from the reset drain to `a` removed from the layout script | `make layout` | start_repeat | caught: 40.9 ps at ss, 39.8 ps at fs |
