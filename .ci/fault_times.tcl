@@ -1,4 +1,4 @@
-# Fault build times of a sign-off run
+# Fault build and command times of a sign-off run
 package require Tcl 8.6
 package require json
 
@@ -7,20 +7,35 @@ proc fail {text} {
     exit 1
 }
 
-# Build time of one fault from its folder
-# signoff writes build.log.cmd as the build starts and build.log as it ends.
-proc build_seconds {folder} {
-    foreach name {build.log.cmd build.log} {
+# Time of one step of a fault, build or command, from its folder
+# signoff writes STEP.log.cmd as the step starts and STEP.log as it ends.
+proc step_seconds {folder step} {
+    foreach name [list $step.log.cmd $step.log] {
         if {![file exists [file join $folder $name]]} {
             error "no $name in $folder"
         }
     }
-    set start [file mtime [file join $folder build.log.cmd]]
-    set end [file mtime [file join $folder build.log]]
+    set start [file mtime [file join $folder $step.log.cmd]]
+    set end [file mtime [file join $folder $step.log]]
     if {$end < $start} {
-        error "build.log in $folder is older than its command"
+        error "$step.log in $folder is older than its command"
     }
     return [expr {$end - $start}]
+}
+
+# Times of the steps that a fault ran, as text
+# A fault runs a build, a command or both; a folder with neither fails.
+proc fault_steps {folder} {
+    set parts {}
+    foreach step {build command} {
+        if {[file exists [file join $folder $step.log.cmd]] || ($step eq "build" && [file exists [file join $folder build.log]])} {
+            lappend parts "$step took [step_seconds $folder $step] s"
+        }
+    }
+    if {![llength $parts]} {
+        error "no build.log.cmd or command.log.cmd in $folder"
+    }
+    return [join $parts {, }]
 }
 
 # Fault items of a report
@@ -63,9 +78,9 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         fail "$path: $items"
     }
     foreach {name status} $items {
-        if {[catch {build_seconds [file join $run faults $name]} seconds]} {
-            fail "fault $name: $seconds"
+        if {[catch {fault_steps [file join $run faults $name]} steps]} {
+            fail "fault $name: $steps"
         }
-        puts "fault $name: build took $seconds s, $status"
+        puts "fault $name: $steps, $status"
     }
 }

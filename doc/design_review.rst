@@ -85,7 +85,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - DR15
      - A refine step that mixes schematic and extracted points, or steps the feedback after the scale, moves the sizes the wrong way.
      - medium
-     - Every refine step simulates the schematic against targets raised by the committed extraction loss (written by ``kerf loss`` from a schematic and an extracted run of the tune bench; ``make size`` reads ``designs/extraction_loss_nominal.tcl``, see DR17). The feedback fraction is refined first and the ring width scale last. A secant is taken only between two measured points on either side of the aim, and any other step follows the equations' slope inside the band. The winner is extracted after sizing by ``signoff run``, and the loss is written for the next sizing outside CI. The mobility_swap build sizes the winner alone. CI prints each fault build's time.
+     - Every refine step simulates the schematic against targets raised by the committed extraction loss (written by ``kerf loss`` from a schematic and an extracted run of the tune bench; ``make size`` reads ``designs/extraction_loss_nominal.tcl``, see DR17). The feedback fraction is refined first and the ring width scale last. A secant is taken only between two measured points on either side of the aim, and any other step follows the equations' slope inside the band. The winner is extracted after sizing by ``signoff run``, and the loss is written for the next sizing outside CI. The mobility_swap build sizes the winner alone. CI prints each fault's build and command times.
      - ``tests/size.test``: size-next-secant, size-next-both-under, size-next-both-over, size-next-closest-bracket, size-targets-f0, size-targets-ratio. ``tests/fault_times.test``. CI step times.
    * - DR16
      - The feedback window was printed with the wrong switch width, and the window that binds was empty on the first ring.

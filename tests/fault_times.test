@@ -71,4 +71,45 @@ test fault-times-older-log {a build log older than its command fails} -body {
     run_times [run_folder times-older fault_times_good.json {mobility_swap -3 second_fault 7}]
 } -match glob -result {1 {fault_times: fault mobility_swap: build.log in * is older than its command}}
 
+# Make a fault folder whose steps ran over given seconds
+proc fault_folder {run fault steps} {
+    set folder [file join $run faults $fault]
+    file mkdir $folder
+    set start 1800000000
+    dict for {step seconds} $steps {
+        foreach {file offset} [list $step.log.cmd 0 $step.log $seconds] {
+            set path [file join $folder $file]
+            close [open $path w]
+            file mtime $path [expr {$start + $offset}]
+        }
+    }
+}
+
+test fault-times-command {a fault with a command and no build prints the command's time} -body {
+    set folder [run_folder times-command fault_times_good.json {second_fault 7}]
+    fault_folder $folder mobility_swap {command 41}
+    run_times $folder
+} -result {0 {fault mobility_swap: command took 41 s, pass
+fault second_fault: build took 7 s, fail}}
+
+test fault-times-both {a fault with a build and a command prints both times} -body {
+    set folder [run_folder times-both fault_times_good.json {second_fault 7}]
+    fault_folder $folder mobility_swap {build 12 command 5}
+    run_times $folder
+} -result {0 {fault mobility_swap: build took 12 s, command took 5 s, pass
+fault second_fault: build took 7 s, fail}}
+
+test fault-times-no-step {a fault folder with neither a build nor a command fails} -body {
+    set folder [run_folder times-no-step fault_times_good.json {second_fault 7}]
+    file mkdir [file join $folder faults mobility_swap]
+    run_times $folder
+} -match glob -result {1 {fault_times: fault mobility_swap: no build.log.cmd or command.log.cmd in *mobility_swap}}
+
+test fault-times-no-command-log {a command that never ended fails} -body {
+    set folder [run_folder times-no-command-log fault_times_good.json {second_fault 7}]
+    fault_folder $folder mobility_swap {command 5}
+    file delete [file join $folder faults mobility_swap command.log]
+    run_times $folder
+} -match glob -result {1 {fault_times: fault mobility_swap: no command.log in *mobility_swap}}
+
 cleanupTests

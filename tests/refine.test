@@ -162,6 +162,31 @@ test refine-check-budget {the check's transients are kept within the budget of 4
     list [expr {[dict get $result transients] <= 40}] [lsearch -inline -glob $::calls check-1]
 } -result {1 check-1}
 
+# Worst of a checked point and the corners that a check adds
+proc checked_point {entries} {
+    set figures {}
+    foreach corner {ss fs ff} {
+        dict set figures $corner low [dict create f0 4.1e9 vpp 1.5 out 1.4]
+    }
+    return [dict create figures $figures slacks {} check [dict create start_repeat $entries]]
+}
+
+test refine-check-worst-both-orders {the worst corner of a bench row is taken, in both orders} -body {
+    set every [plain_targets 4.0e9]
+    list [dict get [kerf::size::check_slacks [checked_point {{ss -0.2 36.0} {ff 0.1 27.0}}] $every] start_repeat] \
+        [dict get [kerf::size::check_slacks [checked_point {{ff 0.1 27.0} {ss -0.2 36.0}}] $every] start_repeat]
+} -result {{-0.2 ss} {-0.2 ss}}
+
+test refine-uncovered-edges {a row just under its target at a new corner is added, one just over is not} -body {
+    set figures {}
+    dict set figures ss low [dict create f0 4.0e9 vpp 1.5 out 1.4]
+    dict set figures sf low [dict create f0 4.0e9 vpp 1.5 out 1.4]
+    dict set figures tt low [dict create f0 4.0e9 vpp 1.5 out 1.4]
+    set targets {f0_max {ss 3.9e9}}
+    set every {f0_max {ss 3.9e9 sf 4.0001e9 tt 3.9999e9}}
+    kerf::size::uncovered $figures $targets $every
+} -result {f0_max sf}
+
 # Summary line
 test refine-miss-line-worst {the worst corner of a row is named, in both orders} -body {
     list [kerf::size::miss_line v {{f0_max ss -0.05} {f0_max sf -0.02}}] \

@@ -11,7 +11,7 @@ You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayou
 | `make` | installs the missing system packages (`bin/install-packages`), sizes every variant, ranks them, emits the schematics and netlists, builds the layout and extracts it at each corner's own wiring, runs `signoff run signoff/uwb_ring.toml`, and writes the datasheet of every variant |
 | `make test` | installs the missing system packages, characterises the devices, emits the netlists, installs CACE and checks that it starts, and runs the tcltest suites, ending with a line `N passed, N failed`, followed by the count of listed misses (`tests/misses`), which are printed but do not fail the run |
 
-The smaller targets are `make characterise`, `make size`, `make size-winner`, `make size-pump`, `make rank`, `make netlist`, `make layout`, `make extract`, `make signoff`, `make model`, `make model-fit`, `make model-compare`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos), stops if the winner misses a row and leaves another variant's miss to the ranking, copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built, and then sizes the charge pump (`make size-pump`, `designs/charge_pump.sizes`) against the block's netlist on its hold node. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace` and checks that it starts: where `build/cace/bin/cace --version` fails, it prints cace's last error line and exits 1, so `make datasheets` stops there. Where CACE does not install at all, `kerf datasheet` runs plain ngspice decks and says so on the page. `make layout` writes the GDS and the LEF (`build/lef/uwb_ring.lef`, committed as `views/uwb_ring.lef`). `make extract` runs `kerf extract` on the GDS, and `make signoff` runs it first. `make size`, `make size-winner` and `make rank` size against `designs/extraction_loss_nominal.tcl` (the Makefile's `SIZING_LOSS`), the loss on nominal wiring that made the committed sizes; the block's user guide, "RC corners", says why. `make model` compiles the Verilog-A model `views/uwb_ring.va` with openvaf into `build/model/uwb_ring.osdi`; `make model-fit` writes its tables from the last `make signoff`, and `make model-compare` compares it with the extracted block. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, extracts the layout at each corner's wiring, runs `make test` and `signoff run` whole, fits the model and compares it with the extracted block, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault build. It fails when the build changes a committed sizes file, schematic, the ranking, the winner, the model's tables or a datasheet.
+The smaller targets are `make characterise`, `make size`, `make size-winner`, `make size-pump`, `make rank`, `make netlist`, `make layout`, `make extract`, `make signoff`, `make model`, `make model-fit`, `make model-compare`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos), stops if the winner misses a row and leaves another variant's miss to the ranking, copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built, and then sizes the charge pump (`make size-pump`, `designs/charge_pump.sizes`) against the block's netlist on its hold node. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace` and checks that it starts: where `build/cace/bin/cace --version` fails, it prints cace's last error line and exits 1, so `make datasheets` stops there. Where CACE does not install at all, `kerf datasheet` runs plain ngspice decks and says so on the page. `make layout` writes the GDS and the LEF (`build/lef/uwb_ring.lef`, committed as `views/uwb_ring.lef`). `make extract` runs `kerf extract` on the GDS, and `make signoff` runs it first. `make size`, `make size-winner` and `make rank` size against `designs/extraction_loss_nominal.tcl` (the Makefile's `SIZING_LOSS`), the loss on nominal wiring that made the committed sizes; the block's user guide, "RC corners", says why. `make model` compiles the Verilog-A model `views/uwb_ring.va` with openvaf into `build/model/uwb_ring.osdi`; `make model-fit` writes its tables from the last `make signoff`, and `make model-compare` compares it with the extracted block. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, extracts the layout at each corner's wiring, runs `make test` and `signoff run` whole, fits the model and compares it with the extracted block, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault's build and command. It fails when the build changes a committed sizes file, schematic, the ranking, the winner, the model's tables or a datasheet.
 
 ## Sizing
 

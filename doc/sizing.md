@@ -71,7 +71,7 @@ Every point simulates its binding points together (six transients for inverter_p
 
 A scalar takes at most three steps from the equations' slope or from a secant. A secant is taken only between two measured points on either side of the aim, because the ratio peaks with the feedback width and a secant across the peak or past the measured points can step to a negative width. Every step stays within 25% of the value it steps from. A step that is clamped to that band, or that leaves more than half of its gap to the aim, is an equation error, and from then on the scalar follows the corrected equations. Once both scalars do, they move together, one point a round: the fraction at the last scale and the scale at the new fraction.
 
-The corrected equations multiply each figure that the equations predict, at each corner and end, by the measured over predicted figure of the points measured along the scalar (at the other scalar's value), taken linearly between those points and held past the outermost one. A per-corner factor is the right form here, because the equations' error is mostly a factor that changes slowly with the scalars (the wiring and contacts that they leave out, the buffer's Miller load), while their shape, how f0 flattens as the ring loads itself and where the ratio peaks, is right. With one point measured, the corrected equations pass through it, and a step from them is a Newton step along the equations' own curve. A secant between bracketing points is still taken over them. `tests/refine.test` (refine-correction-factor) runs a stand-in ring 20% slower than its equations: the corrected steps land within 0.5% of the scale where the stand-in meets its aim.
+The corrected equations multiply each figure that the equations predict, at each corner and end, by the measured over predicted figure of the points measured along the scalar (at the other scalar's value), taken linearly between those points and held past the outermost one. A per-corner factor was chosen because most of the equations' error changes slowly with the scalars (what they leave out, such as the buffer's Miller load and the fixed devices), while their shape carries how f0 flattens as the ring loads itself and where the ratio peaks. Where the error does change fast, as for the tuning ratio at small scales, the corrected steps undershoot and take more of them (the f0_2.6 case below took four). With one point measured, the corrected equations pass through it, and a step from them is a Newton step along the equations' own curve. A secant between bracketing points is still taken over them. `tests/refine.test` (refine-correction-factor) runs a stand-in ring 20% slower than its equations: the corrected steps land within 0.5% of the scale where the stand-in meets its aim.
 
 A row looks out of reach when the corrected equations stay under its target over the whole range of its scalar (0.5 to 30 um of scale, or a fraction of 0.01 to 1.5) at the other scalar's value, or when the last step of at least 10% moved its slack by less than 0.1 points towards the aim. The scalar then stops, and `kerf size` prints a line with the target, the loss factor, the best point and the figures that show it.
 

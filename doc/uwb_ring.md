@@ -306,7 +306,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 
 | fault | patch | build | row | result |
 | --- | --- | --- | --- | --- |
-| mobility_swap | mu_n and mu_p exchanged in the width-ratio equation | none; its command is `make size-winner` | the command's exit and its line "misses f0_max at ss" | caught: `kerf size` of the winner misses f0_max at ss and exits 1, so no netlist is built |
+| mobility_swap | mu_n and mu_p exchanged in the width-ratio equation | none; its command is `make size-winner` | the command's exit and its line "misses f0_max at ss" | caught: the command exited with 2 and printed "misses f0_max at ss", since `kerf size` of the winner misses f0_max at ss and exits 1 before any netlist is built |
 | feedback_pmos_4x | `fb1` to `fb3` four times wider in `designs/uwb_ring.sizes` | `make netlist layout` | vpp_floor | not caught: the least ring Vpp is 1.32 V (ss) |
 | feedback_pmos_4x_f0_max | the same patch | `make netlist layout` | f0_max | caught: 2.73 GHz at ss |
 | reset_drain_open | the wire from the reset drain to `a` removed from the layout script | `make layout` | start_repeat | caught: 40.9 ps at ss, 39.8 ps at fs |
