@@ -118,8 +118,8 @@ dict for {name by_variant} $results {
         set topology [kerf::sizes::topology [file join $root variants $variant.tcl]]
         set specification [kerf::size::specification $topology [dict get $result limits] $loss]
         set corners [dict get $specification corners]
-        set every [kerf::size::targets [kerf::corners::limits [dict get $result limits]] \
-            [kerf::size::read_loss $loss [dict keys $corners]] [dict get $specification rows] [dict keys $corners]]
+        set every [kerf::size::targets [dict get $specification limits] [dict get $specification loss] \
+            [dict get $specification rows] [dict keys $corners]]
         set figures {}
         foreach corner [dict keys $corners] {
             # A ring that stops prints no frequency figures; they read as 0

@@ -79,21 +79,15 @@ proc kerf::check::judge {rows missing logs} {
         dict set results $key [kerf::bench::read [dict get $run bench] [dict get $logs $key] $key]
     }
     set judged {}
-    dict for {name row} $rows {
-        set entries {}
-        foreach corner [dict get $row corners] {
-            set key [kerf::datasheet::run_name [dict get $row bench] $corner [dict get $row temp]]
-            if {![dict exists $results $key [dict get $row figure]]} {
-                error "row $name: no [dict get $row figure] from run $key"
+    dict for {name judgement} [kerf::datasheet::judge $rows $results] {
+        set temp [dict get $rows $name temp]
+        dict set judged $name [lmap entry [dict get $judgement entries] {
+            set where [dict get $entry corner]
+            if {$temp ne {}} {
+                append where " $temp C"
             }
-            set value [dict get $results $key [dict get $row figure]]
-            set where $corner
-            if {[dict get $row temp] ne {}} {
-                append where " [dict get $row temp] C"
-            }
-            lappend entries [list $where [kerf::datasheet::margin [dict get $row sense] [dict get $row limit] $value] $value]
-        }
-        dict set judged $name $entries
+            list $where [dict get $entry margin] [dict get $entry value]
+        }]
     }
     return [list $figures $judged]
 }

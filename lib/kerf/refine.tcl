@@ -116,9 +116,8 @@ proc kerf::size::equation_slope {topology chars targets row scale fraction which
 proc kerf::size::refine {topology chars targets scale fraction evaluate say {check {}} {every {}}} {
     variable rounds
     variable checks
-    variable budget
     set state [dict create points {} transients 0 runs 0 errors {} reach {} \
-        targets $targets every $every origin [dict create scale $scale fraction $fraction] \
+        targets $targets origin [dict create scale $scale fraction $fraction] \
         steps {scale 0 fraction 0} labels {scale 0 fraction 0 joint 0} corrected {scale 0 fraction 0} \
         stopped {} checks 0]
 
@@ -170,7 +169,7 @@ proc kerf::size::refine {topology chars targets scale fraction evaluate say {che
         dict set point check [dict get $result rows]
         dict set state points [linsert [lreplace [dict get $state points] $index $index] end $point]
         set added [uncovered $merged [dict get $state targets] $every]
-        {*}$say [check_line $label $point $every [dict get $result rows] $added [dict get $state transients] [dict get $state runs]]
+        {*}$say [check_line $label $point $every $added [dict get $state transients] [dict get $state runs]]
         if {![llength $added]} break
         foreach {row corner} $added {
             dict set state targets $row $corner [dict get $every $row $corner]
@@ -208,7 +207,6 @@ proc kerf::size::pass {state_name topology chars which row evaluate say limit} {
     upvar 1 $state_name state
     variable steps
     variable aims
-    variable budget
     variable far
     set other [expr {$which eq "scale" ? "fraction" : "scale"}]
     lassign [dict get $aims $row] aim
@@ -217,12 +215,7 @@ proc kerf::size::pass {state_name topology chars which row evaluate say limit} {
         set last [lindex [dict get $state points] end]
         set slack [lindex [dict get $last slacks $row] 0]
         if {[accepted $row $slack] || [waits $state $row $slack]} break
-        if {[dict get $state transients] + [dict get $state per_point] + [dict get $state reserve] > $budget} {
-            set spare [expr {[dict get $state reserve] ? " and the check at every corner" : ""}]
-            {*}$say "stopping: another step$spare would pass the budget of $budget transients"
-            dict set state stopped budget
-            break
-        }
+        if {[over_budget state $say]} break
         set x [dict get $last $which]
         set measured [measured $state $which $other $row]
         set whose [expr {$x == [dict get $state origin $which] ? "the equations'" : "the last point's"}]
@@ -288,12 +281,8 @@ proc kerf::size::eligible {points} {
 proc kerf::size::joint {state_name topology chars scalars evaluate say} {
     upvar 1 $state_name state
     variable aims
-    variable budget
     set last [lindex [dict get $state points] end]
-    if {[dict get $state transients] + [dict get $state per_point] + [dict get $state reserve] > $budget} {
-        set spare [expr {[dict get $state reserve] ? " and the check at every corner" : ""}]
-        {*}$say "stopping: another step$spare would pass the budget of $budget transients"
-        dict set state stopped budget
+    if {[over_budget state $say]} {
         return 0
     }
     set proposal [dict create scale [dict get $last scale] fraction [dict get $last fraction]]
@@ -339,6 +328,20 @@ proc kerf::size::joint {state_name topology chars scalars evaluate say} {
     dict lappend state points [dict create scale $scale fraction $fraction figures $figures \
         slacks $slacks step $label eligible 1]
     {*}$say [describe $label $scale $fraction $slacks [dict get $state transients]]
+    return 1
+}
+
+# Whether another point, with the check it may need, would pass the budget
+# The refinement stops there, and says so once.
+proc kerf::size::over_budget {state_name say} {
+    upvar 1 $state_name state
+    variable budget
+    if {[dict get $state transients] + [dict get $state per_point] + [dict get $state reserve] <= $budget} {
+        return 0
+    }
+    set spare [expr {[dict get $state reserve] ? " and the check at every corner" : ""}]
+    {*}$say "stopping: another step$spare would pass the budget of $budget transients"
+    dict set state stopped budget
     return 1
 }
 
@@ -658,16 +661,24 @@ proc kerf::size::merge_figures {first second} {
     return $first
 }
 
+# Slack of every row at every corner of some targets, as {row corner slack}
+proc kerf::size::corner_slacks {figures targets} {
+    set result {}
+    dict for {row by_corner} $targets {
+        dict for {corner target} $by_corner {
+            lappend result [list $row $corner [expr {[row_figure $figures $row $corner] / $target - 1.0}]]
+        }
+    }
+    return $result
+}
+
 # Rows and corners, row corner pairs, missed at a corner that the targets lack
 proc kerf::size::uncovered {figures targets every} {
     set added {}
-    dict for {row by_corner} $every {
-        dict for {corner target} $by_corner {
-            if {[dict exists $targets $row $corner]} continue
-            set value [row_figure $figures $row $corner]
-            if {$value / $target - 1.0 < 0.0} {
-                lappend added $row $corner
-            }
+    foreach entry [corner_slacks $figures $every] {
+        lassign $entry row corner slack
+        if {![dict exists $targets $row $corner] && $slack < 0.0} {
+            lappend added $row $corner
         }
     }
     return $added
@@ -737,12 +748,9 @@ proc kerf::size::check_slacks {point every} {
 proc kerf::size::misses {point targets every} {
     set misses {}
     set judged [expr {[dict exists $point check] && [dict size $every] ? $every : $targets}]
-    dict for {row by_corner} $judged {
-        dict for {corner target} $by_corner {
-            set slack [expr {[row_figure [dict get $point figures] $row $corner] / $target - 1.0}]
-            if {$slack < 0.0} {
-                lappend misses [list $row $corner $slack]
-            }
+    foreach entry [corner_slacks [dict get $point figures] $judged] {
+        if {[lindex $entry 2] < 0.0} {
+            lappend misses $entry
         }
     }
     if {[dict exists $point check]} {
@@ -758,27 +766,12 @@ proc kerf::size::misses {point targets every} {
     return $misses
 }
 
-# Progress line of a check
-proc kerf::size::check_line {label point every rows added transients runs} {
+# Progress line of a check, with the worst of each row at every corner
+proc kerf::size::check_line {label point every added transients runs} {
     set parts {}
-    dict for {row by_corner} $every {
-        set worst {}
-        dict for {corner target} $by_corner {
-            set slack [expr {[row_figure [dict get $point figures] $row $corner] / $target - 1.0}]
-            if {$worst eq {} || $slack < [lindex $worst 0]} {
-                set worst [list $slack $corner]
-            }
-        }
-        lappend parts [format "%s %+.1f%% at %s" $row [expr {[lindex $worst 0] * 100}] [lindex $worst 1]]
-    }
-    dict for {row entries} $rows {
-        set worst {}
-        foreach entry $entries {
-            if {$worst eq {} || [lindex $entry 1] < [lindex $worst 1]} {
-                set worst $entry
-            }
-        }
-        lappend parts [format "%s %+.1f%% at %s" $row [expr {[lindex $worst 1] * 100}] [lindex $worst 0]]
+    dict for {row entry} [check_slacks $point $every] {
+        lassign $entry slack corner
+        lappend parts [format "%s %+.1f%% at %s" $row [expr {$slack * 100}] $corner]
     }
     set text [format "%s at every corner: scale %.3f um, fraction %.3f; %s; %d transients and %d bench runs so far" \
         $label [dict get $point scale] [dict get $point fraction] [join $parts {, }] $transients $runs]

@@ -726,7 +726,8 @@ proc kerf::size::tunable {topology} {
     return 0
 }
 
-# Corners, rows and schematic targets of a variant, from the limits and loss files
+# Corners, rows and schematic targets of a variant, with the limits and the
+# loss that they come from
 proc kerf::size::specification {topology limits_path loss_path} {
     set corners [kerf::corners::read $limits_path]
     set limits [kerf::corners::limits $limits_path]
@@ -735,7 +736,7 @@ proc kerf::size::specification {topology limits_path loss_path} {
         lappend rows tuning_ratio
     }
     set loss [read_loss $loss_path [dict keys $corners]]
-    return [dict create corners $corners rows $rows targets [targets $limits $loss $rows]]
+    return [dict create corners $corners rows $rows limits $limits loss $loss targets [targets $limits $loss $rows]]
 }
 
 # Targets on the schematic: each limit times schematic over extracted, plus margin
