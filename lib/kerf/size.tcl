@@ -22,6 +22,15 @@ namespace eval kerf::size {
     variable load 100e-15
     variable buffer_share 0.25
 
+    # First-stage input of a tapered buffer over the ring node that feeds it,
+    # and the share of a fast-end period for its edges (perf/buffer_taper.tcl)
+    variable input_share 0.2
+    variable taper_budget 0.5
+
+    # Wiring of the extraction loss: capacitance on each ring node and the
+    # scale it was measured at, or empty for no referral
+    variable wiring {}
+
     # Largest step of a refined scalar, as a fraction of the value it steps from
     variable band 0.25
 
@@ -110,13 +119,13 @@ proc kerf::size::assemble {topology variant widths} {
 # feedback resistor conducts the fraction times resistor_unit per micron of
 # the scale (of buffer stage 1's NMOS across the buffer), at ss. Resistors
 # are given as {body length}.
-proc kerf::size::widths {topology char_slow char_fast vdd_slow vdd_fast scale fraction} {
+proc kerf::size::widths {topology char_slow char_fast vdd_slow vdd_fast scale fraction {others {}}} {
     # Stage NMOS widths, equal delays
     set nmos [dict create a $scale b $scale ring $scale]
     set widths {}
     for {set pass 0} {$pass < 12} {incr pass} {
         set widths [stage_widths $topology $char_slow $vdd_slow $nmos $scale $fraction]
-        set buffer [buffer_widths $topology $char_fast $vdd_fast $widths $scale $fraction]
+        set buffer [buffer_widths $topology $char_fast $vdd_fast $widths $scale $fraction $others]
         set widths [dict merge $widths $buffer]
         set widths [dict merge $widths [buffer_feedback $topology $char_slow $vdd_slow $widths $fraction]]
         set sizes [raw_sizes $topology $widths]
@@ -214,46 +223,138 @@ proc kerf::size::resistor_geometry {char resistance} {
     return [list $body $least]
 }
 
-# Buffer widths, each edge within a share of the fast-end period
-proc kerf::size::buffer_widths {topology char vdd ring_widths scale fraction} {
+# Buffer widths from the output back
+# The output stage drives the load, and each stage drives the next, within
+# buffer_share of the period at the low end. Each stage is sized so at the
+# fast corner and at each corner of others ({char vdd} pairs), its NMOS
+# the widest that any of them needs and its PMOS likewise, so the slow
+# device of a skewed corner keeps its edge: at sf a buffer sized at ff alone
+# left OUT's first fall 0.6 ns late. A buffer of more than two stages tapers
+# instead: its first stage's input is input_share of the ring node that
+# feeds it, the stages between grow geometrically to the output stage, and
+# each edge takes at most taper_budget of the period.
+proc kerf::size::buffer_widths {topology char vdd ring_widths scale fraction {others {}}} {
     variable load
     variable buffer_share
-    set lengths [dict get $topology lengths]
+    variable input_share
+    variable taper_budget
     set sizes [raw_sizes $topology $ring_widths]
-    foreach end {low high off} {
-        set result [kerf::equations::ring $char $topology $sizes $vdd $end]
-        if {![dict get $result stopped]} break
-    }
-    set budget [expr {$buffer_share * [dict get $result period]}]
+    set nodes [dict keys [dict get $topology buffer]]
+    set count [llength $nodes]
+    set share [expr {$count > 2 ? $taper_budget : $buffer_share}]
 
-    # Size from the output back: OUT drives the load, buf drives OUT's gates
+    # Edge budget at each corner
+    set corners {}
+    foreach entry [list [list $char $vdd] {*}$others] {
+        lassign $entry corner_char corner_vdd
+        foreach end {low high off} {
+            set result [kerf::equations::ring $corner_char $topology $sizes $corner_vdd $end]
+            if {![dict get $result stopped]} break
+        }
+        lappend corners [list $corner_char $corner_vdd [expr {$share * [dict get $result period]}]]
+    }
+
+    # Taper of the stage inputs, first to last, or none for two stages
+    set taper {}
+    if {$count > 2} {
+        set first [lindex $nodes 0]
+        set ring_node [dict get $topology buffer $first in]
+        set own 0.0
+        foreach terminal {up down} {
+            lassign [kerf::equations::device $topology $sizes [dict get $topology buffer $first $terminal]] kind width length
+            set own [expr {$own + [kerf::equations::gate $char $kind $length $width 1.0]}]
+        }
+        set feeding [expr {[kerf::equations::node_capacitance $char $topology $sizes $ring_node {} 0 0.0] - $own}]
+        lassign [stage_pair $corners $topology [dict get $topology buffer [lindex $nodes end]] $load [lindex $nodes end]] width_n width_p
+        set output_input [stage_input $char $topology [dict get $topology buffer [lindex $nodes end]] $width_n $width_p]
+        set first_input [expr {min($input_share * $feeding, $output_input)}]
+        for {set index 0} {$index < $count} {incr index} {
+            lappend taper [expr {$first_input * pow($output_input / $first_input, double($index) / ($count - 1))}]
+        }
+    }
+
+    # Size from the output back: each stage drives the next one's gates
     set widths {}
     set capacitance $load
-    foreach node [lreverse [dict keys [dict get $topology buffer]]] {
+    for {set index [expr {$count - 1}]} {$index >= 0} {incr index -1} {
+        set node [lindex $nodes $index]
         set stage [dict get $topology buffer $node]
-        set up [dict get $stage up]
-        set down [dict get $stage down]
-        set length_n [dict get $lengths $down]
-        set length_p [dict get $lengths $up]
-        set ratio [kerf::equations::width_ratio $char $length_n $length_p]
-        set current_n [kerf::equations::figure $char nfet $length_n ieff]
-        set self [expr {[kerf::equations::figure $char nfet $length_n cd]
-            + $ratio * [kerf::equations::figure $char pfet $length_p cd]}]
-        set available [expr {2.0 * $current_n * $budget - $self * $vdd}]
-        if {$available <= 0} {
-            error "equations: buffer stage $node can't meet its edge time at any width"
+        lassign [stage_pair $corners $topology $stage $capacitance $node] width_n width_p
+        if {[llength $taper]} {
+            set grow [expr {[lindex $taper $index] / [stage_input $char $topology $stage $width_n $width_p]}]
+            if {$grow > 1.0} {
+                set width_n [expr {$grow * $width_n}]
+                set width_p [expr {$grow * $width_p}]
+            }
         }
-        set width_n [expr {$capacitance * $vdd / $available}]
-        dict set widths $down $width_n
-        dict set widths $up [expr {$ratio * $width_n}]
-
-        # Miller-loaded input of this stage, for the stage before it
-        set capacitance 0.0
-        foreach {kind length width} [list nfet $length_n $width_n pfet $length_p [expr {$ratio * $width_n}]] {
-            set capacitance [expr {$capacitance + [kerf::equations::gate $char $kind $length $width 1.0]}]
-        }
+        dict set widths [dict get $stage down] $width_n
+        dict set widths [dict get $stage up] $width_p
+        set capacitance [stage_input $char $topology $stage $width_n $width_p]
     }
     return $widths
+}
+
+# NMOS and PMOS widths of a buffer stage into a load, the widest over corners
+# Each corner is {char vdd budget}; at each the PMOS is the stage's width
+# ratio times the NMOS that its edge needs.
+proc kerf::size::stage_pair {corners topology stage capacitance node} {
+    set width_n 0.0
+    set width_p 0.0
+    foreach corner $corners {
+        lassign $corner char vdd budget
+        set needed [stage_width $char $topology $stage $capacitance $vdd $budget $node]
+        set width_n [expr {max($width_n, $needed)}]
+        set width_p [expr {max($width_p, [stage_ratio $char $topology $stage] * $needed)}]
+    }
+    return [list $width_n $width_p]
+}
+
+# Width ratio of a buffer stage, from its lengths
+proc kerf::size::stage_ratio {char topology stage} {
+    set lengths [dict get $topology lengths]
+    return [kerf::equations::width_ratio $char [dict get $lengths [dict get $stage down]] \
+        [dict get $lengths [dict get $stage up]]]
+}
+
+# NMOS width of a buffer stage whose edge into a load takes the budget
+proc kerf::size::stage_width {char topology stage capacitance vdd budget node} {
+    set lengths [dict get $topology lengths]
+    set length_n [dict get $lengths [dict get $stage down]]
+    set length_p [dict get $lengths [dict get $stage up]]
+    set ratio [stage_ratio $char $topology $stage]
+    set current_n [kerf::equations::figure $char nfet $length_n ieff]
+    set self [expr {[kerf::equations::figure $char nfet $length_n cd]
+        + $ratio * [kerf::equations::figure $char pfet $length_p cd]}]
+    set available [expr {2.0 * $current_n * $budget - $self * $vdd}]
+    if {$available <= 0} {
+        error "equations: buffer stage $node can't meet its edge time at any width"
+    }
+    return [expr {$capacitance * $vdd / $available}]
+}
+
+# Gate capacitance of a buffer stage, both devices
+# Without a PMOS width the PMOS is the stage's width ratio times the NMOS.
+proc kerf::size::stage_input {char topology stage width_n {width_p {}}} {
+    set lengths [dict get $topology lengths]
+    set length_n [dict get $lengths [dict get $stage down]]
+    set length_p [dict get $lengths [dict get $stage up]]
+    if {$width_p eq {}} {
+        set width_p [expr {[stage_ratio $char $topology $stage] * $width_n}]
+    }
+    return [expr {[kerf::equations::gate $char nfet $length_n $width_n 1.0]
+        + [kerf::equations::gate $char pfet $length_p $width_p 1.0]}]
+}
+
+# Characterisations of the skewed corners that chars holds, as {char vdd}
+# The buffer is sized at ff and at these, where one device is slow.
+proc kerf::size::skewed {chars} {
+    set result {}
+    foreach name {sf fs} {
+        if {[dict exists $chars $name]} {
+            lappend result [list [dict get $chars $name char] [dict get $chars $name vdd]]
+        }
+    }
+    return $result
 }
 
 # Sizes dict with exact widths and one finger, for the equations only
@@ -285,7 +386,7 @@ proc kerf::size::predict {topology chars scale fraction} {
     set slow [dict get $chars ss]
     set fast [dict get $chars ff]
     set widths [widths $topology [dict get $slow char] [dict get $fast char] \
-        [dict get $slow vdd] [dict get $fast vdd] $scale $fraction]
+        [dict get $slow vdd] [dict get $fast vdd] $scale $fraction [skewed $chars]]
     set sizes [raw_sizes $topology $widths]
     set figures {}
     dict for {corner entry} $chars {
@@ -295,7 +396,50 @@ proc kerf::size::predict {topology chars scale fraction} {
                 vpp [dict get $result swings ring] out [dict get $entry vdd]]
         }
     }
-    return [list $widths $figures]
+    return [list $widths [refer $figures [referral $topology $chars $scale $fraction]]]
+}
+
+# Referral of f0 to the scale at which the extraction loss was measured
+# The loss is a ratio taken at one scale, but the wiring on a ring node does
+# not shrink with the ring, so a narrower ring loses more. The factor is
+# rho(loss scale) / rho(scale), with rho the equations' f0 at ss and the low
+# end without the wiring over f0 with it. It is 1 at the loss's scale.
+proc kerf::size::referral {topology chars scale fraction} {
+    variable wiring
+    if {![dict size $wiring]} {
+        return 1.0
+    }
+    set capacitance [dict get $wiring capacitance]
+    set at [dict get $wiring scale]
+    return [expr {[wiring_ratio $topology $chars $at $fraction $capacitance]
+        / [wiring_ratio $topology $chars $scale $fraction $capacitance]}]
+}
+
+# f0 without the wiring over f0 with it, from the equations at ss and the low end
+proc kerf::size::wiring_ratio {topology chars scale fraction capacitance} {
+    set slow [dict get $chars ss]
+    set fast [dict get $chars ff]
+    set widths [widths $topology [dict get $slow char] [dict get $fast char] \
+        [dict get $slow vdd] [dict get $fast vdd] $scale $fraction [skewed $chars]]
+    set sizes [raw_sizes $topology $widths]
+    set bare [kerf::equations::ring [dict get $slow char] $topology $sizes [dict get $slow vdd] low]
+    set wired [kerf::equations::ring [dict get $slow char] $topology $sizes [dict get $slow vdd] low $capacitance]
+    if {[dict get $bare stopped] || [dict get $wired stopped]} {
+        error "equations: the ring stops at scale $scale, fraction $fraction"
+    }
+    return [expr {[dict get $bare f] / [dict get $wired f]}]
+}
+
+# Figures by corner and end with every f0 times a factor
+proc kerf::size::refer {figures factor} {
+    dict for {corner ends} $figures {
+        dict for {end found} $ends {
+            if {[dict exists $found f0]} {
+                dict set figures $corner $end f0 [expr {[dict get $found f0] * $factor}]
+            }
+        }
+    }
+    return $figures
 }
 
 # Worst slack of each row over its corners, from figures by corner and end
@@ -391,7 +535,7 @@ proc kerf::size::buffer_share {topology chars scale fraction} {
     set fast [dict get $chars ff]
     set char [dict get $slow char]
     set vdd [dict get $slow vdd]
-    set widths [widths $topology $char [dict get $fast char] $vdd [dict get $fast vdd] $scale $fraction]
+    set widths [widths $topology $char [dict get $fast char] $vdd [dict get $fast vdd] $scale $fraction [skewed $chars]]
     set sizes [raw_sizes $topology $widths]
     set first [lindex [dict keys [dict get $topology buffer]] 0]
     set node [dict get $topology buffer $first in]
@@ -410,13 +554,16 @@ proc kerf::size::buffer_share {topology chars scale fraction} {
 # loads itself, so f0 rises slowly with the scale, and a small error in the
 # equations would otherwise ask for a very wide ring. For a tunable variant
 # it is not less than where the buffer input makes up floor_share of that
-# node. The refinement then trims the scale against f0_max.
+# node. A tapered buffer keeps its input a fixed share of that node, so
+# neither bound applies, and the wiring referral alone keeps the ring from
+# shrinking. The refinement then trims the scale against f0_max.
 proc kerf::size::design {topology chars targets} {
     variable fanout
     variable floor_share
     variable aims
     set tuning [dict exists $targets tuning_ratio]
     set resistor [expr {!$tuning && [dict exists $topology feedback]}]
+    set tapered [expr {[dict size [dict get $topology buffer]] > 2}]
     set scale 4.0
     set fraction 0.0
     set notes {}
@@ -451,12 +598,25 @@ proc kerf::size::design {topology chars targets} {
             }} $topology $chars $targets $scale $aim] 0.01 1.0]
         }
 
-        set loading [solve [list apply {{topology chars share fraction scale} {
-            expr {$share - [kerf::size::buffer_share $topology $chars $scale $fraction]}
-        }} $topology $chars $share $fraction] $least_scale $most_scale]
         set speed [solve [list apply {{topology chars targets fraction scale} {
             kerf::size::equation_slack $topology $chars $targets f0_max $scale $fraction
         }} $topology $chars $targets $fraction] $least_scale $most_scale]
+        if {$tapered} {
+            # Where no scale meets f0_max, stop at the knee of the curve, past
+            # which the ring only costs energy
+            if {$speed >= $most_scale} {
+                set ceiling [equation_slack $topology $chars $targets f0_max $most_scale $fraction]
+                set speed [solve [list apply {{topology chars targets fraction ceiling scale} {
+                    expr {(1.0 + [kerf::size::equation_slack $topology $chars $targets f0_max $scale $fraction])
+                        - 0.99 * (1.0 + $ceiling)}
+                }} $topology $chars $targets $fraction $ceiling] $least_scale $most_scale]
+            }
+            set scale $speed
+            continue
+        }
+        set loading [solve [list apply {{topology chars share fraction scale} {
+            expr {$share - [kerf::size::buffer_share $topology $chars $scale $fraction]}
+        }} $topology $chars $share $fraction] $least_scale $most_scale]
         set floor $least_scale
         if {$tuning} {
             set floor [solve [list apply {{topology chars share fraction scale} {
