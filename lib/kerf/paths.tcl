@@ -168,12 +168,40 @@ proc kerf::paths::group_resistors {text group} {
 }
 
 # Netlist text with the resistors of one group set to 0.001 ohm
-# Only the value word is replaced, also when it sits on a continuation line,
-# so every other byte of the text is kept.
 proc kerf::paths::short_group {text group} {
     set parsed [parse_netlist $text netlist]
+    return [short_resistors $text $parsed [group_indices $parsed $group]]
+}
+
+# Indices of the resistors with both ends on one net
+proc kerf::paths::net_indices {parsed net} {
+    set indices {}
+    set index -1
+    foreach resistor [dict get $parsed resistors] {
+        incr index
+        lassign $resistor a b
+        if {[net $a] eq $net && [net $b] eq $net} {
+            lappend indices $index
+        }
+    }
+    if {![llength $indices]} {
+        error "net $net: no resistors in the netlist"
+    }
+    return $indices
+}
+
+# Netlist text with the resistors of one net set to 0.001 ohm
+proc kerf::paths::short_net {text net} {
+    set parsed [parse_netlist $text netlist]
+    return [short_resistors $text $parsed [net_indices $parsed $net]]
+}
+
+# Netlist text with the given resistors set to 0.001 ohm
+# Only the value word is replaced, also when it sits on a continuation line,
+# so every other byte of the text is kept.
+proc kerf::paths::short_resistors {text parsed indices} {
     set lines [split $text \n]
-    foreach index [group_indices $parsed $group] {
+    foreach index $indices {
         lassign [lindex [dict get $parsed sites] $index] -> first last
 
         # Find the fourth word, skipping continuation marks
@@ -218,6 +246,136 @@ proc kerf::paths::name_fingers {netlist topology} {
         dict set names $finger [lindex $found 0]
     }
     return $names
+}
+
+# Role of every net of an extracted netlist, from the topology
+# A net that Magic labelled with a topology net keeps that name. Any other
+# net takes its name from the fingers on it: a finger whose nets can be
+# named after the topology's devices in one way only names its unlabelled
+# nets, and the fingers are swept until no more are named. Gives a dict from
+# each net on a finger to its role.
+proc kerf::paths::name_nets {netlist topology} {
+    set roles [dict create]
+    dict for {name spec} [dict get $topology devices] {
+        foreach terminal {d g s} {
+            dict set roles [dict get $spec $terminal] 1
+        }
+    }
+
+    # Collect the nets of each finger and the labels among them
+    set names [dict create]
+    set fingers [dict create]
+    dict for {finger device} [dict get $netlist devices] {
+        set nets [lmap terminal {g d s} {net [dict get $device $terminal]}]
+        dict set fingers $finger [list [dict get $device kind] {*}$nets]
+        foreach net $nets {
+            if {[dict exists $roles $net]} {
+                dict set names $net $net
+            }
+        }
+    }
+    set labels [dict keys $names]
+
+    # Name the nets of each finger that fits in one way only
+    set open [lsort -dictionary [dict keys $fingers]]
+    set named 1
+    while {$named && [llength $open]} {
+        set named 0
+        set waiting {}
+        foreach finger $open {
+            set options [finger_options [dict get $fingers $finger] $topology $names $labels]
+            if {![llength $options]} {
+                lassign [dict get $fingers $finger] kind gate drain source
+                error "finger $finger ($kind, gate $gate, channel [join [lsort [list $drain $source]] /]) fits no topology device"
+            }
+            if {[llength $options] > 1} {
+                lappend waiting $finger
+                continue
+            }
+            dict for {net role} [lindex $options 0] {
+                dict for {other taken} $names {
+                    if {$taken eq $role && $other ne $net} {
+                        error "nets $other and $net both take the name $role"
+                    }
+                }
+                dict set names $net $role
+            }
+            set named 1
+        }
+        set open $waiting
+    }
+
+    # Report a net that the remaining fingers leave open
+    if {[llength $open]} {
+        set candidates [dict create]
+        foreach finger $open {
+            foreach option [finger_options [dict get $fingers $finger] $topology $names $labels] {
+                dict for {net role} $option {
+                    dict set candidates $net $role 1
+                }
+            }
+        }
+        set net [lindex [lsort -dictionary [dict keys $candidates]] 0]
+        set choices [lsort [dict keys [dict get $candidates $net]]]
+        error "net $net has [llength $choices] candidate names: [join $choices {, }]"
+    }
+    return $names
+}
+
+# Ways to name a finger's unnamed nets after one topology device
+# Gives each distinct naming as a dict, empty when the finger's nets are all
+# named already. A net already named must keep its name, and an unnamed net
+# can take no label of another net.
+proc kerf::paths::finger_options {finger topology names labels} {
+    lassign $finger kind gate drain source
+    set options {}
+    dict for {name spec} [dict get $topology devices] {
+        if {[dict get $spec kind] ne $kind} continue
+        foreach pair [list [list [dict get $spec d] [dict get $spec s]] [list [dict get $spec s] [dict get $spec d]]] {
+            set naming [dict create]
+            set fits 1
+            foreach net [list $gate $drain $source] role [list [dict get $spec g] {*}$pair] {
+                if {[dict exists $names $net]} {
+                    set fits [expr {$fits && [dict get $names $net] eq $role}]
+                } elseif {$role in $labels} {
+                    set fits 0
+                } elseif {[dict exists $naming $net]} {
+                    set fits [expr {$fits && [dict get $naming $net] eq $role}]
+                } else {
+                    foreach taken [dict values $naming] {
+                        if {$taken eq $role} {
+                            set fits 0
+                        }
+                    }
+                    dict set naming $net $role
+                }
+            }
+            set naming [lsort -stride 2 -index 0 $naming]
+            if {$fits && $naming ni $options} {
+                lappend options $naming
+            }
+        }
+    }
+    return $options
+}
+
+# Netlist text with nets renamed, pieces included (a_1_2__t3 -> b__t3)
+# Comment lines are left as they are.
+proc kerf::paths::rename_nets {text names} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {![string match {\**} [string trimleft $line]]} {
+            foreach span [lreverse [regexp -all -inline -indices {\S+} $line]] {
+                set word [string range $line {*}$span]
+                set old [net $word]
+                if {![dict exists $names $old] || [dict get $names $old] eq $old} continue
+                set new [dict get $names $old][string range $word [string length $old] end]
+                set line [string replace $line {*}$span $new]
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
 }
 
 # Effective resistance from a set of nodes, tied together, to each target
