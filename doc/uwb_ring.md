@@ -197,6 +197,60 @@ The table below is `tclsh perf/rc_styles.tcl -jobs 6` on the committed block. It
 
 So the block runs at 2.87 GHz at its ss corner's own R and C, 7.6% under f0_max. The high style raises the coupling between nets (+28.7%) more than the capacitance to VSS (+10.0%).
 
+### Where the corner loss goes
+
+At the hrhc style the block runs at 2.866 GHz, 10.8% under the nominal style (see "Figures at each style"). Magic's netlist does not say in which layer a resistor lies, so `perf/loss_layers.tcl` changes one group of layers in the extraction itself. It copies the kit's tech file and magicrc into a temporary folder outside the project, sets the group's `resist` or `contact` lines in the style's variant section (`variants (hrhc),(hrlc)` for hrhc), extracts the GDS with the project's corner extraction through the edited copy, and runs `perf/f0_ss.sp` on the result, the same point at ss as in "Figures at each style". Each group runs at two settings. At 1 mohm the row gives what the group costs in all, and at the values of the nominal style's section it gives what the corner's rise of that group costs. The nominal-values rows keep the hrhc capacitance.
+
+You run it on a GDS with `tclsh perf/loss_layers.tcl GDS ?-style hrhc? ?-tables {layers nets}? ?-jobs 2?`. It writes the extractions, decks and logs under `build/loss_layers/`, in a folder named after the GDS and the style (`uwb_ring-hrhc` for the block at hrhc), and prints both tables in Markdown, with each change taken against the unchanged style. The kit files go to a folder under `$TMPDIR` (or `/tmp`), which must lie outside the project and which the script removes after the extractions. A group line that is missing from the section, written twice, or whose value is not a number stops the script before any extraction, because the row would otherwise measure the unchanged style. The script exits 1 when any row fails. At the nominal style the layer table has the 1 mohm column only.
+
+| resistors changed | tech-file lines | f0 at 1 mohm (GHz) | change | f0 at nominal values (GHz) | change |
+| --- | --- | --- | --- | --- | --- |
+| none (hrhc) | | 2.866 | | | |
+| none (nominal style, R and C) | | 3.214 | +12.2% | | |
+| diffusion contacts | `ndc,nsc`, `ndic,ndilvtc,nndic`, `pdc,psc`, `pdic,pdilvtc,pdihvtc` | 3.184 | +11.1% | 2.947 | +2.9% |
+| pdiff contacts | `pdc,psc`, `pdic,pdilvtc,pdihvtc` | 3.030 | +5.7% | 2.908 | +1.5% |
+| ndiff contacts | `ndc,nsc`, `ndic,ndilvtc,nndic` | 3.001 | +4.7% | 2.904 | +1.3% |
+| li | `(allli)/locali` | 2.940 | +2.6% | 2.880 | +0.5% |
+| diffusion sheet | `(*ndiff,nsd)/active`, `(*pdiff,*psd)/active` | 2.929 | +2.2% | 2.871 | +0.2% |
+| mcon | `mcon` | 2.921 | +1.9% | 2.897 | +1.1% |
+| poly | `(allpolynonres)/active` | 2.921 | +1.9% | 2.873 | +0.3% |
+| vias | `m2c`, `m3c` | 2.910 | +1.5% | 2.894 | +1.0% |
+| poly contacts | `pc,xpc` | 2.900 | +1.2% | 2.878 | +0.4% |
+| met1 and met2 | `(allm1)/metal1`, `(allm2)/metal2` | 2.899 | +1.2% | 2.870 | +0.2% |
+| wells | `(pwell,isosub)/well`, `(nwell)/well` | 2.868 | +0.1% | 2.866 | 0.0% |
+
+The diffusion contacts cost the most. With them at 1 mohm the block reaches 3.18 GHz at ss, over the 3.1 GHz limit, and their rise from the nominal to the hrhc values alone costs 2.9%. The pdiff contacts weigh a little more than the ndiff ones, at three times their resistance per contact. mcon and the vias come next at the corner, because their hrhc values are 2.5 (mcon) and 3.3 (`m2c`) times the nominal ones, while li, poly and the diffusion sheet rise by 10% to 33%. The pwell line has the same value in both sections, so the wells row at nominal values moves the nwell only.
+
+The second table shorts resistors by node in the unchanged extraction at 0.001 ohm, first in the groups of `perf/loss.tcl` and then one net at a time. Magic labels only `a`, `ring` and the ports, so the script first names the other nets from the topology in `variants/inverter_pmos.tcl`. A finger whose nets fit the topology's devices in one way only names its unlabelled nets (the net on the drains of the `s2_*` fingers is `b`), and the fingers are swept until every net is named. A finger that fits no device, a net left with two candidate names, or two nets that take the same name make the net table a failed row. The column "Magic's name" gives the net's name in the extracted netlist. The nominal columns come from the same table at the nominal style, whose changes are taken against the unchanged nominal style.
+
+| resistors shorted | Magic's name | count | f0 at hrhc (GHz) | change | f0 at nominal (GHz) | change |
+| --- | --- | --- | --- | --- | --- | --- |
+| none | | 0 | 2.866 | | 3.214 | |
+| ring nets (`a`, `b`, `ring`), all | | 182 | 3.157 | +10.2% | 3.441 | +7.1% |
+| ring nets, touching a gate terminal | | 68 | 2.975 | +3.8% | 3.318 | +3.2% |
+| ring nets, touching a drain or source | | 85 | 3.015 | +5.2% | 3.321 | +3.3% |
+| supply nets, all | | 3032 | 3.130 | +9.2% | 3.443 | +7.1% |
+| supply nets, touching a drain or source | | 219 | 3.115 | +8.7% | 3.428 | +6.6% |
+| supply nets, touching a bulk terminal | | 584 | 2.888 | +0.8% | 3.236 | +0.7% |
+| every other net | | 216 | 2.933 | +2.3% | 3.264 | +1.6% |
+| `VDD` | label | 1527 | 3.000 | +4.7% | 3.331 | +3.6% |
+| `VSS` | label | 1505 | 2.984 | +4.1% | 3.318 | +3.2% |
+| `b` | a_2826_482 | 60 | 2.965 | +3.5% | 3.293 | +2.4% |
+| `ring` | label | 73 | 2.954 | +3.1% | 3.284 | +2.2% |
+| `a` | label | 49 | 2.947 | +2.8% | 3.281 | +2.1% |
+| `s1_bot` | a_1078_162 | 13 | 2.913 | +1.7% | 3.250 | +1.1% |
+| `f2` | a_2737_1014 | 7 | 2.873 | +0.3% | 3.220 | +0.2% |
+| `f3` | a_3943_1014 | 10 | 2.873 | +0.3% | 3.220 | +0.2% |
+| `f1` | a_2118_482 | 7 | 2.869 | +0.1% | 3.217 | +0.1% |
+| `buf` | a_5434_254 | 71 | 2.869 | +0.1% | 3.216 | +0.1% |
+| `EN`, `OUT`, `VCTRL`, `dly1`, `dly2`, `en_dly`, `en_dly_b`, each | | 5 to 29 | 2.863 to 2.866 | -0.1% to 0.0% | 3.212 to 3.214 | -0.1% to 0.0% |
+
+The supplies and the ring nodes lose more at hrhc than at the nominal style. The supply loss lies in the connections to the sources and not in the well and substrate taps. Shorting the supply resistors on a drain or source terminal gives 8.7% at hrhc, and shorting those on a bulk terminal 0.8%. Of the nets that Magic leaves unlabelled, `b` weighs the most, ahead of `ring` and `a`. `s1_bot`, between `s1_n` and the footer, costs 1.7%, and the feedback nets and `buf` 0.1% to 0.3% each.
+
+In both tables the groups overlap in effect, so the rows do not add up. A contact and the sheet beside it lie in series on one path, a net's resistors are in both a group row and its own row, and a path that is shorted leaves more of the delay to the others.
+
+The figures come from the block of commit 1d8fac8 (`make layout`), with `tclsh perf/loss_layers.tcl build/gds/uwb_ring.gds` for the layer table and the hrhc columns (49 runs, 7 minutes with two at once) and `tclsh perf/loss_layers.tcl build/gds/uwb_ring.gds -style nominal -tables nets` for the nominal columns.
+
 ### The wiring bench and its rows
 
 The `wiring` bench of `signoff/uwb_ring.toml` is a command, `kerf wiring`, that signoff runs at every corner. It runs `benches/tune.sp` and `benches/burst.sp` unchanged, with signoff's header for the corner, on `build/extract/STYLE/uwb_ring.spice`, one run at a time, and prints their figures. Before it runs, it checks that the nominal extraction holds the same devices as signoff's netlist of the run and its capacitance within 2%, so an extraction of another layout stops the bench. The rows f0_max_wiring, tuning_ratio_wiring, vpp_floor_wiring, out_swing_wiring, first_crossing_wiring and start_repeat_wiring hold its figures at the limits of the specification's rows. `make signoff` runs `make extract` first.
@@ -360,7 +414,7 @@ OUT carries 100 fF in every bench. signoff supplies the models, the corner and t
 
 The benches are checked in `tests/bench.test` on stand-in cells from `tests/cases/`. The burst, mc and vctrl checks are described with their figures. A stand-in ring of known frequency rising and falling with VCTRL gives the right highest and lowest f0 in both orders, a ring with six rising crossings gives no frequency and one with seven does, a point where the ring stops gives a swing near 0 V, VCTRL reaches 1.71 V in steps of at most 0.3 V, and a missing or broken cell gives no figures. The off bench is checked with stand-in currents and levels of `a` rising and falling with VCTRL, with `a` held at 1.5 V at two supplies, and with a cell that has no node `a`.
 
-The scripts under `perf/` run outside CI: `baseline.tcl` (Nelder-Mead against `kerf size`, `doc/sizing.md`), `sweep.tcl` (size sweeps in their own copies), `loss.tcl` with `f0_ss.sp` (extraction loss by resistor group), `rc_styles.tcl` (f0 at ss at each of Magic's extraction styles, "RC corners") and `start_spread.tcl` with `start_spread.sp` (start of seven bursts with and without the reset drain). Their own parsing and reduction are checked in `tests/baseline.test`, `tests/sweep.test`, `tests/loss.test` and `tests/start_spread.test`, and `kerf paths` in `tests/paths.test`, whose resistances are compared with ngspice runs of the same resistor networks.
+The scripts under `perf/` run outside CI: `baseline.tcl` (Nelder-Mead against `kerf size`, `doc/sizing.md`), `sweep.tcl` (size sweeps in their own copies), `loss.tcl` with `f0_ss.sp` (extraction loss by resistor group), `loss_layers.tcl` with the same deck (loss by layer of the tech file and by net, "Where the corner loss goes"), `rc_styles.tcl` (f0 at ss at each of Magic's extraction styles, "RC corners") and `start_spread.tcl` with `start_spread.sp` (start of seven bursts with and without the reset drain). Their own parsing and reduction are checked in `tests/baseline.test`, `tests/sweep.test`, `tests/loss.test`, `tests/loss_layers.test` and `tests/start_spread.test`, and `kerf paths` in `tests/paths.test`, whose resistances are compared with ngspice runs of the same resistor networks.
 
 ## Views
 
