@@ -6,12 +6,12 @@ package require kerf::paths
 package require kerf::rc
 package require kerf::sizes
 
-set usage "usage: tclsh perf/loss_layers.tcl GDS ?-style hrhc? ?-tables {layers nets}? ?-jobs 2?"
+set usage "usage: tclsh perf/loss_layers.tcl GDS ?-style hrhc? ?-tables {layers nets}? ?-topology FILE? ?-jobs 2?"
 set script_name loss_layers
 source [file join $root perf common.tcl]
 
 # Read the arguments
-set options [dict create -style hrhc -tables {layers nets} -jobs 2]
+set options [dict create -style hrhc -tables {layers nets} -topology {} -jobs 2]
 set given {}
 set inputs {}
 for {set index 0} {$index < [llength $argv]} {incr index} {
@@ -58,8 +58,11 @@ foreach tool {magic ngspice} {
     }
 }
 set extract_script [file join $root layout extract.tcl]
-set winner [string trim [slurp [file join $root designs winner]]]
-if {[catch {kerf::sizes::topology [file join $root variants $winner.tcl]} topology]} {
+set topology_path [dict get $options -topology]
+if {$topology_path eq {}} {
+    set topology_path [file join $root variants [string trim [slurp [file join $root designs winner]]].tcl]
+}
+if {[catch {kerf::sizes::topology [file normalize $topology_path]} topology]} {
     fail $topology
 }
 

@@ -3,8 +3,8 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 package require kerf::layers
 package require kerf::paths
 
-set topology [kerf::sizes::topology [file join $root variants inverter_pmos.tcl]]
-set usage {usage: tclsh perf/loss_layers.tcl GDS ?-style hrhc? ?-tables {layers nets}? ?-jobs 2?}
+set topology [kerf::sizes::topology [case inverter_pmos_two_stage.tcl]]
+set usage {usage: tclsh perf/loss_layers.tcl GDS ?-style hrhc? ?-tables {layers nets}? ?-topology FILE? ?-jobs 2?}
 
 # Give a case file as lines
 proc case_lines {name} {
@@ -391,7 +391,8 @@ test layers-script-stub-nominal-style {at the nominal style only the 1 mohm colu
 
 test layers-script-stub-nets {every net of the block is a row, named by its role, ports first and then in the topology's order} -body {
     puts "   running perf/loss_layers.tcl -tables nets with the stand-ins on the block"
-    lassign [run_layers [lreplace $stub_environment end end STUB_CASE=layers_stub_] $gds -tables nets] status output
+    lassign [run_layers [lreplace $stub_environment end end STUB_CASE=layers_stub_] $gds -tables nets \
+        -topology [case inverter_pmos_two_stage.tcl]] status output
     list $status [lsearch -all -inline -glob [split $output \n] |*]
 } -result {0 {{| Shorted | Magic's name | Resistors | f0 (GHz) | Change (%) |} |---|---|---|---|---| {| none, hrhc unchanged |  | 0 | 3.000 | +0.0 |} {| none, nets named |  | 0 | 3.300 | +10.0 |} {| ring group |  | 24 | 3.300 | +10.0 |} {| ring_gate group |  | 8 | 3.300 | +10.0 |} {| ring_channel group |  | 16 | 3.300 | +10.0 |} {| supply group |  | 48 | 3.300 | +10.0 |} {| supply_channel group |  | 19 | 3.300 | +10.0 |} {| supply_bulk group |  | 29 | 3.300 | +10.0 |} {| other group |  | 44 | 3.300 | +10.0 |} {| VDD | label | 26 | 3.300 | +10.0 |} {| VSS | label | 22 | 3.300 | +10.0 |} {| EN | label | 4 | 3.300 | +10.0 |} {| VCTRL | label | 3 | 3.300 | +10.0 |} {| OUT | label | 2 | 3.300 | +10.0 |} {| dly1 | a_150_498 | 4 | 3.300 | +10.0 |} {| dly2 | a_358_498 | 4 | 3.300 | +10.0 |} {| en_dly_b | a_567_1014 | 7 | 3.300 | +10.0 |} {| en_dly | a_872_482 | 5 | 3.300 | +10.0 |} {| a | label | 8 | 3.300 | +10.0 |} {| ring | label | 9 | 3.300 | +10.0 |} {| s1_bot | a_1078_162 | 2 | 3.300 | +10.0 |} {| b | a_2826_482 | 7 | 3.300 | +10.0 |} {| f1 | a_2118_482 | 3 | 3.300 | +10.0 |} {| f2 | a_2737_1014 | 3 | 3.300 | +10.0 |} {| f3 | a_3943_1014 | 3 | 3.300 | +10.0 |} {| buf | a_5434_254 | 4 | 3.300 | +10.0 |}}}
 

@@ -415,10 +415,16 @@ proc jump_response {scale fraction} {
 }
 
 # Run refine on a stand-in, giving the result and the labels it evaluated
-proc fake_refine {response count} {
+# The stand-ins keep the two-stage buffer, whose equation slopes the
+# responses below were written against.
+set two_stage [kerf::sizes::topology [case inverter_pmos_two_stage.tcl]]
+proc fake_refine {response count {topology {}}} {
+    if {$topology eq {}} {
+        set topology $::two_stage
+    }
     set ::calls {}
     set ::said {}
-    set result [kerf::size::refine $::topology $::chars $::fake_targets 5.0 0.30 \
+    set result [kerf::size::refine $topology $::chars $::fake_targets 5.0 0.30 \
         [list fake_evaluate $response $count] {apply {{text} {lappend ::said $text}}}]
     return $result
 }
@@ -447,7 +453,22 @@ test size-refine-linear {a linear response is met in three steps and 24 transien
     list $::calls [dict get $result transients] [expr {6 * [llength $::calls]}] \
         [steps_taken] $short [format %.3f [dict get $chosen scale]] \
         [lsearch -all -inline -glob [dict get $result errors] "scale: equation error: the step asks for *, over 125% of the equations' 5"]
-} -match glob -result {{equations fraction-1 scale-1 scale-2} 24 24 {fraction 1 scale 2} {} 5.750 {{scale: equation error: *}}}
+} -match glob -result {{equations fraction-1 scale-1 scale-2} 24 24 {fraction 1 scale 2} {} 5.748 {{scale: equation error: *}}}
+
+test size-refine-linear-taper {with the tapered buffer and the loss's wiring at 5 um, a linear response is met in at most 40 transients} -body {
+    puts "   running refine on a stand-in evaluator, tapered buffer"
+    set kerf::size::wiring {capacitance 8e-15 scale 5.0}
+    set result [fake_refine linear_response 6 $::topology]
+    set kerf::size::wiring {}
+    set chosen [lindex [dict get $result points] [dict get $result chosen]]
+    set short {}
+    dict for {row entry} [dict get $chosen slacks] {
+        if {[lindex $entry 0] < 0.0} {
+            lappend short $row
+        }
+    }
+    list $short [expr {[dict get $result transients] <= 40}]
+} -result {{} 1}
 
 test size-refine-three-steps {a ratio that jumps over its band stops after three fraction steps} -body {
     puts "   running refine on a stand-in evaluator"
@@ -474,7 +495,7 @@ test size-command-equations {kerf size with no refinement writes a sizes file th
     set sizes [kerf::sizes::read $out $topology]
     list [dict get $sizes variant] [dict size [dict get $sizes devices]] \
         [lindex [split [string trim $output] \n] end-1] [file exists [file join $work run]]
-} -match glob -result {inverter_pmos 29 {kerf size: 0 transients} 0}
+} -match glob -result {inverter_pmos 33 {kerf size: 0 transients} 0}
 
 # Mobility swap in a copy of the project
 test size-mobility-swap {with mu_n and mu_p exchanged s2_p comes out narrower than s2_n, wider without} -body {

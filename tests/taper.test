@@ -6,7 +6,8 @@ package require kerf::size
 set taper [kerf::sizes::topology [case taper_topology.tcl]]
 set char [dict get [kerf::characterise::load [case char_ss.tcl]] devices]
 set chars [dict create ss [dict create char $char vdd 1.71] ff [dict create char $char vdd 1.71]]
-set ring {s1_p 8.0 s1_n 4.0 s2_p 8.0 s2_n 4.0 s3_p 8.0 s3_n 4.0}
+set ring {s1_p 16.0 s1_n 8.0 s2_p 16.0 s2_n 8.0 s3_p 16.0 s3_n 8.0}
+set small {s1_p 8.0 s1_n 4.0 s2_p 8.0 s2_n 4.0 s3_p 8.0 s3_n 4.0}
 
 # Stage input of each buffer stage, first to last, from a widths dict
 proc inputs {topology widths} {
@@ -19,15 +20,15 @@ proc inputs {topology widths} {
 }
 
 # Taper
-# Hand figure: ring carries the gates of s1 (8 um pfet and 4 um nfet at
-# 0.15 um, cg + cgd a micron each) and the drains of s3, 20.794 fF without
-# the buffer. A fifth of it is 4.1589 fF, and buffer stage 1 takes 4.6353
+# Hand figure: ring carries the gates of s1 (16 um pfet and 8 um nfet at
+# 0.15 um, cg + cgd a micron each) and the drains of s3, 41.589 fF without
+# the buffer. A fifth of it is 8.3178 fF, and buffer stage 1 takes 4.6353
 # fF a micron of its NMOS (its PMOS 2.9444 times as wide at 0.18 um), so
-# its NMOS is 0.8972 um.
-test taper-first-stage {buffer stage 1's input is a fifth of the ring node, 0.8972 um of NMOS} -body {
+# its NMOS is 1.7944 um.
+test taper-first-stage {buffer stage 1's input is a fifth of the ring node, 1.7944 um of NMOS} -body {
     set widths [kerf::size::buffer_widths $taper $char 1.71 $ring 1.0 0.0]
     list [format %.4f [dict get $widths buf1_n]] [format %.4f [expr {[dict get $widths buf1_p] / [dict get $widths buf1_n]}]]
-} -result {0.8972 2.9444}
+} -result {1.7944 2.9444}
 
 test taper-geometric {the stage inputs grow by one ratio from stage 1 to the output stage} -body {
     set widths [kerf::size::buffer_widths $taper $char 1.71 $ring 1.0 0.0]
@@ -44,6 +45,11 @@ test taper-share-doubled {twice the input share gives twice buffer stage 1, so a
     set plain [kerf::size::buffer_widths $taper $char 1.71 $ring 1.0 0.0]
     format %.3f [expr {[dict get $doubled buf1_n] / [dict get $plain buf1_n]}]
 } -result 2.000
+
+test taper-least-width {on half the ring, a fifth of its node would be 0.8972 um, so buffer stage 1 takes the least 1.2 um} -body {
+    set widths [kerf::size::buffer_widths $taper $char 1.71 $small 1.0 0.0]
+    list [format %.4f [dict get $widths buf1_n]] [format %.4f [expr {[dict get $widths buf1_p] / [dict get $widths buf1_n]}]]
+} -result {1.2000 2.9444}
 
 test taper-output-from-load {the output stage does not move with the ring or the input share} -body {
     set narrow [kerf::size::buffer_widths $taper $char 1.71 $ring 1.0 0.0]

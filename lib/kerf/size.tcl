@@ -27,6 +27,12 @@ namespace eval kerf::size {
     variable input_share 0.2
     variable taper_budget 0.5
 
+    # Least NMOS width of a buffer stage
+    # The kit's narrow devices drive less a micron than the characterised
+    # ones: at an input share of 0.15 buffer stage 1 came out at 0.91 um and
+    # never pulled buf under 0.58 V at fs.
+    variable buffer_least 1.2
+
     # Wiring of the extraction loss: capacitance on each ring node and the
     # scale it was measured at, or empty for no referral
     variable wiring {}
@@ -232,12 +238,14 @@ proc kerf::size::resistor_geometry {char resistance} {
 # left OUT's first fall 0.6 ns late. A buffer of more than two stages tapers
 # instead: its first stage's input is input_share of the ring node that
 # feeds it, the stages between grow geometrically to the output stage, and
-# each edge takes at most taper_budget of the period.
+# each edge takes at most taper_budget of the period. No stage's NMOS is
+# narrower than buffer_least.
 proc kerf::size::buffer_widths {topology char vdd ring_widths scale fraction {others {}}} {
     variable load
     variable buffer_share
     variable input_share
     variable taper_budget
+    variable buffer_least
     set sizes [raw_sizes $topology $ring_widths]
     set nodes [dict keys [dict get $topology buffer]]
     set count [llength $nodes]
@@ -286,6 +294,10 @@ proc kerf::size::buffer_widths {topology char vdd ring_widths scale fraction {ot
                 set width_n [expr {$grow * $width_n}]
                 set width_p [expr {$grow * $width_p}]
             }
+        }
+        if {$width_n < $buffer_least} {
+            set width_p [expr {$width_p * $buffer_least / $width_n}]
+            set width_n $buffer_least
         }
         dict set widths [dict get $stage down] $width_n
         dict set widths [dict get $stage up] $width_p
