@@ -5,7 +5,7 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all packages size size-winner size-pump characterise rank datasheets cace netlist layout extract model model-fit model-compare test signoff vctrl clean
+.PHONY: all packages size size-winner size-pump characterise rank datasheets cace netlist layout extract loss model model-fit model-compare test signoff vctrl clean
 
 all: packages size rank netlist layout extract signoff model-fit model-compare datasheets
 
@@ -15,12 +15,9 @@ packages:
 
 VARIANTS = plain inverter_pmos inverter_resistor buffer_resistor buffer_pmos
 
-# Extraction loss that make size, make size-winner and make rank size against
-# designs/extraction_loss.tcl is the loss on each corner's own wiring, which
-# kerf size reads by default; at ss it puts f0_max out of reach for the ring
-# as drawn. The committed sizes and ranking were made against the loss on
-# nominal wiring, and stay so until the design of the ss RC corner.
-SIZING_LOSS ?= designs/extraction_loss_nominal.tcl
+# Extraction loss that make size, make size-winner and make rank size
+# against: each corner's own wiring, measured on the block by make loss
+SIZING_LOSS ?= designs/extraction_loss.tcl
 WINNER = $(shell cat designs/winner)
 
 # Device figures of every corner
@@ -101,6 +98,19 @@ layout:
 # The wiring bench of signoff/uwb_ring.toml runs on these.
 extract:
 	$(TCLSH) bin/kerf extract
+
+# Extraction loss of the block as built, for the next make size
+# The tune bench on the schematic and the wiring bench on the corner
+# extractions; run it after make netlist layout, outside CI. signoff sim
+# exits 1 when a row misses, which is a figure here, so kerf loss judges
+# the runs by their logs.
+LOSS_RUNS = build/loss
+loss: extract
+	-signoff sim signoff/uwb_ring.toml tune --schematic --out $(LOSS_RUNS)/schematic
+	-signoff sim signoff/uwb_ring.toml wiring --out $(LOSS_RUNS)/wiring
+	$(TCLSH) bin/kerf loss --schematic $(LOSS_RUNS)/schematic --extracted $(LOSS_RUNS)/wiring \
+	    --netlist $(LOSS_RUNS)/wiring/netlists/uwb_ring.spice \
+	    --design "the block of designs/uwb_ring.sizes, by make loss" --out $(SIZING_LOSS)
 
 # Verilog-A model, compiled to OSDI
 model:

@@ -26,8 +26,6 @@ set plan {
     s3_p    {P s}  s3_n    {N s}
     buf1_p  {P s}  buf1_n  {N s}
     buf2_p  {P s}  buf2_n  {N s}
-    buf3_p  {P s}  buf3_n  {N s}
-    buf4_p  {P s}  buf4_n  {N s}
 }
 
 # Generate devices
@@ -72,9 +70,7 @@ place {sw3_n f3 first} {fb3 f3 last}
 place {sw3_p}
 place {s3_p ring first} {s3_n ring first}
 place {buf1_p buf first} {buf1_n buf first}
-place {buf2_p buf2 first} {buf2_n buf2 first}
-place {buf3_p buf3 first} {buf3_n buf3 first}
-place {buf4_p OUT first} {buf4_n OUT first}
+place {buf2_p OUT first} {buf2_n OUT first}
 
 set left 1000000
 set right -1000000
@@ -134,15 +130,12 @@ route::line b        [pin s2_p b last] {edge sw2_p} {edge s2_p} {edge fb3} track
 route::line f3       [pin sw3_n f3] {over f3_p} {over f3_n}
 route::line ring     auto {edge sw3_p} {edge s3_p} track {edge sw3_n} {edge s3_n}
 route::line buf      auto {edge buf1_p} track {edge buf1_n}
-route::line buf2     auto {edge buf2_p} track {edge buf2_n}
-route::line buf3     auto {edge buf3_p} track {edge buf3_n}
-route::line OUT      auto {edge buf4_p} {edge buf4_n}
+route::line OUT      auto {edge buf2_p} {edge buf2_n}
 
 # Gate links and stubs
 foreach {upper lower} {
     dly1_p dly1_n  dly2_p dly2_n  dly3_p dly3_n  dly4_p dly4_n
     s1_p s1_n  s2_p s2_n  s3_p s3_n  buf1_p buf1_n  buf2_p buf2_n
-    buf3_p buf3_n  buf4_p buf4_n
 } {
     route::link $upper $lower
 }
@@ -219,7 +212,7 @@ foreach entry $route::lines {
         }
     }
 }
-dict lappend edge_land "buf4_p OUT" [expr {$right - 40}]
+dict lappend edge_land "buf2_p OUT" [expr {$right - 40}]
 
 # Open the top cell
 snap internal

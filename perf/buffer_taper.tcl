@@ -1,11 +1,11 @@
 # Buffer taper against the ring's speed and OUT's swing
 # Run outside CI, from the project's root, after make characterise:
-#     tclsh perf/buffer_taper.tcl ?-shares "0.05 0.1 ..."? ?-budgets "0.25 ..."? ?-scale S? ?-fraction F? ?-variant NAME? ?-jobs 4?
-# For each input share of the tapered buffer and each edge budget (the
-# share of the fast-end period for a buffer edge), the variant's equation sizes
-# at one scale and fraction (those of designs/uwb_ring.sizes unless given)
-# run the tune bench on the schematic at every corner and the burst bench
-# at every corner. Work goes to build/buffer_taper.
+#     tclsh perf/buffer_taper.tcl ?-shares "0.2 0.25 ..."? ?-budgets "0.25 ..."? ?-scale S? ?-fraction F? ?-variant NAME? ?-jobs 4?
+# For each input share of the tapered buffer (buffer_input of the topology)
+# and each edge budget (taper_budget, the share of the fast-end period for a
+# buffer edge), the variant's equation sizes at one scale and fraction
+# (those of designs/uwb_ring.sizes unless given) run the tune and burst
+# benches on the schematic at every corner. Work goes to build/buffer_taper.
 set script_name perf/buffer_taper.tcl
 set usage "usage: tclsh perf/buffer_taper.tcl ?-shares \"S ...\"? ?-budgets \"B ...\"? ?-scale S? ?-fraction F? ?-variant NAME? ?-jobs N?"
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -16,7 +16,7 @@ package require kerf::corners
 package require kerf::characterise
 
 # Read the arguments
-set shares {0.05 0.1 0.15 0.2 0.3}
+set shares {0.15 0.2 0.25 0.3 0.4}
 set budgets [list $kerf::size::taper_budget]
 set variant inverter_pmos
 set jobs 4
@@ -50,8 +50,8 @@ foreach {key value} $argv {
     }
 }
 set topology [kerf::sizes::topology [file join $root variants $variant.tcl]]
-if {[dict size [dict get $topology buffer]] < 3} {
-    fail "$variant has a buffer of [dict size [dict get $topology buffer]] stages, which does not taper"
+if {![kerf::size::tapered $topology]} {
+    fail "$variant sets no buffer_input, so its buffer does not taper"
 }
 if {$scale eq {} || $fraction eq {}} {
     set path [file join $root designs uwb_ring.sizes]
@@ -83,7 +83,7 @@ set tasks {}
 set sized {}
 foreach point $points {
     lassign $point share budget
-    set kerf::size::input_share $share
+    dict set topology buffer_input $share
     set kerf::size::taper_budget $budget
     set widths [lindex [kerf::size::predict $topology $chars $scale $fraction] 0]
     set sizes [kerf::size::assemble $topology $variant $widths]

@@ -495,7 +495,7 @@ test size-command-equations {kerf size with no refinement writes a sizes file th
     set sizes [kerf::sizes::read $out $topology]
     list [dict get $sizes variant] [dict size [dict get $sizes devices]] \
         [lindex [split [string trim $output] \n] end-1] [file exists [file join $work run]]
-} -match glob -result {inverter_pmos 33 {kerf size: 0 transients} 0}
+} -match glob -result {inverter_pmos 29 {kerf size: 0 transients} 0}
 
 # Mobility swap in a copy of the project
 test size-mobility-swap {with mu_n and mu_p exchanged s2_p comes out narrower than s2_n, wider without} -body {

@@ -38,10 +38,7 @@ test taper-geometric {the stage inputs grow by one ratio from stage 1 to the out
 } -match regexp -result {^(\S+) \1 \1 1$}
 
 test taper-share-doubled {twice the input share gives twice buffer stage 1, so a factor of 2 shows} -body {
-    set old $kerf::size::input_share
-    set kerf::size::input_share [expr {2 * $old}]
-    set doubled [kerf::size::buffer_widths $taper $char 1.71 $ring 1.0 0.0]
-    set kerf::size::input_share $old
+    set doubled [kerf::size::buffer_widths [dict replace $taper buffer_input 0.4] $char 1.71 $ring 1.0 0.0]
     set plain [kerf::size::buffer_widths $taper $char 1.71 $ring 1.0 0.0]
     format %.3f [expr {[dict get $doubled buf1_n] / [dict get $plain buf1_n]}]
 } -result 2.000
@@ -53,10 +50,7 @@ test taper-least-width {on half the ring, a fifth of its node would be 0.8972 um
 
 test taper-output-from-load {the output stage does not move with the ring or the input share} -body {
     set narrow [kerf::size::buffer_widths $taper $char 1.71 $ring 1.0 0.0]
-    set old $kerf::size::input_share
-    set kerf::size::input_share 0.1
-    set other [kerf::size::buffer_widths $taper $char 1.71 $ring 1.0 0.0]
-    set kerf::size::input_share $old
+    set other [kerf::size::buffer_widths [dict replace $taper buffer_input 0.1] $char 1.71 $ring 1.0 0.0]
     format %.4f [expr {[dict get $other buf4_n] / [dict get $narrow buf4_n]}]
 } -result 1.0000
 
@@ -78,11 +72,25 @@ test taper-budget-binds {with a tight edge budget no stage is narrower than its 
     set result
 } -result {1 1 1}
 
-test taper-two-stages {a two-stage buffer keeps the budget rule, so the committed buffer variants do not move} -body {
-    set topology [kerf::sizes::topology [file join $root variants buffer_pmos.tcl]]
-    set widths [kerf::size::buffer_widths $topology $char 1.71 {} 1.0 0.2]
-    expr {[dict exists $widths buf1_n] && [dict exists $widths buf2_n] && [dict size $widths] == 4}
-} -result 1
+test taper-untapered {without buffer_input each stage is sized by buffer_share alone, not by the ring node} -body {
+    set plain [dict remove $taper buffer_input]
+    set one [kerf::size::buffer_widths $plain $char 1.71 $ring 1.0 0.0]
+    set other [kerf::size::buffer_widths [dict replace $plain buffer_input 0.1] $char 1.71 $ring 1.0 0.0]
+    list [dict size $one] [expr {[dict get $one buf1_n] != [dict get $other buf1_n]}]
+} -result {8 1}
+
+test taper-two-stages {a two-stage buffer with buffer_input takes its first stage from the ring node too} -body {
+    set topology [dict replace [kerf::sizes::topology [file join $root variants inverter_pmos.tcl]] buffer_input 0.3]
+    set doubled [kerf::size::buffer_widths [dict replace $topology buffer_input 0.6] $char 1.71 \
+        {s1_p 16.0 s1_n 8.0 s1_foot 16.0 s2_p 16.0 s2_n 8.0 s3_p 16.0 s3_n 8.0} 1.0 0.0]
+    set plain [kerf::size::buffer_widths $topology $char 1.71 \
+        {s1_p 16.0 s1_n 8.0 s1_foot 16.0 s2_p 16.0 s2_n 8.0 s3_p 16.0 s3_n 8.0} 1.0 0.0]
+    format %.3f [expr {[dict get $doubled buf1_n] / [dict get $plain buf1_n]}]
+} -result 2.000
+
+test taper-bad-share {a buffer_input over 1 is refused} -body {
+    kerf::size::buffer_widths [dict replace $taper buffer_input 1.5] $char 1.71 $ring 1.0 0.0
+} -returnCodes error -result {topology: buffer_input '1.5' is not a share between 0 and 1}
 
 test taper-stage-impossible {a budget under the stage's own drain charge is refused} -body {
     set stage [dict get $taper buffer OUT]
@@ -102,13 +110,14 @@ test referral-at-loss-scale {at the scale of the loss the referral is 1} -body {
     format %.6f $factor
 } -result 1.000000
 
-test referral-both-sides {a ring narrower than the loss's is referred down and a wider one up} -body {
+test referral-both-sides {a ring narrower than the loss's is referred down, and a wider one not at all} -body {
     set kerf::size::wiring {capacitance 8e-15 scale 2.0}
     set narrow [kerf::size::referral $taper $chars 1.0 0.0]
+    set just [kerf::size::referral $taper $chars 1.98 0.0]
     set wide [kerf::size::referral $taper $chars 4.0 0.0]
     set kerf::size::wiring {}
-    list [expr {$narrow < 1.0}] [expr {$wide > 1.0}]
-} -result {1 1}
+    list [expr {$narrow < $just}] [expr {$just < 1.0}] $wide
+} -result {1 1 1.0}
 
 # Hand figure: without feedback every stage delay is C V / I, so adding w
 # to each node raises the period by the mean of (C + w) / I over that of

@@ -22,10 +22,9 @@ namespace eval kerf::size {
     variable load 100e-15
     variable buffer_share 0.25
 
-    # First-stage input of a tapered buffer over the ring node that feeds it,
-    # and the share of a fast-end period for its edges (perf/buffer_taper.tcl)
-    variable input_share 0.2
-    variable taper_budget 0.5
+    # Share of a fast-end period for the edges of a tapered buffer, one whose
+    # topology sets buffer_input (perf/buffer_taper.tcl)
+    variable taper_budget 0.4
 
     # Least NMOS width of a buffer stage
     # The kit's narrow devices drive less a micron than the characterised
@@ -231,27 +230,31 @@ proc kerf::size::resistor_geometry {char resistance} {
 
 # Buffer widths from the output back
 # The output stage drives the load, and each stage drives the next, within
-# buffer_share of the period at the low end. Each stage is sized so at the
-# fast corner and at each corner of others ({char vdd} pairs), its NMOS
-# the widest that any of them needs and its PMOS likewise, so the slow
-# device of a skewed corner keeps its edge: at sf a buffer sized at ff alone
-# left OUT's first fall 0.6 ns late. A buffer of more than two stages tapers
-# instead: its first stage's input is input_share of the ring node that
-# feeds it, the stages between grow geometrically to the output stage, and
-# each edge takes at most taper_budget of the period. No stage's NMOS is
-# narrower than buffer_least.
+# buffer_share of the period at the fast corner's low end. A topology that
+# sets buffer_input tapers its buffer instead: the first stage's input is
+# that share of the ring node that feeds it, the stages between grow
+# geometrically to the output stage, and each edge takes at most
+# taper_budget of the period, at the fast corner and at each corner of
+# others ({char vdd} pairs), the NMOS the widest that any of them needs and
+# the PMOS likewise. The skewed corners count because their slow device
+# loses the edge: at sf a tapered buffer sized at ff alone left OUT's first
+# fall 0.6 ns late. No stage's NMOS is narrower than buffer_least.
 proc kerf::size::buffer_widths {topology char vdd ring_widths scale fraction {others {}}} {
     variable load
     variable buffer_share
-    variable input_share
     variable taper_budget
     variable buffer_least
     set sizes [raw_sizes $topology $ring_widths]
     set nodes [dict keys [dict get $topology buffer]]
     set count [llength $nodes]
-    set share [expr {$count > 2 ? $taper_budget : $buffer_share}]
+    set tapered [tapered $topology]
+    set share [expr {$tapered ? $taper_budget : $buffer_share}]
 
-    # Edge budget at each corner
+    # Edge budget at each corner; a buffer sized by buffer_share alone keeps
+    # to the fast corner, as its variants were sized before
+    if {!$tapered} {
+        set others {}
+    }
     set corners {}
     foreach entry [list [list $char $vdd] {*}$others] {
         lassign $entry corner_char corner_vdd
@@ -264,7 +267,8 @@ proc kerf::size::buffer_widths {topology char vdd ring_widths scale fraction {ot
 
     # Taper of the stage inputs, first to last, or none for two stages
     set taper {}
-    if {$count > 2} {
+    if {$tapered} {
+        set input_share [dict get $topology buffer_input]
         set first [lindex $nodes 0]
         set ring_node [dict get $topology buffer $first in]
         set own 0.0
@@ -277,7 +281,7 @@ proc kerf::size::buffer_widths {topology char vdd ring_widths scale fraction {ot
         set output_input [stage_input $char $topology [dict get $topology buffer [lindex $nodes end]] $width_n $width_p]
         set first_input [expr {min($input_share * $feeding, $output_input)}]
         for {set index 0} {$index < $count} {incr index} {
-            lappend taper [expr {$first_input * pow($output_input / $first_input, double($index) / ($count - 1))}]
+            lappend taper [expr {$count == 1 ? $output_input : $first_input * pow($output_input / $first_input, double($index) / ($count - 1))}]
         }
     }
 
@@ -304,6 +308,18 @@ proc kerf::size::buffer_widths {topology char vdd ring_widths scale fraction {ot
         set capacitance [stage_input $char $topology $stage $width_n $width_p]
     }
     return $widths
+}
+
+# Whether a topology tapers its buffer, by the share buffer_input
+proc kerf::size::tapered {topology} {
+    if {![dict exists $topology buffer_input]} {
+        return 0
+    }
+    set share [dict get $topology buffer_input]
+    if {![string is double -strict $share] || $share <= 0 || $share > 1} {
+        error "topology: buffer_input '$share' is not a share between 0 and 1"
+    }
+    return 1
 }
 
 # NMOS and PMOS widths of a buffer stage into a load, the widest over corners
@@ -412,10 +428,14 @@ proc kerf::size::predict {topology chars scale fraction} {
 }
 
 # Referral of f0 to the scale at which the extraction loss was measured
-# The loss is a ratio taken at one scale, but the wiring on a ring node does
-# not shrink with the ring, so a narrower ring loses more. The factor is
-# rho(loss scale) / rho(scale), with rho the equations' f0 at ss and the low
-# end without the wiring over f0 with it. It is 1 at the loss's scale.
+# The loss is a ratio taken at one scale, but the wiring capacitance on a
+# ring node does not shrink with the ring, so a narrower ring loses more.
+# Under the loss's scale the factor is rho(loss scale) / rho(scale), with
+# rho the equations' f0 at ss and the low end without the wiring over f0
+# with it. Over it the factor stays 1, because the fixed wiring resistance
+# then drives more gate: on the hrhc extraction the loss at ss moved only
+# from 1.407 to 1.410 between scales of 3.3 and 4.8 um, where the
+# capacitance alone would have lowered it by 4%.
 proc kerf::size::referral {topology chars scale fraction} {
     variable wiring
     if {![dict size $wiring]} {
@@ -423,6 +443,9 @@ proc kerf::size::referral {topology chars scale fraction} {
     }
     set capacitance [dict get $wiring capacitance]
     set at [dict get $wiring scale]
+    if {$scale >= $at} {
+        return 1.0
+    }
     return [expr {[wiring_ratio $topology $chars $at $fraction $capacitance]
         / [wiring_ratio $topology $chars $scale $fraction $capacitance]}]
 }
@@ -573,9 +596,10 @@ proc kerf::size::design {topology chars targets} {
     variable fanout
     variable floor_share
     variable aims
+    variable wiring
     set tuning [dict exists $targets tuning_ratio]
     set resistor [expr {!$tuning && [dict exists $topology feedback]}]
-    set tapered [expr {[dict size [dict get $topology buffer]] > 2}]
+    set tapered [tapered $topology]
     set scale 4.0
     set fraction 0.0
     set notes {}
@@ -615,13 +639,17 @@ proc kerf::size::design {topology chars targets} {
         }} $topology $chars $targets $fraction] $least_scale $most_scale]
         if {$tapered} {
             # Where no scale meets f0_max, stop at the knee of the curve, past
-            # which the ring only costs energy
+            # which the ring only costs energy, and within twice the loss's
+            # scale, past which the loss is not known
             if {$speed >= $most_scale} {
                 set ceiling [equation_slack $topology $chars $targets f0_max $most_scale $fraction]
                 set speed [solve [list apply {{topology chars targets fraction ceiling scale} {
                     expr {(1.0 + [kerf::size::equation_slack $topology $chars $targets f0_max $scale $fraction])
                         - 0.99 * (1.0 + $ceiling)}
                 }} $topology $chars $targets $fraction $ceiling] $least_scale $most_scale]
+                if {[dict size $wiring]} {
+                    set speed [expr {min($speed, 2.0 * [dict get $wiring scale])}]
+                }
             }
             set scale $speed
             continue

@@ -32,3 +32,4 @@ lengths {
     buf1_p 0.18 buf1_n 0.15 buf2_p 0.15 buf2_n 0.15
     buf3_p 0.18 buf3_n 0.15 buf4_p 0.15 buf4_n 0.15
 }
+buffer_input 0.2
