@@ -5,7 +5,7 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 TCLSH ?= tclsh
 
-.PHONY: all packages size size-winner size-pump characterise rank datasheets cace netlist layout extract loss model model-fit model-compare test signoff vctrl clean
+.PHONY: all packages size size-winner size-pump characterise rank datasheets cace netlist layout extract loss loss-nominal model model-fit model-compare test signoff vctrl clean
 
 all: packages size rank netlist layout extract signoff model-fit model-compare datasheets
 
@@ -111,6 +111,14 @@ loss: extract
 	$(TCLSH) bin/kerf loss --schematic $(LOSS_RUNS)/schematic --extracted $(LOSS_RUNS)/wiring \
 	    --netlist $(LOSS_RUNS)/wiring/netlists/uwb_ring.spice \
 	    --design "the block of designs/uwb_ring.sizes, by make loss" --out $(SIZING_LOSS)
+
+# Extraction loss on signoff's nominal wiring, from the tune bench of its run
+loss-nominal:
+	-signoff sim signoff/uwb_ring.toml tune --schematic --out $(LOSS_RUNS)/schematic
+	-signoff sim signoff/uwb_ring.toml tune --out $(LOSS_RUNS)/nominal
+	$(TCLSH) bin/kerf loss --bench tune --schematic $(LOSS_RUNS)/schematic --extracted $(LOSS_RUNS)/nominal \
+	    --netlist $(LOSS_RUNS)/nominal/netlists/uwb_ring.spice \
+	    --design "the block of designs/uwb_ring.sizes, by make loss-nominal" --out designs/extraction_loss_nominal.tcl
 
 # Verilog-A model, compiled to OSDI
 model:

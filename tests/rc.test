@@ -279,6 +279,30 @@ test rc-loss-missing-wiring-log {kerf loss without the wiring bench's log at one
         [file exists [file join $folder loss.tcl]]
 } -result {1 1 0}
 
+test rc-loss-tune-logs {with --bench tune kerf loss takes the extracted figures from the tune bench's own logs} -body {
+    set folder [scratch loss-tune]
+    set good [slurp [case size_tune_log_good.txt]]
+    regsub -all {f0 (\S+) GHz} $good {f0 [expr {\1 * 0.8}] GHz} slow
+    set slow [subst -nobackslashes -novariables $slow]
+    foreach corner {tt ss ff sf fs} {
+        foreach view {schematic extracted} text [list $good [expr {$corner eq "ss" ? $slow : $good}]] {
+            file mkdir [file join $folder $view spec tune $corner]
+            kerf::run::spill [file join $folder $view spec tune $corner run.log] $text
+        }
+    }
+    lassign [run_kerf_env {} loss --schematic [file join $folder schematic] --extracted [file join $folder extracted] \
+        --bench tune --netlist [case loss_core.sp] --design "a hand-made case" --out [file join $folder loss.tcl]] status output
+    set loss [kerf::size::read_loss [file join $folder loss.tcl] {tt ss ff sf fs}]
+    set ss [dict get $loss corners ss low f0]
+    list $status [format %.3f [expr {[dict get $ss schematic] / [dict get $ss extracted]}]] \
+        [string match "*the tune bench of*nominal R and C at every corner*" [slurp [file join $folder loss.tcl]]]
+} -result {0 1.250 1}
+
+test rc-loss-bad-bench {kerf loss with a bench other than wiring or tune prints its usage and exits 1} -body {
+    lassign [run_kerf_env {} loss --schematic a --extracted b --netlist c --design d --bench burst] status output
+    list $status [string match "usage: kerf loss *" $output]
+} -result {1 1}
+
 # Out-of-reach line, against a hand calculation
 # 3.1 GHz times 1.4026 times 1.02 is 4.435 GHz; 4.233 GHz is 4.56% short.
 test rc-size-out-of-reach {the out-of-reach line gives the target, the loss factor and the shortfall} -body {
