@@ -16,7 +16,10 @@ namespace eval kerf::size {
     variable grid 0.01
 
     # Foot width over the stage-1 NMOS width
-    variable stack 2.0
+    # A wide footer lets s1_n, which loads ring, stay narrow for the same
+    # pull-down: at 4 the block ran 0.8% faster at ss than at 2 on signoff's
+    # extraction and 1.4% on the hrhc one (perf/trials/stage1.md).
+    variable stack 4.0
 
     # Output load and the share of a fast-end period for each buffer edge
     variable load 100e-15
