@@ -7,7 +7,10 @@
 # VDD column, so their gates take the room under the VDD rail and keep the
 # static VCTRL and en_dly_b lines out of the channel. The small switch NMOS
 # do the same above the VSS rail for en_dly, which would otherwise run
-# beside the ring nodes' tracks and load them.
+# beside the ring nodes' tracks and load them. The two-finger feedback
+# devices put the ring node on their middle column, which both fingers
+# share, and the feedback net on the edge columns: the ring nodes then
+# carry less drain diffusion.
 set plan {
     dly1_p  {P s}  dly1_n  {N s}
     dly2_p  {P s}  dly2_n  {N s}
@@ -16,12 +19,12 @@ set plan {
     s1_foot {N s}
     reset   {P s}
     s1_p    {P s}  s1_n    {N s}
-    sw1_p   {P d top}  sw1_n   {N d bottom}
+    sw1_p   {P s top}  sw1_n   {N d bottom}
     fb1     {P d top}
-    fb2     {P s top}  sw2_n   {N s bottom}
+    fb2     {P d top}  sw2_n   {N s bottom}
     sw2_p   {P s top}
     s2_p    {P s}  s2_n    {N s}
-    fb3     {P s top}  sw3_n   {N s bottom}
+    fb3     {P d top}  sw3_n   {N s bottom}
     sw3_p   {P s top}
     s3_p    {P s}  s3_n    {N s}
     buf1_p  {P s}  buf1_n  {N s}
