@@ -35,8 +35,9 @@ set plan {
 
 # Generate devices
 # Supply columns keep their metal1 off the channel side, where the drain
-# taps run; the stage-1 stack node is strapped in metal2 across its middle.
-set draw::metal_columns {VDD -70 VSS +70 s1_bot 100}
+# taps run; the stage-1 stack node is strapped in metal2 across its middle,
+# and its metal1 stops short of both ends, where the edge bars pass.
+set draw::metal_columns {VDD -70 VSS +70 s1_bot 60}
 dict for {name spec} [dict get $topology devices] {
     if {![dict exists $plan $name]} {
         error "device $name has no place in the floorplan"
@@ -173,7 +174,9 @@ set vss_y 48
 set n_top [expr {136 + $tallest(N)}]
 set p_bottom [expr {$n_top + 272 + 80 * ($tracks - 1)}]
 set p_top [expr {$p_bottom + $tallest(P)}]
-array set edge_y [list P [expr {$p_bottom - 56}] N [expr {$n_top + 56}]]
+# Run the edge bars along the diffusion edges, clear of the gate contact
+# bars. Over a gate bar, a bar couples a stage's output to its own input.
+array set edge_y [list P [expr {$p_bottom - 16}] N [expr {$n_top + 14}]]
 
 proc track_y {net} {
     global n_top tracks
