@@ -143,6 +143,10 @@ route::line buf3     auto {edge buf3_p} track {edge buf3_n}
 route::line OUT      auto {edge buf4_p} {edge buf4_n}
 
 # Gate links and stubs
+# The links of s1 and s2 cross at the end of their gate bars nearer the
+# driver of the gate, which shortens the ring and a tracks. At s3 and buf1
+# the same move measured slower.
+set route::link_sides {s1_p right s2_p left}
 foreach {upper lower} {
     dly1_p dly1_n  dly2_p dly2_n  dly3_p dly3_n  dly4_p dly4_n
     s1_p s1_n  s2_p s2_n  s3_p s3_n  buf1_p buf1_n  buf2_p buf2_n

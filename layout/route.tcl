@@ -18,6 +18,10 @@ namespace eval route {
 
     # Nets whose coupling to each other costs speed
     variable critical {}
+
+    # Upper devices whose gate link crosses at the left or right end of the
+    # gate bars instead of the middle
+    variable link_sides [dict create]
 }
 
 # Offset of a pin from its device's diffusion left edge: the middle of the
@@ -147,7 +151,7 @@ proc route::stub {name} {
     lappend stubs $name
 }
 
-# Middle of the overlap of two gate bars
+# Middle or one end of the overlap of two gate bars
 proc route::link_x {upper lower} {
     lassign [draw::gate_span $upper] a0 a1
     lassign [draw::gate_span $lower] b0 b1
@@ -155,6 +159,13 @@ proc route::link_x {upper lower} {
     set x1 [expr {min($a1, $b1) - 17}]
     if {$x1 < $x0} {
         error "gates of $upper and $lower do not overlap"
+    }
+    variable link_sides
+    if {[dict exists $link_sides $upper]} {
+        switch [dict get $link_sides $upper] {
+            left {return [expr {max($a0, $b0) + 34}]}
+            right {return [expr {min($a1, $b1) - 34}]}
+        }
     }
     return [expr {($x0 + $x1) / 2}]
 }
