@@ -133,8 +133,8 @@ proc draw::make_device {name model w l nf gate_side nets} {
     }
 
     dict set devices $name [dict create cell $cell nf $nf nets $nets \
-        columns $columns diff $diff_box gate $gate_box gate_side $gate_side \
-        x 0 y 0]
+        columns $columns diff $diff_box contact $contact_box gate $gate_box \
+        gate_side $gate_side diff_layer $diff x 0 y 0]
 }
 
 proc draw::get {name key} {
@@ -177,6 +177,10 @@ proc draw::absolute {name box} {
     set x [get $name x]
     set y [get $name y]
     return [list [expr {$x0 + $x}] [expr {$y0 + $y}] [expr {$x1 + $x}] [expr {$y1 + $y}]]
+}
+
+proc draw::contact {name} {
+    return [absolute $name [get $name contact]]
 }
 
 proc draw::diff {name} {

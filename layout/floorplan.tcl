@@ -57,6 +57,8 @@ dict for {name spec} [dict get $topology devices] {
 puts "uwb_ring layout: generated [dict size $draw::devices] devices"
 
 # Place devices in x
+# Each feedback PMOS and its switch PMOS, of one size, meet on their
+# feedback net's columns, which shortens the row under the ring tracks.
 namespace import route::place route::pin
 place {dly1_p dly1} {dly1_n dly1}
 place {dly2_p dly2} {dly2_n dly2}
@@ -66,14 +68,14 @@ place {s1_foot}
 place {reset}
 place {s1_p gate} {s1_n gate}
 place {sw1_p a first} {sw1_n a first}
-place {fb1}
+route::abut fb1 sw1_p
 place {fb2}
 place {sw2_n f2 first} {fb2 f2 last}
-place {sw2_p}
+route::abut sw2_p fb2
 place {s2_p b first} {s2_n b first}
 place {fb3}
 place {sw3_n f3 first} {fb3 f3 last}
-place {sw3_p}
+route::abut sw3_p fb3
 place {s3_p ring first} {s3_n ring first}
 place {buf1_p buf first} {buf1_n buf first}
 place {buf2_p buf2 first} {buf2_n buf2 first}
@@ -241,6 +243,17 @@ dict for {name device} $draw::devices {
     draw::instantiate $name
 }
 
+# Join the meeting columns of abutted devices
+foreach pair $route::joins {
+    lassign $pair before after
+    lassign [draw::diff $before] x0 y0 x1 y1
+    lassign [draw::contact $before] cx0 cy0 cx1 cy1
+    set from [lindex [draw::columns $before] end]
+    set to [lindex [draw::columns $after] 0]
+    draw::rect [draw::get $before diff_layer] $from $y0 $to $y1
+    draw::rect li $from $cy0 $to $cy1
+}
+
 # Draw the n-well and its tap under the VDD rail
 set p_left 1000000
 set p_right -1000000
@@ -330,6 +343,8 @@ dict for {id strap} $route::straps {
             lappend xs $x
         }
     }
+    # Fill metal1 between the pads of joined columns
+    draw::join_pads m1 $y $xs 64
     if {[dict exists $strap_land $id]} {
         lappend xs {*}[dict get $strap_land $id]
     }

@@ -22,6 +22,15 @@ namespace eval route {
     # Upper devices whose gate link crosses at the left or right end of the
     # gate bars instead of the middle
     variable link_sides [dict create]
+
+    # Devices placed side by side whose facing columns are joined
+    variable joins {}
+
+    # Centre distance of two joined columns
+    # One shared column would put the gate contact heads of the two devices
+    # 0.15 um apart, under the poly spacing. At 0.36 um the mcons of a strap
+    # across both columns keep their 0.19 um spacing.
+    variable contact_pitch 72
 }
 
 # Offset of a pin from its device's diffusion left edge: the middle of the
@@ -93,6 +102,30 @@ proc route::place {args} {
         set placed($name) 1
         set cursor($row) [expr {$left + [draw::width $name]}]
     }
+}
+
+# Place a device with its first column a contact pitch past the last column
+# of another, on the same net; the two columns are joined in diffusion and
+# li later, so both devices must be of one height.
+proc route::abut {name previous} {
+    variable cursor
+    variable placed
+    variable joins
+    variable contact_pitch
+    set net [draw::column_net $previous [expr {[llength [draw::get $previous columns]] - 1}]]
+    if {[draw::column_net $name 0] ne $net} {
+        error "devices $previous and $name do not meet on one net"
+    }
+    if {[draw::height $name] != [draw::height $previous]} {
+        error "devices $previous and $name differ in height"
+    }
+    lassign [draw::get $name diff] x0
+    set first [expr {[lindex [draw::get $name columns] 0] - $x0}]
+    set left [expr {[lindex [draw::columns $previous] end] + $contact_pitch - $first}]
+    draw::set_left $name $left
+    set placed($name) 1
+    set cursor([draw::get $name row]) [expr {$left + [draw::width $name]}]
+    lappend joins [list $previous $name]
 }
 
 # Span of a net's columns over some devices
