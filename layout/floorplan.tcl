@@ -182,7 +182,10 @@ set p_bottom [expr {$n_top + 272 + 80 * ($tracks - 1)}]
 set p_top [expr {$p_bottom + $tallest(P)}]
 # Run the edge bars along the diffusion edges, clear of the gate contact
 # bars. Over a gate bar, a bar couples a stage's output to its own input.
-array set edge_y [list P [expr {$p_bottom - 16}] N [expr {$n_top + 14}]]
+# The offsets were measured at ss: the P bars lie over the diffusion's end,
+# and the N bars straddle the diffusion edge. N bars 0.04 um further over
+# the diffusion, across more of the source li, measured 1% slower.
+array set edge_y [list P [expr {$p_bottom + 24}] N [expr {$n_top + 4}]]
 
 proc track_y {net} {
     global n_top tracks
