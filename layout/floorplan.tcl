@@ -65,8 +65,9 @@ place {dly2_p dly2} {dly2_n dly2}
 place {dly3_p en_dly_b} {dly3_n en_dly_b}
 place {dly4_p en_dly} {dly4_n en_dly}
 place {s1_foot}
-place {reset}
 place {s1_p gate} {s1_n gate}
+# Put reset right beside s1_p, whose drains its own drain joins
+draw::set_left reset [expr {[lindex [draw::diff s1_p] 0] - $route::diff_space - [draw::width reset]}]
 place {sw1_p a first} {sw1_n a first}
 route::abut fb1 sw1_p
 place {fb2}
