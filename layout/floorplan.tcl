@@ -37,7 +37,7 @@ set plan {
 # Supply columns keep their metal1 off the channel side, where the drain
 # taps run; the stage-1 stack node is strapped in metal2 across its middle,
 # and its metal1 stops short of both ends, where the edge bars pass.
-set draw::metal_columns {VDD -70 VSS +70 s1_bot 60}
+set draw::metal_columns {VDD -70 VSS +80 s1_bot 60}
 dict for {name spec} [dict get $topology devices] {
     if {![dict exists $plan $name]} {
         error "device $name has no place in the floorplan"
