@@ -128,13 +128,31 @@ proc draw::make_device {name model w l nf gate_side nets} {
     lassign $contact_box cx0 cy0 cx1 cy1
     set pitch [expr {($cx1 - $cx0 - 34) / double($nf)}]
     set columns {}
+    set metal_spans {}
     for {set k 0} {$k <= $nf} {incr k} {
-        lappend columns [expr {int(round($cx0 + 17 + $k * $pitch))}]
+        set x [expr {int(round($cx0 + 17 + $k * $pitch))}]
+        lappend columns $x
+        lappend metal_spans [metal_span $x]
     }
 
     dict set devices $name [dict create cell $cell nf $nf nets $nets \
-        columns $columns diff $diff_box contact $contact_box gate $gate_box \
-        gate_side $gate_side diff_layer $diff x 0 y 0]
+        columns $columns metal_spans $metal_spans diff $diff_box \
+        contact $contact_box gate $gate_box gate_side $gate_side \
+        diff_layer $diff x 0 y 0]
+}
+
+# Extent in y of the kit's metal1 on a column of the loaded cell, if any
+proc draw::metal_span {x} {
+    box values [expr {$x - 5}] -100000 [expr {$x + 5}] 100000
+    select clear
+    select area m1
+    # With nothing selected, Magic gives the unit box at the origin.
+    lassign [select bbox] x0 y0 x1 y1
+    select clear
+    if {$x1 - $x0 <= 1} {
+        return {}
+    }
+    return [list $y0 $y1]
 }
 
 proc draw::get {name key} {

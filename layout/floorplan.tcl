@@ -10,13 +10,13 @@
 # beside the ring nodes' tracks and load them. The two-finger feedback
 # devices put the ring node on their middle column, which both fingers
 # share, and the feedback net on the edge columns: the ring nodes then
-# carry less drain diffusion.
+# carry less drain diffusion. The footer puts s1_bot on its edge columns.
 set plan {
     dly1_p  {P s}  dly1_n  {N s}
     dly2_p  {P s}  dly2_n  {N s}
     dly3_p  {P s}  dly3_n  {N s}
     dly4_p  {P s}  dly4_n  {N s}
-    s1_foot {N s}
+    s1_foot {N d}
     reset   {P s}
     s1_p    {P s}  s1_n    {N s}
     sw1_p   {P s top}  sw1_n   {N d bottom}
@@ -59,12 +59,15 @@ puts "uwb_ring layout: generated [dict size $draw::devices] devices"
 # Place devices in x
 # Each feedback PMOS and its switch PMOS, of one size, meet on their
 # feedback net's columns, which shortens the row under the ring tracks.
+# The footer and s1_n meet on s1_bot, so that part of the stack current
+# passes through diffusion rather than through contacts and the strap.
 namespace import route::place route::pin
 place {dly1_p dly1} {dly1_n dly1}
 place {dly2_p dly2} {dly2_n dly2}
 place {dly3_p en_dly_b} {dly3_n en_dly_b}
 place {dly4_p en_dly} {dly4_n en_dly}
 place {s1_foot}
+route::abut s1_n s1_foot
 place {s1_p gate} {s1_n gate}
 # Put reset right beside s1_p, whose drains its own drain joins
 draw::set_left reset [expr {[lindex [draw::diff s1_p] 0] - $route::diff_space - [draw::width reset]}]
@@ -256,6 +259,14 @@ foreach pair $route::joins {
     set to [lindex [draw::columns $after] 0]
     draw::rect [draw::get $before diff_layer] $from $y0 $to $y1
     draw::rect li $from $cy0 $to $cy1
+    # Fill between the kit's metal1 of the two columns, where both have it
+    set before_span [lindex [draw::get $before metal_spans] end]
+    set after_span [lindex [draw::get $after metal_spans] 0]
+    if {[llength $before_span] > 0 && [llength $after_span] > 0} {
+        set y [draw::get $before y]
+        draw::rect m1 $from [expr {max([lindex $before_span 0], [lindex $after_span 0]) + $y}] \
+            $to [expr {min([lindex $before_span 1], [lindex $after_span 1]) + $y}]
+    }
 }
 
 # Draw the n-well and its tap under the VDD rail
