@@ -251,6 +251,10 @@ In both tables the groups overlap in effect, so the rows do not add up. A contac
 
 The figures come from the block of commit 1d8fac8 (`make layout`), with `tclsh perf/loss_layers.tcl build/gds/uwb_ring.gds` for the layer table and the hrhc columns (49 runs, 7 minutes with two at once) and `tclsh perf/loss_layers.tcl build/gds/uwb_ring.gds -style nominal -tables nets` for the nominal columns.
 
+### Ring-node wiring
+
+With the sizes of the four-stage buffer, the layout was reworked for the capacitance of the ring nodes, and f0 at ss rose from 2.983 to 3.154 GHz at hrhc and from 3.335 to 3.500 GHz at the nominal style. The feedback devices put the ring node on their shared middle column, so each ring node carries less drain junction. Each feedback PMOS meets its switch PMOS on the feedback net, two contact columns 0.36 um apart with the diffusion and li joined, and the footer meets `s1_n` on `s1_bot` in the same way. The edge bars run along the diffusion edges, where they no longer lie over the gate contact bars of their own stage, and the gate links of `s1` and `s2` cross at the end of their gate bars nearer the driver. The block is 33.55 by 8.95 um. Double cuts, metal1 over the drain columns, wider gate links, taller channels and a source column for every finger all measured no faster, because the metal that each adds near a ring node costs more than the resistance that it saves. The note "Layout trials for the ring nodes" in `perf/trials/` lists every trial with its figures, and `tclsh perf/rc_styles.tcl -jobs 2` gives the two f0 figures above on the built block.
+
 ### The wiring bench and its rows
 
 The `wiring` bench of `signoff/uwb_ring.toml` is a command, `kerf wiring`, that signoff runs at every corner. It runs `benches/tune.sp` and `benches/burst.sp` unchanged, with signoff's header for the corner, on `build/extract/STYLE/uwb_ring.spice`, one run at a time, and prints their figures. Before it runs, it checks that the nominal extraction holds the same devices as signoff's netlist of the run and its capacitance within 2%, so an extraction of another layout stops the bench. The rows f0_max_wiring, tuning_ratio_wiring, vpp_floor_wiring, out_swing_wiring, first_crossing_wiring and start_repeat_wiring hold its figures at the limits of the specification's rows. `make signoff` runs `make extract` first.
@@ -427,17 +431,17 @@ The scripts under `perf/` run outside CI: `baseline.tcl` (Nelder-Mead against `k
 
 ### LEF
 
-`layout/uwb_ring.tcl` writes the LEF with Magic's `lef write -hide` after the GDS. The macro is CLASS BLOCK, 35.41 by 8.92 um, with its origin at the lower left of the bounding box (ORIGIN 0.52 0). Each layer that the block draws, from nwell to met2, is one obstruction outside the pins. `signoff run signoff/uwb_ring.toml` checks the abstract against the layout (`lef`: size, pins on their own nets, all metal covered) and the committed copy against the one that `make layout` has just written (`rebuilt`); a change to the layout that moves the LEF therefore fails sign-off until you copy `build/lef/uwb_ring.lef` to `views/` and commit it.
+`layout/uwb_ring.tcl` writes the LEF with Magic's `lef write -hide` after the GDS. The macro is CLASS BLOCK, 33.55 by 8.95 um, with its origin at the lower left of the bounding box (ORIGIN 0.52 0). Each layer that the block draws, from nwell to met2, is one obstruction outside the pins. `signoff run signoff/uwb_ring.toml` checks the abstract against the layout (`lef`: size, pins on their own nets, all metal covered) and the committed copy against the one that `make layout` has just written (`rebuilt`); a change to the layout that moves the LEF therefore fails sign-off until you copy `build/lef/uwb_ring.lef` to `views/` and commit it.
 
 | pin | direction, use | layer | shape (um, in the cell's coordinates) |
 | --- | --- | --- | --- |
-| VDD | inout, power | met1 | -0.32 8.33 to -0.12 8.81 |
+| VDD | inout, power | met1 | -0.32 8.36 to -0.12 8.84 |
 | VSS | inout, ground | met1 | -0.32 0.00 to -0.12 0.48 |
-| EN | input, signal | met1 | -0.52 3.52 to 0.58 3.66 |
-| VCTRL | input, analog | met2 | -0.52 7.99 to 12.175 8.13 |
-| OUT | output, signal | met1 | 30.915 4.72 to 34.85 4.86 |
+| EN | input, signal | met1 | -0.52 3.61 to 0.58 3.75 |
+| VCTRL | input, analog | met2 | -0.52 8.02 to 11.035 8.16 |
+| OUT | output, signal | met1 | 31.89 5.21 to 32.99 5.35 |
 
-Magic writes each pin as the metal tile at its label's lower left corner. The rails' contacts split their met1 into tiles, so the VDD and VSS pins are only the rails' left ends, and the rest of each rail lies under the met1 obstruction: connect the supplies at the left edge. The rails are labelled whole in the layout all the same. In the local sign-off run of the commit that added the views, `lef` passed its three items (0 pieces of metal under no PIN or OBS, 5 pins, 35.41 by 8.92 um) and `rebuilt` found the committed LEF equal to the built one.
+Magic writes each pin as the metal tile at its label's lower left corner. The rails' contacts split their met1 into tiles, so the VDD and VSS pins are only the rails' left ends, and the rest of each rail lies under the met1 obstruction: connect the supplies at the left edge. The rails are labelled whole in the layout all the same. In the local sign-off run of the commit that added the views, `lef` passed its three items (0 pieces of metal under no PIN or OBS, 5 pins, 35.41 by 8.92 um, the block's size then) and `rebuilt` found the committed LEF equal to the built one.
 
 ### Verilog-A model
 
