@@ -61,7 +61,9 @@ puts "uwb_ring layout: generated [dict size $draw::devices] devices"
 # feedback net's columns, which shortens the row under the ring tracks.
 # The footer and s1_n meet on s1_bot, so that part of the stack current
 # passes through diffusion rather than through contacts and the strap.
-namespace import route::place route::pin
+# The reset PMOS and the switch NMOS sit right beside the stage whose
+# output they share, which shortens that node's edge bar.
+namespace import route::place route::place_before route::pin
 place {dly1_p dly1} {dly1_n dly1}
 place {dly2_p dly2} {dly2_n dly2}
 place {dly3_p en_dly_b} {dly3_n en_dly_b}
@@ -69,18 +71,18 @@ place {dly4_p en_dly} {dly4_n en_dly}
 place {s1_foot}
 route::abut s1_n s1_foot
 place {s1_p gate} {s1_n gate}
-# Put reset right beside s1_p, whose drains its own drain joins
-draw::set_left reset [expr {[lindex [draw::diff s1_p] 0] - $route::diff_space - [draw::width reset]}]
-place {sw1_p a first} {sw1_n a first}
+place_before reset s1_p
+place {sw1_n}
+place {sw1_p}
 route::abut fb1 sw1_p
 place {fb2}
-place {sw2_n f2 first} {fb2 f2 last}
 route::abut sw2_p fb2
 place {s2_p b first} {s2_n b first}
+place_before sw2_n s2_n
 place {fb3}
-place {sw3_n f3 first} {fb3 f3 last}
 route::abut sw3_p fb3
 place {s3_p ring first} {s3_n ring first}
+place_before sw3_n s3_n
 place {buf1_p buf first} {buf1_n buf first}
 place {buf2_p buf2 first} {buf2_n buf2 first}
 place {buf3_p buf3 first} {buf3_n buf3 first}

@@ -1,6 +1,6 @@
 # Placement and channel routing helpers
 namespace eval route {
-    namespace export place pin
+    namespace export place place_before pin
     variable diff_space 56
     variable cursor
     array set cursor {P 0 N 0}
@@ -102,6 +102,23 @@ proc route::place {args} {
         set placed($name) 1
         set cursor($row) [expr {$left + [draw::width $name]}]
     }
+}
+
+# Place a device at the diffusion spacing left of another, already placed
+proc route::place_before {name next} {
+    variable placed
+    variable diff_space
+    lassign [draw::diff $next] x0
+    set left [expr {$x0 - $diff_space - [draw::width $name]}]
+    draw::set_left $name $left
+    foreach other [array names placed] {
+        if {[draw::get $other row] ne [draw::get $name row]} continue
+        lassign [draw::diff $other] o0 o1 o2
+        if {$o2 + $diff_space > $left && $o0 < $x0} {
+            error "no room for $name before $next beside $other"
+        }
+    }
+    set placed($name) 1
 }
 
 # Place a device with its first column a contact pitch past the last column

@@ -68,6 +68,77 @@ test layout-no-device {a change to a device the sizes file lacks is an error} -b
     drc_errors missing {sw9_n {w 1 l 0.15 nf 1}}
 } -returnCodes error -result {no device sw9_n in the sizes file}
 
+# Run placement steps on devices generated alone with the layout's helpers
+# Each device is a name, a row, a kind, w, nf, its even and odd nets and an x
+# for its diffusion's left edge, or "-" to leave it unplaced. The steps run
+# in order; each prints its result, or the error that stops it.
+proc placement {devices steps} {
+    set directory [scratch placement]
+    set script [file join $directory placement.tcl]
+    kerf::run::spill $script [string map [list @DRAW@ [file join $::root layout draw.tcl] \
+            @ROUTE@ [file join $::root layout route.tcl] @DEVICES@ $devices @STEPS@ $steps] {
+        snap internal
+        source {@DRAW@}
+        source {@ROUTE@}
+        foreach {name row kind w nf nets x} {@DEVICES@} {
+            set model [expr {$kind eq "pfet" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
+            draw::make_device $name $model $w 0.15 $nf bottom $nets
+            draw::put $name row $row
+            if {$x ne "-"} {
+                draw::set_left $name $x
+                set route::placed($name) 1
+            }
+        }
+        foreach step {@STEPS@} {
+            if {[catch {eval route::$step} message]} {
+                puts "step error: $message"
+            } else {
+                lassign [draw::diff [lindex $step 1]] x0
+                puts "step [lindex $step 1] at $x0"
+            }
+        }
+        quit -noprompt
+    }]
+    puts "   placing [expr {[llength $devices] / 7}] devices alone"
+    set here [pwd]
+    cd $directory
+    set ::env(PDK_ROOT) [kit_root]
+    set status [catch {exec magic -dnull -noconsole -rcfile [magic_rc] $script < /dev/null 2>@1} log]
+    cd $here
+    file delete -force $directory
+    if {$status} {
+        error "magic failed: [lindex [split $log \n] end]"
+    }
+    return [lmap line [lsearch -all -inline -regexp [split $log \n] {^step }] {string range $line 5 end}]
+}
+
+test layout-place-before-room {a device placed before another fits at exactly the diffusion spacing from its left neighbour, and one unit less is an error} -body {
+    # A 0.5 um single finger is 146 units wide, so a gap of 2 * 56 + 146
+    # between diffusions just holds one.
+    placement {
+        left   N nfet 0.5 1 {VSS a} 0
+        right  N nfet 0.5 1 {VSS b} 404
+        tight  N nfet 0.5 1 {VSS c} 807
+        snug   N nfet 0.5 1 {a f} -
+        over   N nfet 0.5 1 {c f} -
+    } {{place_before snug right} {place_before over tight}}
+} -result {{snug at 202} {error: no room for over before tight beside right}}
+
+test layout-abut-nets {a device abutted to another that ends on another net is an error} -body {
+    placement {
+        first  P pfet 2.96 2 {f1 a} 0
+        second P pfet 2.96 2 {f2 ring} -
+    } {{abut second first}}
+} -result {{error: devices first and second do not meet on one net}}
+
+test layout-abut-height {abutted devices of one finger width meet at the contact pitch, and a finger 0.01 um wider is an error} -body {
+    placement {
+        first  P pfet 2.96 2 {f1 a} 0
+        second P pfet 2.96 2 {f1 ring} -
+        third  P pfet 2.98 2 {f1 b} -
+    } {{abut second first} {abut third second}}
+} -result {{second at 264} {error: devices second and third differ in height}}
+
 # Pins of a LEF: name -> {direction use layer}
 proc lef_pins {text} {
     set pins {}
