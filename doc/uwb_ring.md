@@ -253,7 +253,7 @@ The figures come from the block of commit 1d8fac8 (`make layout`), with `tclsh p
 
 ### Ring-node wiring
 
-With the sizes of the four-stage buffer, the layout was reworked for the capacitance of the ring nodes, and f0 at ss rose from 2.983 to 3.154 GHz at hrhc and from 3.335 to 3.500 GHz at the nominal style. The feedback devices put the ring node on their shared middle column, so each ring node carries less drain junction. Each feedback PMOS meets its switch PMOS on the feedback net, two contact columns 0.36 um apart with the diffusion and li joined, and the footer meets `s1_n` on `s1_bot` in the same way. The edge bars run along the diffusion edges, where they no longer lie over the gate contact bars of their own stage, and the gate links of `s1` and `s2` cross at the end of their gate bars nearer the driver. The block is 33.55 by 8.95 um. Double cuts, metal1 over the drain columns, wider gate links, taller channels and a source column for every finger all measured no faster, because the metal that each adds near a ring node costs more than the resistance that it saves. The note "Layout trials for the ring nodes" in `perf/trials/` lists every trial with its figures, and `tclsh perf/rc_styles.tcl -jobs 2` gives the two f0 figures above on the built block.
+With the sizes of the four-stage buffer, the layout was reworked for the capacitance of the ring nodes, and f0 at ss rose from 2.983 to 3.160 GHz at hrhc and from 3.335 to 3.508 GHz at the nominal style. The feedback devices put the ring node on their shared middle column, so each ring node carries less drain junction. Each feedback PMOS meets its switch PMOS on the feedback net, two contact columns 0.36 um apart with the diffusion and li joined, and the footer meets `s1_n` on `s1_bot` in the same way. The reset PMOS and the switch NMOS sit right beside the stage whose output they share. The edge bars run along the diffusion edges, where they no longer lie over the gate contact bars of their own stage, and the gate links of `s1` and `s2` cross at the end of their gate bars nearer the driver. The block is 33.55 by 8.95 um. Double cuts, metal1 over the drain columns, wider gate links, taller channels and a source column for every finger all measured no faster, because the metal that each adds near a ring node costs more than the resistance that it saves. The note "Layout trials for the ring nodes" in `perf/trials/` lists every trial with its figures, and `tclsh perf/rc_styles.tcl -jobs 2` gives 3.160 GHz at hrhc and 3.507 GHz at the nominal style on the built block.
 
 ### The wiring bench and its rows
 

@@ -1,6 +1,6 @@
 # Layout trials for the ring nodes
 
-These trials cut the wiring loss of the ring nodes `a`, `b` and `ring` in the layout, with the sizes of `designs/uwb_ring.sizes` unchanged. At the start (commit c6958f3) the block ran at 2.983 GHz at ss on its hrhc extraction, under the 3.1 GHz of f0_max, and after the kept changes it runs at 3.154 GHz. Each change was measured on its own, on top of the changes kept before it, and kept only when f0 rose on the hrhc extraction and did not fall on the nominal one.
+These trials cut the wiring loss of the ring nodes `a`, `b` and `ring` in the layout, with the sizes of `designs/uwb_ring.sizes` unchanged. At the start (commit c6958f3) the block ran at 2.983 GHz at ss on its hrhc extraction, under the 3.1 GHz of f0_max, and after the kept changes it runs at 3.160 GHz. Each change was measured on its own, on top of the changes kept before it, and kept only when f0 rose on the hrhc extraction and did not fall on the nominal one.
 
 ## How a row is measured
 
@@ -21,8 +21,9 @@ Every row is one layout, built with `make layout`, which also prints its size an
 | `reset` right beside `s1_p` | 3.129 | 3.480 | 33.76 x 8.95 | yes | commit 77267ee |
 | the kit's metal1 over 80% of the VSS source columns, from 70% | 3.131 | 3.481 | 33.76 x 8.95 | yes | commit 5c2ab54 |
 | the footer puts `s1_bot` on its edges and meets `s1_n` there | 3.154 | 3.500 | 33.55 x 8.95 | yes | commit aa46513 |
+| the switch NMOS right beside the stage whose output they share | 3.160 | 3.508 | 33.55 x 8.95 | yes | commit a2f3178 |
 
-On the kept layout, `tclsh perf/rc_styles.tcl -jobs 2` gives the same figures from its own runs, 3.154 GHz at hrhc and 3.500 GHz at the nominal style.
+On the kept layout, `tclsh perf/rc_styles.tcl -jobs 2` gives 3.160 GHz at hrhc and 3.507 GHz at the nominal style from its own runs. Moved one at a time on aa46513, the switch NMOS of `a`, `b` and `ring` gave 3.155, 3.159 and 3.154 GHz at hrhc and 3.502, 3.506 and 3.500 GHz nominal, none of them slower.
 
 The first three rows move drain diffusion off the ring nodes. A two-finger device shares its middle column between both fingers, so a ring node there carries about half the junction of a node on the two edge columns, and the feedback nets take the edges instead. The edge bars ran over the gate contact bars of their own stage, which coupled each stage's output to its input.
 
@@ -61,22 +62,22 @@ The first three rows move drain diffusion off the ring nodes. A two-finger devic
 
 The loss is mostly capacitance now, so a change that adds metal near a ring node loses more than its resistance gains. That is why the double cuts, the drain metal and the paired source columns do not pay on this layout. The paired columns gained 0.38% at hrhc on 9976964, but their wider devices lengthen the tracks, and once the feedback devices met they gained nothing.
 
-The patches `drain_metal.patch`, `gate_contacts_both_ends.patch` and `gate_links_narrow.patch` are older trials and apply to the layout before commit 46c55f4.
+The patches `drain_metal.patch`, `gate_contacts_both_ends.patch` and `gate_links_narrow.patch` are older trials, made on earlier layouts of the block, and none of them applies to the kept layout. Of the new patches, `reset_right_of_s1.patch` and `paired_sources.patch` apply to the commits named in their first lines, and the others to the kept layout.
 
 ## Figures of the kept layout
 
 The table compares the start with the kept layout in the benches of `signoff/uwb_ring.toml`. The tune rows come from `signoff sim signoff/uwb_ring.toml tune --out build/par_tune`, on signoff's nominal extraction at every corner, and give the least value over the corners with its corner. The wiring rows come from `make extract` and then `signoff sim signoff/uwb_ring.toml wiring --corner ss --out build/par_wiring`, the tune and burst benches on the project's hrhc extraction. Both ran with `taskset -c 6,7`, and the start was run the same way in a copy of commit c6958f3.
 
-| figure | limit | start (c6958f3) | kept (aa46513) |
+| figure | limit | start (c6958f3) | kept (a2f3178) |
 | --- | --- | --- | --- |
-| tune: f0_max (GHz) | at least 3.1 | 3.331 (ss) | 3.488 (ss) |
-| tune: least tuning ratio | at least 1.15 | 1.1666 (sf) | 1.1668 (sf) |
-| tune: least ring Vpp (V) | at least 0.9 | 1.443 (ss) | 1.432 (ss) |
-| tune: least OUT swing (V) | at least 0.9 | 1.204 (tt) | 1.130 (sf) |
-| wiring at ss: f0_max (GHz) | at least 3.1 | 2.983 | 3.154 |
-| wiring at ss: tuning ratio | at least 1.15 | 1.2201 | 1.2201 |
-| wiring at ss: ring Vpp, OUT swing (V) | at least 0.9 | 1.425, 1.242 | 1.414, 1.170 |
+| tune: f0_max (GHz) | at least 3.1 | 3.331 (ss) | 3.498 (ss) |
+| tune: least tuning ratio | at least 1.15 | 1.1666 (sf) | 1.1660 (sf) |
+| tune: least ring Vpp (V) | at least 0.9 | 1.443 (ss) | 1.433 (ss) |
+| tune: least OUT swing (V) | at least 0.9 | 1.204 (tt) | 1.122 (sf) |
+| wiring at ss: f0_max (GHz) | at least 3.1 | 2.983 | 3.160 |
+| wiring at ss: tuning ratio | at least 1.15 | 1.2201 | 1.2188 |
+| wiring at ss: ring Vpp, OUT swing (V) | at least 0.9 | 1.425, 1.242 | 1.414, 1.167 |
 | wiring at ss: first crossing (ns) | at most 0.5 | 0.511 | 0.497 |
-| wiring at ss: start spread (ps) | at most 30 | 23.6 | 23.2 |
+| wiring at ss: start spread (ps) | at most 30 | 23.6 | 23.7 |
 
-The first crossing at ss on hrhc wiring now meets its row, by 0.7%, and f0_max on hrhc wiring by 1.7%. The OUT swing falls with the faster ring but keeps 26% over its floor.
+The first crossing at ss on hrhc wiring now meets its row, by 0.6%, and f0_max on hrhc wiring by 1.9%. The OUT swing falls with the faster ring but stays about 25% over its floor, and the tuning ratio at sf keeps 1.4% over its limit.
