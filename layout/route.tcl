@@ -119,6 +119,7 @@ proc route::place_before {name next} {
         }
     }
     set placed($name) 1
+    return
 }
 
 # Place a device with its first column a contact pitch past the last column
@@ -143,6 +144,7 @@ proc route::abut {name previous} {
     set placed($name) 1
     set cursor([draw::get $name row]) [expr {$left + [draw::width $name]}]
     lappend joins [list $previous $name]
+    return
 }
 
 # Span of a net's columns over some devices
@@ -215,6 +217,7 @@ proc route::link_x {upper lower} {
         switch [dict get $link_sides $upper] {
             left {return [expr {max($a0, $b0) + 34}]}
             right {return [expr {min($a1, $b1) - 34}]}
+            default {error "link side of $upper is [dict get $link_sides $upper], not left or right"}
         }
     }
     return [expr {($x0 + $x1) / 2}]

@@ -70,8 +70,9 @@ test layout-no-device {a change to a device the sizes file lacks is an error} -b
 
 # Run placement steps on devices generated alone with the layout's helpers
 # Each device is a name, a row, a kind, w, nf, its even and odd nets and an x
-# for its diffusion's left edge, or "-" to leave it unplaced. The steps run
-# in order; each prints its result, or the error that stops it.
+# for its diffusion's left edge, or "-" to leave it unplaced. The steps are
+# commands run in order; each gives its result, the left edge of the device
+# it names when the result is empty, or the error that stops it.
 proc placement {devices steps} {
     set directory [scratch placement]
     set script [file join $directory placement.tcl]
@@ -90,8 +91,10 @@ proc placement {devices steps} {
             }
         }
         foreach step {@STEPS@} {
-            if {[catch {eval route::$step} message]} {
-                puts "step error: $message"
+            if {[catch {eval $step} result]} {
+                puts "step error: $result"
+            } elseif {$result ne ""} {
+                puts "step $result"
             } else {
                 lassign [draw::diff [lindex $step 1]] x0
                 puts "step [lindex $step 1] at $x0"
@@ -121,14 +124,14 @@ test layout-place-before-room {a device placed before another fits at exactly th
         tight  N nfet 0.5 1 {VSS c} 807
         snug   N nfet 0.5 1 {a f} -
         over   N nfet 0.5 1 {c f} -
-    } {{place_before snug right} {place_before over tight}}
+    } {{route::place_before snug right} {route::place_before over tight}}
 } -result {{snug at 202} {error: no room for over before tight beside right}}
 
 test layout-abut-nets {a device abutted to another that ends on another net is an error} -body {
     placement {
         first  P pfet 2.96 2 {f1 a} 0
         second P pfet 2.96 2 {f2 ring} -
-    } {{abut second first}}
+    } {{route::abut second first}}
 } -result {{error: devices first and second do not meet on one net}}
 
 test layout-abut-height {abutted devices of one finger width meet at the contact pitch, and a finger 0.01 um wider is an error} -body {
@@ -136,8 +139,34 @@ test layout-abut-height {abutted devices of one finger width meet at the contact
         first  P pfet 2.96 2 {f1 a} 0
         second P pfet 2.96 2 {f1 ring} -
         third  P pfet 2.98 2 {f1 b} -
-    } {{abut second first} {abut third second}}
+    } {{route::abut second first} {route::abut third second}}
 } -result {{second at 264} {error: devices second and third differ in height}}
+
+test layout-link-sides {a gate link at the left end crosses the later start of the two gate bars and one at the right end the earlier end, in both orders} -body {
+    # In the first pair the N gate bar starts and ends later, in the second
+    # the P gate bar does.
+    lassign [placement {
+        p1 P pfet 2.96 2 {VDD a} 0
+        n1 N nfet 1.0  1 {VSS a} 120
+        p2 P pfet 2.96 2 {VDD b} 1100
+        n2 N nfet 1.0  1 {VSS b} 1080
+    } {
+        {draw::gate_span p1} {draw::gate_span n1} {draw::gate_span p2} {draw::gate_span n2}
+        {set route::link_sides {p1 left p2 left}} {route::link_x p1 n1} {route::link_x p2 n2}
+        {set route::link_sides {p1 right p2 right}} {route::link_x p1 n1} {route::link_x p2 n2}
+    }] p1 n1 p2 n2 sides1 left1 left2 sides2 right1 right2
+    list [expr {[lindex $n1 0] > [lindex $p1 0] && [lindex $n1 1] > [lindex $p1 1]}] \
+        [expr {[lindex $p2 0] > [lindex $n2 0] && [lindex $p2 1] > [lindex $n2 1]}] \
+        [expr {$left1 == [lindex $n1 0] + 34}] [expr {$left2 == [lindex $p2 0] + 34}] \
+        [expr {$right1 == [lindex $p1 1] - 34}] [expr {$right2 == [lindex $n2 1] - 34}]
+} -result {1 1 1 1 1 1}
+
+test layout-link-side-garbled {a link side other than left or right is an error} -body {
+    placement {
+        p1 P pfet 2.96 2 {VDD a} 0
+        n1 N nfet 1.0  1 {VSS a} 100
+    } {{set route::link_sides {p1 sideways}} {route::link_x p1 n1}}
+} -result {{p1 sideways} {error: link side of p1 is sideways, not left or right}}
 
 # Pins of a LEF: name -> {direction use layer}
 proc lef_pins {text} {
