@@ -7,21 +7,24 @@
 # VDD column, so their gates take the room under the VDD rail and keep the
 # static VCTRL and en_dly_b lines out of the channel. The small switch NMOS
 # do the same above the VSS rail for en_dly, which would otherwise run
-# beside the ring nodes' tracks and load them.
+# beside the ring nodes' tracks and load them. The two-finger feedback
+# devices put the ring node on their middle column, which both fingers
+# share, and the feedback net on the edge columns: the ring nodes then
+# carry less drain diffusion. The footer puts s1_bot on its edge columns.
 set plan {
     dly1_p  {P s}  dly1_n  {N s}
     dly2_p  {P s}  dly2_n  {N s}
     dly3_p  {P s}  dly3_n  {N s}
     dly4_p  {P s}  dly4_n  {N s}
-    s1_foot {N s}
+    s1_foot {N d}
     reset   {P s}
     s1_p    {P s}  s1_n    {N s}
-    sw1_p   {P d top}  sw1_n   {N d bottom}
+    sw1_p   {P s top}  sw1_n   {N d bottom}
     fb1     {P d top}
-    fb2     {P s top}  sw2_n   {N s bottom}
+    fb2     {P d top}  sw2_n   {N s bottom}
     sw2_p   {P s top}
     s2_p    {P s}  s2_n    {N s}
-    fb3     {P s top}  sw3_n   {N s bottom}
+    fb3     {P d top}  sw3_n   {N s bottom}
     sw3_p   {P s top}
     s3_p    {P s}  s3_n    {N s}
     buf1_p  {P s}  buf1_n  {N s}
@@ -30,8 +33,9 @@ set plan {
 
 # Generate devices
 # Supply columns keep their metal1 off the channel side, where the drain
-# taps run; the stage-1 stack node is strapped in metal2 across its middle.
-set draw::metal_columns {VDD -70 VSS +70 s1_bot 100}
+# taps run; the stage-1 stack node is strapped in metal2 across its middle,
+# and its metal1 stops short of both ends, where the edge bars pass.
+set draw::metal_columns {VDD -70 VSS +80 s1_bot 60}
 dict for {name spec} [dict get $topology devices] {
     if {![dict exists $plan $name]} {
         error "device $name has no place in the floorplan"
@@ -51,24 +55,32 @@ dict for {name spec} [dict get $topology devices] {
 puts "uwb_ring layout: generated [dict size $draw::devices] devices"
 
 # Place devices in x
-namespace import route::place route::pin
+# Each feedback PMOS and its switch PMOS, of one size, meet on their
+# feedback net's columns, which shortens the row under the ring tracks.
+# The footer and s1_n meet on s1_bot, so that part of the stack current
+# passes through diffusion rather than through contacts and the strap.
+# The reset PMOS and the switch NMOS sit right beside the stage whose
+# output they share, which shortens that node's edge bar.
+namespace import route::place route::place_before route::pin
 place {dly1_p dly1} {dly1_n dly1}
 place {dly2_p dly2} {dly2_n dly2}
 place {dly3_p en_dly_b} {dly3_n en_dly_b}
 place {dly4_p en_dly} {dly4_n en_dly}
 place {s1_foot}
-place {reset}
+route::abut s1_n s1_foot
 place {s1_p gate} {s1_n gate}
-place {sw1_p a first} {sw1_n a first}
-place {fb1}
+place_before reset s1_p
+place {sw1_n}
+place {sw1_p}
+route::abut fb1 sw1_p
 place {fb2}
-place {sw2_n f2 first} {fb2 f2 last}
-place {sw2_p}
+route::abut sw2_p fb2
 place {s2_p b first} {s2_n b first}
+place_before sw2_n s2_n
 place {fb3}
-place {sw3_n f3 first} {fb3 f3 last}
-place {sw3_p}
+route::abut sw3_p fb3
 place {s3_p ring first} {s3_n ring first}
+place_before sw3_n s3_n
 place {buf1_p buf first} {buf1_n buf first}
 place {buf2_p OUT first} {buf2_n OUT first}
 
@@ -133,6 +145,10 @@ route::line buf      auto {edge buf1_p} track {edge buf1_n}
 route::line OUT      auto {edge buf2_p} {edge buf2_n}
 
 # Gate links and stubs
+# The links of s1 and s2 cross at the end of their gate bars nearer the
+# driver of the gate, which shortens the ring and a tracks. At s3 and buf1
+# the same move measured slower.
+set route::link_sides {s1_p right s2_p left}
 foreach {upper lower} {
     dly1_p dly1_n  dly2_p dly2_n  dly3_p dly3_n  dly4_p dly4_n
     s1_p s1_n  s2_p s2_n  s3_p s3_n  buf1_p buf1_n  buf2_p buf2_n
@@ -163,7 +179,12 @@ set vss_y 48
 set n_top [expr {136 + $tallest(N)}]
 set p_bottom [expr {$n_top + 272 + 80 * ($tracks - 1)}]
 set p_top [expr {$p_bottom + $tallest(P)}]
-array set edge_y [list P [expr {$p_bottom - 56}] N [expr {$n_top + 56}]]
+# Run the edge bars along the diffusion edges, clear of the gate contact
+# bars. Over a gate bar, a bar couples a stage's output to its own input.
+# The offsets were measured at ss: the P bars lie over the diffusion's end,
+# and the N bars straddle the diffusion edge. N bars 0.04 um further over
+# the diffusion, across more of the source li, measured 1% slower.
+array set edge_y [list P [expr {$p_bottom + 24}] N [expr {$n_top + 4}]]
 
 proc track_y {net} {
     global n_top tracks
@@ -222,6 +243,25 @@ box values 0 0 0 0
 # Place devices
 dict for {name device} $draw::devices {
     draw::instantiate $name
+}
+
+# Join the meeting columns of abutted devices
+foreach pair $route::joins {
+    lassign $pair before after
+    lassign [draw::diff $before] x0 y0 x1 y1
+    lassign [draw::contact $before] cx0 cy0 cx1 cy1
+    set from [lindex [draw::columns $before] end]
+    set to [lindex [draw::columns $after] 0]
+    draw::rect [draw::get $before diff_layer] $from $y0 $to $y1
+    draw::rect li $from $cy0 $to $cy1
+    # Fill between the kit's metal1 of the two columns, where both have it
+    set before_span [lindex [draw::get $before metal_spans] end]
+    set after_span [lindex [draw::get $after metal_spans] 0]
+    if {[llength $before_span] > 0 && [llength $after_span] > 0} {
+        set y [draw::get $before y]
+        draw::rect m1 $from [expr {max([lindex $before_span 0], [lindex $after_span 0]) + $y}] \
+            $to [expr {min([lindex $before_span 1], [lindex $after_span 1]) + $y}]
+    }
 }
 
 # Draw the n-well and its tap under the VDD rail
@@ -313,6 +353,8 @@ dict for {id strap} $route::straps {
             lappend xs $x
         }
     }
+    # Fill metal1 between the pads of joined columns
+    draw::join_pads m1 $y $xs 64
     if {[dict exists $strap_land $id]} {
         lappend xs {*}[dict get $strap_land $id]
     }

@@ -1,6 +1,6 @@
 # Placement and channel routing helpers
 namespace eval route {
-    namespace export place pin
+    namespace export place place_before pin
     variable diff_space 56
     variable cursor
     array set cursor {P 0 N 0}
@@ -18,6 +18,19 @@ namespace eval route {
 
     # Nets whose coupling to each other costs speed
     variable critical {}
+
+    # Upper devices whose gate link crosses at the left or right end of the
+    # gate bars instead of the middle
+    variable link_sides [dict create]
+
+    # Devices placed side by side whose facing columns are joined
+    variable joins {}
+
+    # Centre distance of two joined columns
+    # One shared column would put the gate contact heads of the two devices
+    # 0.15 um apart, under the poly spacing. At 0.36 um the mcons of a strap
+    # across both columns keep their 0.19 um spacing.
+    variable contact_pitch 72
 }
 
 # Offset of a pin from its device's diffusion left edge: the middle of the
@@ -91,6 +104,49 @@ proc route::place {args} {
     }
 }
 
+# Place a device at the diffusion spacing left of another, already placed
+proc route::place_before {name next} {
+    variable placed
+    variable diff_space
+    lassign [draw::diff $next] x0
+    set left [expr {$x0 - $diff_space - [draw::width $name]}]
+    draw::set_left $name $left
+    foreach other [array names placed] {
+        if {[draw::get $other row] ne [draw::get $name row]} continue
+        lassign [draw::diff $other] o0 o1 o2
+        if {$o2 + $diff_space > $left && $o0 < $x0} {
+            error "no room for $name before $next beside $other"
+        }
+    }
+    set placed($name) 1
+    return
+}
+
+# Place a device with its first column a contact pitch past the last column
+# of another, on the same net; the two columns are joined in diffusion and
+# li later, so both devices must be of one height.
+proc route::abut {name previous} {
+    variable cursor
+    variable placed
+    variable joins
+    variable contact_pitch
+    set net [draw::column_net $previous [expr {[llength [draw::get $previous columns]] - 1}]]
+    if {[draw::column_net $name 0] ne $net} {
+        error "devices $previous and $name do not meet on one net"
+    }
+    if {[draw::height $name] != [draw::height $previous]} {
+        error "devices $previous and $name differ in height"
+    }
+    lassign [draw::get $name diff] x0
+    set first [expr {[lindex [draw::get $name columns] 0] - $x0}]
+    set left [expr {[lindex [draw::columns $previous] end] + $contact_pitch - $first}]
+    draw::set_left $name $left
+    set placed($name) 1
+    set cursor([draw::get $name row]) [expr {$left + [draw::width $name]}]
+    lappend joins [list $previous $name]
+    return
+}
+
 # Span of a net's columns over some devices
 proc route::columns_span {net names} {
     set xs {}
@@ -147,7 +203,7 @@ proc route::stub {name} {
     lappend stubs $name
 }
 
-# Middle of the overlap of two gate bars
+# Middle or one end of the overlap of two gate bars
 proc route::link_x {upper lower} {
     lassign [draw::gate_span $upper] a0 a1
     lassign [draw::gate_span $lower] b0 b1
@@ -155,6 +211,14 @@ proc route::link_x {upper lower} {
     set x1 [expr {min($a1, $b1) - 17}]
     if {$x1 < $x0} {
         error "gates of $upper and $lower do not overlap"
+    }
+    variable link_sides
+    if {[dict exists $link_sides $upper]} {
+        switch [dict get $link_sides $upper] {
+            left {return [expr {max($a0, $b0) + 34}]}
+            right {return [expr {min($a1, $b1) - 34}]}
+            default {error "link side of $upper is [dict get $link_sides $upper], not left or right"}
+        }
     }
     return [expr {($x0 + $x1) / 2}]
 }

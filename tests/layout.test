@@ -68,6 +68,106 @@ test layout-no-device {a change to a device the sizes file lacks is an error} -b
     drc_errors missing {sw9_n {w 1 l 0.15 nf 1}}
 } -returnCodes error -result {no device sw9_n in the sizes file}
 
+# Run placement steps on devices generated alone with the layout's helpers
+# Each device is a name, a row, a kind, w, nf, its even and odd nets and an x
+# for its diffusion's left edge, or "-" to leave it unplaced. The steps are
+# commands run in order; each gives its result, the left edge of the device
+# it names when the result is empty, or the error that stops it.
+proc placement {devices steps} {
+    set directory [scratch placement]
+    set script [file join $directory placement.tcl]
+    kerf::run::spill $script [string map [list @DRAW@ [file join $::root layout draw.tcl] \
+            @ROUTE@ [file join $::root layout route.tcl] @DEVICES@ $devices @STEPS@ $steps] {
+        snap internal
+        source {@DRAW@}
+        source {@ROUTE@}
+        foreach {name row kind w nf nets x} {@DEVICES@} {
+            set model [expr {$kind eq "pfet" ? "sky130_fd_pr__pfet_01v8" : "sky130_fd_pr__nfet_01v8"}]
+            draw::make_device $name $model $w 0.15 $nf bottom $nets
+            draw::put $name row $row
+            if {$x ne "-"} {
+                draw::set_left $name $x
+                set route::placed($name) 1
+            }
+        }
+        foreach step {@STEPS@} {
+            if {[catch {eval $step} result]} {
+                puts "step error: $result"
+            } elseif {$result ne ""} {
+                puts "step $result"
+            } else {
+                lassign [draw::diff [lindex $step 1]] x0
+                puts "step [lindex $step 1] at $x0"
+            }
+        }
+        quit -noprompt
+    }]
+    puts "   placing [expr {[llength $devices] / 7}] devices alone"
+    set here [pwd]
+    cd $directory
+    set ::env(PDK_ROOT) [kit_root]
+    set status [catch {exec magic -dnull -noconsole -rcfile [magic_rc] $script < /dev/null 2>@1} log]
+    cd $here
+    file delete -force $directory
+    if {$status} {
+        error "magic failed: [lindex [split $log \n] end]"
+    }
+    return [lmap line [lsearch -all -inline -regexp [split $log \n] {^step }] {string range $line 5 end}]
+}
+
+test layout-place-before-room {a device placed before another fits at exactly the diffusion spacing from its left neighbour, and one unit less is an error} -body {
+    # A 0.5 um single finger is 146 units wide, so a gap of 2 * 56 + 146
+    # between diffusions just holds one.
+    placement {
+        left   N nfet 0.5 1 {VSS a} 0
+        right  N nfet 0.5 1 {VSS b} 404
+        tight  N nfet 0.5 1 {VSS c} 807
+        snug   N nfet 0.5 1 {a f} -
+        over   N nfet 0.5 1 {c f} -
+    } {{route::place_before snug right} {route::place_before over tight}}
+} -result {{snug at 202} {error: no room for over before tight beside right}}
+
+test layout-abut-nets {a device abutted to another that ends on another net is an error} -body {
+    placement {
+        first  P pfet 2.96 2 {f1 a} 0
+        second P pfet 2.96 2 {f2 ring} -
+    } {{route::abut second first}}
+} -result {{error: devices first and second do not meet on one net}}
+
+test layout-abut-height {abutted devices of one finger width meet at the contact pitch, and a finger 0.01 um wider is an error} -body {
+    placement {
+        first  P pfet 2.96 2 {f1 a} 0
+        second P pfet 2.96 2 {f1 ring} -
+        third  P pfet 2.98 2 {f1 b} -
+    } {{route::abut second first} {route::abut third second}}
+} -result {{second at 264} {error: devices second and third differ in height}}
+
+test layout-link-sides {a gate link at the left end crosses the later start of the two gate bars and one at the right end the earlier end, in both orders} -body {
+    # In the first pair the N gate bar starts and ends later, in the second
+    # the P gate bar does.
+    lassign [placement {
+        p1 P pfet 2.96 2 {VDD a} 0
+        n1 N nfet 1.0  1 {VSS a} 120
+        p2 P pfet 2.96 2 {VDD b} 1100
+        n2 N nfet 1.0  1 {VSS b} 1080
+    } {
+        {draw::gate_span p1} {draw::gate_span n1} {draw::gate_span p2} {draw::gate_span n2}
+        {set route::link_sides {p1 left p2 left}} {route::link_x p1 n1} {route::link_x p2 n2}
+        {set route::link_sides {p1 right p2 right}} {route::link_x p1 n1} {route::link_x p2 n2}
+    }] p1 n1 p2 n2 sides1 left1 left2 sides2 right1 right2
+    list [expr {[lindex $n1 0] > [lindex $p1 0] && [lindex $n1 1] > [lindex $p1 1]}] \
+        [expr {[lindex $p2 0] > [lindex $n2 0] && [lindex $p2 1] > [lindex $n2 1]}] \
+        [expr {$left1 == [lindex $n1 0] + 34}] [expr {$left2 == [lindex $p2 0] + 34}] \
+        [expr {$right1 == [lindex $p1 1] - 34}] [expr {$right2 == [lindex $n2 1] - 34}]
+} -result {1 1 1 1 1 1}
+
+test layout-link-side-garbled {a link side other than left or right is an error} -body {
+    placement {
+        p1 P pfet 2.96 2 {VDD a} 0
+        n1 N nfet 1.0  1 {VSS a} 100
+    } {{set route::link_sides {p1 sideways}} {route::link_x p1 n1}}
+} -result {{p1 sideways} {error: link side of p1 is sideways, not left or right}}
+
 # Pins of a LEF: name -> {direction use layer}
 proc lef_pins {text} {
     set pins {}
