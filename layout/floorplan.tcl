@@ -29,6 +29,8 @@ set plan {
     s3_p    {P s}  s3_n    {N s}
     buf1_p  {P s}  buf1_n  {N s}
     buf2_p  {P s}  buf2_n  {N s}
+    buf3_p  {P s}  buf3_n  {N s}
+    buf4_p  {P s}  buf4_n  {N s}
 }
 
 # Generate devices
@@ -62,27 +64,39 @@ puts "uwb_ring layout: generated [dict size $draw::devices] devices"
 # The reset PMOS and the switch NMOS sit right beside the stage whose
 # output they share, which shortens that node's edge bar.
 namespace import route::place route::place_before route::pin
+
+# Abut a device or place it before another where the sizes allow, else
+# place it apart, so that any sizes file draws
+proc fit {how name other} {
+    if {[catch {route::$how $name $other} message]} {
+        puts "uwb_ring layout: $name placed apart from $other: $message"
+        route::place $name
+    }
+}
+
 place {dly1_p dly1} {dly1_n dly1}
 place {dly2_p dly2} {dly2_n dly2}
 place {dly3_p en_dly_b} {dly3_n en_dly_b}
 place {dly4_p en_dly} {dly4_n en_dly}
 place {s1_foot}
-route::abut s1_n s1_foot
+fit abut s1_n s1_foot
 place {s1_p gate} {s1_n gate}
-place_before reset s1_p
+fit place_before reset s1_p
 place {sw1_n}
 place {sw1_p}
-route::abut fb1 sw1_p
+fit abut fb1 sw1_p
 place {fb2}
-route::abut sw2_p fb2
+fit abut sw2_p fb2
 place {s2_p b first} {s2_n b first}
-place_before sw2_n s2_n
+fit place_before sw2_n s2_n
 place {fb3}
-route::abut sw3_p fb3
+fit abut sw3_p fb3
 place {s3_p ring first} {s3_n ring first}
-place_before sw3_n s3_n
+fit place_before sw3_n s3_n
 place {buf1_p buf first} {buf1_n buf first}
-place {buf2_p OUT first} {buf2_n OUT first}
+place {buf2_p buf2 first} {buf2_n buf2 first}
+place {buf3_p buf3 first} {buf3_n buf3 first}
+place {buf4_p OUT first} {buf4_n OUT first}
 
 set left 1000000
 set right -1000000
@@ -142,7 +156,9 @@ route::line b        [pin s2_p b last] {edge sw2_p} {edge s2_p} {edge fb3} track
 route::line f3       [pin sw3_n f3] {over f3_p} {over f3_n}
 route::line ring     auto {edge sw3_p} {edge s3_p} track {edge sw3_n} {edge s3_n}
 route::line buf      auto {edge buf1_p} track {edge buf1_n}
-route::line OUT      auto {edge buf2_p} {edge buf2_n}
+route::line buf2     auto {edge buf2_p} track {edge buf2_n}
+route::line buf3     auto {edge buf3_p} track {edge buf3_n}
+route::line OUT      auto {edge buf4_p} {edge buf4_n}
 
 # Gate links and stubs
 # The links of s1 and s2 cross at the end of their gate bars nearer the
@@ -152,6 +168,7 @@ set route::link_sides {s1_p right s2_p left}
 foreach {upper lower} {
     dly1_p dly1_n  dly2_p dly2_n  dly3_p dly3_n  dly4_p dly4_n
     s1_p s1_n  s2_p s2_n  s3_p s3_n  buf1_p buf1_n  buf2_p buf2_n
+    buf3_p buf3_n  buf4_p buf4_n
 } {
     route::link $upper $lower
 }
@@ -233,7 +250,7 @@ foreach entry $route::lines {
         }
     }
 }
-dict lappend edge_land "buf2_p OUT" [expr {$right - 40}]
+dict lappend edge_land "buf4_p OUT" [expr {$right - 40}]
 
 # Open the top cell
 snap internal

@@ -64,6 +64,12 @@ test layout-switch-nmos-2u {a 2 um single-finger switch NMOS draws with no error
     }
 } -result 0
 
+test layout-apart {a footer of odd fingers and a switch PMOS wider than its feedback PMOS draw apart with no error} -body {
+    drc_errors apart {
+        s1_foot {w 15.4 l 0.15 nf 7} sw1_p {w 3.5 l 0.18 nf 2}
+    }
+} -result 0
+
 test layout-no-device {a change to a device the sizes file lacks is an error} -body {
     drc_errors missing {sw9_n {w 1 l 0.15 nf 1}}
 } -returnCodes error -result {no device sw9_n in the sizes file}

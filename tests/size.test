@@ -91,6 +91,19 @@ test size-fingers-edges {2.5 um is one finger, 2.51 um two, 0.2 um the least fin
     }
 } -result {{2.5 1} {2.52 2} {0.42 1} {0.42 1} {7.5 3} {7.52 4}}
 
+# Hand figure: s1_n of 3.4 um is two fingers of 1.7 um, so a foot of
+# 13.7 um takes round(13.7 / 1.7) = 8 fingers of 1.7 um, 13.6 um in all.
+test size-assemble-foot-fingers {the stage-1 foot is drawn in fingers of s1_n's width} -body {
+    set widths [dict create s1_n 3.4 s1_foot 13.7]
+    dict for {name spec} [dict get $topology devices] {
+        if {![dict exists $widths $name] && ![dict exists $topology fixed $name]} {
+            dict set widths $name 2.0
+        }
+    }
+    set sizes [kerf::size::assemble $topology inverter_pmos $widths]
+    list [dict get $sizes devices s1_n] [dict get $sizes devices s1_foot]
+} -result {{w 3.4 l 0.15 nf 2} {w 13.6 l 0.15 nf 8}}
+
 test size-fingers-bounds {every width from 0.05 to 40 um gives fingers of 0.42 to 2.5 um and at least the width} -body {
     set misses {}
     for {set step 5} {$step <= 4000} {incr step} {
@@ -498,7 +511,7 @@ test size-command-equations {kerf size with no refinement writes a sizes file th
     set sizes [kerf::sizes::read $out $topology]
     list [dict get $sizes variant] [dict size [dict get $sizes devices]] \
         [lindex [split [string trim $output] \n] end-1] [file exists [file join $work run]]
-} -match glob -result {inverter_pmos 29 {kerf size: 0 transients} 0}
+} -match glob -result {inverter_pmos 33 {kerf size: 0 transients} 0}
 
 # Mobility swap in a copy of the project
 test size-mobility-swap {with mu_n and mu_p exchanged s2_p comes out narrower than s2_n, wider without} -body {

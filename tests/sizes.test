@@ -70,7 +70,7 @@ test sizes-committed {the committed uwb_ring sizes are accepted} -body {
     set topology [kerf::sizes::topology [file join $root variants inverter_pmos.tcl]]
     set sizes [kerf::sizes::read [file join $root designs uwb_ring.sizes] $topology]
     list [dict get $sizes kit] [dict size [dict get $sizes devices]]
-} -result {sky130A 29}
+} -result {sky130A 33}
 
 test topology-nand-stage {stage 1 is a NAND of ring and EN, with the reset device as its EN pull-up} -body {
     set devices [dict get [kerf::sizes::topology [file join $root variants inverter_pmos.tcl]] devices]

@@ -28,8 +28,12 @@ devices {
     sw3_p    {kind pfet d ring     g en_dly_b s f3     b VDD}
     buf1_p   {kind pfet d buf      g ring     s VDD    b VDD}
     buf1_n   {kind nfet d buf      g ring     s VSS    b VSS}
-    buf2_p   {kind pfet d OUT      g buf      s VDD    b VDD}
-    buf2_n   {kind nfet d OUT      g buf      s VSS    b VSS}
+    buf2_p   {kind pfet d buf2     g buf      s VDD    b VDD}
+    buf2_n   {kind nfet d buf2     g buf      s VSS    b VSS}
+    buf3_p   {kind pfet d buf3     g buf2     s VDD    b VDD}
+    buf3_n   {kind nfet d buf3     g buf2     s VSS    b VSS}
+    buf4_p   {kind pfet d OUT      g buf3     s VDD    b VDD}
+    buf4_n   {kind nfet d OUT      g buf3     s VSS    b VSS}
 }
 
 # Ring stages by the node each drives
@@ -47,20 +51,26 @@ feedback {
 }
 
 # Output buffer by the node each stage drives
+# Four stages taper from a small load on ring up to the 100 fF on OUT. An
+# even count keeps OUT high with EN low, as the first-crossing bench needs.
 buffer {
-    buf {in ring up buf1_p down buf1_n}
-    OUT {in buf  up buf2_p down buf2_n}
+    buf  {in ring up buf1_p down buf1_n}
+    buf2 {in buf  up buf2_p down buf2_n}
+    buf3 {in buf2 up buf3_p down buf3_n}
+    OUT  {in buf3 up buf4_p down buf4_n}
 }
 
 # Buffer stage 1's input over the rest of the ring node's capacitance
-# ring carries stage 1 and a feedback path as well as the buffer, so the
-# first buffer stage is kept small and the output stage sized for the load
-# (perf/buffer_taper.tcl).
-buffer_input 0.4
+# ring carries stage 1 and a feedback path as well, so the buffer takes a
+# fifth of its load and tapers up to the output stage (perf/buffer_taper.tcl).
+buffer_input 0.2
 
 # Lengths
-# PMOS that see the whole supply with EN low are at 0.18 um, except s2_p,
-# which is at 0.15 um for speed at ss and costs off current at ff 85 C.
+# PMOS that see the whole supply with EN low are at 0.18 um, except s2_p
+# and buf1_p, which are at 0.15 um for speed at ss and cost off current at
+# ff 85 C. With EN low buf and buf3 are low, so buf1_p and buf3_p see the
+# supply. buf1_p starts the first edge of OUT: at 0.18 um the first crossing
+# at ss on the hrhc wiring was 0.491 ns against 0.477 ns at 0.15 um.
 lengths {
     dly1_p 0.18 dly1_n 0.15 dly2_p 0.18 dly2_n 0.15
     dly3_p 0.18 dly3_n 0.15 dly4_p 0.18 dly4_n 0.15
@@ -69,7 +79,8 @@ lengths {
     fb1 0.18 sw1_n 0.15 sw1_p 0.18
     fb2 0.18 sw2_n 0.15 sw2_p 0.18
     fb3 0.18 sw3_n 0.15 sw3_p 0.18
-    buf1_p 0.18 buf1_n 0.15 buf2_p 0.15 buf2_n 0.15
+    buf1_p 0.15 buf1_n 0.15 buf2_p 0.15 buf2_n 0.15
+    buf3_p 0.18 buf3_n 0.15 buf4_p 0.15 buf4_n 0.15
 }
 
 # Devices that no equation sets

@@ -27,7 +27,7 @@ namespace eval kerf::size {
 
     # Share of a fast-end period for the edges of a tapered buffer, one whose
     # topology sets buffer_input (perf/buffer_taper.tcl)
-    variable taper_budget 0.4
+    variable taper_budget 0.5
 
     # Least NMOS width of a buffer stage
     # The kit's narrow devices drive less a micron than the characterised
@@ -113,6 +113,19 @@ proc kerf::size::assemble {topology variant widths} {
         } else {
             error "topology: no equation or fixed size sets device $name"
         }
+    }
+
+    # Draw a stack's foot in fingers of its switching device's width, so that
+    # the layout can join the two on their shared net
+    dict for {node stage} [dict get $topology stages] {
+        if {[llength [dict get $stage down]] != 2} continue
+        lassign [dict get $stage down] switching foot
+        if {[dict exists $topology fixed $switching] || [dict exists $topology fixed $foot]} continue
+        set size [dict get $devices $switching]
+        set finger [expr {[dict get $size w] / [dict get $size nf]}]
+        set count [expr {max(1, int(round([dict get $widths $foot] / $finger)))}]
+        dict set devices $foot w [format %.6g [expr {round($count * $finger / $grid) * $grid}]]
+        dict set devices $foot nf $count
     }
     return [dict create kit sky130A variant $variant devices $devices]
 }
@@ -641,18 +654,17 @@ proc kerf::size::design {topology chars targets} {
             kerf::size::equation_slack $topology $chars $targets f0_max $scale $fraction
         }} $topology $chars $targets $fraction] $least_scale $most_scale]
         if {$tapered} {
-            # Where no scale meets f0_max, stop at the knee of the curve, past
-            # which the ring only costs energy, and within twice the loss's
-            # scale, past which the loss is not known
-            if {$speed >= $most_scale} {
+            # Where no scale meets f0_max, start from the loss's scale, where
+            # the extracted block was measured; without a loss, from the knee
+            # of the curve, past which the ring only costs energy
+            if {$speed >= $most_scale && [dict size $wiring]} {
+                set speed [dict get $wiring scale]
+            } elseif {$speed >= $most_scale} {
                 set ceiling [equation_slack $topology $chars $targets f0_max $most_scale $fraction]
                 set speed [solve [list apply {{topology chars targets fraction ceiling scale} {
                     expr {(1.0 + [kerf::size::equation_slack $topology $chars $targets f0_max $scale $fraction])
                         - 0.99 * (1.0 + $ceiling)}
                 }} $topology $chars $targets $fraction $ceiling] $least_scale $most_scale]
-                if {[dict size $wiring]} {
-                    set speed [expr {min($speed, 2.0 * [dict get $wiring scale])}]
-                }
             }
             set scale $speed
             continue
