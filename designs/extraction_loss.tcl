@@ -1,30 +1,29 @@
 # Extraction loss of the uwb_ring block
 # Written by bin/kerf loss; kerf size raises its schematic targets by it.
-# Measured on the committed block (inverter_pmos, scale 4.1893 um, feedback fraction 0.2785), by signoff sim signoff/uwb_ring.toml tune --schematic --out build/loss/schematic and signoff sim signoff/uwb_ring.toml wiring --out build/loss/wiring, on the corner extractions of make extract.
+# Measured on the block of designs/uwb_ring.sizes, by make loss.
 # Tune bench logs: build/loss/schematic (schematic) and the wiring bench of build/loss/wiring (extracted at each corner's own R and C).
 # Wiring is the mean capacitance on nodes a, b and ring of build/loss/wiring/netlists/uwb_ring.spice.
-# The scale line below was taken from the note above when kerf loss began to write it.
-scale 4.1893
-wiring 8.018e-15
+scale 3.7219
+wiring 6.238e-15
 corners {
     tt {
-        low {f0 {schematic 5.16181 extracted 3.99836} vpp {schematic 1.56721 extracted 1.52704} out {schematic 1.34735 extracted 1.55145}}
-        high {f0 {schematic 4.30276 extracted 3.31828} vpp {schematic 1.78335 extracted 1.77216} out {schematic 1.73403 extracted 1.77435}}
+        low {f0 {schematic 5.49595 extracted 4.41496} vpp {schematic 1.55431 extracted 1.50408} out {schematic 1.1691 extracted 1.27836}}
+        high {f0 {schematic 4.57072 extracted 3.66206} vpp {schematic 1.80595 extracted 1.77248} out {schematic 1.41566 extracted 1.5187}}
     }
     ss {
-        low {f0 {schematic 4.01948 extracted 2.86561} vpp {schematic 1.48549 extracted 1.43402} out {schematic 1.33734 extracted 1.5057}}
-        high {f0 {schematic 3.3354 extracted 2.35409} vpp {schematic 1.69712 extracted 1.68548} out {schematic 1.66811 extracted 1.70606}}
+        low {f0 {schematic 4.28602 extracted 3.20439} vpp {schematic 1.47408 extracted 1.41243} out {schematic 1.14884 extracted 1.26175}}
+        high {f0 {schematic 3.54804 extracted 2.63449} vpp {schematic 1.71881 extracted 1.67974} out {schematic 1.39082 extracted 1.48862}}
     }
     ff {
-        low {f0 {schematic 6.53952 extracted 5.41669} vpp {schematic 1.6373 extracted 1.60876} out {schematic 1.45536 extracted 1.62607}}
-        high {f0 {schematic 5.46166 extracted 4.52839} vpp {schematic 1.86461 extracted 1.85608} out {schematic 1.79364 extracted 1.84306}}
+        low {f0 {schematic 6.94806 extracted 5.91986} vpp {schematic 1.62662 extracted 1.58823} out {schematic 1.14725 extracted 1.29404}}
+        high {f0 {schematic 5.79756 extracted 4.94281} vpp {schematic 1.88956 extracted 1.8665} out {schematic 1.39239 extracted 1.53388}}
     }
     sf {
-        low {f0 {schematic 4.97842 extracted 3.85054} vpp {schematic 1.56805 extracted 1.53765} out {schematic 1.33619 extracted 1.57416}}
-        high {f0 {schematic 4.26618 extracted 3.2849} vpp {schematic 1.7631 extracted 1.76007} out {schematic 1.70605 extracted 1.76}}
+        low {f0 {schematic 5.28227 extracted 4.23931} vpp {schematic 1.55553 extracted 1.5147} out {schematic 1.15718 extracted 1.28697}}
+        high {f0 {schematic 4.52513 extracted 3.62141} vpp {schematic 1.78486 extracted 1.75795} out {schematic 1.35657 extracted 1.48436}}
     }
     fs {
-        low {f0 {schematic 5.27235 extracted 4.08687} vpp {schematic 1.54743 extracted 1.5005} out {schematic 1.36167 extracted 1.52257}}
-        high {f0 {schematic 4.30099 extracted 3.31791} vpp {schematic 1.79982 extracted 1.78147} out {schematic 1.75235 extracted 1.78372}}
+        low {f0 {schematic 5.62254 extracted 4.51633} vpp {schematic 1.53992 extracted 1.47958} out {schematic 1.17122 extracted 1.26663}}
+        high {f0 {schematic 4.57601 extracted 3.66185} vpp {schematic 1.8233 extracted 1.78422} out {schematic 1.45304 extracted 1.53772}}
     }
 }

@@ -6,7 +6,7 @@ at every corner of the limits file (tt, ss, ff, sf, fs), at both ends of the tun
 with the binding-point decks of `kerf size`; it ran the burst bench at tt and the off bench at ff 85 C on the same sizes.
 
 You read each binding row against its target on the schematic: the specification's limit, raised by the
-committed extraction loss of that corner (designs/extraction_loss_nominal.tcl) and by the design margin of `kerf size`.
+committed extraction loss of that corner (designs/extraction_loss.tcl) and by the design margin of `kerf size`.
 A margin is the figure over its target, less 1. The order puts the variants that meet every binding row at
 every corner first, then the greater least margin, then the lower burst energy at tt. A schematic figure
 is not a sign-off: the winner's extracted figures are in its datasheet.
@@ -15,116 +15,116 @@ is not a sign-off: the winner's extracted figures are in its datasheet.
 
 | place | variant | binding rows | least margin | burst energy at tt | sizing transients | feedback window |
 |---|---|---|---|---|---|---|
-| 1 | inverter_pmos | all met | +0.9% (tuning_ratio at sf) | 8.80 pJ | 28 | fraction under 0.279 to over 0.356 at scale 5.586 um (measured at 0.279, 0.303, 0.356) |
-| 2 | buffer_resistor | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 6.71 pJ | 31 | not tunable |
-| 3 | inverter_resistor | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 6.80 pJ | 13 | not tunable |
-| 4 | plain | missed: tuning_ratio | -13.5% (tuning_ratio at ff) | 7.85 pJ | 10 | not tunable |
-| 5 | buffer_pmos | missed: f0_max, tuning_ratio, out_swing | -13.9% (f0_max at ss) | 5.45 pJ | 40 | empty at scale 1.337 um: the tuning ratio needs a fraction of over 1.044 and f0_max one of under 0.836 (measured at 0.836, 1.044) |
+| 1 | inverter_pmos | all met | +0.7% (tuning_ratio at sf) | 8.82 pJ | 16 | fraction under 0.267 to 0.306 at scale 3.722 um (measured at 0.267, 0.323) |
+| 2 | buffer_resistor | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 8.75 pJ | 37 | not tunable |
+| 3 | inverter_resistor | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 8.79 pJ | 13 | not tunable |
+| 4 | plain | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 10.43 pJ | 13 | not tunable |
+| 5 | buffer_pmos | missed: f0_max, tuning_ratio, out_swing | -36.8% (out_swing at fs) | 7.60 pJ | 40 | empty at scale 2.943 um: the tuning ratio needs a fraction of over 1.470 and f0_max one of under 1.176 (measured at 1.176, 1.470) |
 
 The winner, written to designs/winner: inverter_pmos.
 
 ## Why each variant ranks where it does
 
-1. **inverter_pmos** meets every binding row at every corner; least margin +0.9% (tuning_ratio at sf), the greatest of the variants that meet them all.
-2. **buffer_resistor** misses tuning_ratio (-13.5% at ff), so it ranks below every variant that meets them all; least margin -13.5% (tuning_ratio at ff).
-3. **inverter_resistor** misses tuning_ratio (-13.5% at ff); its least margin ties with buffer_resistor, and its burst energy at tt, 6.80 pJ, is higher than 6.71 pJ.
-4. **plain** misses tuning_ratio (-13.5% at ff); its least margin ties with inverter_resistor, and its burst energy at tt, 7.85 pJ, is higher than 6.80 pJ.
-5. **buffer_pmos** misses f0_max (-13.9% at ss), tuning_ratio (-11.8% at sf), out_swing (-0.1% at fs); its least margin -13.9% (f0_max at ss) is less than the -13.5% of plain.
+1. **inverter_pmos** meets every binding row at every corner; least margin +0.7% (tuning_ratio at sf), the greatest of the variants that meet them all.
+2. **buffer_resistor** misses tuning_ratio (-14.0% at ff), so it ranks below every variant that meets them all; least margin -14.0% (tuning_ratio at ff).
+3. **inverter_resistor** misses tuning_ratio (-14.0% at ff); its least margin ties with buffer_resistor, and its burst energy at tt, 8.79 pJ, is higher than 8.75 pJ.
+4. **plain** misses tuning_ratio (-14.0% at ff); its least margin ties with inverter_resistor, and its burst energy at tt, 10.43 pJ, is higher than 8.79 pJ.
+5. **buffer_pmos** misses f0_max (-8.8% at ss), tuning_ratio (-12.5% at sf), out_swing (-36.8% at fs); its least margin -36.8% (out_swing at fs) is less than the -14.0% of plain.
 
 ## Figures by variant
 
 ### inverter_pmos
 
-Sized at scale 4.1893 um and feedback fraction 0.2785 in 28 transients.
-Feedback: fb1 3.48 um with switch sw1_p 3.48 um (at a); fb2 4.2 um with switch sw2_p 4.2 um (at b); fb3 5.52 um with switch sw3_p 5.52 um (at ring).
-Feedback window of the sizing: fraction under 0.279 to over 0.356 at scale 5.586 um (measured at 0.279, 0.303, 0.356); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
+Sized at scale 3.7219 um and feedback fraction 0.2672 in 16 transients.
+Feedback: fb1 3.28 um with switch sw1_p 3.28 um (at a); fb2 3.58 um with switch sw2_p 3.58 um (at b); fb3 4.12 um with switch sw3_p 4.12 um (at ring).
+Feedback window of the sizing: fraction under 0.267 to 0.306 at scale 3.722 um (measured at 0.267, 0.323); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 4.019 GHz | 3.950 GHz | +1.8% |
-| tuning_ratio | sf | 1.1670 | 1.1560 | +0.9% |
-| vpp_floor | ss | 1.485 V | 0.920 V | +61.4% |
-| out_swing | ss | 1.337 V | 0.816 V | +64.0% |
+| f0_max | ss | 4.292 GHz | 4.229 GHz | +1.5% |
+| tuning_ratio | sf | 1.1658 | 1.1582 | +0.7% |
+| vpp_floor | ss | 1.477 V | 0.939 V | +57.3% |
+| out_swing | ss | 1.147 V | 0.819 V | +40.0% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 8.803 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.2184 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 13.24 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 441.7 nA | at most 1000 nA | yes |
+| burst_energy | tt | 8.817 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.2779 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 12.44 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 543.1 nA | at most 1000 nA | yes |
 
 ### buffer_resistor
 
-Sized at scale 2.1006 um and feedback fraction 0.0635 in 31 transients.
-Feedback: fb 0.35 by 2.81 um with switch sw_p 4.18 um (at buf).
+Sized at scale 3.8641 um and feedback fraction 0.0748 in 37 transients.
+Feedback: fb 0.35 by 1.78 um with switch sw_p 5.76 um (at buf).
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 3.968 GHz | 3.950 GHz | +0.4% |
-| tuning_ratio | ff | 1.0000 | 1.1567 | -13.5% |
-| vpp_floor | ss | 1.644 V | 0.920 V | +78.6% |
-| out_swing | ss | 1.312 V | 0.816 V | +60.9% |
+| f0_max | ss | 4.294 GHz | 4.229 GHz | +1.5% |
+| tuning_ratio | ff | 1.0000 | 1.1623 | -14.0% |
+| vpp_floor | ss | 1.683 V | 0.939 V | +79.2% |
+| out_swing | sf | 1.104 V | 0.809 V | +36.4% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 6.707 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.2127 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.966 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 231.2 nA | at most 1000 nA | yes |
+| burst_energy | tt | 8.748 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.1965 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 0.872 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 403 nA | at most 1000 nA | yes |
 
 ### inverter_resistor
 
-Sized at scale 2.0597 um and feedback fraction 0.0663 in 13 transients.
-Feedback: fb1 0.35 by 5.53 um with switch sw1_p 2.42 um (at a); fb2 0.35 by 5.53 um with switch sw2_p 2.42 um (at b); fb3 0.35 by 5.53 um with switch sw3_p 2.42 um (at ring).
+Sized at scale 3.4858 um and feedback fraction 0.0555 in 13 transients.
+Feedback: fb1 0.35 by 3.63 um with switch sw1_p 3.44 um (at a); fb2 0.35 by 3.63 um with switch sw2_p 3.44 um (at b); fb3 0.35 by 3.63 um with switch sw3_p 3.44 um (at ring).
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 4.070 GHz | 3.950 GHz | +3.0% |
-| tuning_ratio | ff | 1.0000 | 1.1567 | -13.5% |
-| vpp_floor | ss | 1.334 V | 0.920 V | +45.0% |
-| out_swing | sf | 1.255 V | 0.776 V | +61.7% |
+| f0_max | ss | 4.336 GHz | 4.229 GHz | +2.5% |
+| tuning_ratio | ff | 1.0000 | 1.1623 | -14.0% |
+| vpp_floor | ss | 1.406 V | 0.939 V | +49.6% |
+| out_swing | sf | 1.218 V | 0.809 V | +50.5% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 6.801 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.2187 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.895 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 227.8 nA | at most 1000 nA | yes |
+| burst_energy | tt | 8.79 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.2036 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 0.908 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 372.4 nA | at most 1000 nA | yes |
 
 ### plain
 
-Sized at scale 2.8939 um and feedback fraction 0.0000 in 10 transients.
+Sized at scale 5.0455 um and feedback fraction 0.0000 in 13 transients.
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 3.961 GHz | 3.950 GHz | +0.3% |
-| tuning_ratio | ff | 1.0000 | 1.1567 | -13.5% |
-| vpp_floor | ss | 1.786 V | 0.920 V | +94.1% |
-| out_swing | ss | 1.595 V | 0.816 V | +95.6% |
+| f0_max | ss | 4.285 GHz | 4.229 GHz | +1.3% |
+| tuning_ratio | ff | 1.0000 | 1.1623 | -14.0% |
+| vpp_floor | ss | 1.812 V | 0.939 V | +93.0% |
+| out_swing | ss | 1.566 V | 0.819 V | +91.1% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 7.853 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.1963 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.881 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 298.8 nA | at most 1000 nA | yes |
+| burst_energy | tt | 10.43 pJ | at most 10 pJ | no |
+| first_crossing | tt | 0.1843 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 0.902 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 523.1 nA | at most 1000 nA | yes |
 
 ### buffer_pmos
 
-Sized at scale 1.3365 um and feedback fraction 0.8356 in 40 transients.
-Feedback: fb 8.96 um with switch sw_p 8.96 um (at buf).
-Feedback window of the sizing: empty at scale 1.337 um: the tuning ratio needs a fraction of over 1.044 and f0_max one of under 0.836 (measured at 0.836, 1.044); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
+Sized at scale 2.9427 um and feedback fraction 1.1764 in 40 transients.
+Feedback: fb 16.03 um with switch sw_p 16.03 um (at buf).
+Feedback window of the sizing: empty at scale 2.943 um: the tuning ratio needs a fraction of over 1.470 and f0_max one of under 1.176 (measured at 1.176, 1.470); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 3.402 GHz | 3.950 GHz | -13.9% |
-| tuning_ratio | sf | 1.0198 | 1.1560 | -11.8% |
-| vpp_floor | ss | 1.531 V | 0.920 V | +66.4% |
-| out_swing | fs | 0.815 V | 0.816 V | -0.1% |
+| f0_max | ss | 3.858 GHz | 4.229 GHz | -8.8% |
+| tuning_ratio | sf | 1.0135 | 1.1582 | -12.5% |
+| vpp_floor | ss | 1.541 V | 0.939 V | +64.1% |
+| out_swing | fs | 0.526 V | 0.832 V | -36.8% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 5.451 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.2585 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 19.36 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 153.7 nA | at most 1000 nA | yes |
+| burst_energy | tt | 7.596 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.2314 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 17.4 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 324.4 nA | at most 1000 nA | yes |
