@@ -1,7 +1,7 @@
 Design review of uwb_ring and kerf-tune
 =======================================
 
-Findings DR1 to DR10 come from the design review of the plan, held before design work began, DR11 to DR16 from its review after the first block, and DR17, DR21 and DR23 from its review after the ranking, the views and the pump. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, F5 to F8 of the sizing work, F9 and F10 of the ranking and datasheet work, and F11 and F12 of the repairs that followed DR23. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
+Findings DR1 to DR10 come from the design review of the plan, held before design work began, DR11 to DR16 from its review after the first block, and DR17, DR21 and DR23 from its review after the ranking, the views and the pump. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, F5 to F8 of the sizing work, F9 and F10 of the ranking and datasheet work, F11 and F12 of the repairs that followed DR23, and F13 to F18 of the work on the ss corner's wiring, F16 and F17 from an independent review of its buffer change, held from the request and the plan with a schematic model of the reviewer's own. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
 
 .. list-table::
    :header-rows: 1
@@ -95,8 +95,8 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - DR17
      - signoff extracts the layout once, at Magic's nominal R and C, and its ``res`` and ``cap`` corner switch only the kit's resistor and capacitor models, so every corner ran on nominal wiring and f0_max at ss read 3.22 GHz. On the project's extraction at the hrhc style, which the ss corner's high resistors and capacitors name, the block runs at 2.87 GHz at ss. A corner extraction taken straight from Magic's resistive netlist counts coupling twice: at the nominal style it holds 50.6% more capacitance than signoff's netlist and runs 3.09% slower at ss.
      - high
-     - ``kerf extract`` (``layout/extract.tcl``, ``make extract``) extracts the block at the style of each corner's res and cap (hrhc at ss, lrlc at ff, nominal elsewhere) with signoff's settings, and writes one netlist with the resistive run's resistors and every capacitance of the lumped run placed on the pieces of its nets, so coupling counts once. The wiring bench of ``signoff/uwb_ring.toml`` (``kerf wiring``) runs the tune and burst benches on it at every corner, after checking its nominal extraction against signoff's netlist of the run (same devices, capacitance within 2%), and six project rows hold its figures at the binding limits. f0_max_wiring misses at ss and stands in ``signoff/pending`` under a reason that starts with 'tool:' and names the gap. ``kerf loss`` reads the wiring bench, ``designs/extraction_loss.tcl`` holds the loss at each corner's own wiring, and ``kerf size`` against it prints f0_max at ss as out of reach (5.3% short at 6.99 um, with the burst energy at tt 21.4% over its limit there). ``make size`` and ``make rank`` keep the loss on nominal wiring, which made the committed sizes, until the design change for the ss corner (not yet built; pending row ``kerf:tool:size:corner_loss``).
-     - ``tests/rc.test``: rc-styles-limits, rc-styles-both-orders, rc-merge-counts-once, rc-merge-swapped-pieces, rc-extract-magic-fails, rc-extract-magic-silent, rc-wiring-missing-extraction, rc-nominal-capacitance, rc-nominal-f0, rc-raw-capacitance-fails, rc-raw-f0-fails, rc-loss-wiring-logs, rc-size-out-of-reach. ``tests/datasheet.test``: datasheet-command-winner-wiring. The wiring rows in ``signoff run``, and the before-and-after margin table in the block's user guide, "RC corners".
+     - ``kerf extract`` (``layout/extract.tcl``, ``make extract``) extracts the block at the style of each corner's res and cap (hrhc at ss, lrlc at ff, nominal elsewhere) with signoff's settings, and writes one netlist with the resistive run's resistors and every capacitance of the lumped run placed on the pieces of its nets, so coupling counts once. The wiring bench of ``signoff/uwb_ring.toml`` (``kerf wiring``) runs the tune and burst benches on it at every corner, after checking its nominal extraction against signoff's netlist of the run (same devices, capacitance within 2%), and six project rows hold its figures at the binding limits. The block was then changed for the ss corner (the block's user guide, "The ss RC corner"): the layout reworked for the ring nodes' wiring, a four-stage tapered output buffer and a stage-1 footer of four times ``s1_n``. f0_max_wiring is met at ss (3.207 GHz on the hrhc wiring), and ``make size``, ``make size-winner`` and ``make rank`` size against the loss at each corner's own wiring, which ``make loss`` measures.
+     - ``tests/rc.test``: rc-styles-limits, rc-styles-both-orders, rc-merge-counts-once, rc-merge-swapped-pieces, rc-extract-magic-fails, rc-extract-magic-silent, rc-wiring-missing-extraction, rc-nominal-capacitance, rc-nominal-f0, rc-raw-capacitance-fails, rc-raw-f0-fails, rc-loss-wiring-logs, rc-loss-tune-logs, rc-size-out-of-reach. ``tests/datasheet.test``: datasheet-command-winner-wiring. The wiring rows in ``signoff run``, the before-and-after margin table in the block's user guide, "RC corners", and the trials in "The ss RC corner".
    * - DR21
      - ``kerf size`` on edited limits files: six of eight designs missed a row against the tool's own targets or a binding row that it did not check, and every run exited 0. With an easier f0_max limit each scalar took one clamped step and stopped with 22 of 40 transients left; a design at a smaller scale met the swing rows at fs and ff but not at sf; burst energy and start_repeat were never checked; ``--work`` deleted a folder with another file in it. Laid out, the designs kept 74% of f0 at ss at 1.34 um against 80% at the committed scale.
      - high
@@ -167,3 +167,38 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - low
      - Every crossing count is rounded to a whole number before it is compared.
      - ``tests/bench.test``: tune-seven-rises, burst-seven-rises.
+   * - F13
+     - A four-stage buffer sized like the two-stage one, each edge within a share of the period at ff alone, left its first stage at 0.51 um: at fs with VCTRL at 0 V OUT swung 0.004 V on the extracted block, and at sf with the feedback PMOS at 0.15 um the first fall of burst 1 came 0.87 ns after EN, 0.56 ns after the others. Each stage sat at its edge budget, and at a skewed corner the slow device lost the edge. A first stage of 0.91 um never pulled ``buf`` under 0.58 V at fs.
+     - high
+     - A topology that sets ``buffer_input`` tapers its buffer: the first stage takes that share of the capacitance that its ring node carries without it (0.2 for the block), the stages grow by one ratio to the output stage, each stage's NMOS is the widest that its edge needs at ff, sf and fs within half the period, and its PMOS likewise. No buffer NMOS is under 1.2 um. The share and the budget were chosen with ``perf/buffer_taper.tcl``.
+     - ``tests/taper.test``: taper-first-stage, taper-geometric, taper-share-doubled, taper-least-width, taper-output-from-load, taper-budget-binds, taper-untapered, taper-two-stages, taper-bad-share, taper-stage-impossible. Rows out_swing, first_crossing and start_repeat on the extracted block and the corner wiring.
+   * - F14
+     - Two more buffer stages delay the first fall of OUT: on the layout before its rework the four-stage buffer put the first crossing at ss on the hrhc wiring at 0.511 ns, against 0.5 ns, where the two-stage buffer gave 0.381 ns.
+     - high
+     - The reworked layout and ``buf1_p`` at L = 0.15 um, which launches OUT's first edge, bring it to 0.475 ns, at a cost of about 100 nA of off current at ff 85 C (543 nA against 1000 nA). The buffer count stays even, so OUT still rests high and the first-crossing bench measures a falling edge. A two-stage tapered buffer kept the first crossing at 0.378 ns but reached only 2.884 GHz at ss on the hrhc wiring.
+     - Rows first_crossing and first_crossing_wiring (0.429 and 0.475 ns at ss). The buffer trials in ``perf/trials/`` and the block's user guide, "The ss RC corner".
+   * - F15
+     - With a tapered buffer, its share of the ring's last node no longer changes with the scale, so neither bound of the equations' scale applied, and ``kerf size`` of inverter_pmos started at 0.6 um, where the ring nodes' wiring weighs more than the devices and the loss measured at 4 um does not hold.
+     - high
+     - The equations refer every f0 to the loss's scale: under it, by the equations' f0 without the loss file's wiring capacitance over f0 with it, at ss. A tapered design that the equations cannot bring to f0_max starts from the loss's scale.
+     - ``tests/taper.test``: referral-none, referral-at-loss-scale, referral-both-sides, referral-hand, refer-f0-only. ``tests/size.test``: size-refine-linear-taper, size-spec-lower-f0.
+   * - F16
+     - The referral's factor takes the wiring as capacitance only, so it tells a wider ring that it loses less, while the fixed wiring resistance then drives more gate. In the reviewer's model with the plan's split of the loss it overstated f0 by 5 to 20% at 1.5 to 2 times the loss's scale, and on the block's hrhc extraction the loss at ss moved only from 1.407 to 1.410 between 3.3 and 4.8 um, where the factor said 4% less.
+     - medium
+     - The factor is 1 over the loss's scale, and ``make loss`` measures the loss again on the block that ``make size`` gives; ``kerf size`` warns when a design lies outside half to twice the loss's scale. Under the loss's scale the factor stands, so a narrower ring is judged slower than the loss alone says.
+     - ``tests/taper.test``: referral-both-sides. The sizing passes in the block's user guide, "The tool's loss at the corners".
+   * - F17
+     - The reviewer's model of the four-stage buffer at ff 85 C and 1.71 V, a crossing of the specification's ranges, with VCTRL at 0 V: OUT swung 0.35 V on its schematic and 0.76 V with its wiring model, because the duty cycle drifted from stage to stage (above mid-supply 55% of the time at ``ring``, 23% at ``buf3``), while every burst row read normal.
+     - high
+     - Not built. The block's own crossing runs, in which this case is the fast and hot one at low supply, have not been run (pending row ``kerf:crossings``). At the specification's corners the block's least OUT swing is 1.24 V extracted and 1.15 V on the schematic.
+     - The crossing runs, not yet run.
+   * - F18
+     - The reviewer's figure of the burst energy was taken on a buffer whose OUT swing had collapsed in its model (8.69 pJ at tt with OUT at 1.16 V, 9.72 to 10.56 pJ with OUT at full swing), so the energy margin could be smaller than quoted.
+     - medium
+     - On the block the OUT swing is at least 1.24 V at every corner and the burst energy at tt 7.89 pJ, both from the same ``signoff run``, with OUT swinging 1.28 V at tt.
+     - Rows burst_energy and out_swing in ``signoff run``; ``kerf energy`` in CI.
+   * - F19
+     - The reworked layout joins some devices in diffusion (each feedback PMOS to its switch PMOS, the footer to ``s1_n``) and sets others right beside their stage, which needs devices of one finger width that meet on one net. A footer of seven fingers, which the finger rule gave for the foot of 15.4 um, stopped the layout script.
+     - medium
+     - The floorplan places a device apart, with a line in the layout log, where the sizes do not let it join or fit, and ``kerf size`` draws the foot in fingers of ``s1_n``'s width.
+     - ``tests/layout.test``: layout-apart, layout-abut-nets, layout-abut-height, layout-place-before-room. ``tests/size.test``: size-assemble-foot-fingers.

@@ -1,6 +1,6 @@
 # uwb_ring
 
-`uwb_ring` is the switched three-stage ring oscillator of the IR-UWB pulse generator, with its enable logic and a two-stage output buffer, in the inverter_pmos variant. A PMOS across each ring inverter, with its gate on VCTRL, tunes the frequency: at VCTRL = 0 V the feedback is strongest, the swing is smallest and the ring runs fastest. Every device is a `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8` drawn by the project, and the block is laid out whole.
+`uwb_ring` is the switched three-stage ring oscillator of the IR-UWB pulse generator, with its enable logic and a four-stage tapered output buffer, in the inverter_pmos variant. A PMOS across each ring inverter, with its gate on VCTRL, tunes the frequency: at VCTRL = 0 V the feedback is strongest, the swing is smallest and the ring runs fastest. Every device is a `sky130_fd_pr__nfet_01v8` or `sky130_fd_pr__pfet_01v8` drawn by the project, and the block is laid out whole.
 
 The block is the first place of the ranking of the five variants (`doc/ranking.md`, written by `make rank` into `designs/winner`). Its datasheet, `doc/datasheets/inverter_pmos.md`, gives every row at every corner on the schematic beside the extracted figures of the last sign-off run, with plots of f0 and Vpp against VCTRL.
 
@@ -18,65 +18,67 @@ The block is the first place of the ranking of the five variants (`doc/ranking.m
 
 The ring nodes are `a`, `b` and `ring`. Stage 1 is a NAND of `ring` and EN that drives `a`: its PMOS `s1_p` runs from VDD to `a`, and its NMOS `s1_n` is in series with the footer `s1_foot` on EN. The reset PMOS (`reset`, gate on EN, VDD to `a`) is the NAND's EN pull-up. Stages 2 and 3 are plain inverters, and `ring` drives stage 1 and the buffer. Each ring inverter has a feedback path made of a PMOS with its gate on VCTRL (`fb1` to `fb3`) in series with a transmission gate (`sw1` to `sw3`). The transmission gates close on `en_dly` and `en_dly_b`, a copy of EN delayed by four inverters (`dly1` to `dly4`), so the first edge after EN rises runs at full gain. The feedback gates stay on VCTRL at all times, so no gate charge is dumped onto the pump hold node at each burst.
 
-With EN low, the footer is off and the reset PMOS holds `a` at VDD, so the block rests in one state: `a` = 1, `b` = 0, `ring` = 1 and OUT = 1. A burst stopped at any phase settles there, because stage 1 pulls `a` up through `s1_p` whenever `ring` is low, and the reset device holds `a` against leakage afterwards. The open transmission gates cut every feedback path, so no DC path remains at any VCTRL. The buffer has no enable device, because `ring` = 1 already holds buffer stage 1 low and OUT high. The node `a` is labelled on metal in the top cell beside `ring`, so that a bench can probe it on the extracted block and under a layout fault.
+The buffer has four inverting stages, `buf1` to `buf4`, on the nodes `buf`, `buf2`, `buf3` and OUT. Its first stage takes a fifth of the capacitance that `ring` carries without it, and the stages grow by one ratio up to the output stage, which is sized for 100 fF. The count is even, so OUT follows `ring`.
 
-The PMOS of buffer stage 1, the feedback PMOS, the switch PMOS and the delay chain are drawn at L = 0.18 um to keep the off current low at ff 85 C. Ring stage 2 PMOS (`s2_p`) sees the full supply with EN low too, but it is drawn at L = 0.15 um, because L = 0.18 um there cost 4.7% of f0_max at ss on the extracted block of the hand sizes (3.31 against 3.16 GHz). With it the off current at ff 85 C is 442 nA against the 1000 nA limit.
+With EN low, the footer is off and the reset PMOS holds `a` at VDD, so the block rests in one state: `a` = 1, `b` = 0, `ring` = 1, `buf` = 0, `buf2` = 1, `buf3` = 0 and OUT = 1. A burst stopped at any phase settles there, because stage 1 pulls `a` up through `s1_p` whenever `ring` is low, and the reset device holds `a` against leakage afterwards. The open transmission gates cut every feedback path, so no DC path remains at any VCTRL. The buffer has no enable device, because `ring` = 1 already sets every buffer node and OUT high. The nodes `a`, `b` and `ring` are labelled on metal in the top cell, so that a bench can probe them on the extracted block and under a layout fault.
+
+The PMOS that see the full supply with EN low are drawn at L = 0.18 um to keep the off current low at ff 85 C: the feedback PMOS, the switch PMOS, the delay chain and `buf3_p`. Two are drawn at L = 0.15 um for speed. `s2_p` at L = 0.18 um cost 4.7% of f0_max at ss on the extracted block of the hand sizes (3.31 against 3.16 GHz). `buf1_p` launches the first edge of OUT, and at L = 0.18 um the first crossing at ss on the ss corner's own wiring was 0.491 ns against 0.477 ns (`/tmp`-free runs of the design pass before the last, described under "The ss RC corner"). With both, the off current at ff 85 C is 543 nA against the 1000 nA limit.
 
 The topology is in `variants/inverter_pmos.tcl` and the sizes in `designs/uwb_ring.sizes`, which `make size` copies from the output of `kerf size inverter_pmos`. `make netlist` writes `xschem/uwb_ring.sch` and `xschem/uwb_ring.sym` with `bin/kerf emit` and netlists them with xschem into `build/netlist/uwb_ring.spice`. The schematic draws one instance a finger (`s1_p_f1` to `s1_p_f4`, for example), because ngspice bins the kit models on the whole W of a multi-finger instance and a bin picked that way fails its parameter check at ff 85 C. `make layout` draws the block from the same sizes file with `layout/uwb_ring.tcl`.
 
 ## Sizes
 
-The sizes below are the committed `designs/uwb_ring.sizes`, written by `kerf size inverter_pmos` (ring width scale 4.189 um, feedback fraction 0.279). Widths are totals over the fingers. `doc/sizing.md` gives the equations and the refinement that chose them.
+The sizes below are the committed `designs/uwb_ring.sizes`, written by `kerf size inverter_pmos` against the extraction loss at each corner's own wiring (ring width scale 3.722 um, feedback fraction 0.267). Widths are totals over the fingers. `doc/sizing.md` gives the equations and the refinement that chose them.
 
 | devices | W (um) | L (um) | fingers |
 | --- | --- | --- | --- |
-| stage 1 PMOS (`s1_p`) | 9.04 | 0.15 | 4 |
-| stage 1 NMOS, footer (`s1_n`, `s1_foot`) | 5.25, 10.5 | 0.15 | 3, 5 |
-| stage 2 (`s2_p`, `s2_n`) | 10.85, 4.2 | 0.15 | 5, 2 |
-| stage 3 (`s3_p`, `s3_n`) | 14.28, 5.52 | 0.15 | 6, 3 |
-| feedback PMOS (`fb1`, `fb2`, `fb3`) | 3.48, 4.2, 5.52 | 0.18 | 2, 2, 3 |
-| switch PMOS (`sw1_p`, `sw2_p`, `sw3_p`) | as the feedback PMOS | 0.18 | as the feedback PMOS |
+| stage 1 PMOS (`s1_p`) | 8.84 | 0.15 | 4 |
+| stage 1 NMOS, footer (`s1_n`, `s1_foot`) | 4.28, 17.12 | 0.15 | 2, 8 |
+| stage 2 (`s2_p`, `s2_n`) | 9.64, 3.74 | 0.15 | 4, 2 |
+| stage 3 (`s3_p`, `s3_n`) | 11.1, 4.3 | 0.15 | 5, 2 |
+| feedback PMOS (`fb1`, `fb2`, `fb3`) | 3.28, 3.58, 4.12 | 0.18 | 2 |
+| switch PMOS (`sw1_p`, `sw2_p`, `sw3_p`) | as the feedback PMOS | 0.18 | 2 |
 | switch NMOS (`sw1_n` to `sw3_n`) | 0.5 | 0.15 | 1 |
 | reset PMOS (`reset`) | 0.5 | 0.15 | 1 |
-| buffer stage 1 (`buf1_p`, `buf1_n`) | 9.24, 3.28 | 0.18, 0.15 | 4, 2 |
-| buffer stage 2 (`buf2_p`, `buf2_n`) | 22.8, 8.92 | 0.15 | 10, 4 |
+| buffer stage 1 (`buf1_p`, `buf1_n`) | 3.84, 1.47 | 0.15 | 2, 1 |
+| buffer stage 2 (`buf2_p`, `buf2_n`) | 5.94, 2.27 | 0.15 | 3, 1 |
+| buffer stage 3 (`buf3_p`, `buf3_n`) | 8.88, 3.0 | 0.18, 0.15 | 4, 2 |
+| buffer stage 4 (`buf4_p`, `buf4_n`) | 14.16, 5.43 | 0.15 | 6, 3 |
 | delay stages 1 and 2 (`dly1`, `dly2`) | 0.42 | 0.18, 0.15 | 1 |
 | delay stage 3 (`dly3_p`, `dly3_n`), drives the switch PMOS gates | 4, 2 | 0.18, 0.15 | 2, 1 |
 | delay stage 4 (`dly4_p`, `dly4_n`) | 1, 0.5 | 0.18, 0.15 | 1 |
 
-Every PMOS is mu_n/mu_p times its NMOS at equal length, scaled by the length ratio for buffer stage 1, so the ring stages are at 2.58 and buffer stage 1 at 2.82, which centres its threshold in the reduced ring swing at VCTRL = 0 V. Stage 1 drives through its series stack, whose footer is twice the width of `s1_n` to the finger grid. Each feedback PMOS and its switch PMOS are 0.279 of the width of the stage that they feed. The switch NMOS stays at 0.5 um: the feedback PMOS conducts only near the top of the swing, where the switch PMOS conducts too, so a wide switch NMOS adds capacitance to the ring nodes and little conductance. The reset device, the switch NMOS and the delay chain are fixed in the topology file.
+Every ring PMOS is mu_n/mu_p times its NMOS at equal length (2.58 from the ss figures). Stage 1 drives through its series stack, whose footer is four times the width of `s1_n` in fingers of the same width, so that the layout can join the two on `s1_bot` in diffusion. Each feedback PMOS and its switch PMOS are 0.267 of the width of the stage that they feed. Each buffer stage's NMOS is the widest that its edge needs at ff, sf and fs, and its PMOS likewise, with the width ratio of each corner, and no buffer NMOS is under 1.2 um. The switch NMOS stays at 0.5 um: the feedback PMOS conducts only near the top of the swing, where the switch PMOS conducts too, so a wide switch NMOS adds capacitance to the ring nodes and little conductance. The reset device, the switch NMOS and the delay chain are fixed in the topology file.
 
 Before `kerf size` wrote the file the sizes were written by hand, and the runs under "Extraction loss and f0_max" were made on those hand sizes. The hand calculation of the first block is replaced by the equations of `kerf size`, which `doc/sizing.md` compares with ngspice.
 
 ## Figures
 
-The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extraction with wire and contact resistance, `parasitics = "rc"`), and the schematic figures from the tune and off decks of `kerf datasheet inverter_pmos` on the xschem netlist (the datasheet, `doc/datasheets/inverter_pmos.md`), both on the sizes above, in the run of the commit that built the ranking. `tests/datasheet.test` (datasheet-signoff-ss) checks that those decks give the figures of `signoff sim signoff/uwb_ring.toml tune --schematic` at ss. Corners are those of the specification.
+The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extraction with wire and contact resistance, `parasitics = "rc"`) on the committed sizes, with the wiring rows from its `wiring` bench on the project's extraction at each corner's own R and C. The schematic figures come from `signoff sim signoff/uwb_ring.toml tune off --schematic` on the same sizes. Corners are those of the specification.
 
-The sizes moved by under 1% when the tool took the kit's compatibility mode (F10 in the design review). The release, burst, energy and VCTRL pin tables further down, and the second mismatch draw, were made on the sizes before that move (ring width scale 4.182 um) and were not run again; the burst rows of the sign-off run below are from the sizes above.
-
-| corner | f0_max (GHz) schematic / extracted | tuning ratio schematic / extracted | ring Vpp min (V) schematic / extracted | OUT swing min (V) schematic / extracted |
+| corner | f0_max (GHz) schematic / extracted / corner wiring | tuning ratio schematic / extracted / corner wiring | ring Vpp min (V) schematic / extracted | OUT swing min (V) schematic / extracted |
 | --- | --- | --- | --- | --- |
-| tt | 5.16 / 4.00 | 1.201 / 1.207 | 1.57 / 1.53 | 1.35 / 1.54 |
-| ss | 4.02 / 3.22 | 1.207 / 1.213 | 1.49 / 1.45 | 1.34 / 1.49 |
-| ff | 6.54 / 4.91 | 1.199 / 1.204 | 1.64 / 1.59 | 1.46 / 1.63 |
-| sf | 4.98 / 3.85 | 1.168 / 1.173 | 1.57 / 1.54 | 1.34 / 1.57 |
-| fs | 5.27 / 4.09 | 1.228 / 1.235 | 1.55 / 1.50 | 1.36 / 1.51 |
+| tt | 5.50 / 4.40 / 4.42 | 1.202 / 1.203 / 1.204 | 1.56 / 1.51 | 1.17 / 1.28 |
+| ss | 4.29 / 3.55 / 3.21 | 1.208 / 1.208 / 1.215 | 1.48 / 1.44 | 1.15 / 1.24 |
+| ff | 6.95 / 5.36 / 5.92 | 1.198 / 1.199 / 1.197 | 1.63 / 1.57 | 1.15 / 1.32 |
+| sf | 5.29 / 4.22 / 4.24 | 1.167 / 1.168 / 1.169 | 1.56 / 1.52 | 1.16 / 1.29 |
+| fs | 5.63 / 4.50 / 4.52 | 1.229 / 1.231 / 1.233 | 1.54 / 1.48 | 1.17 / 1.27 |
 
 | row | limit | schematic | extracted |
 | --- | --- | --- | --- |
-| off_current_tt (tt) | 100 nA | 2.3 nA | 2.3 nA |
-| off_current_ff_hot (ff, 85 C) | 1000 nA | 442 nA | 442 nA |
-| goal on `a` (`spec.a_hold`, largest drop of `a` below VDD with EN low) | 50 mV | 0.0010 mV | 0.0010 mV |
+| off_current_tt (tt) | 100 nA | 2.8 nA | 2.8 nA |
+| off_current_ff_hot (ff, 85 C) | 1000 nA | 543 nA | 543 nA |
+| goal on `a` (`spec.a_hold`, largest drop of `a` below VDD with EN low) | 50 mV | 0.0013 mV | 0.0012 mV |
 
-| row | limit | extracted, worst | where |
-| --- | --- | --- | --- |
-| first_crossing | 0.5 ns | 0.341 ns | ss, VCTRL = 0 V |
-| start_repeat | 30 ps | 21.2 ps | ss, over both ends |
-| burst_energy | 10 pJ | 7.77 pJ | tt, VCTRL = 0 V |
-| f0_mismatch_fast | 0.03 | 0.0032 | tt, 40 samples |
-| f0_mismatch_slow | 0.03 | 0.0038 | tt, 40 samples |
+| row | limit | extracted, worst | corner wiring, worst | where |
+| --- | --- | --- | --- | --- |
+| first_crossing | 0.5 ns | 0.429 ns | 0.475 ns | ss |
+| start_repeat | 30 ps | 21.5 ps | 23.3 ps | ss, over both ends |
+| burst_energy | 10 pJ | 7.89 pJ | | tt |
+| f0_mismatch_fast | 0.03 | 0.0039 | | tt, 40 samples |
+| f0_mismatch_slow | 0.03 | 0.0047 | | tt, 40 samples |
 
-The burst and mismatch figures are described under "Bursts" and "Mismatch". Every binding row of the specification is met at every corner on signoff's extracted block, with 3.8% of margin on f0_max at ss and 2.0% on the tuning ratio at sf. signoff's extraction holds nominal wiring at every corner; at the ss corner's own wiring f0_max is 2.87 GHz, 7.6% under its limit (see "RC corners"). The schematic runs about 25% faster than the layout. The block's bounding box is 317 um2 against the 400 um2 stretch goal.
+Every binding row of the specification is met at every corner, on signoff's extracted block and on the project's extraction at each corner's own wiring. The least margins are 1.6% on the tuning ratio at sf (1.168), 3.4% on f0_max at ss on the hrhc wiring (3.207 GHz), 5.0% on the first crossing at ss on the hrhc wiring (0.475 ns) and 14.6% on f0_max at ss on nominal wiring (3.552 GHz). The burst energy at tt is 7.89 pJ. The block's bounding box is 320 um2 against the 400 um2 stretch goal. "The ss RC corner" below says how the block got there.
 
 ## Extraction loss and f0_max
 
@@ -253,41 +255,38 @@ The figures come from the block of commit 1d8fac8 (`make layout`), with `tclsh p
 
 ### Ring-node wiring
 
-With the sizes of the four-stage buffer, the layout was reworked for the capacitance of the ring nodes, and f0 at ss rose from 2.983 to 3.160 GHz at hrhc and from 3.335 to 3.508 GHz at the nominal style. The feedback devices put the ring node on their shared middle column, so each ring node carries less drain junction. Each feedback PMOS meets its switch PMOS on the feedback net, two contact columns 0.36 um apart with the diffusion and li joined, and the footer meets `s1_n` on `s1_bot` in the same way. The reset PMOS and the switch NMOS sit right beside the stage whose output they share. The edge bars run along the diffusion edges, where they no longer lie over the gate contact bars of their own stage, and the gate links of `s1` and `s2` cross at the end of their gate bars nearer the driver. The block is 33.55 by 8.95 um. Double cuts, metal1 over the drain columns, wider gate links, taller channels and a source column for every finger all measured no faster, because the metal that each adds near a ring node costs more than the resistance that it saves. The note "Layout trials for the ring nodes" in `perf/trials/` lists every trial with its figures, and `tclsh perf/rc_styles.tcl -jobs 2` gives 3.160 GHz at hrhc and 3.507 GHz at the nominal style on the built block.
+With the working sizes of the four-stage buffer (ring scale 3.356 um), the layout was reworked for the capacitance of the ring nodes, and f0 at ss rose from 2.983 to 3.160 GHz at hrhc and from 3.335 to 3.508 GHz at the nominal style. The feedback devices put the ring node on their shared middle column, so each ring node carries less drain junction. Each feedback PMOS meets its switch PMOS on the feedback net, two contact columns 0.36 um apart with the diffusion and li joined, and the footer meets `s1_n` on `s1_bot` in the same way. The reset PMOS and the switch NMOS sit right beside the stage whose output they share. The edge bars run along the diffusion edges, where they no longer lie over the gate contact bars of their own stage, and the gate links of `s1` and `s2` cross at the end of their gate bars nearer the driver. The block is 33.55 by 8.95 um. Double cuts, metal1 over the drain columns, wider gate links, taller channels and a source column for every finger all measured no faster, because the metal that each adds near a ring node costs more than the resistance that it saves. The note "Layout trials for the ring nodes" in `perf/trials/` lists every trial with its figures, and `tclsh perf/rc_styles.tcl -jobs 2` gives 3.160 GHz at hrhc and 3.507 GHz at the nominal style on the built block.
 
 ### The wiring bench and its rows
 
 The `wiring` bench of `signoff/uwb_ring.toml` is a command, `kerf wiring`, that signoff runs at every corner. It runs `benches/tune.sp` and `benches/burst.sp` unchanged, with signoff's header for the corner, on `build/extract/STYLE/uwb_ring.spice`, one run at a time, and prints their figures. Before it runs, it checks that the nominal extraction holds the same devices as signoff's netlist of the run and its capacitance within 2%, so an extraction of another layout stops the bench. The rows f0_max_wiring, tuning_ratio_wiring, vpp_floor_wiring, out_swing_wiring, first_crossing_wiring and start_repeat_wiring hold its figures at the limits of the specification's rows. `make signoff` runs `make extract` first.
 
-f0_max_wiring misses at ss and stands in `signoff/pending` under a reason that starts with 'tool:', since signoff itself judges its f0_max row on nominal wiring. The winner's datasheet lists the wiring rows after the extracted table. The margins below are from `signoff run` (nominal wiring, in a clean clone of this project before the corner extractions) and `signoff sim signoff/uwb_ring.toml wiring --out build/loss/wiring` on the same block.
+Every wiring row is met. signoff itself still judges its own rows on nominal wiring at every corner, so the wiring rows are what hold the ss and ff corners' R and C; no pending row stands for that gap, because nothing fails under it. The winner's datasheet lists the wiring rows after the extracted table. The table below sets the block of commit 1d8fac8, as in the clean-clone sign-off run before this work and `signoff sim signoff/uwb_ring.toml wiring --out build/loss/wiring` on the same block, against the committed block in `signoff run signoff/uwb_ring.toml` on this commit. Each margin is the figure's distance from its limit, in percent of the limit.
 
-| row | corner | nominal wiring | corner's wiring | margin before | margin after |
+| row | corner | before: nominal / corner wiring | before: margin nominal / corner | now: nominal / corner wiring | now: margin nominal / corner |
 | --- | --- | --- | --- | --- | --- |
-| f0_max | ss | 3.218 GHz | 2.866 GHz | +3.8% | -7.6% |
-| f0_max | ff | 4.908 GHz | 5.417 GHz | +58.3% | +74.7% |
-| tuning_ratio | ss | 1.213 | 1.218 | +5.5% | +6.0% |
-| tuning_ratio | ff | 1.204 | 1.197 | +4.7% | +4.1% |
-| vpp_floor | ss | 1.453 V | 1.434 V | +61.4% | +59.3% |
-| vpp_floor | ff | 1.586 V | 1.609 V | +76.2% | +78.8% |
-| out_swing | ss | 1.489 V | 1.506 V | +65.5% | +67.3% |
-| out_swing | ff | 1.626 V | 1.626 V | +80.7% | +80.7% |
-| first_crossing | ss | 0.341 ns | 0.381 ns | +31.9% | +23.8% |
-| first_crossing | ff | 0.221 ns | 0.199 ns | +55.8% | +60.2% |
-| start_repeat | ss | 21.2 ps | 23.4 ps | +29.4% | +21.9% |
-| start_repeat | ff | 11.1 ps | 10.2 ps | +62.8% | +66.0% |
+| f0_max | ss | 3.218 / 2.866 GHz | +3.8% / -7.6% | 3.552 / 3.207 GHz | +14.6% / +3.4% |
+| f0_max | ff | 4.908 / 5.417 GHz | +58.3% / +74.7% | 5.361 / 5.922 GHz | +72.9% / +91.0% |
+| tuning_ratio | sf | 1.173 / 1.173 | +2.0% / +2.0% | 1.168 / 1.169 | +1.6% / +1.7% |
+| tuning_ratio | ss | 1.213 / 1.218 | +5.5% / +6.0% | 1.208 / 1.215 | +5.0% / +5.7% |
+| tuning_ratio | ff | 1.204 / 1.197 | +4.7% / +4.1% | 1.199 / 1.197 | +4.3% / +4.1% |
+| vpp_floor | ss | 1.453 / 1.434 V | +61.4% / +59.3% | 1.436 / 1.416 V | +59.6% / +57.4% |
+| vpp_floor | ff | 1.586 / 1.609 V | +76.2% / +78.8% | 1.569 / 1.592 V | +74.4% / +76.9% |
+| out_swing | ss | 1.489 / 1.506 V | +65.5% / +67.3% | 1.241 / 1.261 V | +37.9% / +40.1% |
+| out_swing | ff | 1.626 / 1.626 V | +80.7% / +80.7% | 1.322 / 1.294 V | +46.8% / +43.7% |
+| first_crossing | ss | 0.341 / 0.381 ns | +31.9% / +23.8% | 0.429 / 0.475 ns | +14.2% / +5.0% |
+| first_crossing | ff | 0.221 / 0.199 ns | +55.8% / +60.2% | 0.280 / 0.255 ns | +43.9% / +49.0% |
+| start_repeat | ss | 21.2 / 23.4 ps | +29.4% / +21.9% | 21.5 / 23.3 ps | +28.5% / +22.2% |
+| start_repeat | ff | 11.1 / 10.2 ps | +62.8% / +66.0% | 11.2 / 10.3 ps | +62.6% / +65.7% |
+| burst_energy | tt | 7.77 pJ | +22.3% | 7.89 pJ | +21.1% |
+| off_current_ff_hot | ff 85 C | 442 nA | +55.8% | 543 nA | +45.7% |
+| f0_mismatch_fast, _slow | tt | 0.0032, 0.0038 | +89%, +87% | 0.0039, 0.0047 | +87%, +84% |
 
-At tt, sf and fs, where both run on nominal wiring, the two runs agree within 0.6% on every row (f0_max within 0.17%: 3.998 against 4.003 GHz at tt).
+The tuning ratio at sf has the least margin at both wirings, and f0_max at ss and the first crossing at ss on the hrhc wiring follow. The first crossing lost most: OUT's first fall now passes four buffer stages after the ring's first three edges (see "The ss RC corner"). At tt, sf and fs, where both runs hold nominal wiring, the wiring bench and signoff's own run agree within 0.6% on every row.
 
 ### The tool's loss at the corners
 
-`kerf loss` reads the extracted tune figures from the wiring bench's logs, so `designs/extraction_loss.tcl` holds the loss at each corner's own wiring. It was written by `kerf loss --schematic build/loss/schematic --extracted build/loss/wiring`, from `signoff sim signoff/uwb_ring.toml tune --schematic --out build/loss/schematic` and the wiring run above. At ss it gives 4.019 GHz on the schematic against 2.866 GHz on the hrhc wiring, a factor of 1.40 where the loss on nominal wiring gave 1.25.
-
-`kerf size inverter_pmos --out build/corner_loss/inverter_pmos.sizes --work build/corner_loss/work` against it raises the f0_max target at ss to 4.435 GHz on the schematic. It trims the feedback fraction from 0.355 to 0.303 against the tuning ratio and grows the ring from 5.59 to 6.99 um, the edge of the scale step's band. There the equations, corrected by the two points measured at that fraction, reach at most 2.4% under the target at any scale up to 30 um, and the check at every corner puts the burst energy at tt 21.4% over its limit. It prints, and exits 1:
-
-    kerf size: out of reach: f0_max at ss needs 4.435 GHz on the schematic (the limit 3.1 times 1.403 for the extraction loss at ss, with a 2% margin); the best point, scale 6.990 um and fraction 0.303, gives 4.202 GHz, 5.3% short, and the refinement stopped on: the equations corrected by the measured points (-7.0% at scale 5.592 um, -5.3% at scale 6.990 um) reach at most -2.4% of the target, at scale 30.000 um, for any scale from 0.5 to 30 um at fraction 0.303
-    kerf size: inverter_pmos misses f0_max at ss by 5.3%, burst_energy at tt by 21.4%
-
-The other variants move as well (plain from 2.89 to 8.75 um), since every variant takes the one loss measured on this block. `make size`, `make size-winner` and `make rank` therefore still size against the loss on nominal wiring, `designs/extraction_loss_nominal.tcl` (the Makefile's `SIZING_LOSS`), which made the committed sizes. They stay on it until the block is changed for its ss corner, which the next part of the work does through the ring node's load, the layout's contacts and stage 1. `signoff/pending` holds this under `kerf:tool:size:corner_loss`.
+`kerf loss` reads the extracted tune figures from the wiring bench's logs, so `designs/extraction_loss.tcl` holds the loss at each corner's own wiring, and `make size`, `make size-winner` and `make rank` size against it (the Makefile's `SIZING_LOSS`). `make loss` measures it on the block as built: it runs `make extract`, `signoff sim signoff/uwb_ring.toml tune --schematic` and `signoff sim signoff/uwb_ring.toml wiring`, and `kerf loss` on the two. The committed file was written by `make loss` on the block of the sizing pass before the last (scale 3.722 um, fraction 0.271), from which `make size` moved the feedback devices by 1.2% and buffer stage 1 by under 1%. At ss it gives 4.286 GHz on the schematic against 3.204 GHz on the hrhc wiring, a factor of 1.338, where the block of 1d8fac8 gave 1.403. `make loss-nominal` writes `designs/extraction_loss_nominal.tcl` the same way from signoff's own tune run, on nominal wiring at every corner; the committed one is from the block of 1d8fac8, and no make target reads it.
 
 ## Start-up
 
