@@ -100,22 +100,22 @@ extract:
 	$(TCLSH) bin/kerf extract
 
 # Extraction loss of the block as built, for the next make size
-# The tune bench on the schematic and the wiring bench on the corner
-# extractions; run it after make netlist layout, outside CI. signoff sim
-# exits 1 when a row misses, which is a figure here, so kerf loss judges
+# The tune and burst benches on the schematic and the wiring bench on the
+# corner extractions; run it after make netlist layout, outside CI. signoff
+# sim exits 1 when a row misses, which is a figure here, so kerf loss judges
 # the runs by their logs.
 LOSS_RUNS = build/loss
 loss: extract
-	-signoff sim signoff/uwb_ring.toml tune --schematic --out $(LOSS_RUNS)/schematic
+	-signoff sim signoff/uwb_ring.toml tune burst --schematic --out $(LOSS_RUNS)/schematic
 	-signoff sim signoff/uwb_ring.toml wiring --out $(LOSS_RUNS)/wiring
 	$(TCLSH) bin/kerf loss --schematic $(LOSS_RUNS)/schematic --extracted $(LOSS_RUNS)/wiring \
 	    --netlist $(LOSS_RUNS)/wiring/netlists/uwb_ring.spice \
 	    --design "the block of designs/uwb_ring.sizes, by make loss" --out $(SIZING_LOSS)
 
-# Extraction loss on signoff's nominal wiring, from the tune bench of its run
+# Extraction loss on signoff's nominal wiring, from the tune and burst benches of its run
 loss-nominal:
-	-signoff sim signoff/uwb_ring.toml tune --schematic --out $(LOSS_RUNS)/schematic
-	-signoff sim signoff/uwb_ring.toml tune --out $(LOSS_RUNS)/nominal
+	-signoff sim signoff/uwb_ring.toml tune burst --schematic --out $(LOSS_RUNS)/schematic
+	-signoff sim signoff/uwb_ring.toml tune burst --out $(LOSS_RUNS)/nominal
 	$(TCLSH) bin/kerf loss --bench tune --schematic $(LOSS_RUNS)/schematic --extracted $(LOSS_RUNS)/nominal \
 	    --netlist $(LOSS_RUNS)/nominal/netlists/uwb_ring.spice \
 	    --design "the block of designs/uwb_ring.sizes, by make loss-nominal" --out designs/extraction_loss_nominal.tcl

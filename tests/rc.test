@@ -240,24 +240,48 @@ test rc-wiring-res-disagrees {kerf wiring where signoff's res is not the limits 
     list $status $output
 } -result {1 {kerf wiring: signoff runs corner ss with res low, and the limits file gives high}}
 
-# kerf loss on the wiring bench's tune logs
-# Two hand-made runs: the schematic's tune logs under spec/tune, the
-# wiring bench's under spec/wiring/CORNER/wiring/tune; the extracted run's
-# f0 at ss is the good log's with f0 scaled by 0.7.
+# kerf loss on the wiring bench's tune and burst logs
+# Two hand-made runs: the schematic's tune and burst logs under spec/tune and
+# spec/burst, the wiring bench's under spec/wiring/CORNER/wiring; the
+# extracted run's f0 at ss is the good log's with f0 scaled by 0.7, and its
+# burst figures at ss are the good log's times 1.4, 1.1 and 0.85.
 proc loss_runs {name {drop {}}} {
     set folder [scratch loss-$name]
     set good [slurp [case size_tune_log_good.txt]]
     regsub -all {f0 (\S+) GHz} $good {f0 [expr {\1 * 0.7}] GHz} slow
     set slow [subst -nobackslashes -novariables $slow]
+    set burst [slurp [case burst_log_good.txt]]
     foreach corner {tt ss ff sf fs} {
-        file mkdir [file join $folder schematic spec tune $corner]
-        kerf::run::spill [file join $folder schematic spec tune $corner run.log] $good
+        foreach run {tune burst} text [list $good $burst] {
+            file mkdir [file join $folder schematic spec $run $corner]
+            kerf::run::spill [file join $folder schematic spec $run $corner run.log] $text
+        }
         if {$corner eq $drop} continue
         file mkdir [file join $folder extracted spec wiring $corner wiring tune]
         kerf::run::spill [file join $folder extracted spec wiring $corner wiring tune run.log] \
             [expr {$corner eq "ss" ? $slow : $good}]
+        file mkdir [file join $folder extracted spec wiring $corner wiring burst]
+        kerf::run::spill [file join $folder extracted spec wiring $corner wiring burst run.log] \
+            [expr {$corner eq "ss" ? [slow_burst $burst] : $burst}]
     }
     return $folder
+}
+
+# A burst log with its three figures times 1.4, 1.1 and 0.85
+proc slow_burst {text} {
+    foreach {name factor} {t_first_ns 1.4 start_spread_ps 1.1 energy_pj 0.85} {
+        if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
+            error "no $name line in the burst log"
+        }
+        regsub -line "^$name = \\S+\$" $text "$name = [expr {$value * $factor}]" text
+    }
+    return $text
+}
+
+# Run kerf loss on a folder of loss_runs
+proc run_loss {folder args} {
+    return [run_kerf_env {} loss --schematic [file join $folder schematic] --extracted [file join $folder extracted] \
+        --netlist [case loss_core.sp] --design "a hand-made case" --out [file join $folder loss.tcl] {*}$args]
 }
 
 test rc-loss-wiring-logs {kerf loss takes the extracted figures from the wiring bench's tune logs} -body {
@@ -284,10 +308,14 @@ test rc-loss-tune-logs {with --bench tune kerf loss takes the extracted figures 
     set good [slurp [case size_tune_log_good.txt]]
     regsub -all {f0 (\S+) GHz} $good {f0 [expr {\1 * 0.8}] GHz} slow
     set slow [subst -nobackslashes -novariables $slow]
+    set burst [slurp [case burst_log_good.txt]]
     foreach corner {tt ss ff sf fs} {
         foreach view {schematic extracted} text [list $good [expr {$corner eq "ss" ? $slow : $good}]] {
             file mkdir [file join $folder $view spec tune $corner]
             kerf::run::spill [file join $folder $view spec tune $corner run.log] $text
+            file mkdir [file join $folder $view spec burst $corner]
+            kerf::run::spill [file join $folder $view spec burst $corner run.log] \
+                [expr {$view eq "extracted" && $corner eq "ss" ? [slow_burst $burst] : $burst}]
         }
     }
     lassign [run_kerf_env {} loss --schematic [file join $folder schematic] --extracted [file join $folder extracted] \
@@ -297,6 +325,75 @@ test rc-loss-tune-logs {with --bench tune kerf loss takes the extracted figures 
     list $status [format %.3f [expr {[dict get $ss schematic] / [dict get $ss extracted]}]] \
         [string match "*the tune bench of*nominal R and C at every corner*" [slurp [file join $folder loss.tcl]]]
 } -result {0 1.250 1}
+
+test rc-loss-burst-logs {kerf loss takes the burst figures from the schematic's burst logs and the wiring bench's} -body {
+    set folder [loss_runs burst]
+    lassign [run_loss $folder] status output
+    set loss [kerf::size::read_loss [file join $folder loss.tcl] {tt ss ff sf fs}]
+    set ratios {}
+    foreach corner {ss tt} {
+        foreach figure {t_first_ns start_spread_ps energy_pj} {
+            set pair [dict get $loss corners $corner burst $figure]
+            lappend ratios [format %.3f [expr {[dict get $pair schematic] / [dict get $pair extracted]}]]
+        }
+    }
+    list $status $ratios [dict get $loss corners ss burst t_first_ns schematic]
+} -result {0 {0.714 0.909 1.176 1.000 1.000 1.000} 0.218095}
+
+test rc-loss-tune-burst-logs {with --bench tune kerf loss takes the extracted burst figures from the burst bench's own logs} -body {
+    set folder [scratch loss-tune-burst]
+    set burst [slurp [case burst_log_good.txt]]
+    foreach corner {tt ss ff sf fs} {
+        foreach view {schematic extracted} {
+            foreach run {tune burst} text [list [slurp [case size_tune_log_good.txt]] \
+                    [expr {$view eq "extracted" && $corner eq "ss" ? [slow_burst $burst] : $burst}]] {
+                file mkdir [file join $folder $view spec $run $corner]
+                kerf::run::spill [file join $folder $view spec $run $corner run.log] $text
+            }
+        }
+    }
+    lassign [run_loss $folder --bench tune] status output
+    set loss [kerf::size::read_loss [file join $folder loss.tcl] {tt ss ff sf fs}]
+    set pair [dict get $loss corners ss burst t_first_ns]
+    list $status [format %.3f [expr {[dict get $pair schematic] / [dict get $pair extracted]}]]
+} -result {0 0.714}
+
+test rc-loss-burst-not-found {kerf loss on a burst log whose first crossing was not found exits 1 and writes nothing} -body {
+    set folder [loss_runs not-found]
+    file copy -force [case burst_log_not_found.txt] [file join $folder extracted spec wiring ff wiring burst run.log]
+    lassign [run_loss $folder] status output
+    list $status [string match "kerf loss: */spec/wiring/ff/wiring/burst/run.log: first crossing not found, so the burst figures give no loss" $output] \
+        [file exists [file join $folder loss.tcl]]
+} -result {1 1 0}
+
+test rc-loss-burst-not-found-schematic {kerf loss on a schematic burst log whose first crossing was not found exits 1} -body {
+    set folder [loss_runs not-found-schematic]
+    file copy -force [case burst_log_not_found.txt] [file join $folder schematic spec burst sf run.log]
+    lassign [run_loss $folder] status output
+    list $status [string match "kerf loss: */schematic/spec/burst/sf/run.log: first crossing not found, *" $output]
+} -result {1 1}
+
+test rc-loss-missing-burst-log {kerf loss without the schematic burst log at one corner exits 1 naming it} -body {
+    set folder [loss_runs missing-burst]
+    file delete [file join $folder schematic spec burst tt run.log]
+    lassign [run_loss $folder] status output
+    list $status [string match "kerf loss: no schematic burst log for corner tt at */schematic/spec/burst/tt/run.log" $output] \
+        [file exists [file join $folder loss.tcl]]
+} -result {1 1 0}
+
+test rc-loss-burst-no-energy {kerf loss on a burst log without its energy exits 1 naming the figure} -body {
+    set folder [loss_runs no-energy]
+    file copy -force [case burst_log_missing.txt] [file join $folder extracted spec wiring fs wiring burst run.log]
+    lassign [run_loss $folder] status output
+    list $status [string match "kerf loss: */spec/wiring/fs/wiring/burst/run.log: no energy_pj in the run's output" $output]
+} -result {1 1}
+
+test rc-loss-burst-garbled {kerf loss on a burst log with a garbled figure exits 1} -body {
+    set folder [loss_runs garbled]
+    file copy -force [case burst_log_garbled.txt] [file join $folder schematic spec burst ss run.log]
+    lassign [run_loss $folder] status output
+    list $status [string match "kerf loss: */schematic/spec/burst/ss/run.log: t_first_ns = '0.21.8095' is not a number" $output]
+} -result {1 1}
 
 test rc-loss-bad-bench {kerf loss with a bench other than wiring or tune prints its usage and exits 1} -body {
     lassign [run_kerf_env {} loss --schematic a --extracted b --netlist c --design d --bench burst] status output

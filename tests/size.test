@@ -222,6 +222,45 @@ test size-loss-missing {a missing loss file is refused} -body {
     kerf::size::read_loss [case loss_file_absent.tcl] $corner_names
 } -returnCodes error -match glob -result {extraction loss file */loss_file_absent.tcl: not found}
 
+test size-loss-burst-good {the burst figures of each corner are read with the tune figures} -body {
+    set loss [kerf::size::read_loss [case loss_file_good.tcl] $corner_names]
+    list [dict get $loss corners ss burst t_first_ns] [dict keys [dict get $loss corners tt]]
+} -result {{schematic 0.35 extracted 0.49} {low high burst}}
+
+test size-loss-no-burst {a loss file without the burst figures is refused} -body {
+    kerf::size::read_loss [case loss_file_no_burst.tcl] $corner_names
+} -returnCodes error -match glob -result {extraction loss file */loss_file_no_burst.tcl: corner tt has no burst figures (make loss writes them)}
+
+test size-loss-bad-burst {a burst figure that is not a number is refused} -body {
+    kerf::size::read_loss [case loss_file_bad_burst.tcl] $corner_names
+} -returnCodes error -match glob -result {extraction loss file *: corner ss burst t_first_ns extracted is '0.4g9', not a positive number}
+
+test size-loss-zero-burst {a start spread of 0 ps, which gives no ratio, is refused} -body {
+    kerf::size::read_loss [case loss_file_zero_burst.tcl] $corner_names
+} -returnCodes error -match glob -result {extraction loss file *: corner sf burst start_spread_ps schematic is '0', not a positive number}
+
+test size-loss-missing-burst-figure {a loss file missing one burst figure is refused} -body {
+    kerf::size::read_loss [case loss_file_missing_burst_figure.tcl] $corner_names
+} -returnCodes error -match glob -result {extraction loss file *: corner ff has no schematic energy_pj in its burst figures}
+
+# Burst bench logs
+test size-burst-log-good {the three burst figures are read from a burst log} -body {
+    kerf::size::parse_burst_log [slurp [case burst_log_good.txt]] good
+} -result {t_first_ns 0.218095 start_spread_ps 13.225 energy_pj 8.77607}
+
+test size-burst-log-not-found {a burst log whose first crossing was not found is refused} -body {
+    kerf::size::parse_burst_log [slurp [case burst_log_not_found.txt]] stopped
+} -returnCodes error -result {stopped: first crossing not found, so the burst figures give no loss}
+
+test size-burst-log-missing {a burst log without its energy is refused} -body {
+    kerf::size::parse_burst_log [slurp [case burst_log_missing.txt]] missing
+} -returnCodes error -result {missing: no energy_pj in the run's output}
+
+test size-burst-log-zero {a burst log with a start spread of 0 ps is refused} -body {
+    set text [string map {{start_spread_ps = 13.225} {start_spread_ps = 0}} [slurp [case burst_log_good.txt]]]
+    kerf::size::parse_burst_log $text zero
+} -returnCodes error -result {zero: start_spread_ps = 0.0, not a positive number}
+
 test size-targets-f0 {f0_max at ss is raised by schematic over extracted and its margin} -body {
     set loss [kerf::size::read_loss [case loss_file_good.tcl] $corner_names]
     set targets [kerf::size::targets [kerf::corners::limits $limits] $loss {f0_max}]

@@ -5,6 +5,7 @@ package require kerf::equations 1.0
 package require kerf::corners 1.0
 package require kerf::run 1.0
 package require kerf::characterise 1.0
+package require kerf::bench 1.0
 package provide kerf::size 1.0
 package require kerf::refine 1.0
 
@@ -876,7 +877,8 @@ proc kerf::size::sizes_text {sizes header {record {}}} {
 
 # Extraction loss
 # The loss file holds, for each corner and tuning end, a figure on the
-# schematic and on the extracted block, from tune bench runs of one design.
+# schematic and on the extracted block, from tune bench runs of one design,
+# and under burst each corner's burst bench figures on both views.
 
 # Read a loss file, which must hold every corner named
 proc kerf::size::read_loss {path corners} {
@@ -908,6 +910,22 @@ proc kerf::size::read_loss {path corners} {
                     if {![kerf::sizes::finite $value] || $value <= 0} {
                         error "extraction loss file $path: corner $corner $end $figure $view is '$value', not a positive number"
                     }
+                }
+            }
+        }
+    }
+    dict for {corner ends} [dict get $loss corners] {
+        if {![dict exists $ends burst]} {
+            error "extraction loss file $path: corner $corner has no burst figures (make loss writes them)"
+        }
+        foreach figure [dict get $kerf::bench::figures burst] {
+            foreach view {schematic extracted} {
+                if {![dict exists $ends burst $figure $view]} {
+                    error "extraction loss file $path: corner $corner has no $view $figure in its burst figures"
+                }
+                set value [dict get $ends burst $figure $view]
+                if {![kerf::sizes::finite $value] || $value <= 0} {
+                    error "extraction loss file $path: corner $corner burst $figure $view is '$value', not a positive number"
                 }
             }
         }
@@ -1018,6 +1036,22 @@ proc kerf::size::tune_rows {text} {
     return [lsort -real -index 0 $rows]
 }
 
+# Figures of a burst bench log, each of them positive
+# A ring that did not start gives no first crossing, and no loss can be
+# taken from that, so the bench's line saying so is an error here.
+proc kerf::size::parse_burst_log {text where} {
+    if {[regexp -line {^first crossing not found: } $text]} {
+        error "$where: first crossing not found, so the burst figures give no loss"
+    }
+    set found [kerf::bench::require $text [dict get $kerf::bench::figures burst] $where]
+    dict for {name value} $found {
+        if {$value <= 0} {
+            error "$where: $name = $value, not a positive number"
+        }
+    }
+    return $found
+}
+
 # Mean capacitance on the ring nodes of an extracted netlist, wiring and coupling
 proc kerf::size::wiring {text nodes} {
     set totals {}
@@ -1051,7 +1085,7 @@ proc kerf::size::wiring {text nodes} {
 # scale is that of the design measured, which kerf size compares with its own.
 proc kerf::size::loss_text {corners wiring scale notes} {
     set lines [list "# Extraction loss of the uwb_ring block" \
-        "# Written by bin/kerf loss; kerf size raises its schematic targets by it." {*}[lmap note $notes {string cat "# " $note}] \
+        "# Written by bin/kerf loss; kerf size raises its schematic targets and scales its burst limits by it." {*}[lmap note $notes {string cat "# " $note}] \
         "scale $scale" "wiring [format %.4g $wiring]" "corners \{"]
     dict for {corner ends} $corners {
         lappend lines "    $corner \{"
