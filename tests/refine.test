@@ -272,6 +272,108 @@ test refine-check-garbled-figure {a burst log with a figure that is not a number
     kerf::check::judge $check_rows {} $logs
 } -returnCodes error -result {burst ss: start_spread_ps = 'twelve' is not a number}
 
+# Burst rows against the limits scaled by the extraction loss
+# The good loss case has, at ss, a first crossing of 0.35 ns on the
+# schematic against 0.49 ns extracted and a start spread of 20 against 22 ps,
+# and at tt an energy of 7.8 against 6.9 pJ.
+set loss [kerf::size::read_loss [case loss_file_good.tcl] {tt ss ff sf fs}]
+set scaled_rows [kerf::check::scale $check_rows $loss]
+
+# Burst rows of the check judged on logs with one burst run's text given
+proc scaled_judge {run text {rows {}}} {
+    if {$rows eq {}} {
+        set rows $::scaled_rows
+    }
+    set logs [check_logs 7.0]
+    dict set logs $run $text
+    lindex [kerf::check::judge $rows {} $logs] 1
+}
+
+test refine-check-scaled-hand {the scaled limits against a hand calculation: 0.5 x 0.35 / 0.49 = 0.3571 ns at ss} -body {
+    list [format %.4f [dict get $scaled_rows first_crossing limits ss]] \
+        [format %.3f [dict get $scaled_rows start_repeat limits ss]] \
+        [format %.3f [dict get $scaled_rows burst_energy limits tt]] \
+        [dict keys [dict get $scaled_rows burst_energy limits]]
+} -result {0.3571 27.273 11.304 tt}
+
+test refine-check-off-unscaled {the off rows keep their limits, since the off current does not depend on the wiring} -body {
+    list [dict exists $scaled_rows off_current_tt limits] [dict exists $scaled_rows off_current_ff_hot limits] \
+        [lmap supply {100.1 99.9} {
+            set logs [check_logs 7.0]
+            dict set logs {off tt} "supply_na = $supply\n"
+            lassign [lindex [dict get [lindex [kerf::check::judge $scaled_rows {} $logs] 1] off_current_tt] 0] where slack value limit unit
+            list [format %.4f $slack] $value $limit $unit
+        }]
+} -result {0 0 {{-0.0010 100.1 100 nA} {0.0010 99.9 100 nA}}}
+
+test refine-check-first-crossing-edges {a first crossing of 0.3572 ns at ss misses its scaled 0.3571 ns, 0.3571 ns meets it} -body {
+    lmap first {0.3572 0.3571} {
+        set judged [scaled_judge {burst ss} "t_first_ns = $first\nstart_spread_ps = 12\nenergy_pj = 8\n"]
+        set entry [lsearch -exact -index 0 -inline [dict get $judged first_crossing] ss]
+        list [expr {[lindex $entry 1] < 0.0}] [format %.4f [lindex $entry 3]]
+    }
+} -result {{1 0.3571} {0 0.3571}}
+
+test refine-check-first-crossing-unscaled {a first crossing of 0.45 ns at ss, inside the 0.5 ns limit, misses the scaled one} -body {
+    set judged [scaled_judge {burst ss} "t_first_ns = 0.45\nstart_spread_ps = 12\nenergy_pj = 8\n"]
+    set entry [lsearch -exact -index 0 -inline [dict get $judged first_crossing] ss]
+    expr {[lindex $entry 1] < 0.0}
+} -result 1
+
+test refine-check-spread-edges {a start spread of 27.28 ps at ss misses its scaled 27.27 ps, 27.27 ps meets it} -body {
+    lmap spread {27.28 27.27} {
+        set judged [scaled_judge {burst ss} "t_first_ns = 0.3\nstart_spread_ps = $spread\nenergy_pj = 8\n"]
+        set entry [lsearch -exact -index 0 -inline [dict get $judged start_repeat] ss]
+        expr {[lindex $entry 1] < 0.0}
+    }
+} -result {1 0}
+
+test refine-check-energy-scaled-edges {a burst energy of 11.31 pJ at tt misses its scaled 11.30 pJ, 11.30 pJ meets it} -body {
+    lmap energy {11.31 11.30} {
+        lassign [kerf::check::judge $scaled_rows {} [check_logs $energy]] figures judged
+        expr {[lindex [dict get $judged burst_energy] 0 1] < 0.0}
+    }
+} -result {1 0}
+
+test refine-check-scaled-worst-both-orders {the worst corner is the one least inside its scaled limit, not the latest crossing, in both orders} -body {
+    # 0.37 ns at ss is 3.6% over its 0.3571 ns, 0.40 ns at ff 3.3% inside its 0.4138 ns
+    set result {}
+    foreach order {{ss ff} {ff ss}} {
+        set rows [dict create first_crossing [dict replace [dict get $scaled_rows first_crossing] corners $order]]
+        set logs [check_logs 7.0]
+        dict set logs {burst ss} "t_first_ns = 0.37\nstart_spread_ps = 12\nenergy_pj = 8\n"
+        dict set logs {burst ff} "t_first_ns = 0.40\nstart_spread_ps = 12\nenergy_pj = 8\n"
+        set judged [lindex [kerf::check::judge $rows {} $logs] 1]
+        set point [dict create figures [dict get [checked_point {}] figures] slacks {} check $judged]
+        set worst [dict get [kerf::size::check_slacks $point [plain_targets 4.0e9]] first_crossing]
+        lappend result [lindex $worst 1] [format %.3f [lindex $worst 0]]
+    }
+    set result
+} -result {ss -0.036 ss -0.036}
+
+test refine-check-scale-missing {a burst row whose figure the loss lacks at a corner is refused} -body {
+    kerf::check::scale $check_rows [dict unset loss corners ss burst t_first_ns]
+} -returnCodes error -result {row first_crossing: the extraction loss has no burst t_first_ns at corner ss}
+
+test refine-check-line-scaled {the check line gives a burst row's figure and its scaled limit} -body {
+    set point [dict create scale 5.0 fraction 0.3 figures [dict get [checked_point {}] figures] slacks {} \
+        check [dict create first_crossing {{tt 0.1 0.375 0.4167 ns} {ss -0.036 0.37 0.35714285714 ns}}]]
+    kerf::size::check_line check-1 $point [plain_targets 4.0e9] {} 30 7
+} -match glob -result {check-1 at every corner: scale 5.000 um, fraction 0.300; f0_max *, first_crossing -3.6% at ss (0.37 ns against 0.3571 ns); 30 transients and 7 bench runs so far}
+
+test refine-miss-line-scaled {a missed burst row gives its figure and scaled limit, the worst corner in both orders} -body {
+    set ss {first_crossing ss -0.036 0.37 0.35714285714 ns}
+    set ff {first_crossing ff -0.01 0.418 0.4138 ns}
+    list [kerf::size::miss_line v [list $ss $ff]] [kerf::size::miss_line v [list $ff $ss]]
+} -result {{v misses first_crossing at ss by 3.6% (0.37 ns against 0.3571 ns)} {v misses first_crossing at ss by 3.6% (0.37 ns against 0.3571 ns)}}
+
+test refine-check-scaled-miss {a first crossing over its scaled limit in the check is a miss of the written point, with its figure and limit} -body {
+    puts "   running refine with a check whose first crossing at ss misses its scaled limit"
+    set targets [plain_targets 3.0e9]
+    set result [model_refine $targets 1.0 {} [list model_check 1.0 {first_crossing {{ss -0.036 0.37 0.35714285714 ns}}}] $targets]
+    list [dict get $result misses] [kerf::size::miss_line plain [dict get $result misses]]
+} -result {{{first_crossing ss -0.036 0.37 0.35714285714 ns}} {plain misses first_crossing at ss by 3.6% (0.37 ns against 0.3571 ns)}}
+
 test refine-check-missing-ends {the check runs only the corners and ends that a point lacks} -body {
     kerf::check::missing $corners {ss {low {}} sf {low {} high {}} ff {low {} high {}} fs {low {}}}
 } -result {tt {low high} ss high fs high}

@@ -11,6 +11,11 @@ package provide kerf::check 1.0
 namespace eval kerf::check {
     # Benches whose rows the check runs beside the binding points
     variable benches {burst off}
+
+    # Benches whose limits the extraction loss scales
+    # The off current does not depend on the wiring, so the off rows keep
+    # their limits.
+    variable scaled {burst}
 }
 
 # Rows of the limits file that the burst and off benches measure
@@ -26,6 +31,29 @@ proc kerf::check::rows {limits_path} {
         }
     }
     return $kept
+}
+
+# Rows with the limit of each corner scaled by the extraction loss
+# A row of a scaled bench is judged on the schematic against its limit times
+# schematic over extracted of its figure at that corner, with no margin.
+# The limits go under the row's key limits, by corner.
+proc kerf::check::scale {rows loss} {
+    variable scaled
+    dict for {name row} $rows {
+        set bench [dict get $row bench]
+        if {$bench ni $scaled} continue
+        set figure [dict get $row figure]
+        set limits {}
+        foreach corner [dict get $row corners] {
+            if {![dict exists $loss corners $corner $bench $figure]} {
+                error "row $name: the extraction loss has no $bench $figure at corner $corner"
+            }
+            set pair [dict get $loss corners $corner $bench $figure]
+            dict set limits $corner [expr {double([dict get $row limit]) * [dict get $pair schematic] / [dict get $pair extracted]}]
+        }
+        dict set rows $name limits $limits
+    }
+    return $rows
 }
 
 # Corner and end pairs of every corner that figures lacks
@@ -68,7 +96,9 @@ proc kerf::check::tasks {topology sizes corners rows missing bench_folder folder
 
 # Figures and rows of one check from its logs
 # The result holds the points' figures by corner and end, and each row as a
-# list of {corner slack figure}, the slack being the margin to its limit.
+# list of {corner slack figure limit unit}, the slack being the margin to the
+# limit. A row is judged against the limit of its corner under limits, which
+# scale sets, or else against its own limit.
 proc kerf::check::judge {rows missing logs} {
     set figures {}
     dict for {name ends} $missing {
@@ -79,15 +109,27 @@ proc kerf::check::judge {rows missing logs} {
         dict set results $key [kerf::bench::read [dict get $run bench] [dict get $logs $key] $key]
     }
     set judged {}
-    dict for {name judgement} [kerf::datasheet::judge $rows $results] {
-        set temp [dict get $rows $name temp]
-        dict set judged $name [lmap entry [dict get $judgement entries] {
-            set where [dict get $entry corner]
+    dict for {name row} $rows {
+        set temp [dict get $row temp]
+        set entries {}
+        foreach corner [dict get $row corners] {
+            set key [kerf::datasheet::run_name [dict get $row bench] $corner $temp]
+            if {![dict exists $results $key [dict get $row figure]]} {
+                error "row $name: no [dict get $row figure] from run $key"
+            }
+            set value [dict get $results $key [dict get $row figure]]
+            set limit [dict get $row limit]
+            if {[dict exists $row limits $corner]} {
+                set limit [dict get $row limits $corner]
+            }
+            set where $corner
             if {$temp ne {}} {
                 append where " $temp C"
             }
-            list $where [dict get $entry margin] [dict get $entry value]
-        }]
+            lappend entries [list $where [kerf::datasheet::margin [dict get $row sense] $limit $value] \
+                $value $limit [dict get $row unit]]
+        }
+        dict set judged $name $entries
     }
     return [list $figures $judged]
 }

@@ -758,7 +758,7 @@ proc kerf::size::misses {point targets every} {
             foreach entry $entries {
                 lassign $entry corner slack
                 if {$slack < 0.0} {
-                    lappend misses [list $row $corner $slack]
+                    lappend misses [list $row $corner $slack {*}[judged_against $entry]]
                 }
             }
         }
@@ -766,12 +766,35 @@ proc kerf::size::misses {point targets every} {
     return $misses
 }
 
+# Figure, limit and unit of a bench row's entry in a check, or none where
+# the entry carries no limit
+proc kerf::size::judged_against {entry} {
+    if {[llength $entry] < 5} {
+        return {}
+    }
+    return [lrange $entry 2 4]
+}
+
+# Figure against its limit, as a check prints a bench row
+proc kerf::size::against_text {figure limit unit} {
+    set shown [expr {$figure == Inf ? "not found" : [string trim "[format %.4g $figure] $unit"]}]
+    return "($shown against [string trim "[format %.4g $limit] $unit"])"
+}
+
 # Progress line of a check, with the worst of each row at every corner
+# A bench row gives its figure and the limit it was judged against there.
 proc kerf::size::check_line {label point every added transients runs} {
     set parts {}
     dict for {row entry} [check_slacks $point $every] {
         lassign $entry slack corner
-        lappend parts [format "%s %+.1f%% at %s" $row [expr {$slack * 100}] $corner]
+        set part [format "%s %+.1f%% at %s" $row [expr {$slack * 100}] $corner]
+        if {[dict exists $point check $row]} {
+            set against [judged_against [lsearch -exact -index 0 -inline [dict get $point check $row] $corner]]
+            if {[llength $against]} {
+                append part " [against_text {*}$against]"
+            }
+        }
+        lappend parts $part
     }
     set text [format "%s at every corner: scale %.3f um, fraction %.3f; %s; %d transients and %d bench runs so far" \
         $label [dict get $point scale] [dict get $point fraction] [join $parts {, }] $transients $runs]
@@ -894,20 +917,28 @@ proc kerf::size::out_of_reach {row corner target limit figure scale fraction why
 }
 
 # Summary line of the misses, the worst corner of each row
-# A figure that a bench did not find has a slack of -Inf.
+# A figure that a bench did not find has a slack of -Inf. A miss of a bench
+# row gives its figure and the limit it was judged against.
 proc kerf::size::miss_line {variant misses} {
     set worst {}
     foreach miss $misses {
         lassign $miss row corner slack
         if {![dict exists $worst $row] || $slack < [lindex [dict get $worst $row] 1]} {
-            dict set worst $row [list $corner $slack]
+            dict set worst $row [lrange $miss 1 end]
         }
     }
     set parts {}
     dict for {row entry} $worst {
-        lassign $entry corner slack
-        lappend parts [format "%s at %s by %s" $row $corner \
-            [expr {$slack == -Inf ? "all of it (not found)" : [format %.1f%% [expr {-$slack * 100}]]}]]
+        lassign $entry corner slack figure limit unit
+        if {$slack == -Inf} {
+            set part "$row at $corner by all of it (not found)"
+        } else {
+            set part [format "%s at %s by %.1f%%" $row $corner [expr {-$slack * 100}]]
+            if {$limit ne {}} {
+                append part " [against_text $figure $limit $unit]"
+            }
+        }
+        lappend parts $part
     }
     return "$variant misses [join $parts {, }]"
 }
