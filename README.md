@@ -23,7 +23,7 @@ The smaller targets are `make characterise`, `make size`, `make size-winner`, `m
 | `bin/kerf vpp VARIANT` | runs the variant's netlist from `make netlist` at every corner with the feedback on, and exits 1 with "ring Vpp under the floor" when the ring's Vpp at any corner is under the specification's 0.9 V floor; it is the check of the feedback_resistor_short fault |
 | `bin/kerf extract` | extracts `build/gds/uwb_ring.gds` with `layout/extract.tcl` in Magic at the style of each corner's res and cap (hrhc at ss, lrlc at ff, nominal elsewhere), a lumped and a resistive run each, and writes `build/extract/STYLE/uwb_ring.spice` with the resistive run's resistors and the lumped run's capacitances, so coupling counts once |
 | `bin/kerf wiring` | the `wiring` bench, run by `signoff` at every corner: the tune and burst benches on the corner's extraction from `kerf extract`, after checking its nominal extraction against signoff's netlist |
-| `bin/kerf loss` | writes `designs/extraction_loss.tcl` from the tune bench on the schematic and the wiring bench on the corner extractions, with the scale of the design measured, for `kerf size` |
+| `bin/kerf loss` | writes `designs/extraction_loss.tcl` from the tune and burst benches on the schematic and the wiring bench on the corner extractions, with the scale of the design measured, for `kerf size` |
 | `bin/kerf predict` | the `predict` bench: the equations' frequency against ngspice on the extracted block, run by `signoff` |
 | `bin/kerf rank` | simulates every variant's sizes at schematic level at every corner, orders the variants against the binding rows and writes `doc/ranking.md` and `designs/winner` |
 | `bin/kerf datasheet VARIANT` | writes the variant's CACE characterisation file, runs it with CACE from `build/cace` (or plain ngspice decks with `--plain 1`, or where CACE is missing, which it says), and writes `doc/datasheets/VARIANT.md` with two plots |

@@ -10,7 +10,7 @@
 | `make size` | characterises, then runs `bin/kerf size` for every variant and copies the winner's sizes to `designs/uwb_ring.sizes` |
 | `make size-winner` | the same for the winner alone (the command of the mobility_swap fault) |
 | `bin/kerf size VARIANT --refine 0` | the equation design alone, with no transient |
-| `bin/kerf loss --schematic RUN --extracted RUN --netlist FILE --design TEXT` | writes `designs/extraction_loss.tcl` from the tune bench on the schematic and the wiring bench on the corner extractions, with the scale of `designs/uwb_ring.sizes` |
+| `bin/kerf loss --schematic RUN --extracted RUN --netlist FILE --design TEXT` | writes `designs/extraction_loss.tcl` from the tune and burst benches on the schematic and the wiring bench on the corner extractions, with the scale of `designs/uwb_ring.sizes` |
 | `tclsh perf/specs.tcl` | sizes inverter_pmos and inverter_resistor on edited limits files and runs the tune bench at every corner on each design (see "Other specifications") |
 
 `kerf size` prints its targets, the equation design, one line a simulated point with the slack of every row and the running transient count, one line a check at every corner, the feedback window and any warning, and ends with a line that says whether the design meets every row (see "Refinement"). A design that misses a row is still written, and the tool exits 1. A missing corner, a garbled limits, loss or cache file, or an ngspice failure ends it with a message and exit status 1 too, and writes nothing. Each run keeps its decks and logs under `build/size/VARIANT/`, or the folder that `--work` names. kerf marks the folders that it makes with a `.kerf-work` file and empties only those: it refuses a folder that holds other files and no marker, and leaves it as it was.
@@ -75,9 +75,9 @@ The corrected equations multiply each figure that the equations predict, at each
 
 A row looks out of reach when the corrected equations stay under its target over the whole range of its scalar (0.5 to 30 um of scale, or a fraction of 0.01 to 1.5) at the other scalar's value, or when the last step of at least 10% moved its slack by less than 0.1 points towards the aim. The scalar then stops, and `kerf size` prints a line with the target, the loss factor, the best point and the figures that show it.
 
-The chosen point, the smallest measured point that meets every row or else the least short one, is then checked at every corner of the limits file. The check runs the binding-point deck at each corner and end that the point lacks, the burst bench at every corner (first_crossing and start_repeat, and burst_energy at tt) and the off bench at tt and at ff 85 C, each row at the corners and temperature of its own line in the limits file. A tune row missed at a corner that the binding points lack adds that corner to them, and the refinement goes on, up to three checks. The check's transients count against the budget of 40, and a step is taken only while the check still fits. The burst and off runs are counted apart as bench runs. The check judges the tune rows against the same raised targets, and the burst and off rows against the specification's limits on the schematic, because the loss file holds no burst or off figures. The mismatch rows are not checked.
+The chosen point, the smallest measured point that meets every row or else the least short one, is then checked at every corner of the limits file. The check runs the binding-point deck at each corner and end that the point lacks, the burst bench at every corner (first_crossing and start_repeat, and burst_energy at tt) and the off bench at tt and at ff 85 C, each row at the corners and temperature of its own line in the limits file. A tune row missed at a corner that the binding points lack adds that corner to them, and the refinement goes on, up to three checks. The check's transients count against the budget of 40, and a step is taken only while the check still fits. The burst and off runs are counted apart as bench runs. The check judges the tune rows against the same raised targets. Each burst row is judged at each of its corners against its limit times the schematic-to-extracted ratio of its figure at that corner in the loss file, with no margin, as for the Vpp floor and the OUT swing. On the extracted block the bursts start later and their starts spread more than on the schematic (DR25 in the design review table), so these limits are tighter than the specification's: a first crossing at ss of 0.35 ns on the schematic and 0.49 ns on the wiring gives a limit of 0.5 ns times 0.35/0.49, or 0.357 ns. The energy limit at tt is raised instead, because the extracted block takes less energy a burst. The off rows keep the specification's limits, because the off current does not depend on the wiring. `kerf size` prints the scaled limits before the refinement, and each check line gives the figure of a burst or off row beside the limit that it was judged against. The mismatch rows are not checked.
 
-`kerf size` exits 0 only when the written point meets every row that the variant can meet at every corner that its check ran. A variant without a tuning PMOS is not sized against the tuning ratio, and says so. Otherwise the tool writes the best point and ends with one line, `kerf size: VARIANT misses ROW at CORNER by X%`, naming the worst corner of each missed row, and exits 1. `make size` stops when the winner misses; another variant's miss is printed and left to the ranking. The loss file names the scale that it was measured at, and a design under half or over twice that scale says so in a warning and in its last line, because the loss of a much smaller or larger ring differs (see "Other specifications").
+`kerf size` exits 0 only when the written point meets every row that the variant can meet at every corner that its check ran. A variant without a tuning PMOS is not sized against the tuning ratio, and says so. Otherwise the tool writes the best point and ends with one line, `kerf size: VARIANT misses ROW at CORNER by X%`, naming the worst corner of each missed row, and exits 1. A burst or off row adds its figure and limit, as in `first_crossing at ss by 3.6% (0.37 ns against 0.3571 ns)`. `make size` stops when the winner misses; another variant's miss is printed and left to the ranking. The loss file names the scale that it was measured at, and a design under half or over twice that scale says so in a warning and in its last line, because the loss of a much smaller or larger ring differs (see "Other specifications").
 
 ## Results
 
@@ -184,7 +184,7 @@ The equations carry no wire or contact resistance, which cost 16.8% of f0_max at
 
 ## Extraction loss
 
-A loss file records a schematic and an extracted run of the tune bench on one design. There are two.
+A loss file records a schematic and an extracted run of the tune and burst benches on one design. For each corner it holds f0, the ring Vpp and the OUT swing at both ends of the tuning range, and the first crossing, the start spread and the burst energy of the burst bench. `kerf size` refuses a file without the burst figures, and `kerf loss` refuses a burst log whose first crossing was not found, because no loss can be taken from a ring that did not start. There are two files.
 
 `designs/extraction_loss_nominal.tcl` holds the loss on signoff's netlist, which has nominal wiring at every corner. It was made in passes. The first sizing used the loss of the hand sizes (20.6% of f0_max at ss), and each later sizing used the loss of the block that the one before it gave (19.7%, 19.9% and 19.9%). The committed loss was measured on the third sized block (scale 4.191 um, fraction 0.278) with `signoff run` and `signoff sim signoff/uwb_ring.toml tune off --schematic`. `make size` with it gives the committed sizes, which differ from that block's by under 1% in every width, partly because the equations now also bound the scale by f0_max (see Equations).
 
@@ -192,7 +192,9 @@ A loss file records a schematic and an extracted run of the tune bench on one de
 
 Each loss file holds a `scale` line, the ring width scale of the design that it was measured on. `kerf loss` takes it from the sizing record of `designs/uwb_ring.sizes` (`--sizes`), and the two committed files had theirs added from the note that names their design.
 
-To measure the loss of a new design, run `make extract`, `signoff sim signoff/uwb_ring.toml wiring --out build/loss/wiring` and `signoff sim signoff/uwb_ring.toml tune --schematic --out build/loss/schematic`, then `bin/kerf loss --schematic build/loss/schematic --extracted build/loss/wiring --netlist build/loss/wiring/netlists/uwb_ring.spice --design TEXT`, and `make size` again. CI never writes the loss.
+To measure the loss of a new design, run `make loss` (or `make loss-nominal` for signoff's netlist) after `make netlist layout`, and `make size` again. `make loss` runs `make extract`, `signoff sim signoff/uwb_ring.toml tune burst --schematic --out build/loss/schematic` and `signoff sim signoff/uwb_ring.toml wiring --out build/loss/wiring`, then `bin/kerf loss --schematic build/loss/schematic --extracted build/loss/wiring --netlist build/loss/wiring/netlists/uwb_ring.spice --design TEXT`. The wiring bench runs the burst bench beside the tune bench, so its run holds both. CI never writes the loss.
+
+The two committed files were measured before the loss held burst figures, so `kerf size`, `kerf rank` and `kerf predict` refuse them until `make loss` and `make loss-nominal` measure them again.
 
 ## Other specifications
 
