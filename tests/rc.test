@@ -280,6 +280,7 @@ proc slow_burst {text} {
 
 # Run kerf loss on a folder of loss_runs
 proc run_loss {folder args} {
+    puts [string trimright "   running kerf loss on [file tail $folder] $args"]
     return [run_kerf_env {} loss --schematic [file join $folder schematic] --extracted [file join $folder extracted] \
         --netlist [case loss_core.sp] --design "a hand-made case" --out [file join $folder loss.tcl] {*}$args]
 }
