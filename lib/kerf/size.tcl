@@ -19,7 +19,7 @@ namespace eval kerf::size {
     # Foot width over the stage-1 NMOS width
     # A wide footer lets s1_n, which loads ring, stay narrow for the same
     # pull-down: at 4 the block ran 0.8% faster at ss than at 2 on signoff's
-    # extraction and 1.4% on the hrhc one (perf/trials/stage1.md).
+    # extraction and 0.9% on the hrhc one (perf/trials/stage1.md, form 3d).
     variable stack 4.0
 
     # Output load and the share of a fast-end period for each buffer edge

@@ -11,7 +11,7 @@ You need the machine's EDA tools on PATH (ngspice, xschem, magic, netgen, klayou
 | `make` | installs the missing system packages (`bin/install-packages`), sizes every variant, ranks them, emits the schematics and netlists, builds the layout and extracts it at each corner's own wiring, runs `signoff run signoff/uwb_ring.toml`, and writes the datasheet of every variant |
 | `make test` | installs the missing system packages, characterises the devices, emits the netlists, installs CACE and checks that it starts, and runs the tcltest suites, ending with a line `N passed, N failed`, followed by the count of listed misses (`tests/misses`), which are printed but do not fail the run |
 
-The smaller targets are `make characterise`, `make size`, `make size-winner`, `make size-pump`, `make rank`, `make netlist`, `make layout`, `make extract`, `make signoff`, `make model`, `make model-fit`, `make model-compare`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos), stops if the winner misses a row and leaves another variant's miss to the ranking, copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built, and then sizes the charge pump (`make size-pump`, `designs/charge_pump.sizes`) against the block's netlist on its hold node. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace` and checks that it starts: where `build/cace/bin/cace --version` fails, it prints cace's last error line and exits 1, so `make datasheets` stops there. Where CACE does not install at all, `kerf datasheet` runs plain ngspice decks and says so on the page. `make layout` writes the GDS and the LEF (`build/lef/uwb_ring.lef`, committed as `views/uwb_ring.lef`). `make extract` runs `kerf extract` on the GDS, and `make signoff` runs it first. `make size`, `make size-winner` and `make rank` size against `designs/extraction_loss_nominal.tcl` (the Makefile's `SIZING_LOSS`), the loss on nominal wiring that made the committed sizes; the block's user guide, "RC corners", says why. `make model` compiles the Verilog-A model `views/uwb_ring.va` with openvaf into `build/model/uwb_ring.osdi`; `make model-fit` writes its tables from the last `make signoff`, and `make model-compare` compares it with the extracted block. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, extracts the layout at each corner's wiring, runs `make test` and `signoff run` whole, fits the model and compares it with the extracted block, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault's build and command. It fails when the build changes a committed sizes file, schematic, the ranking, the winner, the model's tables or a datasheet.
+The smaller targets are `make characterise`, `make size`, `make size-winner`, `make size-pump`, `make rank`, `make netlist`, `make layout`, `make extract`, `make loss`, `make loss-nominal`, `make signoff`, `make model`, `make model-fit`, `make model-compare`, `make cace`, `make datasheets` and `make vctrl`, which runs the VCTRL pin bench on the extracted block at every corner and at ff 85 C. `make size` runs `kerf size` for the five variants (plain, inverter_pmos, inverter_resistor, buffer_resistor and buffer_pmos), stops if the winner misses a row and leaves another variant's miss to the ranking, copies the variant named in `designs/winner` to `designs/uwb_ring.sizes`, from which the schematic, the netlist and the layout of the block are built, and then sizes the charge pump (`make size-pump`, `designs/charge_pump.sizes`) against the block's netlist on its hold node. `make rank` writes `doc/ranking.md` and `designs/winner`. `make datasheets` writes `datasheets/VARIANT.yaml` and `doc/datasheets/VARIANT.md` for every variant; the winner's page takes the extracted figures of the last `make signoff`, so run that first. `make cace` installs CACE into `build/cace` and checks that it starts: where `build/cace/bin/cace --version` fails, it prints cace's last error line and exits 1, so `make datasheets` stops there. Where CACE does not install at all, `kerf datasheet` runs plain ngspice decks and says so on the page. `make layout` writes the GDS and the LEF (`build/lef/uwb_ring.lef`, committed as `views/uwb_ring.lef`). `make extract` runs `kerf extract` on the GDS, and `make signoff` runs it first. `make size`, `make size-winner` and `make rank` size against `designs/extraction_loss.tcl` (the Makefile's `SIZING_LOSS`), the loss at each corner's own wiring. `make loss` measures it on the block as built (the tune and burst benches on the schematic and the wiring bench on the corner extractions) and `make loss-nominal` writes `designs/extraction_loss_nominal.tcl` from signoff's own runs on nominal wiring; CI runs neither, so after a change to the block you run `make loss` and then `make size` again. `make model` compiles the Verilog-A model `views/uwb_ring.va` with openvaf into `build/model/uwb_ring.osdi`; `make model-fit` writes its tables from the last `make signoff`, and `make model-compare` compares it with the extracted block. `.ci/run` is what CI runs: it installs missing system packages and CACE, sizes and ranks the variants, builds the netlists and the layout from source, extracts the layout at each corner's wiring, runs `make test` and `signoff run` whole, fits the model and compares it with the extracted block, writes the datasheets, checks the burst energy with `kerf energy`, and prints `signoff/pending` with the time of each step and of each fault's build and command. It fails when the build changes a committed sizes file, schematic, the ranking, the winner, the model's tables or a datasheet.
 
 ## Sizing
 
@@ -34,7 +34,7 @@ The equations, the refinement, the ranking and the datasheets are described in `
 
 ## Sign-off
 
-The project needs the `signoff` command, which runs the kit's DRC and LVS, extracts the layout, and runs the benches under `benches/` on the extracted netlist at every corner of the specification. Only its last line, `SIGNOFF PASS`, means the block is signed off. While a row is still unmet, `signoff run` ends with `SIGNOFF OPEN` and the row stands in `signoff/pending` with its reason. signoff extracts the wiring at nominal R and C for every corner, so the `wiring` bench of `signoff/uwb_ring.toml` runs the tune and burst benches on the project's own extraction at each corner's R and C, and the rows ending in `_wiring` hold its figures; the pending row for that gap starts with 'tool:'. The limits are in `signoff/uwb_ring.limits.toml`, a committed copy of the locked limits file, which must never be edited.
+The project needs the `signoff` command, which runs the kit's DRC and LVS, extracts the layout, and runs the benches under `benches/` on the extracted netlist at every corner of the specification. Only its last line, `SIGNOFF PASS`, means the block is signed off. While a row is still unmet, `signoff run` ends with `SIGNOFF OPEN` and the row stands in `signoff/pending` with its reason. signoff extracts the wiring at nominal R and C for every corner, so the `wiring` bench of `signoff/uwb_ring.toml` runs the tune and burst benches on the project's own extraction at each corner's R and C, and the rows ending in `_wiring` hold its figures at the binding limits, in place of signoff's own rows at those corners. The limits are in `signoff/uwb_ring.limits.toml`, a committed copy of the locked limits file, which must never be edited.
 
 ## Layout of the repository
 
@@ -48,7 +48,7 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 | `xschem/` | schematics and symbols of the block, of each sized variant and of the charge pump, written by `bin/kerf emit` and committed |
 | `benches/` | ngspice testbenches (`tune`, `off`, `release`, `burst`, `mc`, `vctrl`, and `pump` for the charge pump), which signoff, the ranking and the datasheets run; the `predict` bench is `bin/kerf predict`; `model.sp` runs the model and the extracted block for `kerf model --compare` |
 | `views/` | the block's LEF abstract (`uwb_ring.lef`), its Verilog-A model (`uwb_ring.va`) with the tables that `kerf model` writes (`uwb_ring_fit.va`), and the model as a subcircuit for ngspice (`uwb_ring_model.spice`); the symbol is in `xschem/` |
-| `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies (`sweep.tcl`), `kerf size` on edited specifications (`specs.tcl`), extraction loss by resistor group (`loss.tcl`) and by layer of the tech file and by net (`loss_layers.tcl`), f0 at ss at each of Magic's extraction styles (`rc_styles.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
+| `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies (`sweep.tcl`), `kerf size` on edited specifications (`specs.tcl`), the tapered buffer's input share and edge budget against f0, OUT swing, energy and first crossing (`buffer_taper.tcl`), extraction loss by resistor group (`loss.tcl`) and by layer of the tech file and by net (`loss_layers.tcl`), f0 at ss at each of Magic's extraction styles (`rc_styles.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and trials of the layout, the buffer, stage 1 and the stage ratio kept as patches and notes (`trials/`) |
 | `layout/` | the Magic scripts that draw the block and write its GDS and LEF (`uwb_ring.tcl`), and that extract it at one style (`extract.tcl`, run by `kerf extract`) |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | tcltest suites, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |

@@ -15,116 +15,116 @@ is not a sign-off: the winner's extracted figures are in its datasheet.
 
 | place | variant | binding rows | least margin | burst energy at tt | sizing transients | feedback window |
 |---|---|---|---|---|---|---|
-| 1 | inverter_pmos | all met | +0.7% (tuning_ratio at sf) | 8.82 pJ | 16 | fraction under 0.267 to 0.306 at scale 3.722 um (measured at 0.267, 0.323) |
-| 2 | buffer_resistor | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 8.75 pJ | 37 | not tunable |
-| 3 | inverter_resistor | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 8.79 pJ | 13 | not tunable |
-| 4 | plain | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 10.43 pJ | 13 | not tunable |
-| 5 | buffer_pmos | missed: f0_max, tuning_ratio, out_swing | -36.8% (out_swing at fs) | 7.60 pJ | 40 | empty at scale 2.943 um: the tuning ratio needs a fraction of over 1.470 and f0_max one of under 1.176 (measured at 1.176, 1.470) |
+| 1 | inverter_pmos | all met | +0.6% (tuning_ratio at sf) | 8.82 pJ | 16 | fraction under 0.268 to 0.305 at scale 3.722 um (measured at 0.268, 0.324) |
+| 2 | inverter_resistor | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 8.77 pJ | 13 | not tunable |
+| 3 | buffer_resistor | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 8.79 pJ | 37 | not tunable |
+| 4 | plain | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 10.45 pJ | 13 | not tunable |
+| 5 | buffer_pmos | missed: f0_max, tuning_ratio, out_swing | -37.0% (out_swing at fs) | 7.59 pJ | 40 | empty at scale 2.946 um: the tuning ratio needs a fraction of over 1.477 and f0_max one of under 1.181 (measured at 1.181, 1.477) |
 
 The winner, written to designs/winner: inverter_pmos.
 
 ## Why each variant ranks where it does
 
-1. **inverter_pmos** meets every binding row at every corner; least margin +0.7% (tuning_ratio at sf), the greatest of the variants that meet them all.
-2. **buffer_resistor** misses tuning_ratio (-14.0% at ff), so it ranks below every variant that meets them all; least margin -14.0% (tuning_ratio at ff).
-3. **inverter_resistor** misses tuning_ratio (-14.0% at ff); its least margin ties with buffer_resistor, and its burst energy at tt, 8.79 pJ, is higher than 8.75 pJ.
-4. **plain** misses tuning_ratio (-14.0% at ff); its least margin ties with inverter_resistor, and its burst energy at tt, 10.43 pJ, is higher than 8.79 pJ.
-5. **buffer_pmos** misses f0_max (-8.8% at ss), tuning_ratio (-12.5% at sf), out_swing (-36.8% at fs); its least margin -36.8% (out_swing at fs) is less than the -14.0% of plain.
+1. **inverter_pmos** meets every binding row at every corner; least margin +0.6% (tuning_ratio at sf), the greatest of the variants that meet them all.
+2. **inverter_resistor** misses tuning_ratio (-14.0% at ff), so it ranks below every variant that meets them all; least margin -14.0% (tuning_ratio at ff).
+3. **buffer_resistor** misses tuning_ratio (-14.0% at ff); its least margin ties with inverter_resistor, and its burst energy at tt, 8.79 pJ, is higher than 8.77 pJ.
+4. **plain** misses tuning_ratio (-14.0% at ff); its least margin ties with buffer_resistor, and its burst energy at tt, 10.45 pJ, is higher than 8.79 pJ.
+5. **buffer_pmos** misses f0_max (-8.8% at ss), tuning_ratio (-12.5% at sf), out_swing (-37.0% at fs); its least margin -37.0% (out_swing at fs) is less than the -14.0% of plain.
 
 ## Figures by variant
 
 ### inverter_pmos
 
-Sized at scale 3.7219 um and feedback fraction 0.2672 in 16 transients.
-Feedback: fb1 3.28 um with switch sw1_p 3.28 um (at a); fb2 3.58 um with switch sw2_p 3.58 um (at b); fb3 4.12 um with switch sw3_p 4.12 um (at ring).
-Feedback window of the sizing: fraction under 0.267 to 0.306 at scale 3.722 um (measured at 0.267, 0.323); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
+Sized at scale 3.7219 um and feedback fraction 0.2680 in 16 transients.
+Feedback: fb1 3.28 um with switch sw1_p 3.28 um (at a); fb2 3.58 um with switch sw2_p 3.58 um (at b); fb3 4.14 um with switch sw3_p 4.14 um (at ring).
+Feedback window of the sizing: fraction under 0.268 to 0.305 at scale 3.722 um (measured at 0.268, 0.324); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 4.292 GHz | 4.229 GHz | +1.5% |
-| tuning_ratio | sf | 1.1658 | 1.1582 | +0.7% |
-| vpp_floor | ss | 1.477 V | 0.939 V | +57.3% |
-| out_swing | ss | 1.147 V | 0.819 V | +40.0% |
+| f0_max | ss | 4.291 GHz | 4.232 GHz | +1.4% |
+| tuning_ratio | sf | 1.1659 | 1.1586 | +0.6% |
+| vpp_floor | ss | 1.476 V | 0.939 V | +57.3% |
+| out_swing | ss | 1.147 V | 0.819 V | +40.1% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 8.817 pJ | at most 10 pJ | yes |
+| burst_energy | tt | 8.818 pJ | at most 10 pJ | yes |
 | first_crossing | tt | 0.2779 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 12.44 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 543.1 nA | at most 1000 nA | yes |
-
-### buffer_resistor
-
-Sized at scale 3.8641 um and feedback fraction 0.0748 in 37 transients.
-Feedback: fb 0.35 by 1.78 um with switch sw_p 5.76 um (at buf).
-
-| binding row | worst corner | figure | target | margin |
-|---|---|---|---|---|
-| f0_max | ss | 4.294 GHz | 4.229 GHz | +1.5% |
-| tuning_ratio | ff | 1.0000 | 1.1623 | -14.0% |
-| vpp_floor | ss | 1.683 V | 0.939 V | +79.2% |
-| out_swing | sf | 1.104 V | 0.809 V | +36.4% |
-
-| row beside the order | corner | figure | limit | met |
-|---|---|---|---|---|
-| burst_energy | tt | 8.748 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.1965 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.872 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 403 nA | at most 1000 nA | yes |
+| start_repeat | tt | 12.47 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 543 nA | at most 1000 nA | yes |
 
 ### inverter_resistor
 
-Sized at scale 3.4858 um and feedback fraction 0.0555 in 13 transients.
-Feedback: fb1 0.35 by 3.63 um with switch sw1_p 3.44 um (at a); fb2 0.35 by 3.63 um with switch sw2_p 3.44 um (at b); fb3 0.35 by 3.63 um with switch sw3_p 3.44 um (at ring).
+Sized at scale 3.4900 um and feedback fraction 0.0557 in 13 transients.
+Feedback: fb1 0.35 by 3.6 um with switch sw1_p 3.46 um (at a); fb2 0.35 by 3.6 um with switch sw2_p 3.46 um (at b); fb3 0.35 by 3.6 um with switch sw3_p 3.46 um (at ring).
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 4.336 GHz | 4.229 GHz | +2.5% |
-| tuning_ratio | ff | 1.0000 | 1.1623 | -14.0% |
-| vpp_floor | ss | 1.406 V | 0.939 V | +49.6% |
-| out_swing | sf | 1.218 V | 0.809 V | +50.5% |
+| f0_max | ss | 4.338 GHz | 4.232 GHz | +2.5% |
+| tuning_ratio | ff | 1.0000 | 1.1626 | -14.0% |
+| vpp_floor | ss | 1.404 V | 0.939 V | +49.5% |
+| out_swing | sf | 1.206 V | 0.809 V | +49.0% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 8.79 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.2036 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.908 ps | at most 30 ps | yes |
+| burst_energy | tt | 8.767 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.2037 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 0.902 ps | at most 30 ps | yes |
 | off_current_ff_hot | ff 85 C | 372.4 nA | at most 1000 nA | yes |
+
+### buffer_resistor
+
+Sized at scale 3.8743 um and feedback fraction 0.0752 in 37 transients.
+Feedback: fb 0.35 by 1.77 um with switch sw_p 5.79 um (at buf).
+
+| binding row | worst corner | figure | target | margin |
+|---|---|---|---|---|
+| f0_max | ss | 4.289 GHz | 4.232 GHz | +1.4% |
+| tuning_ratio | ff | 1.0000 | 1.1626 | -14.0% |
+| vpp_floor | ss | 1.682 V | 0.939 V | +79.2% |
+| out_swing | sf | 1.112 V | 0.809 V | +37.4% |
+
+| row beside the order | corner | figure | limit | met |
+|---|---|---|---|---|
+| burst_energy | tt | 8.786 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.1964 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 0.874 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 413.7 nA | at most 1000 nA | yes |
 
 ### plain
 
-Sized at scale 5.0455 um and feedback fraction 0.0000 in 13 transients.
+Sized at scale 5.0653 um and feedback fraction 0.0000 in 13 transients.
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 4.285 GHz | 4.229 GHz | +1.3% |
-| tuning_ratio | ff | 1.0000 | 1.1623 | -14.0% |
-| vpp_floor | ss | 1.812 V | 0.939 V | +93.0% |
-| out_swing | ss | 1.566 V | 0.819 V | +91.1% |
+| f0_max | ss | 4.287 GHz | 4.232 GHz | +1.3% |
+| tuning_ratio | ff | 1.0000 | 1.1626 | -14.0% |
+| vpp_floor | ss | 1.813 V | 0.939 V | +93.1% |
+| out_swing | ss | 1.566 V | 0.819 V | +91.3% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 10.43 pJ | at most 10 pJ | no |
-| first_crossing | tt | 0.1843 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.902 ps | at most 30 ps | yes |
-| off_current_ff_hot | ff 85 C | 523.1 nA | at most 1000 nA | yes |
+| burst_energy | tt | 10.45 pJ | at most 10 pJ | no |
+| first_crossing | tt | 0.1842 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 0.906 ps | at most 30 ps | yes |
+| off_current_ff_hot | ff 85 C | 525.2 nA | at most 1000 nA | yes |
 
 ### buffer_pmos
 
-Sized at scale 2.9427 um and feedback fraction 1.1764 in 40 transients.
-Feedback: fb 16.03 um with switch sw_p 16.03 um (at buf).
-Feedback window of the sizing: empty at scale 2.943 um: the tuning ratio needs a fraction of over 1.470 and f0_max one of under 1.176 (measured at 1.176, 1.470); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
+Sized at scale 2.9460 um and feedback fraction 1.1813 in 40 transients.
+Feedback: fb 16.1 um with switch sw_p 16.1 um (at buf).
+Feedback window of the sizing: empty at scale 2.946 um: the tuning ratio needs a fraction of over 1.477 and f0_max one of under 1.181 (measured at 1.181, 1.477); the lower edge is where the tuning ratio at sf meets its target, the upper edge where f0_max at ss does, with the switch PMOS as wide as the feedback PMOS.
 
 | binding row | worst corner | figure | target | margin |
 |---|---|---|---|---|
-| f0_max | ss | 3.858 GHz | 4.229 GHz | -8.8% |
-| tuning_ratio | sf | 1.0135 | 1.1582 | -12.5% |
+| f0_max | ss | 3.858 GHz | 4.232 GHz | -8.8% |
+| tuning_ratio | sf | 1.0135 | 1.1586 | -12.5% |
 | vpp_floor | ss | 1.541 V | 0.939 V | +64.1% |
-| out_swing | fs | 0.526 V | 0.832 V | -36.8% |
+| out_swing | fs | 0.524 V | 0.832 V | -37.0% |
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 7.596 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.2314 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 17.4 ps | at most 30 ps | yes |
+| burst_energy | tt | 7.589 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.2316 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 17.47 ps | at most 30 ps | yes |
 | off_current_ff_hot | ff 85 C | 324.4 nA | at most 1000 nA | yes |

@@ -46,15 +46,15 @@ The period is T = 6 tp, where tp is the mean of the three stage delays and each 
 - the feedback path, whose inner net moves with the node through its closed switch;
 - the wiring estimate, which is zero against the schematic and the mean extracted node capacitance in the predict bench.
 
-Every PMOS is sized at Wp/Wn = (mu_n/mu_p) (Lp/Ln), which is mu_n/mu_p at equal lengths and keeps the drive of a longer PMOS. The ring stages take the ss figures, which give 2.58. The buffer takes the ff figures, which give 2.86 for buffer stage 1, whose PMOS is at 0.18 um.
+Every PMOS is sized at Wp/Wn = (mu_n/mu_p) (Lp/Ln), which is mu_n/mu_p at equal lengths and keeps the drive of a longer PMOS. The ring stages take the ss figures, which give 2.58. The buffer takes the figures of the corner that each of its edges is sized at. Stage 1 drives through `s1_n` and a footer four times as wide (the tool's `stack`, chosen from the stage-1 forms of `perf/trials/stage1.md`), and the footer is drawn in fingers of `s1_n`'s width so that the layout can join the two on `s1_bot`.
 
 With VCTRL at 0 V each feedback path has the conductance G_f of the feedback PMOS in series with its switch, each taken as 2 I / VDD (the switch at `ieff`, because it sees a moving node). At its peak a node is held off the rail by G_f / (G + G_f) of the supply through the path from its own input, because the next node is then crossing mid-supply. While it switches, its input path fights it with G_f VDD / 2 and the path to the next output helps it by as much, so the swing is what changes. With VCTRL at VDD the feedback PMOS are off and add only their capacitance.
 
 The design point has two scalars. The ring width scale is the NMOS width of stage 2, and stages 1 and 3 are sized to the same delay. The feedback fraction sets each feedback PMOS, and the switch PMOS with it, to that fraction of the width of the stage that it feeds. The switch NMOS, the reset device and the delay chain are fixed in the topology file.
 
-The buffer is sized at ff with VCTRL at 0 V, where OUT has the least time: each buffer stage must reach mid-supply within a quarter of the equations' period there, into 100 fF for stage 2 and into the Miller-loaded input of stage 2 for stage 1.
+The buffer is sized with VCTRL at 0 V, where OUT has the least time. A two-stage buffer is sized at ff: each stage must reach mid-supply within a quarter of the equations' period there, into 100 fF for stage 2 and into the Miller-loaded input of stage 2 for stage 1. A topology that sets `buffer_input`, as inverter_pmos does with 0.2, tapers its buffer instead. Its first stage's input is that share of the capacitance that the ring node carries without the buffer, its output stage is sized into 100 fF, and the stages between grow by one ratio. Each stage's NMOS is the widest that its edge needs within half the period at ff, sf and fs, and its PMOS likewise with each corner's width ratio, because at a skewed corner the slow device loses the edge first: a four-stage buffer sized at ff alone never swung OUT at fs, and left OUT's first fall 0.6 ns late at sf. No buffer NMOS is under 1.2 um, since the kit's narrow devices drive less per micron than the characterised ones (a first stage of 0.91 um never pulled `buf` under 0.58 V at fs). The share and the half period were chosen with `tclsh perf/buffer_taper.tcl`, which sizes the variant at several shares and budgets at one scale and runs the tune and burst benches on the schematic at every corner; its table is under "Results".
 
-The equations set the fraction where the worst tuning ratio of sf and ff meets its target, on the rising side of the ratio's peak. They set the scale to the least one at which they meet f0_max at ss, but to no more than where the capacitance of the last ring node, without the buffer, is four times the buffer's input capacitance. The ring loads itself, so f0 rises slowly with the scale, and without that bound an equation error of a few percent asks for a very wide ring: solved from f0_max alone, the first equations asked for a 16 um stage-2 NMOS (F5 in the design review table). The plain ring's scale comes from f0_max and that of inverter_pmos from the bound.
+The equations set the fraction where the worst tuning ratio of sf and ff meets its target, on the rising side of the ratio's peak. They set the scale to the least one at which they meet f0_max at ss, but to no more than where the capacitance of the last ring node, without the buffer, is four times the buffer's input capacitance. The ring loads itself, so f0 rises slowly with the scale, and without that bound an equation error of a few percent asks for a very wide ring: solved from f0_max alone, the first equations asked for a 16 um stage-2 NMOS (F5 in the design review table). The plain ring's scale comes from f0_max and that of the other two-stage variants from the bound. A tapered buffer keeps its input a fixed share of the ring node, so neither bound applies to inverter_pmos. What keeps it from a tiny ring is the wiring: every f0 that the equations predict or ngspice measures is referred to the scale at which the loss file was measured. Under that scale the factor is the equations' f0 at ss without the loss file's wiring capacitance on each ring node over f0 with it, at the loss's scale and at the point's, so a narrower ring is judged slower than the loss alone says. Over it the factor is 1, because the fixed wiring resistance then drives more gate: on the hrhc extraction the loss at ss moved only from 1.407 to 1.410 between scales of 3.3 and 4.8 um of a working design, where the capacitance alone would have lowered it by 4%. Where the equations cannot bring a tapered design to f0_max at any scale, it starts from the loss's scale, where the block was measured.
 
 ## Refinement
 

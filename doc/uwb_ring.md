@@ -288,6 +288,27 @@ The tuning ratio at sf has the least margin at both wirings, and f0_max at ss an
 
 `kerf loss` reads the extracted tune figures from the wiring bench's logs, so `designs/extraction_loss.tcl` holds the loss at each corner's own wiring, and `make size`, `make size-winner` and `make rank` size against it (the Makefile's `SIZING_LOSS`). `make loss` measures it on the block as built: it runs `make extract`, `signoff sim signoff/uwb_ring.toml tune --schematic` and `signoff sim signoff/uwb_ring.toml wiring`, and `kerf loss` on the two. The committed file was written by `make loss` on the block of the sizing pass before the last (scale 3.722 um, fraction 0.271), from which `make size` moved the feedback devices by 1.2% and buffer stage 1 by under 1%. At ss it gives 4.286 GHz on the schematic against 3.204 GHz on the hrhc wiring, a factor of 1.338, where the block of 1d8fac8 gave 1.403. `make loss-nominal` writes `designs/extraction_loss_nominal.tcl` the same way from signoff's own tune run, on nominal wiring at every corner; the committed one is from the block of 1d8fac8, and no make target reads it.
 
+## The ss RC corner
+
+On the block of commit 1d8fac8 f0_max at ss ran at 2.866 GHz on the ss corner's own wiring, 7.6% under its limit, where signoff's nominal wiring gave 3.218 GHz. "Where the corner loss goes" shows why: the diffusion contacts (pdiff contacts are 840 ohm a cut at hrhc) and the resistance and capacitance that the wiring hangs on the three ring nodes. Sizing alone could not close it. The schematic saturates as the ring loads itself, and on the hrhc extraction a working design of this work moved only from 3.001 to 3.035 GHz between scales of 3.3 and 4.8 um while its burst energy on the schematic rose from 8.18 to 10.05 pJ. The block was therefore changed in four places, each first tried as a trial from a block that lacked it.
+
+| lever | trial | f0_max at ss on the hrhc wiring | what else moved | kept |
+| --- | --- | --- | --- | --- |
+| layout | the reworked ring-node wiring ("Ring-node wiring", `perf/trials/layout.md`) | 2.983 to 3.160 GHz on a working design of scale 3.356 um | nominal 3.335 to 3.508 GHz; 0.84 um narrower | yes |
+| layout | source columns of two contact columns (`perf/trials/paired_sources.patch`, from branch trial-pairs) | 2.867 to 2.891 GHz on the block of 1d8fac8; 3.108 against 3.107 GHz on the reworked layout | drain bars longer, block 2.8 um wider | no |
+| load on `ring` | the four-stage tapered buffer, against the two-stage buffer of 1d8fac8 (`perf/trials/buffer_two_stage.patch`) and a two-stage tapered one (`perf/trials/buffer_two_stage_tapered.patch`) | TRIAL_BUFFER | TRIAL_BUFFER_OTHER | four stages |
+| load on `ring` | buffer stage 1's PMOS at L = 0.15 um, against 0.18 um (`perf/trials/buffer_stage1_long.patch`) | TRIAL_LONG | TRIAL_LONG_OTHER | 0.15 um |
+| stage 1 | seven forms of stage 1 (`perf/trials/stage1.md`) | 2.866 GHz as built; 2.891 GHz with the footer at four times `s1_n` (form 3d); 2.596 to 2.912 GHz over the forms | 3d: tuning ratio at sf 1.176 against 1.173 | footer at four times `s1_n` |
+| stage ratio | ring-stage PMOS at 0.85 and 1.2 times, `s2_n` twice and more (`perf/trials/stage_ratio.md`) | TRIAL_RATIO | TRIAL_RATIO_OTHER | no |
+
+The trials of the buffer were made on the committed tool and loss: each patch is applied to a copy of this commit, and `make size-winner netlist layout extract`, `signoff sim signoff/uwb_ring.toml tune --out build/trial_tune` and `signoff sim signoff/uwb_ring.toml wiring --corner ss --out build/trial_wiring` run in it, so each design is sized by the tool for its own topology. The other rows name their own runs.
+
+The kept combination is the one with the greatest least margin over the binding rows at their corner wiring. With the four-stage buffer the least margin is the tuning ratio's at sf (+1.6%, as before this work), then f0_max at ss on the hrhc wiring (+3.4%) and the first crossing there (+5.0%). The two-stage tapered buffer keeps the first crossing at 0.38 ns but leaves f0_max at ss on the hrhc wiring short, so its least margin is negative. The four-stage buffer costs two stage delays in the first crossing, which the reworked layout and `buf1_p` at L = 0.15 um bring back under the limit, and 100 nA of off current at ff 85 C.
+
+Two more changes were tried and not kept. The feedback PMOS at L = 0.15 um raised f0_max at ss on the hrhc wiring by 1.8% on a working design, but at sf the first burst, which starts from the operating point, fell 174 ps later than the bursts after it (`kerf size` with that length in a copy of this project, which exits 1 on start_repeat at sf). A fifth lever, the feedback switch's width against the feedback PMOS, belongs to a later part of the work.
+
+The tool follows the change. The buffer's first-stage share, `buffer_input`, is a line of the topology file, and `kerf size` tapers the buffer and sizes its edges at ff, sf and fs (`doc/sizing.md`, "Equations"). The footer's ratio to `s1_n` is the tool's `stack`. `make size` sizes every variant against the loss at each corner's own wiring, and the committed sizes are what it writes.
+
 ## Start-up
 
 The switches close on `en_dly_b` (switch PMOS) and `en_dly` (switch NMOS), after the first edge has left the ring. The release bench (`benches/release.sp`) times, from the rising mid-supply crossing of EN, the first falling mid-supply crossing of OUT and the two release edges at both ends of the tuning range. The figures below come from `signoff sim signoff/uwb_ring.toml release` on the extracted block of the sizes above. Each cell gives the two ends of the tuning range.
