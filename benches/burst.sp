@@ -1,4 +1,8 @@
 * uwb_ring burst bench
+* Integrate with gear: on the extracted block at sf the trapezoidal rule
+* stopped with "Timestep too small" at the end of the seventh burst, which
+* voids the run, while gear ran it through with figures within 0.4 ps.
+.option method=gear
 .param vc=0
 .param step=0 lead=2n
 .param on=2n gap=2n edge=20p

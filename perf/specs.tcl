@@ -26,7 +26,7 @@ set cases {
     f0_3.3_ratio_1.2 {f0_max 3.3 tuning_ratio 1.2}
 }
 set variants {inverter_pmos inverter_resistor}
-set loss [file join $root designs extraction_loss_nominal.tcl]
+set loss [file join $root designs extraction_loss.tcl]
 
 set jobs 4
 set names [dict keys $cases]

@@ -58,14 +58,16 @@ The equations set the fraction where the worst tuning ratio of sf and ff meets i
 
 ## Refinement
 
-The targets are the specification's limits scaled by the schematic-to-extracted ratio of each figure at each corner, from the loss file (`--loss`, by default `designs/extraction_loss.tcl`; `make size` gives `designs/extraction_loss_nominal.tcl`, see "Extraction loss"), with a margin of 2% on f0_max and 1% on the tuning ratio. For f0_max that raises the limit by the extraction loss. For the OUT swing the extracted block swings more than the schematic, so its schematic target is lower than the limit (F4 in the design review table).
+The targets are the specification's limits scaled by the schematic-to-extracted ratio of each figure at each corner, from the loss file (`--loss`, by default `designs/extraction_loss.tcl`, which `make size` passes too; see "Extraction loss"), with a margin of 2% on f0_max and 1% on the tuning ratio. For f0_max that raises the limit by the extraction loss. For the OUT swing the extracted block swings more than the schematic, so its schematic target is lower than the limit (F4 in the design review table).
 
 | row | binding points | target on the schematic |
 | --- | --- | --- |
-| f0_max | ss, VCTRL = 0 V | 3.950 GHz |
-| tuning_ratio | sf and ff, VCTRL = 0 V and VDD | 1.156 (sf), 1.157 (ff) |
-| vpp_floor | fs, VCTRL = 0 V | 0.930 V |
-| out_swing | ff and fs, VCTRL = 0 V | 0.811 V (ff), 0.816 V (fs) |
+| f0_max | ss, VCTRL = 0 V | 4.232 GHz |
+| tuning_ratio | sf and ff, VCTRL = 0 V and VDD | 1.159 (sf), 1.163 (ff) |
+| vpp_floor | fs, VCTRL = 0 V | 0.936 V |
+| out_swing | ff and fs, VCTRL = 0 V | 0.798 V (ff), 0.832 V (fs) |
+
+The targets above are those of inverter_pmos against the committed loss, as `make size` prints them.
 
 Every point simulates its binding points together (six transients for inverter_pmos, three for plain), one ngspice process a corner, with the tune bench's measures. The feedback fraction is refined first, against the tuning ratio, and the scale second, against f0_max, since a change of scale keeps the fraction and so the ratio. A row is accepted when its slack lies between 0 and 1.2% (tuning ratio) or 0 and 5% (f0_max). Each round gives each scalar one step, and the rounds go on until every row with a lever is accepted or the transients run out. While another row with a lever is missed, f0_max waits even when it is met by more than its band, because a narrower ring can only cost the row that is short. The fraction never waits: trimming it for a tuning ratio over its band gains f0.
 
@@ -81,18 +83,16 @@ The chosen point, the smallest measured point that meets every row or else the l
 
 ## Results
 
-The figures below come from `make size` on this commit, with the committed loss file. The baseline is `tclsh perf/baseline.tcl --jobs 2`, which ran `kerf size` and tcllib's Nelder-Mead on the same targets and benches, from a neutral start (scale 3 um, fraction 0.5, simplex step 30%), until the first point inside every band.
+The figures below come from `make size` on this commit, with the committed loss file. The Nelder-Mead columns are those of `tclsh perf/baseline.tcl --jobs 2` on an earlier block (the two-stage buffer, the loss on nominal wiring, before the tool's decks took the kit's compatibility mode), which ran `kerf size` and tcllib's Nelder-Mead on the same targets and benches from a neutral start (scale 3 um, fraction 0.5, simplex step 30%) until the first point inside every band. It was not run again on this block, so the two columns are of different designs.
 
-| variant | equations: scale, fraction | equations' f0_max slack at ss | simulated slack at the equation point | refined: scale, fraction | transients | Nelder-Mead transients |
+| variant | equations: scale, fraction | equations' f0_max slack at ss | simulated slack at the equation point | refined: scale, fraction | transients | Nelder-Mead transients (earlier block) |
 | --- | --- | --- | --- | --- | --- | --- |
-| inverter_pmos | 5.586 um, 0.356 | -1.1% | f0_max +2.8%, tuning ratio +2.5% | 4.189 um, 0.279 | 28 | 90 |
-| plain | 2.894 um | 0.0% | f0_max +0.3% | 2.894 um | 10 | 3 |
+| inverter_pmos | 3.722 um, 0.324 | -2.6% | f0_max -0.7%, tuning ratio +2.7% | 3.722 um, 0.268 | 16 | 90 |
+| plain | 4.381 um | 0.0% | f0_max -0.2% | 5.065 um | 13 | 3 |
 
-For inverter_pmos, the fraction took two steps (0.303, then 0.279, tuning ratio +0.6%), and one scale step took f0_max from +5.3% to +1.8%. That step asked for 2.11 um and was clamped at 4.189 um, which `kerf size` reports as an equation error. The design met every row at the clamped point. The feedback window printed at the equations' scale runs from under 0.279 (tuning ratio) to over 0.356 (f0_max), the two ends that the three measured fractions did not bracket, with the switch PMOS equal to the feedback PMOS and the switch NMOS at 0.5 um. The chosen point has slacks of +1.8% (f0_max at ss), +0.9% (tuning ratio at sf), +66.5% (Vpp at fs) and +66.8% (OUT swing at fs). Its check at every corner took four more transients and seven bench runs and met every row, with 12.0% of margin on the burst energy at tt (8.80 pJ) and 37.6% on start_repeat at ss. Each count of `kerf size` includes its check, which the Nelder-Mead runs did not make; without it inverter_pmos took 24 transients and plain 3.
+For inverter_pmos, the equations put f0_max at ss 2.6% under its target at any scale, so the tapered design started from the loss's scale, 3.722 um. One fraction step, from 0.324 to 0.268, took the tuning ratio at sf from +2.7% to +0.6% and f0_max from -0.7% to +1.4%, inside both bands, and the scale took no step. The check at every corner took four more transients and seven bench runs and met every row, the burst rows against their limits scaled by the loss: the first crossing at ss 0.355 ns against 0.374 ns (+5.0%), the start spread at ss 18.0 ps against 23.1 ps and the burst energy at tt 8.82 pJ against 11.2 pJ on the schematic. The feedback window at that scale runs from under 0.268 (tuning ratio) to 0.305 (f0_max).
 
-The Nelder-Mead columns are from the run of `perf/baseline.tcl` made before the tool's decks took the kit's compatibility mode (F10 of the design review), which was not run again. Nelder-Mead reached a point inside every band (scale 4.638 um, fraction 0.254) at its 15th evaluation, with one more point refused for a negative fraction without a simulation. Its start was 9.2% short of f0_max at ss.
-
-The plain ring has no tuning, so it is sized against f0_max, Vpp and OUT swing alone and cannot meet the tuning ratio. Its equation point met every row at once (f0_max +0.3% at ss), so it took no step. For plain, Nelder-Mead has the scale alone (`tclsh perf/baseline.tcl --variant plain --jobs 2`), and its neutral start of 3 um met every band at its first evaluation (f0_max +0.7%), so the two methods tie there.
+The plain ring has no tuning, so it is sized against f0_max, Vpp and OUT swing alone and cannot meet the tuning ratio. Its equation point was 0.2% short of f0_max at ss, and one scale step met it at 5.065 um, where its burst energy at tt is 10.45 pJ on the schematic against a scaled limit of 11.2 pJ.
 
 ## Resistor and buffer variants
 
@@ -186,15 +186,14 @@ The equations carry no wire or contact resistance, which cost 16.8% of f0_max at
 
 A loss file records a schematic and an extracted run of the tune and burst benches on one design. For each corner it holds f0, the ring Vpp and the OUT swing at both ends of the tuning range, and the first crossing, the start spread and the burst energy of the burst bench. `kerf size` refuses a file without the burst figures, and `kerf loss` refuses a burst log whose first crossing was not found, because no loss can be taken from a ring that did not start. There are two files.
 
-`designs/extraction_loss_nominal.tcl` holds the loss on signoff's netlist, which has nominal wiring at every corner. It was made in passes. The first sizing used the loss of the hand sizes (20.6% of f0_max at ss), and each later sizing used the loss of the block that the one before it gave (19.7%, 19.9% and 19.9%). The committed loss was measured on the third sized block (scale 4.191 um, fraction 0.278) with `signoff run` and `signoff sim signoff/uwb_ring.toml tune off --schematic`. `make size` with it gives the committed sizes, which differ from that block's by under 1% in every width, partly because the equations now also bound the scale by f0_max (see Equations).
+`designs/extraction_loss.tcl` holds the loss at each corner's own wiring: `kerf loss` takes the extracted figures from the wiring bench, which runs the tune and burst benches on the project's extraction at the corner's Magic style (the block's user guide, "RC corners"). `make size`, `make size-winner` and `make rank` read it, and so does `kerf size` unless `--loss` names another. It was measured by `make loss` on the block that the sizing pass before the last gave (scale 3.722 um, fraction 0.267), and `make size` on it moved only `fb3` and `sw3_p` (4.12 to 4.14 um). At ss the schematic runs 1.338 times as fast as the hrhc wiring. On the block of commit 1d8fac8 it ran 1.403 times as fast, and `kerf size` against that loss found f0_max at ss out of reach; the block's user guide, "The ss RC corner", says what changed. Every variant takes the same loss, measured on the winner's block.
 
-`designs/extraction_loss.tcl` holds the loss at each corner's own wiring: `kerf loss` takes the extracted figures from the wiring bench, which runs the tune bench on the project's extraction at the corner's Magic style (the block's user guide, "RC corners"). At ss the schematic runs 1.40 times as fast as the hrhc wiring, where signoff's netlist gave 1.25. `kerf size` reads this file unless `--loss` names another. Against it f0_max at ss is out of reach for inverter_pmos, and `kerf size` prints an "out of reach" line with the target, the loss factor, the best point and where the refinement stopped. Every variant takes the same loss, and all of them move (plain from 2.89 to 8.75 um), so `make size`, `make size-winner` and `make rank` pass the nominal loss (`SIZING_LOSS` in the Makefile) until the block is changed for its ss corner.
+`designs/extraction_loss_nominal.tcl` holds the loss on signoff's netlist, which has nominal wiring at every corner, measured by `make loss-nominal` on the same block. At ss the schematic runs 1.208 times as fast there. No make target reads it; `perf/specs.tcl` and the tests of `kerf size` on other specifications do.
 
 Each loss file holds a `scale` line, the ring width scale of the design that it was measured on. `kerf loss` takes it from the sizing record of `designs/uwb_ring.sizes` (`--sizes`), and the two committed files had theirs added from the note that names their design.
 
 To measure the loss of a new design, run `make loss` (or `make loss-nominal` for signoff's netlist) after `make netlist layout`, and `make size` again. `make loss` runs `make extract`, `signoff sim signoff/uwb_ring.toml tune burst --schematic --out build/loss/schematic` and `signoff sim signoff/uwb_ring.toml wiring --out build/loss/wiring`, then `bin/kerf loss --schematic build/loss/schematic --extracted build/loss/wiring --netlist build/loss/wiring/netlists/uwb_ring.spice --design TEXT`. The wiring bench runs the burst bench beside the tune bench, so its run holds both. CI never writes the loss.
 
-The two committed files were measured before the loss held burst figures, so `kerf size`, `kerf rank` and `kerf predict` refuse them until `make loss` and `make loss-nominal` measure them again.
 
 ## Other specifications
 
@@ -233,7 +232,9 @@ The extraction kept 77.3% of the schematic f0 at ss on this 1.71 um ring, agains
 - The scale is a weak lever. A 25% scale step moved f0_max at ss by 3.5% on the schematic, so a scale step of more than a few percent of f0 is clamped and reported as an equation error (F5).
 - On the hand sizes, the equations gave f0 at VCTRL = VDD from 0.3% over to 10% under the schematic over the five corners, most under at sf, and the rise of the tuning ratio above 1 from 13% to 25% under it.
 - The equations do not predict the OUT swing. It is checked in the refinement only.
-- Where the buffer input dominates the ring's last node, the equations err most: for inverter_pmos, f0 at ss was 18% slower than they said at a 67% share (0.5 um) and the tuning ratio at sf 6.9% lower at 60%. The equations' scale of a tunable variant is therefore no less than where the buffer makes up half of that node. At a 60% floor the f0_2.2 and f0_2.6 cases of `perf/specs.tcl` ran out of transients with the tuning ratio about 3% short; at 50% both met every row. No committed variant sits where the floor binds.
+- Where the buffer input dominates the ring's last node, the equations err most: for inverter_pmos with the two-stage buffer, f0 at ss was 18% slower than they said at a 67% share (0.5 um) and the tuning ratio at sf 6.9% lower at 60%. The equations' scale of a tunable variant with an untapered buffer is therefore no less than where the buffer makes up half of that node. At a 60% floor the f0_2.2 and f0_2.6 cases of `perf/specs.tcl` ran out of transients with the tuning ratio about 3% short; at 50% both met every row. The tapered buffer of inverter_pmos keeps its share at a sixth of the node, so the floor does not apply to it.
+- The loss is a ratio measured on one block at one scale. Under that scale the equations refer f0 by the wiring capacitance of the loss file; over it they take the loss as it is, which on the block held within 0.2% from 3.3 to 4.8 um at hrhc. The refinement itself runs on the schematic, so a design far from the loss's scale lands where the loss of its own layout puts it, and `make loss` then `make size` are run again until the sizes stop moving (two passes for the committed block).
+- The tool judges the burst rows against limits scaled by the loss, but it has no lever for them: a first crossing that misses at the scaled limit is reported, and the buffer's stage count, which sets most of it, is the topology's.
 - The out-of-reach test along one scalar holds the other at its value. For f0_max that means the feedback fraction of the last point, so a ring whose tuning ratio has margin could reach a little more f0 at a smaller fraction than the line says.
 
 ## Charge pump
