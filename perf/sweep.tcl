@@ -4,13 +4,14 @@ lappend auto_path [file join $root lib]
 package require kerf::sizes
 package require kerf::sweep
 
-set usage "usage: tclsh perf/sweep.tcl NAME ?-base designs/uwb_ring.sizes? (-devices {fb1 fb2 fb3} -factors {0.5 1 2 4} | -points FILE) ?-views {schematic extracted}? ?-jobs 2?"
+set usage "usage: tclsh perf/sweep.tcl NAME ?-base designs/uwb_ring.sizes? (-devices {fb1 fb2 fb3} -factors {0.5 1 2 4} | -points FILE) ?-views {schematic extracted}? ?-jobs 2?
+views: schematic and extracted (the tune bench at every corner), wiring (make extract, then the wiring bench at ss)"
 set script_name sweep
 source [file join $root perf common.tcl]
 set config signoff/uwb_ring.toml
 set limits signoff/uwb_ring.limits.toml
 set sizes_name designs/uwb_ring.sizes
-set view_netlists {schematic schematic extracted layout}
+set view_netlists {schematic schematic extracted layout wiring layout}
 
 # Read the arguments
 set name [lindex $argv 0]
@@ -221,17 +222,45 @@ proc built {point status} {
     simulate $point [lindex $views 0]
 }
 
+# Start one view of a point
+# The wiring view extracts the layout at each corner's style first.
+proc simulate {point view} {
+    global points
+    set folder [dict get $points $point folder]
+    dict set points $point view_start [clock seconds]
+    if {$view eq "wiring"} {
+        launch $folder {make extract} [file join $folder extract.log] [list extracted $point]
+    } else {
+        run_signoff $point $view
+    }
+}
+
+proc extracted {point status} {
+    global points
+    set folder [dict get $points $point folder]
+    if {$status ne "0"} {
+        set log [relative [file join $folder extract.log]]
+        dict set points $point results wiring [list failed "make extract exited $status; see $log"]
+        view_done $point wiring
+        return
+    }
+    run_signoff $point wiring
+}
+
 # Start signoff sim for one view of a point
 # Each view has its own --out, so a later run does not empty an earlier
 # one's folder and its logs stay for reading.
-proc simulate {point view} {
+proc run_signoff {point view} {
     global points config cores
     set folder [dict get $points $point folder]
-    set command [list signoff sim $config tune -j $cores --out build/signoff/tune.$view]
+    if {$view eq "wiring"} {
+        set command [list signoff sim $config wiring --corner ss --out build/signoff/wiring]
+    } else {
+        set command [list signoff sim $config tune -j $cores --out build/signoff/tune.$view]
+    }
     if {$view eq "schematic"} {
         lappend command --schematic
     }
-    dict set points $point view_start [clock seconds]
     launch $folder $command [file join $folder $view.log] [list simulated $point $view]
 }
 
@@ -239,21 +268,35 @@ proc simulate {point view} {
 # signoff sim exits 1 when a row is missed as well as when a run fails, so
 # the values file decides: a failed run leaves its rows without values.
 proc simulated {point view status} {
-    global points views view_netlists corners
+    global points view_netlists corners
     set folder [dict get $points $point folder]
     set log [relative [file join $folder $view.log]]
-    set values [file join $folder build signoff tune.$view spec values.csv]
+    if {$view eq "wiring"} {
+        set values [file join $folder build signoff wiring spec values.csv]
+    } else {
+        set values [file join $folder build signoff tune.$view spec values.csv]
+    }
     if {$status ni {0 1}} {
         dict set points $point results $view [list failed "signoff sim exited $status; see $log"]
     } elseif {[catch {
-        set figures [kerf::sweep::read_values $values $corners [dict get $view_netlists $view]]
-        set summary [kerf::sweep::summary $figures]
+        if {$view eq "wiring"} {
+            set summary [kerf::sweep::read_wiring $values]
+        } else {
+            set figures [kerf::sweep::read_values $values $corners [dict get $view_netlists $view]]
+            set summary [kerf::sweep::summary $figures]
+        }
         file copy $values [file join $folder $view.csv]
     } message]} {
         dict set points $point results $view [list failed "$message; see $log"]
     } else {
         dict set points $point results $view [list done $summary]
     }
+    view_done $point $view
+}
+
+# Report one view and start the next
+proc view_done {point view} {
+    global points views
     say "$point $view [lindex [dict get $points $point results $view] 0] in [elapsed [dict get $points $point view_start]]"
 
     set next [lindex $views [lsearch -exact $views $view]+1]
@@ -296,37 +339,66 @@ proc cell {text} {
     return [string map {| \\|} $text]
 }
 
+# List the columns of a view
+proc columns {view} {
+    if {$view eq "wiring"} {
+        return [list "wiring f0_max at ss (GHz)" "wiring first crossing at ss (ns)"]
+    }
+    return [list "$view f0_max at ss (GHz)" "$view least tuning ratio" \
+        "$view least ring Vpp (V)" "$view least OUT swing (V)"]
+}
+
+# Fill a view's cells, failed or done
+proc failed_cells {view text} {
+    return [list "failed: $text" {*}[lrepeat [expr {[llength [columns $view]] - 1}] {}]]
+}
+
+proc done_cells {view summary} {
+    if {$view eq "wiring"} {
+        return [list [format %.5g [dict get $summary f0_max_ss]] [format %.4g [dict get $summary first_crossing_ss]]]
+    }
+    set cells [list [format %.5g [dict get $summary f0_max_ss]]]
+    foreach figure {tuning_ratio vpp_floor out_swing} {
+        lassign [dict get $summary $figure] value corner
+        lappend cells "[format %.5g $value] ($corner)"
+    }
+    return $cells
+}
+
 set heading [list Point "Widths (um)"]
 foreach view $views {
-    lappend heading "$view f0_max at ss (GHz)" "$view least tuning ratio" \
-        "$view least ring Vpp (V)" "$view least OUT swing (V)"
+    lappend heading {*}[columns $view]
 }
 set lines [list "| [join $heading { | }] |" "|[string repeat ---| [llength $heading]]"]
 dict for {point plan} $points {
     set row [list $point [dict get $plan widths]]
     foreach view $views {
         if {[dict exists $plan refused]} {
-            lappend row "failed: [dict get $plan refused]; see [relative [dict get $plan log]]" {} {} {}
+            lappend row {*}[failed_cells $view "[dict get $plan refused]; see [relative [dict get $plan log]]"]
             continue
         }
         lassign [dict get $plan results $view] state detail
         if {$state eq "failed"} {
-            lappend row "failed: $detail" {} {} {}
-            continue
-        }
-        lappend row [format %.5g [dict get $detail f0_max_ss]]
-        foreach figure {tuning_ratio vpp_floor out_swing} {
-            lassign [dict get $detail $figure] value corner
-            lappend row "[format %.5g $value] ($corner)"
+            lappend row {*}[failed_cells $view $detail]
+        } else {
+            lappend row {*}[done_cells $view $detail]
         }
     }
     lappend lines "| [join [lmap text $row {cell $text}] { | }] |"
 }
 
 set text "# Sweep $name\n\n"
-append text "The points were built from [relative $base_path] (copied to base.sizes here) and simulated with `signoff sim $config tune` "
-append text "at the corners [join $corners {, }]. The corner of each least value is in parentheses.\n\n"
-append text [join $lines \n]\n
+append text "The points were built from [relative $base_path] (copied to base.sizes here). "
+set tuned [lsearch -all -inline -not -exact $views wiring]
+if {[llength $tuned]} {
+    append text "The [join $tuned { and }] columns were simulated with `signoff sim $config tune` "
+    append text "at the corners [join $corners {, }], and the corner of each least value is in parentheses. "
+}
+if {"wiring" in $views} {
+    append text "The wiring columns come from `make extract` and `signoff sim $config wiring --corner ss`, "
+    append text "the tune and burst benches on the project's hrhc extraction at ss. "
+}
+set text "[string trimright $text]\n\n[join $lines \n]\n"
 set table_path [file join $sweep_folder table.md]
 set channel [open $table_path w]
 puts -nonewline $channel $text

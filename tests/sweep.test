@@ -41,7 +41,8 @@ proc run_sweep {args} {
     return [list $status [string trim $output]]
 }
 
-set usage {usage: tclsh perf/sweep.tcl NAME ?-base designs/uwb_ring.sizes? (-devices {fb1 fb2 fb3} -factors {0.5 1 2 4} | -points FILE) ?-views {schematic extracted}? ?-jobs 2?}
+set usage {usage: tclsh perf/sweep.tcl NAME ?-base designs/uwb_ring.sizes? (-devices {fb1 fb2 fb3} -factors {0.5 1 2 4} | -points FILE) ?-views {schematic extracted}? ?-jobs 2?
+views: schematic and extracted (the tune bench at every corner), wiring (make extract, then the wiring bench at ss)}
 
 # Scaling
 test sweep-scale-double {a factor of 2 doubles width and fingers} -body {
@@ -160,6 +161,39 @@ test sweep-values-other-netlist {a row from another netlist than the view's is r
     kerf::sweep::read_values [case sweep_values_mixed_netlist.csv] $corners layout
 } -returnCodes error -match glob -result {values file * line 2: row f0_max at tt is from the schematic netlist, not the layout}
 
+# Reading a wiring run's values.csv
+test sweep-wiring-good {a wiring run at ss gives f0_max and the first crossing at ss} -body {
+    kerf::sweep::read_wiring [case sweep_wiring_good.csv]
+} -result {f0_max_ss 3.20439 first_crossing_ss 0.475208}
+
+test sweep-wiring-no-crossing {a wiring run whose burst bench printed no first crossing is refused} -body {
+    kerf::sweep::read_wiring [case sweep_wiring_no_crossing.csv]
+} -returnCodes error -match glob -result {values file *: no row first_crossing_wiring}
+
+test sweep-wiring-garbled {a wiring value that is no number is refused} -body {
+    kerf::sweep::read_wiring [case sweep_wiring_garbled.csv]
+} -returnCodes error -match glob -result {values file * line 2: garbled 'f0_max_wiring,ss,3.2O439,GHz,layout'}
+
+test sweep-wiring-nan {a first crossing of nan is refused} -body {
+    kerf::sweep::read_wiring [case sweep_wiring_nan_crossing.csv]
+} -returnCodes error -match glob -result {values file *: row first_crossing_wiring at ss is nan, not a finite positive number}
+
+test sweep-wiring-zero {an f0_max of zero is refused} -body {
+    kerf::sweep::read_wiring [case sweep_wiring_zero_f0.csv]
+} -returnCodes error -match glob -result {values file *: row f0_max_wiring at ss is 0, not a finite positive number}
+
+test sweep-wiring-no-ss {a wiring run at another corner is refused} -body {
+    kerf::sweep::read_wiring [case sweep_wiring_tt_only.csv]
+} -returnCodes error -match glob -result {values file *: row f0_max_wiring has no value at ss}
+
+test sweep-wiring-tune-values {a tune run's values file is refused as a wiring run} -body {
+    kerf::sweep::read_wiring [case sweep_values_good.csv]
+} -returnCodes error -match glob -result {values file *: no row f0_max_wiring}
+
+test sweep-wiring-missing-file {a missing wiring values file is refused} -body {
+    kerf::sweep::read_wiring [case absent.csv]
+} -returnCodes error -match glob -result {values file */absent.csv: not found}
+
 # Least values and their corners
 test sweep-least-ratio-first {the least tuning ratio at the first corner is picked} -body {
     dict get [kerf::sweep::summary [figures {1.16 1.20 1.21 1.22 1.23} {1.5 1.5 1.5 1.5 1.5}]] tuning_ratio
@@ -218,11 +252,13 @@ proc fake_signoff {directory script} {
     file attributes $path -permissions 0755
 }
 
-foreach {label script expected} {
-    error {echo "SIGNOFF ERROR: stand-in"; exit 2}
+foreach {label view script expected} {
+    error schematic {echo "SIGNOFF ERROR: stand-in"; exit 2}
         {| x1 | fb1 w * nf * | failed: signoff sim exited 2; see build/sweep/test-*/x1/schematic.log |  |  |  |}
-    no-values {echo "row f0_max, missed: stand-in"; exit 1}
+    no-values schematic {echo "row f0_max, missed: stand-in"; exit 1}
         {| x1 | fb1 w * nf * | failed: values file */x1/build/signoff/tune.schematic/spec/values.csv: not found; see build/sweep/test-*/x1/schematic.log |  |  |  |}
+    wiring-no-values wiring {echo "row f0_max_wiring, missed: stand-in"; exit 1}
+        {| x1 | fb1 w * nf * | failed: values file */x1/build/signoff/wiring/spec/values.csv: not found; see build/sweep/test-*/x1/wiring.log |  |}
 } {
     test sweep-script-signoff-$label "a signoff run that leaves no figures is a failed row and exit 1 ($label)" -setup {
         set directory [scratch sweep-fake]
@@ -232,7 +268,7 @@ foreach {label script expected} {
         set name test-$label-[pid]
         puts "   running perf/sweep.tcl $name with a stand-in signoff"
     } -body {
-        lassign [run_sweep $name -devices fb1 -factors 1 -views schematic] status output
+        lassign [run_sweep $name -devices fb1 -factors 1 -views $view] status output
         set rows [lsearch -all -inline [split [slurp [file join $root build sweep $name table.md]] \n] {| x1 *}]
         list $status [llength $rows] [string match $expected [lindex $rows 0]]
     } -cleanup {
@@ -240,5 +276,55 @@ foreach {label script expected} {
         file delete -force $directory [file join $root build sweep $name]
     } -result {1 1 1}
 }
+
+# The wiring view, with a stand-in signoff that leaves a values file
+# The stand-in runs in the point's copy, after make extract there.
+test sweep-script-wiring-table {the wiring view runs make extract and puts f0_max and the first crossing at ss in the table} -setup {
+    set directory [scratch sweep-fake]
+    fake_signoff $directory [join [list \
+        "echo \"stand-in \$*\" >> signoff_calls.txt" \
+        "mkdir -p build/signoff/wiring/spec" \
+        "cp [case sweep_wiring_good.csv] build/signoff/wiring/spec/values.csv" \
+        "exit 1"] \n]
+    set saved_path $::env(PATH)
+    set ::env(PATH) $directory:$saved_path
+    set name test-wiring-[pid]
+    puts "   running perf/sweep.tcl $name with a stand-in signoff"
+} -body {
+    lassign [run_sweep $name -devices fb1 -factors 1 -views wiring] status output
+    set folder [file join $root build sweep $name]
+    set table [split [slurp [file join $folder table.md]] \n]
+    list $status \
+        [lsearch -all -inline $table {| Point *}] \
+        [lsearch -all -inline $table {| x1 *}] \
+        [string trim [slurp [file join $folder x1 signoff_calls.txt]]] \
+        [file exists [file join $folder x1 build extract hrhc uwb_ring.spice]]
+} -cleanup {
+    set ::env(PATH) $saved_path
+    file delete -force $directory [file join $root build sweep $name]
+} -match glob -result {0 {{| Point | Widths (um) | wiring f0_max at ss (GHz) | wiring first crossing at ss (ns) |}} {{| x1 | fb1 w * nf * | 3.2044 | 0.4752 |}} {stand-in sim signoff/uwb_ring.toml wiring --corner ss --out build/signoff/wiring} 1}
+
+test sweep-script-wiring-extract-fails {a failed make extract is a failed wiring row, exit 1, and no signoff run} -setup {
+    set directory [scratch sweep-fake]
+    fake_signoff $directory {echo "stand-in $*" >> signoff_calls.txt; exit 1}
+    set real_make [auto_execok make]
+    set path [file join $directory make]
+    set channel [open $path w]
+    puts $channel "#!/bin/sh\nif \[ \"\$1\" = extract \]; then echo 'stand-in extract failed'; exit 2; fi\nexec $real_make \"\$@\""
+    close $channel
+    file attributes $path -permissions 0755
+    set saved_path $::env(PATH)
+    set ::env(PATH) $directory:$saved_path
+    set name test-extract-[pid]
+    puts "   running perf/sweep.tcl $name with a make whose extract fails"
+} -body {
+    lassign [run_sweep $name -devices fb1 -factors 1 -views wiring] status output
+    set folder [file join $root build sweep $name]
+    set rows [lsearch -all -inline [split [slurp [file join $folder table.md]] \n] {| x1 *}]
+    list $status $rows [file exists [file join $folder x1 signoff_calls.txt]]
+} -cleanup {
+    set ::env(PATH) $saved_path
+    file delete -force $directory [file join $root build sweep $name]
+} -match glob -result {1 {{| x1 | fb1 w * nf * | failed: make extract exited 2; see build/sweep/test-*/x1/extract.log |  |}} 0}
 
 cleanupTests

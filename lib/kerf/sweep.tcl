@@ -7,6 +7,7 @@ package provide kerf::sweep 1.0
 namespace eval kerf::sweep {
     variable rows {f0_max tuning_ratio vpp_floor out_swing}
     variable edit_keys {w nf l}
+    variable wiring_rows {f0_max_wiring f0_max_ss first_crossing_wiring first_crossing_ss}
 }
 
 # Check a name used as a folder
@@ -145,10 +146,14 @@ proc kerf::sweep::spec_corners {path} {
 }
 
 # Read signoff's values.csv into row -> corner -> value
-# Every row of the sweep must have exactly one value at every corner, from
-# the netlist named (schematic or layout) when one is given.
-proc kerf::sweep::read_values {path corners {netlist {}}} {
+# Every row asked for (the sweep's tune rows unless named) must have exactly
+# one value at every corner, from the netlist named (schematic or layout)
+# when one is given.
+proc kerf::sweep::read_values {path corners {netlist {}} {wanted {}}} {
     variable rows
+    if {![llength $wanted]} {
+        set wanted $rows
+    }
     set text [kerf::sizes::read_text $path "values file"]
 
     set lines [split [string trimright $text \n] \n]
@@ -168,7 +173,7 @@ proc kerf::sweep::read_values {path corners {netlist {}}} {
         if {$row eq {} || $where eq {} || ![string is double -strict $value]} {
             error "values file $path line $number: garbled '$line'"
         }
-        if {$row ni $rows} continue
+        if {$row ni $wanted} continue
         if {[dict exists $figures $row $where]} {
             error "values file $path line $number: row $row at $where is given twice"
         }
@@ -180,7 +185,7 @@ proc kerf::sweep::read_values {path corners {netlist {}}} {
 
     # Order each row by corner
     set ordered [dict create]
-    foreach row $rows {
+    foreach row $wanted {
         if {![dict exists $figures $row]} {
             error "values file $path: no row $row"
         }
@@ -192,6 +197,23 @@ proc kerf::sweep::read_values {path corners {netlist {}}} {
         }
     }
     return $ordered
+}
+
+# Read f0_max and the first crossing at ss from a wiring run's values.csv
+# signoff names the netlist of these rows layout, although the bench ran on
+# the project's own hrhc extraction and not on signoff's.
+proc kerf::sweep::read_wiring {path} {
+    variable wiring_rows
+    set figures [read_values $path ss layout [dict keys $wiring_rows]]
+    set summary [dict create]
+    dict for {row key} $wiring_rows {
+        set value [dict get $figures $row ss]
+        if {!($value > 0 && $value < Inf)} {
+            error "values file $path: row $row at ss is $value, not a finite positive number"
+        }
+        dict set summary $key $value
+    }
+    return $summary
 }
 
 # Least value of a row and its corner; the first corner wins a tie
