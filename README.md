@@ -48,7 +48,7 @@ The project needs the `signoff` command, which runs the kit's DRC and LVS, extra
 | `xschem/` | schematics and symbols of the block, of each sized variant and of the charge pump, written by `bin/kerf emit` and committed |
 | `benches/` | ngspice testbenches (`tune`, `off`, `release`, `burst`, `mc`, `vctrl`, and `pump` for the charge pump), which signoff, the ranking and the datasheets run; the `predict` bench is `bin/kerf predict`; `model.sp` runs the model and the extracted block for `kerf model --compare` |
 | `views/` | the block's LEF abstract (`uwb_ring.lef`), its Verilog-A model (`uwb_ring.va`) with the tables that `kerf model` writes (`uwb_ring_fit.va`), and the model as a subcircuit for ngspice (`uwb_ring_model.spice`); the symbol is in `xschem/` |
-| `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies (`sweep.tcl`), `kerf size` on edited specifications (`specs.tcl`), extraction loss by resistor group (`loss.tcl`) and by layer of the tech file and by net (`loss_layers.tcl`), f0 at ss at each of Magic's extraction styles (`rc_styles.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
+| `perf/` | scripts run outside CI: the Nelder-Mead baseline against `kerf size` (`baseline.tcl`), size sweeps in their own copies, with views of the schematic, signoff's extraction and the hrhc wiring at ss (`sweep.tcl`), `kerf size` on edited specifications (`specs.tcl`), extraction loss by resistor group (`loss.tcl`) and by layer of the tech file and by net (`loss_layers.tcl`), f0 at ss at each of Magic's extraction styles (`rc_styles.tcl`), burst start with the reset drain opened (`start_spread.tcl`), and layout trials kept as patches (`trials/`) |
 | `layout/` | the Magic scripts that draw the block and write its GDS and LEF (`uwb_ring.tcl`), and that extract it at one style (`extract.tcl`, run by `kerf extract`) |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `tests/` | tcltest suites, with own inputs in `tests/cases/` and planted faults in `tests/faults/` |

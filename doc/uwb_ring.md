@@ -418,7 +418,7 @@ OUT carries 100 fF in every bench. signoff supplies the models, the corner and t
 
 The benches are checked in `tests/bench.test` on stand-in cells from `tests/cases/`. The burst, mc and vctrl checks are described with their figures. A stand-in ring of known frequency rising and falling with VCTRL gives the right highest and lowest f0 in both orders, a ring with six rising crossings gives no frequency and one with seven does, a point where the ring stops gives a swing near 0 V, VCTRL reaches 1.71 V in steps of at most 0.3 V, and a missing or broken cell gives no figures. The off bench is checked with stand-in currents and levels of `a` rising and falling with VCTRL, with `a` held at 1.5 V at two supplies, and with a cell that has no node `a`.
 
-The scripts under `perf/` run outside CI: `baseline.tcl` (Nelder-Mead against `kerf size`, `doc/sizing.md`), `sweep.tcl` (size sweeps in their own copies), `loss.tcl` with `f0_ss.sp` (extraction loss by resistor group), `loss_layers.tcl` with the same deck (loss by layer of the tech file and by net, "Where the corner loss goes"), `rc_styles.tcl` (f0 at ss at each of Magic's extraction styles, "RC corners") and `start_spread.tcl` with `start_spread.sp` (start of seven bursts with and without the reset drain). Their own parsing and reduction are checked in `tests/baseline.test`, `tests/sweep.test`, `tests/loss.test`, `tests/loss_layers.test` and `tests/start_spread.test`, and `kerf paths` in `tests/paths.test`, whose resistances are compared with ngspice runs of the same resistor networks.
+The scripts under `perf/` run outside CI: `baseline.tcl` (Nelder-Mead against `kerf size`, `doc/sizing.md`), `sweep.tcl` (size sweeps in their own copies, with three views: `schematic` and `extracted` run the tune bench at every corner on the schematic and on signoff's extraction, and `wiring` runs `make extract` and the wiring bench at ss on the hrhc extraction), `loss.tcl` with `f0_ss.sp` (extraction loss by resistor group), `loss_layers.tcl` with the same deck (loss by layer of the tech file and by net, "Where the corner loss goes"), `rc_styles.tcl` (f0 at ss at each of Magic's extraction styles, "RC corners") and `start_spread.tcl` with `start_spread.sp` (start of seven bursts with and without the reset drain). Their own parsing and reduction are checked in `tests/baseline.test`, `tests/sweep.test`, `tests/loss.test`, `tests/loss_layers.test` and `tests/start_spread.test`, and `kerf paths` in `tests/paths.test`, whose resistances are compared with ngspice runs of the same resistor networks.
 
 ## Views
 
