@@ -180,7 +180,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - F15
      - With a tapered buffer, its share of the ring's last node no longer changes with the scale, so neither bound of the equations' scale applied, and ``kerf size`` of inverter_pmos started at 0.6 um, where the ring nodes' wiring weighs more than the devices and the loss measured at 4 um does not hold.
      - high
-     - The equations refer every f0 to the loss's scale: under it, by the equations' f0 without the loss file's wiring capacitance over f0 with it, at ss. A tapered design that the equations cannot bring to f0_max starts from the loss's scale.
+     - The equations refer every f0 to the loss's scale: under it, by the equations' f0 without the loss file's wiring capacitance over f0 with it, at ss. A tapered design that the equations cannot bring to f0_max starts from the loss's scale, and none starts under half of it.
      - ``tests/taper.test``: referral-none, referral-at-loss-scale, referral-both-sides, referral-hand, refer-f0-only. ``tests/size.test``: size-refine-linear-taper, size-spec-lower-f0.
    * - F16
      - The referral's factor takes the wiring as capacitance only, so it tells a wider ring that it loses less, while the fixed wiring resistance then drives more gate. In the reviewer's model with the plan's split of the loss it overstated f0 by 5 to 20% at 1.5 to 2 times the loss's scale, and on the block's hrhc extraction the loss at ss moved only from 1.407 to 1.410 between 3.3 and 4.8 um, where the factor said 4% less.

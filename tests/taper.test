@@ -80,8 +80,8 @@ test taper-untapered {without buffer_input each stage is sized by buffer_share a
 } -result {8 1}
 
 test taper-two-stages {a two-stage buffer with buffer_input takes its first stage from the ring node too} -body {
-    set topology [dict replace [kerf::sizes::topology [file join $root variants inverter_pmos.tcl]] buffer_input 0.3]
-    set doubled [kerf::size::buffer_widths [dict replace $topology buffer_input 0.6] $char 1.71 \
+    set topology [dict replace [kerf::sizes::topology [case inverter_pmos_two_stage.tcl]] buffer_input 0.2]
+    set doubled [kerf::size::buffer_widths [dict replace $topology buffer_input 0.4] $char 1.71 \
         {s1_p 16.0 s1_n 8.0 s1_foot 16.0 s2_p 16.0 s2_n 8.0 s3_p 16.0 s3_n 8.0} 1.0 0.0]
     set plain [kerf::size::buffer_widths $topology $char 1.71 \
         {s1_p 16.0 s1_n 8.0 s1_foot 16.0 s2_p 16.0 s2_n 8.0 s3_p 16.0 s3_n 8.0} 1.0 0.0]

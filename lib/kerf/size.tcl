@@ -667,6 +667,13 @@ proc kerf::size::design {topology chars targets} {
                         - 0.99 * (1.0 + $ceiling)}
                 }} $topology $chars $targets $fraction $ceiling] $least_scale $most_scale]
             }
+            # Stay within half the loss's scale, under which the loss is not
+            # known: at 2.6 GHz the equations asked for 1.19 um, where they
+            # put the tuning ratio 6% high and the refinement ran out of
+            # transients 0.1% short
+            if {[dict size $wiring]} {
+                set speed [expr {max($speed, 0.5 * [dict get $wiring scale])}]
+            }
             set scale $speed
             continue
         }

@@ -54,7 +54,7 @@ The design point has two scalars. The ring width scale is the NMOS width of stag
 
 The buffer is sized with VCTRL at 0 V, where OUT has the least time. A two-stage buffer is sized at ff: each stage must reach mid-supply within a quarter of the equations' period there, into 100 fF for stage 2 and into the Miller-loaded input of stage 2 for stage 1. A topology that sets `buffer_input`, as inverter_pmos does with 0.2, tapers its buffer instead. Its first stage's input is that share of the capacitance that the ring node carries without the buffer, its output stage is sized into 100 fF, and the stages between grow by one ratio. Each stage's NMOS is the widest that its edge needs within half the period at ff, sf and fs, and its PMOS likewise with each corner's width ratio, because at a skewed corner the slow device loses the edge first: a four-stage buffer sized at ff alone never swung OUT at fs, and left OUT's first fall 0.6 ns late at sf. No buffer NMOS is under 1.2 um, since the kit's narrow devices drive less per micron than the characterised ones (a first stage of 0.91 um never pulled `buf` under 0.58 V at fs). The share and the half period were chosen with `tclsh perf/buffer_taper.tcl`, which sizes the variant at several shares and budgets at one scale and runs the tune and burst benches on the schematic at every corner; its table is under "Results".
 
-The equations set the fraction where the worst tuning ratio of sf and ff meets its target, on the rising side of the ratio's peak. They set the scale to the least one at which they meet f0_max at ss, but to no more than where the capacitance of the last ring node, without the buffer, is four times the buffer's input capacitance. The ring loads itself, so f0 rises slowly with the scale, and without that bound an equation error of a few percent asks for a very wide ring: solved from f0_max alone, the first equations asked for a 16 um stage-2 NMOS (F5 in the design review table). The plain ring's scale comes from f0_max and that of the other two-stage variants from the bound. A tapered buffer keeps its input a fixed share of the ring node, so neither bound applies to inverter_pmos. What keeps it from a tiny ring is the wiring: every f0 that the equations predict or ngspice measures is referred to the scale at which the loss file was measured. Under that scale the factor is the equations' f0 at ss without the loss file's wiring capacitance on each ring node over f0 with it, at the loss's scale and at the point's, so a narrower ring is judged slower than the loss alone says. Over it the factor is 1, because the fixed wiring resistance then drives more gate: on the hrhc extraction the loss at ss moved only from 1.407 to 1.410 between scales of 3.3 and 4.8 um of a working design, where the capacitance alone would have lowered it by 4%. Where the equations cannot bring a tapered design to f0_max at any scale, it starts from the loss's scale, where the block was measured.
+The equations set the fraction where the worst tuning ratio of sf and ff meets its target, on the rising side of the ratio's peak. They set the scale to the least one at which they meet f0_max at ss, but to no more than where the capacitance of the last ring node, without the buffer, is four times the buffer's input capacitance. The ring loads itself, so f0 rises slowly with the scale, and without that bound an equation error of a few percent asks for a very wide ring: solved from f0_max alone, the first equations asked for a 16 um stage-2 NMOS (F5 in the design review table). The plain ring's scale comes from f0_max and that of the other two-stage variants from the bound. A tapered buffer keeps its input a fixed share of the ring node, so neither bound applies to inverter_pmos. What keeps it from a tiny ring is the wiring: every f0 that the equations predict or ngspice measures is referred to the scale at which the loss file was measured. Under that scale the factor is the equations' f0 at ss without the loss file's wiring capacitance on each ring node over f0 with it, at the loss's scale and at the point's, so a narrower ring is judged slower than the loss alone says. Over it the factor is 1, because the fixed wiring resistance then drives more gate: on the hrhc extraction the loss at ss moved only from 1.407 to 1.410 between scales of 3.3 and 4.8 um of a working design, where the capacitance alone would have lowered it by 4%. Where the equations cannot bring a tapered design to f0_max at any scale, it starts from the loss's scale, where the block was measured, and no tapered design starts under half that scale: with f0_max at 2.6 GHz the equations asked for 1.19 um, where they put the tuning ratio at sf 6% high, and the refinement ran out of transients 0.1% short of it.
 
 ## Refinement
 
