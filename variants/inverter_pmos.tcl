@@ -70,7 +70,8 @@ buffer_input 0.2
 # and buf1_p, which are at 0.15 um for speed at ss and cost off current at
 # ff 85 C. With EN low buf and buf3 are low, so buf1_p and buf3_p see the
 # supply. buf1_p starts the first edge of OUT: at 0.18 um the first crossing
-# at ss on the hrhc wiring was 0.491 ns against 0.477 ns at 0.15 um.
+# at ss on the hrhc wiring was 0.491 ns against 0.475 ns at 0.15 um
+# (perf/trials/buffer_stage1_long.patch).
 lengths {
     dly1_p 0.18 dly1_n 0.15 dly2_p 0.18 dly2_n 0.15
     dly3_p 0.18 dly3_n 0.15 dly4_p 0.18 dly4_n 0.15

@@ -22,7 +22,7 @@ The buffer has four inverting stages, `buf1` to `buf4`, on the nodes `buf`, `buf
 
 With EN low, the footer is off and the reset PMOS holds `a` at VDD, so the block rests in one state: `a` = 1, `b` = 0, `ring` = 1, `buf` = 0, `buf2` = 1, `buf3` = 0 and OUT = 1. A burst stopped at any phase settles there, because stage 1 pulls `a` up through `s1_p` whenever `ring` is low, and the reset device holds `a` against leakage afterwards. The open transmission gates cut every feedback path, so no DC path remains at any VCTRL. The buffer has no enable device, because `ring` = 1 already sets every buffer node and OUT high. The nodes `a`, `b` and `ring` are labelled on metal in the top cell, so that a bench can probe them on the extracted block and under a layout fault.
 
-The PMOS that see the full supply with EN low are drawn at L = 0.18 um to keep the off current low at ff 85 C: the feedback PMOS, the switch PMOS, the delay chain and `buf3_p`. Two are drawn at L = 0.15 um for speed. `s2_p` at L = 0.18 um cost 4.7% of f0_max at ss on the extracted block of the hand sizes (3.31 against 3.16 GHz). `buf1_p` launches the first edge of OUT, and at L = 0.18 um the first crossing at ss on the ss corner's own wiring was 0.491 ns against 0.477 ns (`/tmp`-free runs of the design pass before the last, described under "The ss RC corner"). With both, the off current at ff 85 C is 543 nA against the 1000 nA limit.
+The PMOS that see the full supply with EN low are drawn at L = 0.18 um to keep the off current low at ff 85 C: the feedback PMOS, the switch PMOS, the delay chain and `buf3_p`. Two are drawn at L = 0.15 um for speed. `s2_p` at L = 0.18 um cost 4.7% of f0_max at ss on the extracted block of the hand sizes (3.31 against 3.16 GHz). `buf1_p` launches the first edge of OUT, and at L = 0.18 um the first crossing at ss on the ss corner's own wiring was 0.491 ns against 0.475 ns (the trial `perf/trials/buffer_stage1_long.patch`, under "The ss RC corner"). With both, the off current at ff 85 C is 543 nA against the 1000 nA limit.
 
 The topology is in `variants/inverter_pmos.tcl` and the sizes in `designs/uwb_ring.sizes`, which `make size` copies from the output of `kerf size inverter_pmos`. `make netlist` writes `xschem/uwb_ring.sch` and `xschem/uwb_ring.sym` with `bin/kerf emit` and netlists them with xschem into `build/netlist/uwb_ring.spice`. The schematic draws one instance a finger (`s1_p_f1` to `s1_p_f4`, for example), because ngspice bins the kit models on the whole W of a multi-finger instance and a bin picked that way fails its parameter check at ff 85 C. `make layout` draws the block from the same sizes file with `layout/uwb_ring.tcl`.
 
@@ -290,22 +290,24 @@ The tuning ratio at sf has the least margin at both wirings, and f0_max at ss an
 
 ## The ss RC corner
 
-On the block of commit 1d8fac8 f0_max at ss ran at 2.866 GHz on the ss corner's own wiring, 7.6% under its limit, where signoff's nominal wiring gave 3.218 GHz. "Where the corner loss goes" shows why: the diffusion contacts (pdiff contacts are 840 ohm a cut at hrhc) and the resistance and capacitance that the wiring hangs on the three ring nodes. Sizing alone could not close it. The schematic saturates as the ring loads itself, and on the hrhc extraction a working design of this work moved only from 3.001 to 3.035 GHz between scales of 3.3 and 4.8 um while its burst energy on the schematic rose from 8.18 to 10.05 pJ. The block was therefore changed in four places, each first tried as a trial from a block that lacked it.
+On the block of commit 1d8fac8 f0_max at ss ran at 2.866 GHz on the ss corner's own wiring, 7.6% under its limit, where signoff's nominal wiring gave 3.218 GHz. "Where the corner loss goes" shows why: the diffusion contacts (pdiff contacts are 840 ohm a cut at hrhc) and the resistance and capacitance that the wiring hangs on the three ring nodes. Sizing alone could not close it. The schematic saturates as the ring loads itself: in runs made during this work and not kept as a script (the tool's equation sizes of a working design with the four-stage buffer on the layout before its rework, extracted at hrhc, and `perf/f0_ss.sp` on each), f0 at ss moved only from 3.001 to 3.035 GHz between scales of 3.3 and 4.8 um while the burst energy on the schematic rose from 8.18 to 10.05 pJ. The block was therefore changed in four places, each first tried as a trial from a block that lacked it.
 
 | lever | trial | f0_max at ss on the hrhc wiring | what else moved | kept |
 | --- | --- | --- | --- | --- |
 | layout | the reworked ring-node wiring ("Ring-node wiring", `perf/trials/layout.md`) | 2.983 to 3.160 GHz on a working design of scale 3.356 um | nominal 3.335 to 3.508 GHz; 0.84 um narrower | yes |
 | layout | source columns of two contact columns (`perf/trials/paired_sources.patch`, from branch trial-pairs) | 2.867 to 2.891 GHz on the block of 1d8fac8; 3.108 against 3.107 GHz on the reworked layout | drain bars longer, block 2.8 um wider | no |
-| load on `ring` | the four-stage tapered buffer, against the two-stage buffer of 1d8fac8 (`perf/trials/buffer_two_stage.patch`) and a two-stage tapered one (`perf/trials/buffer_two_stage_tapered.patch`) | TRIAL_BUFFER | TRIAL_BUFFER_OTHER | four stages |
-| load on `ring` | buffer stage 1's PMOS at L = 0.15 um, against 0.18 um (`perf/trials/buffer_stage1_long.patch`) | TRIAL_LONG | TRIAL_LONG_OTHER | 0.15 um |
+| load on `ring` | the four-stage tapered buffer, against the two-stage buffer of 1d8fac8 (`perf/trials/buffer_two_stage.patch`) and a two-stage tapered one (`perf/trials/buffer_two_stage_tapered.patch`) | four stages 3.207 GHz; two stages 3.073 GHz; two stages tapered 3.078 GHz | first crossing at ss on the hrhc wiring 0.475, 0.374 and 0.362 ns; `kerf size` of the two-stage buffers exits 1, 0.3% short of f0_max at ss with the burst energy 11.4% over (7.41 um), and 2.3% short (4.65 um) | four stages |
+| load on `ring` | buffer stage 1's PMOS at L = 0.15 um, against 0.18 um (`perf/trials/buffer_stage1_long.patch`) | 3.207 GHz at 0.15 um; 3.212 GHz at 0.18 um | first crossing at ss on the hrhc wiring 0.475 against 0.491 ns; least OUT swing 1.24 V (ss) against 1.04 V (sf) | 0.15 um |
 | stage 1 | seven forms of stage 1 (`perf/trials/stage1.md`) | 2.866 GHz as built; 2.891 GHz with the footer at four times `s1_n` (form 3d); 2.596 to 2.912 GHz over the forms | 3d: tuning ratio at sf 1.176 against 1.173 | footer at four times `s1_n` |
-| stage ratio | ring-stage PMOS at 0.85 and 1.2 times, `s2_n` twice and more (`perf/trials/stage_ratio.md`) | TRIAL_RATIO | TRIAL_RATIO_OTHER | no |
+| stage ratio | ring-stage PMOS at 0.85 and 1.2 times, `s2_n` twice and more (`perf/trials/stage_ratio.md`) | 3.207 GHz as drawn; 3.248 GHz with the PMOS at 0.85 times, 3.135 at 1.2 times; 3.234 GHz with `s2_n` twice as wide | 0.85 times: tuning ratio at sf 1.1682 against 1.1681, least OUT swing on the schematic 1.08 against 1.15 V; `s2_n` twice: tuning ratio at sf 1.146, under its limit | no |
 
-The trials of the buffer were made on the committed tool and loss: each patch is applied to a copy of this commit, and `make size-winner netlist layout extract`, `signoff sim signoff/uwb_ring.toml tune --out build/trial_tune` and `signoff sim signoff/uwb_ring.toml wiring --corner ss --out build/trial_wiring` run in it, so each design is sized by the tool for its own topology. The other rows name their own runs.
+The trials of the buffer were made on the committed tool and loss: each patch is applied to a copy of this commit, and `make size-winner` (which exits 1 when the design misses a row, after writing it), `cp designs/inverter_pmos.sizes designs/uwb_ring.sizes`, `make netlist layout extract`, `signoff sim signoff/uwb_ring.toml tune --out build/trial_tune` and `signoff sim signoff/uwb_ring.toml wiring --corner ss --out build/trial_wiring` run in it, so each design is sized by the tool for its own topology. The other rows name their own runs. The stage-ratio points are edits of the committed sizes in `perf/levers.points`, run by `tclsh perf/sweep.tcl levers -points perf/levers.points -views {schematic extracted wiring} -jobs 2`.
 
 The kept combination is the one with the greatest least margin over the binding rows at their corner wiring. With the four-stage buffer the least margin is the tuning ratio's at sf (+1.6%, as before this work), then f0_max at ss on the hrhc wiring (+3.4%) and the first crossing there (+5.0%). The two-stage tapered buffer keeps the first crossing at 0.38 ns but leaves f0_max at ss on the hrhc wiring short, so its least margin is negative. The four-stage buffer costs two stage delays in the first crossing, which the reworked layout and `buf1_p` at L = 0.15 um bring back under the limit, and 100 nA of off current at ff 85 C.
 
-Two more changes were tried and not kept. The feedback PMOS at L = 0.15 um raised f0_max at ss on the hrhc wiring by 1.8% on a working design, but at sf the first burst, which starts from the operating point, fell 174 ps later than the bursts after it (`kerf size` with that length in a copy of this project, which exits 1 on start_repeat at sf). A fifth lever, the feedback switch's width against the feedback PMOS, belongs to a later part of the work.
+One more change was tried and not kept: the feedback PMOS at L = 0.15 um (`perf/trials/feedback_pmos_short.patch`, run as the buffer trials were). `kerf size` meets every row with it at a scale of 3.32 um, and f0_max at ss on the hrhc wiring rises to 3.304 GHz (+6.6%), with the first crossing there at 0.476 ns. Its tuning ratio at sf is 1.1666 on signoff's extraction, under the committed 1.1681, so its least margin is the smaller, and the off current at ff 85 C was not measured on it. The feedback path, its length and its switch's width against it, is the subject of the switch work that follows this one, which starts from this result.
+
+The least margins of the kept block and of the trial with `buf1_p` at L = 0.18 um differ by 0.1 point (1.57% against 1.67%, both the tuning ratio at sf), which the refinement's own accept band for that row (0 to 1.2% on the schematic) does not resolve, so the next least margin decided: the first crossing at ss on the hrhc wiring, 5.0% against 1.8%.
 
 The tool follows the change. The buffer's first-stage share, `buffer_input`, is a line of the topology file, and `kerf size` tapers the buffer and sizes its edges at ff, sf and fs (`doc/sizing.md`, "Equations"). The footer's ratio to `s1_n` is the tool's `stack`. `make size` sizes every variant against the loss at each corner's own wiring, and the committed sizes are what it writes.
 
