@@ -7,6 +7,10 @@ E {}
 C {devices/code_shown.sym} 0 0 0 0 {name=DECK only_toplevel=true value="* CACE template of the burst bench, written by kerf datasheet from benches/burst.sp
 .include CACE\{root\}/build/datasheet/CACE\{DUT_name\}/corners/CACE\{corner\}.spice
 .include CACE\{DUT_path\}
+* Integrate with gear: on the extracted block at sf the trapezoidal rule
+* stopped with \\"Timestep too small\\" at the end of the seventh burst, which
+* voids the run, while gear ran it through with figures within 0.4 ps.
+.option method=gear
 .param vc=0
 .param step=0 lead=2n
 .param on=2n gap=2n edge=20p
