@@ -95,7 +95,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - DR17
      - signoff extracts the layout once, at Magic's nominal R and C, and its ``res`` and ``cap`` corner switch only the kit's resistor and capacitor models, so every corner ran on nominal wiring and f0_max at ss read 3.22 GHz. On the project's extraction at the hrhc style, which the ss corner's high resistors and capacitors name, the block runs at 2.87 GHz at ss. A corner extraction taken straight from Magic's resistive netlist counts coupling twice: at the nominal style it holds 50.6% more capacitance than signoff's netlist and runs 3.09% slower at ss.
      - high
-     - ``kerf extract`` (``layout/extract.tcl``, ``make extract``) extracts the block at the style of each corner's res and cap (hrhc at ss, lrlc at ff, nominal elsewhere) with signoff's settings, and writes one netlist with the resistive run's resistors and every capacitance of the lumped run placed on the pieces of its nets, so coupling counts once. The wiring bench of ``signoff/uwb_ring.toml`` (``kerf wiring``) runs the tune and burst benches on it at every corner, after checking its nominal extraction against signoff's netlist of the run (same devices, capacitance within 2%), and six project rows hold its figures at the binding limits. The block was then changed for the ss corner (the block's user guide, "The ss RC corner"): the layout reworked for the ring nodes' wiring, a four-stage tapered output buffer and a stage-1 footer of four times ``s1_n``. f0_max_wiring is met at ss (3.207 GHz on the hrhc wiring), and ``make size``, ``make size-winner`` and ``make rank`` size against the loss at each corner's own wiring, which ``make loss`` measures.
+     - ``kerf extract`` (``layout/extract.tcl``, ``make extract``) extracts the block at the style of each corner's res and cap (hrhc at ss, lrlc at ff, nominal elsewhere) with signoff's settings, and writes one netlist with the resistive run's resistors and every capacitance of the lumped run placed on the pieces of its nets, so coupling counts once. The wiring bench of ``signoff/uwb_ring.toml`` (``kerf wiring``) runs the tune and burst benches on it at every corner, after checking its nominal extraction against signoff's netlist of the run (same devices, capacitance within 2%), and six project rows hold its figures at the binding limits. The block was then changed for the ss corner (the block's user guide, "The ss RC corner"): the layout reworked for the ring nodes' wiring, a four-stage tapered output buffer and a stage-1 footer of four times ``s1_n``. f0_max_wiring is met at ss (3.206 GHz on the hrhc wiring), and ``make size``, ``make size-winner`` and ``make rank`` size against the loss at each corner's own wiring, which ``make loss`` measures.
      - ``tests/rc.test``: rc-styles-limits, rc-styles-both-orders, rc-merge-counts-once, rc-merge-swapped-pieces, rc-extract-magic-fails, rc-extract-magic-silent, rc-wiring-missing-extraction, rc-nominal-capacitance, rc-nominal-f0, rc-raw-capacitance-fails, rc-raw-f0-fails, rc-loss-wiring-logs, rc-loss-tune-logs, rc-size-out-of-reach. ``tests/datasheet.test``: datasheet-command-winner-wiring. The wiring rows in ``signoff run``, the before-and-after margin table in the block's user guide, "RC corners", and the trials in "The ss RC corner".
    * - DR21
      - ``kerf size`` on edited limits files: six of eight designs missed a row against the tool's own targets or a binding row that it did not check, and every run exited 0. With an easier f0_max limit each scalar took one clamped step and stopped with 22 of 40 transients left; a design at a smaller scale met the swing rows at fs and ff but not at sf; burst energy and start_repeat were never checked; ``--work`` deleted a folder with another file in it. Laid out, the designs kept 74% of f0 at ss at 1.34 um against 80% at the committed scale.
@@ -175,8 +175,8 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - F14
      - Two more buffer stages delay the first fall of OUT: on the layout before its rework the four-stage buffer put the first crossing at ss on the hrhc wiring at 0.511 ns, against 0.5 ns, where the two-stage buffer gave 0.381 ns.
      - high
-     - The reworked layout and ``buf1_p`` at L = 0.15 um, which launches OUT's first edge, bring it to 0.475 ns, at a cost of about 100 nA of off current at ff 85 C (543 nA against 1000 nA). The buffer count stays even, so OUT still rests high and the first-crossing bench measures a falling edge. A two-stage tapered buffer kept the first crossing at 0.378 ns but reached only 2.884 GHz at ss on the hrhc wiring.
-     - Rows first_crossing and first_crossing_wiring (0.429 and 0.475 ns at ss). The buffer trials in ``perf/trials/`` and the block's user guide, "The ss RC corner".
+     - The reworked layout and ``buf1_p`` at L = 0.15 um, which launches OUT's first edge, bring it to 0.476 ns, at a cost of about 100 nA of off current at ff 85 C (543 nA against 1000 nA). The buffer count stays even, so OUT still rests high and the first-crossing bench measures a falling edge. A two-stage tapered buffer kept the first crossing at 0.378 ns but reached only 2.884 GHz at ss on the hrhc wiring.
+     - Rows first_crossing and first_crossing_wiring (0.429 and 0.476 ns at ss). The buffer trials in ``perf/trials/`` and the block's user guide, "The ss RC corner".
    * - F15
      - With a tapered buffer, its share of the ring's last node no longer changes with the scale, so neither bound of the equations' scale applied, and ``kerf size`` of inverter_pmos started at 0.6 um, where the ring nodes' wiring weighs more than the devices and the loss measured at 4 um does not hold.
      - high
@@ -195,7 +195,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
    * - F18
      - The reviewer's figure of the burst energy was taken on a buffer whose OUT swing had collapsed in its model (8.69 pJ at tt with OUT at 1.16 V, 9.72 to 10.56 pJ with OUT at full swing), so the energy margin could be smaller than quoted.
      - medium
-     - On the block the OUT swing is at least 1.24 V at every corner and the burst energy at tt 7.89 pJ, both from the same ``signoff run``, with OUT swinging 1.28 V at tt.
+     - On the block the OUT swing is at least 1.24 V at every corner and the burst energy at tt 7.91 pJ, both from the same ``signoff run``, with OUT swinging 1.28 V at tt.
      - Rows burst_energy and out_swing in ``signoff run``; ``kerf energy`` in CI.
    * - F19
      - The reworked layout joins some devices in diffusion (each feedback PMOS to its switch PMOS, the footer to ``s1_n``) and sets others right beside their stage, which needs devices of one finger width that meet on one net. A footer of seven fingers, which the finger rule gave for the foot of 15.4 um, stopped the layout script.

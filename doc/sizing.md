@@ -153,32 +153,33 @@ Every variant reproduces the reference's trends on the kit's models.
 
 ## The signed-off block
 
-`signoff run signoff/uwb_ring.toml` on the block built from these sizes gives the figures below on the RC-extracted layout. The hand sizes are those of the block before this work, from the run in the block's user guide.
+`signoff run signoff/uwb_ring.toml` on the block built from these sizes gives the figures below on the RC-extracted layout. The hand sizes are those of the block before `kerf size`, and the middle column is the block of commit 1d8fac8, with the two-stage buffer and the loss on nominal wiring, each from the run in the block's user guide.
 
-| row | limit | hand sizes | kerf size |
-| --- | --- | --- | --- |
-| f0_max, worst (ss) | at least 3.1 GHz | 3.31 GHz | 3.22 GHz |
-| tuning_ratio, worst (sf) | at least 1.15 | 1.183 | 1.173 |
-| vpp_floor, worst (ss) | at least 0.9 V | 1.43 V | 1.45 V |
-| out_swing, worst (ss) | at least 0.9 V | 1.33 V | 1.49 V |
-| off_current_tt | at most 100 nA | 2.0 nA | 2.3 nA |
-| off_current_ff_hot | at most 1000 nA | 397 nA | 442 nA |
-| ring_area (stretch) | at most 400 um2 | 360 um2 | 316 um2 |
-| prediction_error (stretch) | at most 15% | not measured | 9.6% (fs) |
+| row | limit | hand sizes | kerf size, 1d8fac8 | kerf size, this block |
+| --- | --- | --- | --- | --- |
+| f0_max, worst (ss) | at least 3.1 GHz | 3.31 GHz | 3.22 GHz | 3.55 GHz |
+| f0_max_wiring, worst (ss) | at least 3.1 GHz | not measured | 2.87 GHz | 3.21 GHz |
+| tuning_ratio, worst (sf) | at least 1.15 | 1.183 | 1.173 | 1.168 |
+| vpp_floor, worst (ss) | at least 0.9 V | 1.43 V | 1.45 V | 1.44 V |
+| out_swing, worst (ss) | at least 0.9 V | 1.33 V | 1.49 V | 1.24 V |
+| off_current_tt | at most 100 nA | 2.0 nA | 2.3 nA | 2.8 nA |
+| off_current_ff_hot | at most 1000 nA | 397 nA | 442 nA | 543 nA |
+| ring_area (stretch) | at most 400 um2 | 360 um2 | 316 um2 | 320 um2 |
+| prediction_error (stretch) | at most 15% | not measured | 9.6% (fs) | 9.4% (fs) |
 
-The mobility_swap fault (`tests/faults/mobility_swap.patch`) exchanges mu_n and mu_p in the width-ratio equation, so every ring and buffer PMOS comes out narrower than its NMOS. Until the sizing checked its own design at every corner, its build sized the winner again and signoff counted the fault as caught by the f0_max row of the block (the swapped ring gave 2.0 GHz at ff and too few crossings to measure at ss). Now `kerf size` refuses it: its fault entry runs `make size-winner` on the patched copy, and the winner misses f0_max at ss by about 49% and exits 1 before any netlist is built.
+The mobility_swap fault (`tests/faults/mobility_swap.patch`) exchanges mu_n and mu_p in the width-ratio equation, so every ring and buffer PMOS comes out narrower than its NMOS. Until the sizing checked its own design at every corner, its build sized the winner again and signoff counted the fault as caught by the f0_max row of the block (the swapped ring gave 2.0 GHz at ff and too few crossings to measure at ss). Now `kerf size` refuses it: its fault entry runs `make size-winner` on the patched copy, and the winner misses f0_max at ss and exits 1 before any netlist is built (the faults check of the sign-off run of this block: the command exited with 2 and printed "misses f0_max at ss").
 
 ## Prediction error
 
-The `predict` bench runs `bin/kerf predict` at each corner on the extracted netlist. It computes the equations' frequency at both ends of the tuning range with the wiring estimate of the loss file (8.0 fF a node) and runs both ends in ngspice with the tune bench's measures. The error is the larger of the two. At ss with VCTRL at 0 V the bench's ngspice figure is 3.2192 GHz, and the tune bench in the same run gives 3.2180 GHz. The two decks measure alike, and the bench runs ngspice on one thread where signoff's own runs use two, which moves the last digits.
+The `predict` bench runs `bin/kerf predict` at each corner on the extracted netlist. It computes the equations' frequency at both ends of the tuning range with the wiring estimate of the loss file (6.2 fF a node) and runs both ends in ngspice with the tune bench's measures. The error is the larger of the two. The table is from the sign-off run of this block; at ss with VCTRL at 0 V its ngspice figure is 3.5513 GHz, and the tune bench in the same run gives 3.5513 GHz too, so the two decks measure alike.
 
 | corner | VCTRL = 0 V: equations / ngspice (GHz) | VCTRL = VDD: equations / ngspice (GHz) | error |
 | --- | --- | --- | --- |
-| tt | 4.164 / 4.004 | 3.508 / 3.321 | 5.6% |
-| ss | 3.327 / 3.219 | 2.772 / 2.656 | 4.4% |
-| ff | 5.077 / 4.890 | 4.296 / 4.088 | 5.1% |
-| sf | 3.828 / 3.854 | 3.293 / 3.287 | 0.7% |
-| fs | 4.409 / 4.095 | 3.640 / 3.321 | 9.6% |
+| tt | 4.525 / 4.399 | 3.853 / 3.659 | 5.3% |
+| ss | 3.603 / 3.551 | 3.038 / 2.942 | 3.2% |
+| ff | 5.571 / 5.361 | 4.739 / 4.474 | 5.9% |
+| sf | 4.161 / 4.224 | 3.612 / 3.618 | 1.5% |
+| fs | 4.788 / 4.499 | 4.002 / 3.659 | 9.4% |
 
 The equations carry no wire or contact resistance, which cost 16.8% of f0_max at ss on the hand-sized block (the block's user guide), so they read high against the extracted block. Against the schematic they read low (f0_max at ss by 3.8% at the equation point above). The two errors partly cancel, so the prediction is closer to the extracted block than either error alone.
 

@@ -58,7 +58,7 @@ The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extra
 
 | corner | f0_max (GHz) schematic / extracted / corner wiring | tuning ratio schematic / extracted / corner wiring | ring Vpp min (V) schematic / extracted | OUT swing min (V) schematic / extracted |
 | --- | --- | --- | --- | --- |
-| tt | 5.50 / 4.40 / 4.42 | 1.202 / 1.203 / 1.204 | 1.56 / 1.51 | 1.17 / 1.28 |
+| tt | 5.50 / 4.40 / 4.42 | 1.202 / 1.203 / 1.205 | 1.56 / 1.51 | 1.17 / 1.28 |
 | ss | 4.29 / 3.55 / 3.21 | 1.208 / 1.208 / 1.215 | 1.48 / 1.44 | 1.15 / 1.24 |
 | ff | 6.95 / 5.36 / 5.92 | 1.198 / 1.199 / 1.197 | 1.63 / 1.57 | 1.15 / 1.32 |
 | sf | 5.29 / 4.22 / 4.24 | 1.167 / 1.168 / 1.169 | 1.56 / 1.52 | 1.16 / 1.29 |
@@ -72,13 +72,13 @@ The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extra
 
 | row | limit | extracted, worst | corner wiring, worst | where |
 | --- | --- | --- | --- | --- |
-| first_crossing | 0.5 ns | 0.429 ns | 0.475 ns | ss |
+| first_crossing | 0.5 ns | 0.429 ns | 0.476 ns | ss |
 | start_repeat | 30 ps | 21.5 ps | 23.3 ps | ss, over both ends |
-| burst_energy | 10 pJ | 7.89 pJ | | tt |
+| burst_energy | 10 pJ | 7.91 pJ | | tt |
 | f0_mismatch_fast | 0.03 | 0.0039 | | tt, 40 samples |
 | f0_mismatch_slow | 0.03 | 0.0047 | | tt, 40 samples |
 
-Every binding row of the specification is met at every corner, on signoff's extracted block and on the project's extraction at each corner's own wiring. The least margins are 1.6% on the tuning ratio at sf (1.168), 3.4% on f0_max at ss on the hrhc wiring (3.207 GHz), 5.0% on the first crossing at ss on the hrhc wiring (0.475 ns) and 14.6% on f0_max at ss on nominal wiring (3.552 GHz). The burst energy at tt is 7.89 pJ. The block's bounding box is 320 um2 against the 400 um2 stretch goal. "The ss RC corner" below says how the block got there.
+Every binding row of the specification is met at every corner, on signoff's extracted block and on the project's extraction at each corner's own wiring. The least margins are 1.6% on the tuning ratio at sf (1.168), 3.4% on f0_max at ss on the hrhc wiring (3.206 GHz), 4.9% on the first crossing at ss on the hrhc wiring (0.476 ns) and 14.6% on f0_max at ss on nominal wiring (3.551 GHz). The burst energy at tt is 7.91 pJ. The block's bounding box is 320 um2 against the 400 um2 stretch goal. "The ss RC corner" below says how the block got there.
 
 ## Extraction loss and f0_max
 
@@ -265,20 +265,20 @@ Every wiring row is met. signoff itself still judges its own rows on nominal wir
 
 | row | corner | before: nominal / corner wiring | before: margin nominal / corner | now: nominal / corner wiring | now: margin nominal / corner |
 | --- | --- | --- | --- | --- | --- |
-| f0_max | ss | 3.218 / 2.866 GHz | +3.8% / -7.6% | 3.552 / 3.207 GHz | +14.6% / +3.4% |
+| f0_max | ss | 3.218 / 2.866 GHz | +3.8% / -7.6% | 3.551 / 3.206 GHz | +14.6% / +3.4% |
 | f0_max | ff | 4.908 / 5.417 GHz | +58.3% / +74.7% | 5.361 / 5.922 GHz | +72.9% / +91.0% |
 | tuning_ratio | sf | 1.173 / 1.173 | +2.0% / +2.0% | 1.168 / 1.169 | +1.6% / +1.7% |
-| tuning_ratio | ss | 1.213 / 1.218 | +5.5% / +6.0% | 1.208 / 1.215 | +5.0% / +5.7% |
+| tuning_ratio | ss | 1.213 / 1.218 | +5.5% / +6.0% | 1.208 / 1.215 | +5.1% / +5.7% |
 | tuning_ratio | ff | 1.204 / 1.197 | +4.7% / +4.1% | 1.199 / 1.197 | +4.3% / +4.1% |
-| vpp_floor | ss | 1.453 / 1.434 V | +61.4% / +59.3% | 1.436 / 1.416 V | +59.6% / +57.4% |
-| vpp_floor | ff | 1.586 / 1.609 V | +76.2% / +78.8% | 1.569 / 1.592 V | +74.4% / +76.9% |
+| vpp_floor | ss | 1.453 / 1.434 V | +61.4% / +59.3% | 1.435 / 1.416 V | +59.5% / +57.3% |
+| vpp_floor | ff | 1.586 / 1.609 V | +76.2% / +78.8% | 1.569 / 1.591 V | +74.3% / +76.8% |
 | out_swing | ss | 1.489 / 1.506 V | +65.5% / +67.3% | 1.241 / 1.261 V | +37.9% / +40.1% |
-| out_swing | ff | 1.626 / 1.626 V | +80.7% / +80.7% | 1.322 / 1.294 V | +46.8% / +43.7% |
-| first_crossing | ss | 0.341 / 0.381 ns | +31.9% / +23.8% | 0.429 / 0.475 ns | +14.2% / +5.0% |
-| first_crossing | ff | 0.221 / 0.199 ns | +55.8% / +60.2% | 0.280 / 0.255 ns | +43.9% / +49.0% |
+| out_swing | ff | 1.626 / 1.626 V | +80.7% / +80.7% | 1.322 / 1.294 V | +46.9% / +43.8% |
+| first_crossing | ss | 0.341 / 0.381 ns | +31.9% / +23.8% | 0.429 / 0.476 ns | +14.1% / +4.9% |
+| first_crossing | ff | 0.221 / 0.199 ns | +55.8% / +60.2% | 0.281 / 0.255 ns | +43.8% / +49.0% |
 | start_repeat | ss | 21.2 / 23.4 ps | +29.4% / +21.9% | 21.5 / 23.3 ps | +28.5% / +22.2% |
-| start_repeat | ff | 11.1 / 10.2 ps | +62.8% / +66.0% | 11.2 / 10.3 ps | +62.6% / +65.7% |
-| burst_energy | tt | 7.77 pJ | +22.3% | 7.89 pJ | +21.1% |
+| start_repeat | ff | 11.1 / 10.2 ps | +62.8% / +66.0% | 11.3 / 10.2 ps | +62.4% / +66.1% |
+| burst_energy | tt | 7.77 pJ | +22.3% | 7.91 pJ | +20.9% |
 | off_current_ff_hot | ff 85 C | 442 nA | +55.8% | 543 nA | +45.7% |
 | f0_mismatch_fast, _slow | tt | 0.0032, 0.0038 | +89%, +87% | 0.0039, 0.0047 | +87%, +84% |
 
@@ -301,9 +301,9 @@ On the block of commit 1d8fac8 f0_max at ss ran at 2.866 GHz on the ss corner's 
 | stage 1 | seven forms of stage 1 (`perf/trials/stage1.md`) | 2.866 GHz as built; 2.891 GHz with the footer at four times `s1_n` (form 3d); 2.596 to 2.912 GHz over the forms | 3d: tuning ratio at sf 1.176 against 1.173 | footer at four times `s1_n` |
 | stage ratio | ring-stage PMOS at 0.85 and 1.2 times, `s2_n` twice and more (`perf/trials/stage_ratio.md`) | 3.207 GHz as drawn; 3.248 GHz with the PMOS at 0.85 times, 3.135 at 1.2 times; 3.234 GHz with `s2_n` twice as wide | 0.85 times: tuning ratio at sf 1.1682 against 1.1681, least OUT swing on the schematic 1.08 against 1.15 V; `s2_n` twice: tuning ratio at sf 1.146, under its limit | no |
 
-The trials of the buffer were made on the committed tool and loss: each patch is applied to a copy of this commit, and `make size-winner` (which exits 1 when the design misses a row, after writing it), `cp designs/inverter_pmos.sizes designs/uwb_ring.sizes`, `make netlist layout extract`, `signoff sim signoff/uwb_ring.toml tune --out build/trial_tune` and `signoff sim signoff/uwb_ring.toml wiring --corner ss --out build/trial_wiring` run in it, so each design is sized by the tool for its own topology. The other rows name their own runs. The stage-ratio points are edits of the committed sizes in `perf/levers.points`, run by `tclsh perf/sweep.tcl levers -points perf/levers.points -views {schematic extracted wiring} -jobs 2`.
+The trials of the buffer were made on the committed tool and loss: each patch is applied to a copy of this commit, and `make size-winner` (which exits 1 when the design misses a row, after writing it), `cp designs/inverter_pmos.sizes designs/uwb_ring.sizes`, `make netlist layout extract`, `signoff sim signoff/uwb_ring.toml tune --out build/trial_tune` and `signoff sim signoff/uwb_ring.toml wiring --corner ss --out build/trial_wiring` run in it, so each design is sized by the tool for its own topology. The other rows name their own runs. The trials and the stage-ratio points were taken against the block of the sizing pass before the last, whose `fb3` and `sw3_p` were 4.12 um in place of 4.14 um (3.207 GHz and 0.475 ns at ss on the hrhc wiring, against 3.206 GHz and 0.476 ns for the committed block). The stage-ratio points are edits of the committed sizes in `perf/levers.points`, run by `tclsh perf/sweep.tcl levers -points perf/levers.points -views {schematic extracted wiring} -jobs 2`.
 
-The kept combination is the one with the greatest least margin over the binding rows at their corner wiring. With the four-stage buffer the least margin is the tuning ratio's at sf (+1.6%, as before this work), then f0_max at ss on the hrhc wiring (+3.4%) and the first crossing there (+5.0%). The two-stage tapered buffer keeps the first crossing at 0.38 ns but leaves f0_max at ss on the hrhc wiring short, so its least margin is negative. The four-stage buffer costs two stage delays in the first crossing, which the reworked layout and `buf1_p` at L = 0.15 um bring back under the limit, and 100 nA of off current at ff 85 C.
+The kept combination is the one with the greatest least margin over the binding rows at their corner wiring. With the four-stage buffer the least margin is the tuning ratio's at sf (+1.6%, as before this work), then f0_max at ss on the hrhc wiring (+3.4%) and the first crossing there (+4.9%). The two-stage tapered buffer keeps the first crossing at 0.38 ns but leaves f0_max at ss on the hrhc wiring short, so its least margin is negative. The four-stage buffer costs two stage delays in the first crossing, which the reworked layout and `buf1_p` at L = 0.15 um bring back under the limit, and 100 nA of off current at ff 85 C.
 
 One more change was tried and not kept: the feedback PMOS at L = 0.15 um (`perf/trials/feedback_pmos_short.patch`, run as the buffer trials were). `kerf size` meets every row with it at a scale of 3.32 um, and f0_max at ss on the hrhc wiring rises to 3.304 GHz (+6.6%), with the first crossing there at 0.476 ns. Its tuning ratio at sf is 1.1666 on signoff's extraction, under the committed 1.1681, so its least margin is the smaller, and the off current at ff 85 C was not measured on it. The feedback path, its length and its switch's width against it, is the subject of the switch work that follows this one, which starts from this result.
 
@@ -313,7 +313,7 @@ The tool follows the change. The buffer's first-stage share, `buffer_input`, is 
 
 ## Start-up
 
-The switches close on `en_dly_b` (switch PMOS) and `en_dly` (switch NMOS), after the first edge has left the ring. The release bench (`benches/release.sp`) times, from the rising mid-supply crossing of EN, the first falling mid-supply crossing of OUT and the two release edges at both ends of the tuning range. The figures below come from `signoff sim signoff/uwb_ring.toml release` on the extracted block of the sizes above. Each cell gives the two ends of the tuning range.
+The switches close on `en_dly_b` (switch PMOS) and `en_dly` (switch NMOS), after the first edge has left the ring. The release bench (`benches/release.sp`) times, from the rising mid-supply crossing of EN, the first falling mid-supply crossing of OUT and the two release edges at both ends of the tuning range. The figures below come from `signoff sim signoff/uwb_ring.toml release` on the extracted block of commit 1d8fac8, with the two-stage buffer, and were not run again on this block, whose first crossing the burst bench gives under "Bursts". Each cell gives the two ends of the tuning range.
 
 | corner | first crossing of OUT (ns) | en_dly_b falls (ns) | en_dly rises (ns) |
 | --- | --- | --- | --- |
@@ -335,19 +335,19 @@ The burst bench (`benches/burst.sp`) holds the rows first_crossing, start_repeat
 | start_spread_ps | the largest minus the smallest of those 14 delays |
 | energy_pj | supply energy of burst 1, from its enable edge to the next one, at the end that draws more |
 
-The spread is taken over both ends together, so it carries the difference between the start delays at VCTRL = 0 V and at VDD as well as the spread over stop phases. The bench also prints the spread at each end on its own. The figures below come from `signoff run signoff/uwb_ring.toml` on the extracted block of the sizes above, in the run of the commit that built the ranking.
+The spread is taken over both ends together, so it carries the difference between the start delays at VCTRL = 0 V and at VDD as well as the spread over stop phases. The bench also prints the spread at each end on its own, and it integrates with gear, because on the extracted block at sf the trapezoidal rule stopped with "Timestep too small" at the end of the seventh burst, which voids the run; gear moved the figures at sf by under 0.4 ps and 0.1%. The figures below come from `signoff run signoff/uwb_ring.toml` on the extracted block of the sizes above.
 
 | corner | t_first_ns | start_spread_ps | spread at VCTRL 0 V / VDD (ps) | energy_pj, VCTRL 0 V / VDD |
 | --- | --- | --- | --- | --- |
-| tt | 0.274 | 15.4 | 2.7 / 1.2 | 7.77 / 7.45 |
-| ss | 0.341 | 21.2 | 4.7 / 1.7 | 5.91 / 5.89 |
-| ff | 0.221 | 11.2 | 1.6 / 0.8 | 10.37 / 10.29 |
-| sf | 0.275 | 13.2 | 2.7 / 1.2 | 7.70 / 7.29 |
-| fs | 0.276 | 17.8 | 2.7 / 1.4 | 7.79 / 7.57 |
+| tt | 0.346 | 15.5 | 2.6 / 1.4 | 7.91 / 7.70 |
+| ss | 0.429 | 21.5 | 4.1 / 1.9 | 5.79 / 5.41 |
+| ff | 0.281 | 11.3 | 1.6 / 1.0 | 10.36 / 9.48 |
+| sf | 0.346 | 13.0 | 2.5 / 1.3 | 7.81 / 7.53 |
+| fs | 0.349 | 18.1 | 2.8 / 1.6 | 7.98 / 7.84 |
 
-Every row is met at every corner it names: the first crossing is at most 0.341 ns (ss) against 0.5 ns, about the 0.340 ns that the release bench gave for its single burst at ss and VCTRL = 0 V on the sizes before, the spread at most 21.2 ps (ss) against 30 ps, and the burst energy 7.77 pJ at tt against 10 pJ. OUT rests at exactly the supply before every enable edge at every corner. At each end the slowest start is burst 1, from the operating point, by 1 to 5 ps. The energy row holds at tt alone, and at ff the block draws 10.4 pJ a burst.
+Every row is met at every corner it names: the first crossing is at most 0.429 ns (ss) against 0.5 ns, the spread at most 21.5 ps (ss) against 30 ps, and the burst energy 7.91 pJ at tt against 10 pJ. OUT rests at exactly the supply before every enable edge at every corner. The energy row holds at tt alone, and at ff the block draws 10.4 pJ a burst.
 
-The energy figure is compared with C VDD^2 per cycle times the cycles in 2 ns. `bin/kerf energy` sums the 100 fF load, the extracted wiring capacitance on every net that switches each cycle, and the gate and junction capacitance of the devices on those nets from the characterisation of the corner. CI runs it on the tt run of `signoff run` and fails outside a ratio of 0.7 to 1.3, a band that a halved or doubled energy falls outside. On the extracted block at tt the sum is 317 fF (100 fF load, 32.8 fF wiring, 94.5 fF gates, 89.6 fF junctions), 8.00 cycles give 8.22 pJ, and the bench's 7.77 pJ is 0.946 of it. The hand figure takes a full swing on every switching net. At VCTRL = 0 V the ring swings 1.53 V at tt, less than the supply, and the ratio is 0.946. At VDD the ring swings 1.77 V and the same sum gives 1.09, the crowbar current included.
+The energy figure is compared with C VDD^2 per cycle times the cycles in 2 ns. `bin/kerf energy` sums the 100 fF load, the extracted wiring capacitance on every net that switches each cycle, and the gate and junction capacitance of the devices on those nets from the characterisation of the corner. CI runs it on the tt run of `signoff run` and fails outside a ratio of 0.7 to 1.3, a band that a halved or doubled energy falls outside. On the extracted block at tt the sum is 307 fF (100 fF load, 32.6 fF wiring, 88.1 fF gates, 86.0 fF junctions), 8.75 cycles give 8.70 pJ, and the bench's 7.91 pJ is 0.909 of it. The hand figure takes a full swing on every switching net, while at VCTRL = 0 V the ring swings 1.51 V at tt, less than the supply. On the block of commit 1d8fac8, with the two-stage buffer, the same check gave 0.946 at VCTRL = 0 V and 1.09 at VDD, the crowbar current included.
 
 A slow or stopped ring, or an OUT that does not toggle, must fail the start rows and not void the run. The bench therefore counts the rising crossings of `ring` in the 4 ns period run, and the falling crossings of OUT after each enable edge, before it measures them, because ngspice voids a run whose measure finds nothing. With fewer than seven rising crossings it prints "period not found" and runs the bursts without stop phases. A burst whose OUT never falls prints "first fall not found". In either case the bench prints no t_first_ns or start_spread_ps, and signoff reads first_crossing and start_repeat as missed. The burst energy is printed as usual.
 
@@ -357,11 +357,11 @@ A random width draw showed the need. With buffer stage 1's PMOS four times wider
 
 ## Mismatch
 
-The mc bench (`benches/mc.sp`) runs one mismatch sample at a time and measures f0 at VCTRL = 0 V (f0_fast_ghz) and at VDD (f0_slow_ghz) on the same sample. The rows f0_mismatch_fast and f0_mismatch_slow take sigma over mean of 40 samples with fixed seeds at tt. On the extracted block, `signoff run` gives 0.0032 and 0.0038 against 0.03, and on the sizes before the F10 move it gave 0.0040 and 0.0050, with a second draw of 40 samples outside CI (`signoff sim signoff/uwb_ring.toml mc --seed 2`) of 0.0039 and 0.0046, so one sigma of mismatch moves f0 by about 0.5% at either end, close to the estimate from the kit's mismatch coefficients in the kerf-tune architecture ("Budgets"). `tests/bench.test` checks on stand-in rings that each figure is named by its end of the range and not by the faster ring, in both orders, and that a ring with too few crossings in the run gives no frequency.
+The mc bench (`benches/mc.sp`) runs one mismatch sample at a time and measures f0 at VCTRL = 0 V (f0_fast_ghz) and at VDD (f0_slow_ghz) on the same sample. The rows f0_mismatch_fast and f0_mismatch_slow take sigma over mean of 40 samples with fixed seeds at tt. On the extracted block, `signoff run` gives 0.0039 and 0.0047 against 0.03 (0.0032 and 0.0038 on the block of commit 1d8fac8), and on the sizes before the F10 move it gave 0.0040 and 0.0050, with a second draw of 40 samples outside CI (`signoff sim signoff/uwb_ring.toml mc --seed 2`) of 0.0039 and 0.0046, so one sigma of mismatch moves f0 by about 0.5% at either end, close to the estimate from the kit's mismatch coefficients in the kerf-tune architecture ("Budgets"). `tests/bench.test` checks on stand-in rings that each figure is named by its end of the range and not by the faster ring, in both orders, and that a ring with too few crossings in the run gives no frequency.
 
 ## VCTRL pin
 
-The VCTRL pin drives only the gates of the three feedback PMOS, which stay on VCTRL at all times. The vctrl bench (`benches/vctrl.sp`) puts the pin on a 1 pF hold capacitor, as on the charge pump's hold node, and leaves it floating while the block runs three 2 ns bursts with 2 ns gaps. The kick of a burst is the change of the hold node between the points 20 ps before one enable edge and 20 ps before the next. The figures below come from `make vctrl` (`signoff sim signoff/uwb_ring.toml vctrl` at every corner, and at ff with `--at temp=85`) on the extracted block. Each cell gives VCTRL = 0 V, VDD/2 and VDD.
+The VCTRL pin drives only the gates of the three feedback PMOS, which stay on VCTRL at all times. The vctrl bench (`benches/vctrl.sp`) puts the pin on a 1 pF hold capacitor, as on the charge pump's hold node, and leaves it floating while the block runs three 2 ns bursts with 2 ns gaps. The kick of a burst is the change of the hold node between the points 20 ps before one enable edge and 20 ps before the next. The figures below come from `make vctrl` (`signoff sim signoff/uwb_ring.toml vctrl` at every corner, and at ff with `--at temp=85`) on the extracted block of commit 1d8fac8, and were not run again on this block, whose feedback devices are 6% narrower. Each cell gives VCTRL = 0 V, VDD/2 and VDD.
 
 | corner | kick of burst 1 (mV) | kick of bursts 2 and 3 (mV) |
 | --- | --- | --- |
@@ -376,9 +376,9 @@ The first burst after the operating point kicks the hold node by up to 0.64 mV (
 
 ## Charge pump on VCTRL
 
-The tuning charge pump (`kerf size charge_pump`, at schematic level; `doc/sizing.md`, "Charge pump") drives this pin from its hold node, a MIM capacitor of 1.0 pF at ff to 1.27 pF at ss. In the pump bench, with the extracted block bursting on the node, its up and down steps stay within 20% of each other over the whole sweep at every corner: from 0.1 V to 1.7 V at tt, 0.055 V to 1.655 V at ss and 0.145 V to 1.745 V at ff (`signoff sim signoff/uwb_ring.toml pump`, on the commit that wrote this). The steps are 2.9 to 5.6 mV and the drift with both inputs idle at most 0.26 mV/us.
+The tuning charge pump (`kerf size charge_pump`, at schematic level; `doc/sizing.md`, "Charge pump") drives this pin from its hold node, a MIM capacitor of 1.0 pF at ff to 1.27 pF at ss. In the pump bench, with the extracted block bursting on the node, its up and down steps stay within 20% of each other over the whole sweep at every corner: from 0.1 V to 1.7 V at tt, 0.055 V to 1.655 V at ss and 0.145 V to 1.745 V at ff (`signoff sim signoff/uwb_ring.toml pump`, on the commit that wrote this, with the block of that commit). In the sign-off run of this block the largest step is 5.31 mV (ff) and the drift with both inputs idle at most 0.19 mV/us, 0.27 mV/us at ff 85 C.
 
-At tt the extracted block runs at 4.003 GHz with VCTRL at 0 V and 3.318 GHz at its slowest (1.2 V), a tuning ratio of 1.207 (the tune run of `signoff run`). The pump's range leaves out VCTRL under 0.1 V and over 1.7 V. f0 at 0.1 V is 3.914 GHz by linear interpolation between the tune points at 0 V and 0.3 V (3.736 GHz), so over the range that the pump reaches f_hi/f_lo is 3.914 / 3.318 = 1.180 at tt, and it spans 0.596 of the block's 0.685 GHz (87%). Above about 1 V the feedback PMOS are off and f0 moves by under 0.3%, so the part over 1.7 V adds nothing to the tuning.
+The rest of this paragraph is on the block of commit 1d8fac8, and was not worked again for this one. At tt the extracted block ran at 4.003 GHz with VCTRL at 0 V and 3.318 GHz at its slowest (1.2 V), a tuning ratio of 1.207 (the tune run of `signoff run`). The pump's range leaves out VCTRL under 0.1 V and over 1.7 V. f0 at 0.1 V is 3.914 GHz by linear interpolation between the tune points at 0 V and 0.3 V (3.736 GHz), so over the range that the pump reaches f_hi/f_lo is 3.914 / 3.318 = 1.180 at tt, and it spans 0.596 of the block's 0.685 GHz (87%). Above about 1 V the feedback PMOS are off and f0 moves by under 0.3%, so the part over 1.7 V adds nothing to the tuning.
 
 ## Planted faults
 
@@ -387,14 +387,15 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | fault | patch | build | row | result |
 | --- | --- | --- | --- | --- |
 | mobility_swap | mu_n and mu_p exchanged in the width-ratio equation | none; its command is `make size-winner` | the command's exit and its line "misses f0_max at ss" | caught: the command exited with 2 and printed "misses f0_max at ss", since `kerf size` of the winner misses f0_max at ss and exits 1 before any netlist is built |
-| feedback_pmos_4x | `fb1` to `fb3` four times wider in `designs/uwb_ring.sizes` | `make netlist layout` | vpp_floor | not caught: the least ring Vpp is 1.32 V (ss) |
-| feedback_pmos_4x_f0_max | the same patch | `make netlist layout` | f0_max | caught: 2.73 GHz at ss |
-| reset_drain_open | the wire from the reset drain to `a` removed from the layout script | `make layout` | start_repeat | caught: 40.9 ps at ss, 39.8 ps at fs |
-| reset_drain_open_off | the same patch | `make layout` | off_current_tt | caught: 119 nA at tt |
+| feedback_pmos_4x | `fb1` to `fb3` four times wider in `designs/uwb_ring.sizes` | `make netlist layout` | vpp_floor | not caught: the least ring Vpp is 1.29 V (ss) |
+| feedback_pmos_4x_f0_max | the same patch | `make netlist layout` | f0_max | caught: 2.99 GHz at ss |
+| reset_drain_open | the wire from the reset drain to `a` removed from the layout script | `make layout` | start_repeat | caught: 102.1 ps at fs, two corners over 30 ps |
+| reset_drain_open_off | the same patch | `make layout` | off_current_tt | caught: 186 nA at tt |
+| feedback_resistor_short | the stage-2 resistor of inverter_resistor shorted in its topology | `make netlist`; its command is `tclsh bin/kerf vpp inverter_resistor` | the command's line "ring Vpp under the floor" | not caught: the least ring Vpp is 1.154 V (sf); see `signoff/pending` |
 
-With the reset drain opened, burst 1, which starts with `a` at its operating-point level, is 32 to 40 ps slower at ss and VCTRL = 0 V than the bursts that follow a 2 ns gap, which start with `a` left partly discharged. Bursts 2 to 7 alone spread by 7.7 ps at VCTRL = 0 V and 16.9 ps at VDD. On the same faulted layout the off bench leaves `a` 257 mV under VDD at tt and 897 mV at ff -40 C, and the supply draws 119 nA at tt against the 100 nA of off_current_tt, because stages 2 and 3 then conduct. These figures come from `signoff sim signoff/uwb_ring.toml off` in a copy of the project with the patch applied and `make layout` run. A second entry, reset_drain_open_off, therefore holds off_current_tt. The goal on `a` would catch the fault too, but signoff does not accept a goal as the target of a fault ("'goals' is not a check that can catch a fault").
+The paragraphs below, up to the attempts, describe the block of commit 1d8fac8. With the reset drain opened, burst 1, which starts with `a` at its operating-point level, is 32 to 40 ps slower at ss and VCTRL = 0 V than the bursts that follow a 2 ns gap, which start with `a` left partly discharged. Bursts 2 to 7 alone spread by 7.7 ps at VCTRL = 0 V and 16.9 ps at VDD. On the same faulted layout the off bench leaves `a` 257 mV under VDD at tt and 897 mV at ff -40 C, and the supply draws 119 nA at tt against the 100 nA of off_current_tt, because stages 2 and 3 then conduct. These figures come from `signoff sim signoff/uwb_ring.toml off` in a copy of the project with the patch applied and `make layout` run. A second entry, reset_drain_open_off, therefore holds off_current_tt. The goal on `a` would catch the fault too, but signoff does not accept a goal as the target of a fault ("'goals' is not a check that can catch a fault").
 
-Four times the feedback width leaves the least ring Vpp at 1.32 V against the 0.9 V floor, because each feedback PMOS passes high levels only and its series switch, whose NMOS is 0.5 um, conducts weakly at the low end of the swing. The wider devices add capacitance instead, so f0_max falls from 3.22 to 2.73 GHz at ss, which the second entry catches. The feedback_pmos_4x entry stays uncaught under its row in `signoff/pending`.
+Four times the feedback width left the least ring Vpp at 1.32 V on that block (1.29 V on this one) against the 0.9 V floor, because each feedback PMOS passes high levels only and its series switch, whose NMOS is 0.5 um, conducts weakly at the low end of the swing. The wider devices add capacitance instead, so f0_max falls from 3.22 to 2.73 GHz at ss, which the second entry catches. The feedback_pmos_4x entry stays uncaught under its row in `signoff/pending`.
 
 Three attempts looked for a design that meets every row of the tune bench and drops below the floor under the fault. Each strengthens the feedback path where the switch limits it, and each was measured clean and with the fault's four-times feedback width, on the extracted layout at all five corners, with `tclsh perf/sweep.tcl fb4x -points perf/feedback_4x.points`. Each figure is the least over the corners, with its corner.
 
@@ -409,7 +410,7 @@ No attempt breaks the floor. The strongest path, attempt 1, brings the faulted s
 
 ### Width changes that no row catches
 
-A random width draw changes one device of the block and asks whether some row catches it. Three such changes pass every row. Each was measured again on the committed sizes in a copy of the project with the one device changed in `designs/uwb_ring.sizes` (finger widths kept, finger count scaled), `make netlist layout`, and `signoff run signoff/uwb_ring.toml --only drc,lvs,pex,spec`. DRC and LVS passed on each. The block column is the clean block in the same sign-off run as the rest of this guide. The OUT duty cycle is the share of the last 2 ns of the tune bench's transient at fs and VCTRL = 0 V that OUT spends above mid-supply, from a copy of that run's deck with three extra measures (no bench prints it).
+A random width draw changes one device of the block and asks whether some row catches it. On the block of commit 1d8fac8, with its two-stage buffer, three such changes passed every row, and this section describes that block; on the committed block the tuning ratio row catches `s2_n` twice as wide (1.146 at sf, `perf/trials/stage_ratio.md`), and the other two changes have no counterpart in the four-stage buffer or were not run again. Each was measured again on the sizes of that commit in a copy of the project with the one device changed in `designs/uwb_ring.sizes` (finger widths kept, finger count scaled), `make netlist layout`, and `signoff run signoff/uwb_ring.toml --only drc,lvs,pex,spec`. DRC and LVS passed on each. The block column is the clean block in the same sign-off run as the rest of this guide. The OUT duty cycle is the share of the last 2 ns of the tune bench's transient at fs and VCTRL = 0 V that OUT spends above mid-supply, from a copy of that run's deck with three extra measures (no bench prints it).
 
 | change | f0_max at ss (GHz) | tuning ratio at sf | least OUT swing (V) | burst energy at tt (pJ) | first crossing at ss (ns) | OUT at fs, VCTRL 0 V: low / high level (V), duty |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -479,24 +480,24 @@ To use it in ngspice, compile it with `make model` (openvaf writes `build/model/
 
 `make model-fit` runs `bin/kerf model`, which reads the tt runs of the tune, burst and off benches of the last `signoff run` in `build/signoff/uwb_ring/spec`, writes `views/uwb_ring_fit.va` and compiles the model. `make model-compare` runs `bin/kerf model --compare`, which runs `benches/model.sp` on the model and on the extracted netlist of that sign-off run (`build/signoff/uwb_ring/netlists/uwb_ring.spice`), with the stimuli of the tune, burst and off benches at VCTRL = 0 V, VDD/2 and VDD, prints the table below and exits 1 when a figure is outside its tolerance. The f0 and first-crossing tolerances, 3% and 20 ps, are those the model was built to; the others are the tool's own. f0 is taken at OUT on both, over four periods after the first two rising crossings. `.ci/run` runs both after sign-off and fails when the fit changes the committed tables.
 
-Agreement at tt, from `kerf model --compare` after the local sign-off run of the commit that added the views:
+Agreement at tt, from `make model-compare` after `make signoff` and `make model-fit` on this commit:
 
 | VCTRL (V) | figure | model | extracted | error | tolerance |
 |---|---|---|---|---|---|
-| 0 | f0 (GHz) | 4.00254 | 3.99988 | +0.07% | 3 % |
-| 0 | OUT swing (V) | 1.54394 | 1.54436 | -0.03% | 5 % |
-| 0 | first crossing (ps) | 274.854 | 274.009 | +0.8 ps | 20 ps |
-| 0 | burst energy (pJ) | 7.7708 | 7.77069 | +0.00% | 5 % |
-| 0 | off current (nA) | 2.32609 | 2.32609 | +0.00% | 5 % |
-| 0.9 | f0 (GHz) | 3.32744 | 3.32772 | -0.01% | 3 % |
-| 0.9 | OUT swing (V) | 1.77161 | 1.772 | -0.02% | 5 % |
-| 0.9 | first crossing (ps) | 260.739 | 260.297 | +0.4 ps | 20 ps |
-| 0.9 | burst energy (pJ) | 7.45344 | 7.46383 | -0.14% | 5 % |
-| 0.9 | off current (nA) | 2.32609 | 2.32002 | +0.26% | 5 % |
-| 1.8 | f0 (GHz) | 3.31997 | 3.32027 | -0.01% | 3 % |
-| 1.8 | OUT swing (V) | 1.77336 | 1.77375 | -0.02% | 5 % |
-| 1.8 | first crossing (ps) | 260.585 | 259.756 | +0.8 ps | 20 ps |
-| 1.8 | burst energy (pJ) | 7.4521 | 7.4521 | +0.00% | 5 % |
-| 1.8 | off current (nA) | 2.32609 | 2.31538 | +0.46% | 5 % |
+| 0 | f0 (GHz) | 4.39785 | 4.38677 | +0.25% | 3 % |
+| 0 | OUT swing (V) | 1.28426 | 1.28468 | -0.03% | 5 % |
+| 0 | first crossing (ps) | 346.733 | 345.403 | +1.3 ps | 20 ps |
+| 0 | burst energy (pJ) | 7.90805 | 7.88799 | +0.25% | 5 % |
+| 0 | off current (nA) | 2.82113 | 2.82113 | +0.00% | 5 % |
+| 0.9 | f0 (GHz) | 3.66457 | 3.66308 | +0.04% | 3 % |
+| 0.9 | OUT swing (V) | 1.51796 | 1.51835 | -0.03% | 5 % |
+| 0.9 | first crossing (ps) | 332.748 | 331.621 | +1.1 ps | 20 ps |
+| 0.9 | burst energy (pJ) | 7.70321 | 7.69003 | +0.17% | 5 % |
+| 0.9 | off current (nA) | 2.82113 | 2.81718 | +0.14% | 5 % |
+| 1.8 | f0 (GHz) | 3.65844 | 3.65718 | +0.03% | 3 % |
+| 1.8 | OUT swing (V) | 1.5199 | 1.52029 | -0.03% | 5 % |
+| 1.8 | first crossing (ps) | 332.629 | 331.189 | +1.4 ps | 20 ps |
+| 1.8 | burst energy (pJ) | 7.70204 | 7.68209 | +0.26% | 5 % |
+| 1.8 | off current (nA) | 2.82113 | 2.81347 | +0.27% | 5 % |
 
 At 0 V and VDD the tables were fitted to signoff's runs of the same stimuli, so the close agreement there mostly shows that the compiled model reproduces its tables. VDD/2 is a table point for f0 and the swing only; its first crossing, energy and off current come from between the ends.
