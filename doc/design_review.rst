@@ -202,3 +202,8 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - medium
      - The floorplan places a device apart, with a line in the layout log, where the sizes do not let it join or fit, and ``kerf size`` draws the foot in fingers of ``s1_n``'s width.
      - ``tests/layout.test``: layout-apart, layout-abut-nets, layout-abut-height, layout-place-before-room. ``tests/size.test``: size-assemble-foot-fingers.
+   * - F20
+     - ``perf/specs.tcl`` with f0_max at 2.2 or 2.6 GHz: ``kerf size`` of inverter_pmos comes out at half the loss's scale (1.86 um), where the first crossing at ss on the schematic is 0.379 ns against its limit scaled by the loss, 0.374 ns, and exits 1. With the two-stage buffer the same specifications met every row. The four-stage buffer adds two stage delays to OUT's first edge, a narrow ring starts late, and the refinement has no lever for the first crossing.
+     - medium
+     - Not built. The check reports the miss with its figure and scaled limit, so no design that misses is written as met. A scale step that answers a missed first crossing, or a buffer stage count that the equations choose, would close it.
+     - The specification table in ``doc/sizing.md``, "Other specifications".

@@ -202,22 +202,26 @@ To measure the loss of a new design, run `make loss` (or `make loss-nominal` for
 
 | limits changed | variant | kerf size | transients | scale, fraction | tune bench at every corner | burst energy at tt |
 | --- | --- | --- | --- | --- | --- | --- |
-| none | inverter_pmos | meets every row | 28 | 4.189 um, 0.279 | meets | 8.80 pJ |
-| none | inverter_resistor | meets every row | 13 | 2.060 um, 0.066 | meets | 6.80 pJ |
-| f0_max 2.2 GHz | inverter_pmos | meets every row | 40 | 1.712 um, 0.315 | meets | 6.42 pJ |
-| f0_max 2.2 GHz | inverter_resistor | meets every row | 25 | 0.602 um, 0.043 | meets | 3.92 pJ |
-| f0_max 2.6 GHz | inverter_pmos | meets every row | 34 | 1.712 um, 0.315 | meets | 6.42 pJ |
-| f0_max 2.6 GHz | inverter_resistor | meets every row | 19 | 0.938 um, 0.067 | meets | 5.13 pJ |
-| f0_max 3.4 GHz | inverter_pmos | exit 1: f0_max at ss 3.0% short (out of reach), burst energy 21.5% over | 22 | 6.996 um, 0.303 | misses f0_max at ss | 12.15 pJ |
-| f0_max 3.4 GHz | inverter_resistor | meets every row | 13 | 4.085 um, 0.056 | meets | 9.33 pJ |
-| f0_max 3.8 GHz | inverter_pmos | exit 1: f0_max at ss 13.2% short (out of reach), burst energy 21.5% over | 22 | 6.996 um, 0.303 | misses f0_max at ss | 12.15 pJ |
-| f0_max 3.8 GHz | inverter_resistor | exit 1: burst energy 84.7% over, off current at ff 85 C 31.1% over | 13 | 12.628 um, 0.064 | meets | 18.46 pJ |
-| tuning ratio 1.25 | inverter_pmos | exit 1: f0_max at ss 4.9% short (out of reach), tuning ratio at sf 2.2% short, start_repeat at ss 13.9% over | 40 | 4.620 um, 0.523 | misses f0_max and the tuning ratio | 8.84 pJ |
-| tuning ratio 1.35 | inverter_pmos | exit 1: f0_max at ss 11.4% short (out of reach), tuning ratio at sf 7.3% short, start_repeat at ss 47.7% over | 40 | 4.146 um, 0.667 | misses f0_max and the tuning ratio | 8.70 pJ |
-| f0_max 3.3 GHz, tuning ratio 1.2 | inverter_pmos | exit 1: f0_max at ss 5.9% short (out of reach), tuning ratio at sf 1.1% short, burst energy 8.4% over | 40 | 6.265 um, 0.443 | misses f0_max and the tuning ratio | 10.84 pJ |
-| f0_max 3.3 GHz, tuning ratio 1.2 | inverter_resistor | meets every row | 13 | 3.207 um, 0.059 | meets | 8.57 pJ |
+| none | inverter_pmos | meets every row | 16 | 3.722 um, 0.268 | meets | 8.84 pJ |
+| none | inverter_resistor | meets every row | 13 | 3.490 um, 0.056 | meets | 8.79 pJ |
+| f0_max 2.2 GHz | inverter_pmos | exit 1: first crossing at ss 1.4% over its scaled limit (0.379 against 0.374 ns) | 40 | 1.861 um, 0.319 | meets | 6.26 pJ |
+| f0_max 2.2 GHz | inverter_resistor | meets every row | 19 | 1.279 um, 0.056 | meets | 5.70 pJ |
+| f0_max 2.6 GHz | inverter_pmos | exit 1: first crossing at ss 1.4% over its scaled limit | 28 | 1.861 um, 0.319 | meets | 6.26 pJ |
+| f0_max 2.6 GHz | inverter_resistor | meets every row | 13 | 1.905 um, 0.065 | meets | 6.60 pJ |
+| f0_max 3.4 GHz | inverter_pmos | exit 1: f0_max at ss 7.4% short (out of reach) | 22 | 4.652 um, 0.268 | misses f0_max at ss | 9.94 pJ |
+| f0_max 3.4 GHz | inverter_resistor | exit 1: burst energy at tt 15.6% over its scaled limit | 10 | 7.476 um, 0.064 | meets | 12.95 pJ |
+| f0_max 3.8 GHz | inverter_pmos | exit 1: f0_max at ss 17.2% short (out of reach) | 22 | 4.652 um, 0.268 | misses f0_max at ss | 9.94 pJ |
+| f0_max 3.8 GHz | inverter_resistor | exit 1: f0_max at ss 4.5% short (out of reach), burst energy 78.6% over, off current at ff 85 C 45.1% over | 13 | 14.080 um, 0.060 | misses f0_max at ss | 20.00 pJ |
+| tuning ratio 1.25 | inverter_pmos | exit 1: f0_max at ss 8.6% short (out of reach), tuning ratio at sf 1.2% short, first crossing 2.5% over, start_repeat 47.7% over | 40 | 3.722 um, 0.513 | misses f0_max and the tuning ratio | 8.79 pJ |
+| tuning ratio 1.35 | inverter_pmos | exit 1: f0_max at ss 14.9% short (out of reach), tuning ratio at sf 6.5% short, first crossing 6.7% over, start_repeat 86.5% over | 40 | 3.722 um, 0.668 | misses f0_max and the tuning ratio | 8.67 pJ |
+| f0_max 3.3 GHz, tuning ratio 1.2 | inverter_pmos | exit 1: f0_max at ss 10.8% short (out of reach), start_repeat 24.5% over | 16 | 4.652 um, 0.424 | misses f0_max at ss | 9.73 pJ |
+| f0_max 3.3 GHz, tuning ratio 1.2 | inverter_resistor | exit 1: burst energy at tt 2.0% over its scaled limit | 13 | 5.514 um, 0.051 | meets | 11.42 pJ |
 
-With an easier f0_max limit, inverter_pmos comes out at less than half of the committed scale and takes 27% less burst energy. At 2.2 GHz it stops at the same point as at 2.6 GHz: f0_max is then 20.6% over its target, but a scale step to 1.284 um took the tuning ratio 0.4% under its target, and the budget left no further step. For the harder specifications, no point that the refinement measured meets every row, and each run says which rows it misses. At 3.4 GHz inverter_pmos already takes 12.15 pJ at 7.0 um and a fraction of 0.303, where f0_max at ss is still 3.0% short, so no wider ring of this variant meets both rows. The tuning-ratio cases miss start_repeat at ss as well: a feedback fraction of 0.5 and more spreads the start of the bursts. None of these misses has been shown to be a true absence of a design, only that the refinement found none within 40 transients.
+The table is from `tclsh perf/specs.tcl -jobs 3` on this commit, against the loss at each corner's own wiring, which `make size` reads; the burst rows are judged against their limits scaled by that loss. inverter_resistor has no tuning lever, so the tuning-ratio cases leave its rows unchanged and are not repeated.
+
+Two weaknesses show. With an easier f0_max limit, inverter_pmos comes out at half the loss's scale with 29% less burst energy, but its first crossing at ss is 1.4% over its scaled limit: the four-stage buffer adds two stage delays to OUT's first edge, a narrow ring starts late, and the tool has no lever for the first crossing (the scale step answers f0_max alone). The same specifications met every row with the two-stage buffer. And every harder specification is out of reach for inverter_pmos, as before, now because the loss at each corner's own wiring raises the f0_max target further: at 3.4 GHz it needs 4.65 GHz on the schematic at ss. None of these misses has been shown to be a true absence of a design, only that the refinement found none within 40 transients.
+
+The paragraphs below are from the run of this script before this work, on the two-stage buffer against the loss on nominal wiring.
 
 The f0_max 2.6 GHz design of inverter_pmos was laid out by `layout/uwb_ring.tcl` in a copy of the project, with the edited limits file in place of the committed one and f0_max_wiring set to the same 2.6 GHz, and run through `make netlist layout extract` and `signoff run signoff/uwb_ring.toml --only drc,lvs,spec`. DRC and LVS pass, and 17 of the 18 spec rows pass. f0_max_wiring fails at ss, 2.36 GHz against 2.6 GHz, because the design was sized against the loss on nominal wiring, as the committed block was.
 
