@@ -353,7 +353,7 @@ A slow or stopped ring, or an OUT that does not toggle, must fail the start rows
 
 A random width draw showed the need. With buffer stage 1's PMOS four times wider (36.96 um in 16 fingers) the extracted block runs at 2.34 GHz at ss with VCTRL = VDD. The period run then lasted 3 ns, and the seventh rising crossing would have come at about 3.02 ns, so the bench ended with `Error: Wrong format in line 'alterparam step='` and signoff marked the rows as errors. With the 4 ns run the bench measures a 428 ps period there and prints a first crossing of 0.316 ns and a spread of 21.5 ps at ss, and the draw fails f0_max (2.85 GHz at ss) and out_swing (0.57 V at fs) instead. These figures come from `signoff run signoff/uwb_ring.toml --only drc,lvs,pex,spec` in a copy of the project with that change, and from the former bench run by hand on the same extracted netlist at ss. A configuration holding the burst bench alone, run with `signoff run --only spec` on the stand-in whose ring rests at VDD as the schematic of `uwb_ring`, marks first_crossing as an error with the former bench and as failed ("no line 't_first_ns = number' was printed") with this one.
 
-`tests/burst.test` runs the bench on the schematic at tt. A tri-state sketch of stage 1 (`tests/cases/burst_sketch_no_reset.sp`) without the reset device starts one burst on the opposite edge and spreads by 313 ps, and with it (`burst_sketch_reset.sp`) by 1.2 ps. The block's netlist spreads by 13.3 ps, most of it the difference between the two ends, and by 16.9 ps with the reset drain opened, so that case is a listed miss in `tests/misses`. `tests/bench.test` checks the bench's arithmetic on stand-in blocks: a delay set by VCTRL gives the latest delay and the spread over both ends, and a 1.8 kohm load gives 7.2 pJ over the 4 ns from one enable edge to the next. It also runs a block whose OUT never crosses mid-supply (`tests/cases/burst_out_stuck.sp`), one whose ring rests at VDD, and rings with six and seven rising crossings in the period run. Each run ends without an ngspice error, and only the last prints the start figures.
+`tests/burst.test` runs the bench on the schematic at tt. A tri-state sketch of stage 1 (`tests/cases/burst_sketch_no_reset.sp`) without the reset device starts one burst on the opposite edge and spreads by 313 ps, and with it (`burst_sketch_reset.sp`) by 1.2 ps. The block's netlist spreads by 12.3 ps, most of it the difference between the two ends, and by 22.6 ps with the reset drain opened (`make test` on this commit), so that case is a listed miss in `tests/misses`. `tests/bench.test` checks the bench's arithmetic on stand-in blocks: a delay set by VCTRL gives the latest delay and the spread over both ends, and a 1.8 kohm load gives 7.2 pJ over the 4 ns from one enable edge to the next. It also runs a block whose OUT never crosses mid-supply (`tests/cases/burst_out_stuck.sp`), one whose ring rests at VDD, and rings with six and seven rising crossings in the period run. Each run ends without an ngspice error, and only the last prints the start figures.
 
 ## Mismatch
 
