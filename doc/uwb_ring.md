@@ -286,7 +286,7 @@ The tuning ratio at sf has the least margin at both wirings, and f0_max at ss an
 
 ### The tool's loss at the corners
 
-`kerf loss` reads the extracted tune figures from the wiring bench's logs, so `designs/extraction_loss.tcl` holds the loss at each corner's own wiring, and `make size`, `make size-winner` and `make rank` size against it (the Makefile's `SIZING_LOSS`). `make loss` measures it on the block as built: it runs `make extract`, `signoff sim signoff/uwb_ring.toml tune --schematic` and `signoff sim signoff/uwb_ring.toml wiring`, and `kerf loss` on the two. The committed file was written by `make loss` on the block of the sizing pass before the last (scale 3.722 um, fraction 0.271), from which `make size` moved the feedback devices by 1.2% and buffer stage 1 by under 1%. At ss it gives 4.286 GHz on the schematic against 3.204 GHz on the hrhc wiring, a factor of 1.338, where the block of 1d8fac8 gave 1.403. `make loss-nominal` writes `designs/extraction_loss_nominal.tcl` the same way from signoff's own tune run, on nominal wiring at every corner; the committed one is from the block of 1d8fac8, and no make target reads it.
+`kerf loss` reads the extracted tune and burst figures from the wiring bench's logs, so `designs/extraction_loss.tcl` holds the loss at each corner's own wiring, and `make size`, `make size-winner` and `make rank` size against it (the Makefile's `SIZING_LOSS`). `make loss` measures it on the block as built: it runs `make extract`, `signoff sim signoff/uwb_ring.toml tune burst --schematic` and `signoff sim signoff/uwb_ring.toml wiring`, and `kerf loss` on the two. The committed file was written by `make loss` on the committed block before the last `make size`, which moved only `fb3` and `sw3_p` (4.12 to 4.14 um). At ss it gives 4.292 GHz on the schematic against 3.207 GHz on the hrhc wiring, a factor of 1.338, where the block of 1d8fac8 gave 1.403. `make loss-nominal` writes `designs/extraction_loss_nominal.tcl` the same way from signoff's own tune and burst runs, on nominal wiring at every corner, measured on the committed block; no make target reads it, and `perf/specs.tcl` and the tests of `kerf size` on other specifications do.
 
 ## The ss RC corner
 
