@@ -98,12 +98,7 @@ foreach point $points {
     }
     foreach run $runs {
         lassign $run bench corner
-        set directory [file join $folder ${bench}_$corner]
-        file mkdir $directory
-        spill [file join $directory cells.spice] $cells
-        spill [file join $directory run.sp] [kerf::bench::deck [kerf::bench::body [file join $root benches] $bench] \
-            [kerf::corners::get $corners $corner] $pdk_root $pdk cells.spice]
-        lappend tasks [list "$point $bench $corner" $directory [file join $directory run.sp]]
+        lappend tasks [bench_task "$point $bench $corner" [file join $folder ${bench}_$corner] $bench $corner $corners $cells]
     }
 }
 say "running [llength $tasks] bench runs, $jobs at a time"

@@ -151,3 +151,16 @@ proc percent_change {f0 reference} {
     }
     return [format %+.1f [expr {100.0 * ($f0 - $reference) / $reference}]]
 }
+
+# Write one bench run of a cell netlist at one corner, giving its task for kerf::run::logs
+# The kit's root and name are the calling script's pdk_root and pdk.
+proc bench_task {label directory bench corner corners cells} {
+    package require kerf::bench
+    package require kerf::corners
+    file mkdir $directory
+    spill [file join $directory cells.spice] $cells
+    spill [file join $directory run.sp] [kerf::bench::deck [kerf::bench::body [file join $::root benches] $bench] \
+        [kerf::corners::get $corners $corner] $::pdk_root $::pdk cells.spice]
+    return [list $label $directory [file join $directory run.sp]]
+}
+

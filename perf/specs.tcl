@@ -98,12 +98,8 @@ dict for {name by_variant} $results {
         set runs [list {*}[lmap corner [dict keys $corners] {list tune $corner}] {burst tt}]
         foreach run $runs {
             lassign $run bench corner
-            set directory [file join $out $name ${variant}_bench ${bench}_$corner]
-            file mkdir $directory
-            spill [file join $directory cells.spice] $cells
-            spill [file join $directory run.sp] [kerf::bench::deck [kerf::bench::body [file join $root benches] $bench] \
-                [kerf::corners::get $corners $corner] $pdk_root $pdk cells.spice]
-            lappend tasks [list "$name $variant $bench $corner" $directory [file join $directory run.sp]]
+            lappend tasks [bench_task "$name $variant $bench $corner" \
+                [file join $out $name ${variant}_bench ${bench}_$corner] $bench $corner $corners $cells]
         }
     }
 }

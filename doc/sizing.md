@@ -94,6 +94,22 @@ For inverter_pmos, the equations put f0_max at ss 2.6% under its target at any s
 
 The plain ring has no tuning, so it is sized against f0_max, Vpp and OUT swing alone and cannot meet the tuning ratio. Its equation point was 0.2% short of f0_max at ss, and one scale step met it at 5.065 um, where its burst energy at tt is 10.45 pJ on the schematic against a scaled limit of 11.2 pJ.
 
+The taper of inverter_pmos's buffer comes from `tclsh perf/buffer_taper.tcl -shares "0.15 0.2 0.3" -budgets "0.4 0.5 0.6"`, run on this commit at the committed scale and fraction, which sizes the variant at each input share and edge budget and runs the tune and burst benches on the schematic at every corner:
+
+| input share | edge budget | buffer stage 1, P / N (um) | later stages, N (um) | f0_max at ss (GHz) | least tuning ratio | least OUT swing (V) | burst energy at tt (pJ) | latest first crossing (ns) | largest start spread (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.15 | 0.4 | 3.14 / 1.2 | 2.04, 3.22, 6.96 | 4.332 | 1.167 (sf) | 1.215 (fs) | 9.29 | 0.358 (ss) | 17.2 (ss) |
+| 0.2 | 0.4 | 3.84 / 1.47 | 2.47, 3.54, 6.96 | 4.292 | 1.167 (sf) | 1.338 (ss) | 9.67 | 0.352 (ss) | 18.0 (ss) |
+| 0.3 | 0.4 | 5.73 / 2.2 | 3.22, 4.04, 6.96 | 4.187 | 1.166 (sf) | 1.429 (ss) | 10.44 | 0.345 (ss) | 18.2 (ss) |
+| 0.15 | 0.5 | 3.14 / 1.2 | 1.88, 2.74, 5.43 | 4.331 | 1.167 (sf) | 1.080 (ss) | 8.5 | 0.361 (ss) | 16.7 (ss) |
+| 0.2 | 0.5 | 3.84 / 1.47 | 2.27, 3, 5.43 | 4.291 | 1.167 (sf) | 1.147 (ss) | 8.84 | 0.355 (ss) | 18.0 (ss) |
+| 0.3 | 0.5 | 5.73 / 2.2 | 2.98, 3.42, 5.43 | 4.185 | 1.166 (sf) | 1.218 (ff) | 9.48 | 0.350 (ss) | 18.5 (ss) |
+| 0.15 | 0.6 | 3.14 / 1.2 | 1.76, 2.39, 4.44 | 4.331 | 1.167 (sf) | 0.961 (ff) | 7.94 | 0.364 (ss) | 15.2 (ss) |
+| 0.2 | 0.6 | 3.84 / 1.47 | 2.13, 2.64, 4.44 | 4.29 | 1.167 (sf) | 0.984 (ff) | 8.24 | 0.359 (ss) | 17.5 (ss) |
+| 0.3 | 0.6 | 5.73 / 2.2 | 2.78, 3, 4.44 | 4.184 | 1.166 (sf) | 1.050 (ff) | 8.79 | 0.353 (ss) | 18.4 (ss) |
+
+The committed share of 0.2 and half period were chosen on an earlier pass of the design, where a share of 0.15 gave a first stage of 0.91 um that never swung OUT at fs, before the 1.2 um floor. On this block a share of 0.15 puts the first stage on that floor and would gain 0.9% of f0_max at ss on the schematic, at 1.08 V of least OUT swing against 1.15 V; a budget of 0.6 saves 0.6 pJ a burst and takes the least OUT swing to 0.98 V; 0.4 costs 0.8 pJ.
+
 ## Resistor and buffer variants
 
 The feedback element of the other three variants is a res_high_po body or a PMOS, and every path has a series transmission gate that opens while EN is low, released by the same delayed copy of EN as in inverter_pmos.
