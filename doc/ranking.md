@@ -15,11 +15,11 @@ is not a sign-off: the winner's extracted figures are in its datasheet.
 
 | place | variant | binding rows | least margin | burst energy at tt | sizing transients | feedback window |
 |---|---|---|---|---|---|---|
-| 1 | inverter_pmos | all met | +0.6% (tuning_ratio at sf) | 8.82 pJ | 16 | fraction under 0.268 to 0.305 at scale 3.722 um (measured at 0.268, 0.324) |
-| 2 | inverter_resistor | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 8.77 pJ | 13 | not tunable |
-| 3 | buffer_resistor | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 8.79 pJ | 37 | not tunable |
-| 4 | plain | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 10.45 pJ | 13 | not tunable |
-| 5 | buffer_pmos | missed: f0_max, tuning_ratio, out_swing | -37.0% (out_swing at fs) | 7.59 pJ | 40 | empty at scale 2.946 um: the tuning ratio needs a fraction of over 1.477 and f0_max one of under 1.181 (measured at 1.181, 1.477) |
+| 1 | inverter_pmos | all met | +0.6% (tuning_ratio at sf) | 8.84 pJ | 16 | fraction under 0.268 to 0.305 at scale 3.722 um (measured at 0.268, 0.324) |
+| 2 | inverter_resistor | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 8.79 pJ | 13 | not tunable |
+| 3 | buffer_resistor | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 8.80 pJ | 37 | not tunable |
+| 4 | plain | missed: tuning_ratio | -14.0% (tuning_ratio at ff) | 10.48 pJ | 13 | not tunable |
+| 5 | buffer_pmos | missed: f0_max, tuning_ratio, out_swing | -37.0% (out_swing at fs) | 7.61 pJ | 40 | empty at scale 2.946 um: the tuning ratio needs a fraction of over 1.477 and f0_max one of under 1.181 (measured at 1.181, 1.477) |
 
 The winner, written to designs/winner: inverter_pmos.
 
@@ -27,8 +27,8 @@ The winner, written to designs/winner: inverter_pmos.
 
 1. **inverter_pmos** meets every binding row at every corner; least margin +0.6% (tuning_ratio at sf), the greatest of the variants that meet them all.
 2. **inverter_resistor** misses tuning_ratio (-14.0% at ff), so it ranks below every variant that meets them all; least margin -14.0% (tuning_ratio at ff).
-3. **buffer_resistor** misses tuning_ratio (-14.0% at ff); its least margin ties with inverter_resistor, and its burst energy at tt, 8.79 pJ, is higher than 8.77 pJ.
-4. **plain** misses tuning_ratio (-14.0% at ff); its least margin ties with buffer_resistor, and its burst energy at tt, 10.45 pJ, is higher than 8.79 pJ.
+3. **buffer_resistor** misses tuning_ratio (-14.0% at ff); its least margin ties with inverter_resistor, and its burst energy at tt, 8.80 pJ, is higher than 8.79 pJ.
+4. **plain** misses tuning_ratio (-14.0% at ff); its least margin ties with buffer_resistor, and its burst energy at tt, 10.48 pJ, is higher than 8.80 pJ.
 5. **buffer_pmos** misses f0_max (-8.8% at ss), tuning_ratio (-12.5% at sf), out_swing (-37.0% at fs); its least margin -37.0% (out_swing at fs) is less than the -14.0% of plain.
 
 ## Figures by variant
@@ -48,9 +48,9 @@ Feedback window of the sizing: fraction under 0.268 to 0.305 at scale 3.722 um (
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 8.818 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.2779 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 12.47 ps | at most 30 ps | yes |
+| burst_energy | tt | 8.838 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.278 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 12.26 ps | at most 30 ps | yes |
 | off_current_ff_hot | ff 85 C | 543 nA | at most 1000 nA | yes |
 
 ### inverter_resistor
@@ -67,9 +67,9 @@ Feedback: fb1 0.35 by 3.6 um with switch sw1_p 3.46 um (at a); fb2 0.35 by 3.6 u
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 8.767 pJ | at most 10 pJ | yes |
-| first_crossing | tt | 0.2037 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.902 ps | at most 30 ps | yes |
+| burst_energy | tt | 8.791 pJ | at most 10 pJ | yes |
+| first_crossing | tt | 0.2034 ns | at most 0.5 ns | yes |
+| start_repeat | tt | 0.864 ps | at most 30 ps | yes |
 | off_current_ff_hot | ff 85 C | 372.4 nA | at most 1000 nA | yes |
 
 ### buffer_resistor
@@ -86,9 +86,9 @@ Feedback: fb 0.35 by 1.77 um with switch sw_p 5.79 um (at buf).
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 8.786 pJ | at most 10 pJ | yes |
+| burst_energy | tt | 8.805 pJ | at most 10 pJ | yes |
 | first_crossing | tt | 0.1964 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.874 ps | at most 30 ps | yes |
+| start_repeat | tt | 0.834 ps | at most 30 ps | yes |
 | off_current_ff_hot | ff 85 C | 413.7 nA | at most 1000 nA | yes |
 
 ### plain
@@ -104,9 +104,9 @@ Sized at scale 5.0653 um and feedback fraction 0.0000 in 13 transients.
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 10.45 pJ | at most 10 pJ | no |
+| burst_energy | tt | 10.48 pJ | at most 10 pJ | no |
 | first_crossing | tt | 0.1842 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 0.906 ps | at most 30 ps | yes |
+| start_repeat | tt | 0.874 ps | at most 30 ps | yes |
 | off_current_ff_hot | ff 85 C | 525.2 nA | at most 1000 nA | yes |
 
 ### buffer_pmos
@@ -124,7 +124,7 @@ Feedback window of the sizing: empty at scale 2.946 um: the tuning ratio needs a
 
 | row beside the order | corner | figure | limit | met |
 |---|---|---|---|---|
-| burst_energy | tt | 7.589 pJ | at most 10 pJ | yes |
+| burst_energy | tt | 7.614 pJ | at most 10 pJ | yes |
 | first_crossing | tt | 0.2316 ns | at most 0.5 ns | yes |
-| start_repeat | tt | 17.47 ps | at most 30 ps | yes |
+| start_repeat | tt | 17.41 ps | at most 30 ps | yes |
 | off_current_ff_hot | ff 85 C | 324.4 nA | at most 1000 nA | yes |
