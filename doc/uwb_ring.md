@@ -253,6 +253,35 @@ In both tables the groups overlap in effect, so the rows do not add up. A contac
 
 The figures come from the block of commit 1d8fac8 (`make layout`), with `tclsh perf/loss_layers.tcl build/gds/uwb_ring.gds` for the layer table and the hrhc columns (49 runs, 7 minutes with two at once) and `tclsh perf/loss_layers.tcl build/gds/uwb_ring.gds -style nominal -tables nets` for the nominal columns.
 
+On the committed block the same script (`tclsh perf/loss_layers.tcl build/gds/uwb_ring.gds -jobs 5`, layer table and hrhc net table, 51 runs in 3 minutes) gives the figures below against 3.206 GHz unchanged and 3.564 GHz at the nominal style, so the corner now costs 10.0% where it cost 10.8%. The diffusion contacts still cost the most, a little less than before (9.8% at 1 mohm), because the reworked layout joins the feedback devices and the stage-1 stack in diffusion. The ring nodes' own resistors cost 10.9%, of which the gate side weighs 5.3% and the drain side 3.3%, and `s1_bot` 1.3% where it cost 1.7%.
+
+| resistors changed | f0 at 1 mohm (GHz) | change | f0 at nominal values (GHz) | change |
+| --- | --- | --- | --- | --- |
+| none (hrhc) | 3.206 | | | |
+| diffusion contacts | 3.520 | +9.8% | 3.288 | +2.5% |
+| pdiff contacts | 3.376 | +5.3% | 3.253 | +1.4% |
+| ndiff contacts | 3.331 | +3.9% | 3.240 | +1.0% |
+| li | 3.293 | +2.7% | 3.223 | +0.5% |
+| diffusion sheet | 3.285 | +2.4% | 3.214 | +0.2% |
+| poly | 3.284 | +2.4% | 3.217 | +0.3% |
+| mcon | 3.254 | +1.5% | 3.238 | +1.0% |
+| poly contacts | 3.252 | +1.4% | 3.224 | +0.5% |
+| vias | 3.246 | +1.2% | 3.232 | +0.8% |
+| met1 and met2 | 3.245 | +1.2% | 3.211 | +0.2% |
+| wells | 3.208 | +0.0% | 3.206 | 0.0% |
+
+| resistors shorted at hrhc | f0 (GHz) | change |
+| --- | --- | --- |
+| ring nets, all | 3.557 | +10.9% |
+| ring nets, touching a gate terminal | 3.378 | +5.3% |
+| ring nets, touching a drain or source | 3.312 | +3.3% |
+| supply nets, all | 3.477 | +8.4% |
+| supply nets, touching a drain or source | 3.463 | +8.0% |
+| `VDD`, `VSS` | 3.357, 3.315 | +4.7%, +3.4% |
+| `b`, `ring`, `a` | 3.319, 3.314, 3.309 | +3.5%, +3.3%, +3.2% |
+| `s1_bot` | 3.248 | +1.3% |
+| `f1`, `f2`, `f3`, `buf`, `buf2`, `buf3`, each | 3.206 to 3.210 | 0.0% to +0.1% |
+
 ### Ring-node wiring
 
 With the working sizes of the four-stage buffer (ring scale 3.356 um), the layout was reworked for the capacitance of the ring nodes, and f0 at ss rose from 2.983 to 3.160 GHz at hrhc and from 3.335 to 3.508 GHz at the nominal style. The feedback devices put the ring node on their shared middle column, so each ring node carries less drain junction. Each feedback PMOS meets its switch PMOS on the feedback net, two contact columns 0.36 um apart with the diffusion and li joined, and the footer meets `s1_n` on `s1_bot` in the same way. The reset PMOS and the switch NMOS sit right beside the stage whose output they share. The edge bars run along the diffusion edges, where they no longer lie over the gate contact bars of their own stage, and the gate links of `s1` and `s2` cross at the end of their gate bars nearer the driver. The block is 33.55 by 8.95 um. Double cuts, metal1 over the drain columns, wider gate links, taller channels and a source column for every finger all measured no faster, because the metal that each adds near a ring node costs more than the resistance that it saves. The note "Layout trials for the ring nodes" in `perf/trials/` lists every trial with its figures, and `tclsh perf/rc_styles.tcl -jobs 2` gives 3.160 GHz at hrhc and 3.507 GHz at the nominal style on the built block.
