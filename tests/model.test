@@ -20,7 +20,7 @@ set case_core {3.2e9 1.5e-3 4.0e9 1.6e-3}
 set case_source "the fixed numbers of tests/model.test, not a sign-off run"
 
 # Core current of the committed fit file, against f0
-set committed_core {3.32045e9 0.00153795 4.00339e9 0.00160959}
+set committed_core {3.6591e9 0.00160262 4.39897e9 0.00167052}
 
 # Copy the model's views with a fit file into a scratch folder
 proc model_views {name {fit {}}} {
@@ -296,7 +296,7 @@ test model-fit-missing-log {a missing burst run log ends kerf model} -body {
 test model-fit-missing-off {an off log without its supply_na line ends kerf model} -body {
     puts "   running kerf model on an off log without supply_na"
     set report [model_report model_missing_off]
-    edit_once [file join $report spec off tt run.log] "supply_na = 2.32609\n" {}
+    edit_once [file join $report spec off tt run.log] "supply_na = 2.82113\n" {}
     set views [model_views model_missing_off_views]
     lassign [run_kerf model --report $report --views $views --work [scratch model_missing_off_work]] status output errors
     list $status [string trim $errors] [expr {[slurp [file join $views uwb_ring_fit.va]] eq [slurp $committed_fit]}]
@@ -306,25 +306,25 @@ test model-fit-missing-first-fall {a burst log without the first fall of burst 1
     puts "   running kerf model on a burst log without burst 1 at 1.8 V"
     set report [model_report model_missing_fall]
     edit_once [file join $report spec burst tt run.log] \
-        "burst 1 at vctrl 1.8 V: out 1.8 V before enable, first fall 259.756 ps\n" {}
+        "burst 1 at vctrl 1.8 V: out 1.8 V before enable, first fall 331.792 ps\n" {}
     set views [model_views model_missing_fall_views]
     lassign [run_kerf model --report $report --views $views --work [scratch model_missing_fall_work]] status output errors
     list $status [string trim $errors] [expr {[slurp [file join $views uwb_ring_fit.va]] eq [slurp $committed_fit]}]
 } -result {1 {kerf model: burst run: no first fall of burst 1 at vctrl 1.8 V} 1}
 
 test model-fit-garbled-point {a garbled number in a tune point line ends kerf model} -body {
-    puts "   running kerf model on a tune log with f0 3.7x59 GHz"
+    puts "   running kerf model on a tune log with f0 4.0x841 GHz"
     set report [model_report model_garbled_point]
-    edit_once [file join $report spec tune tt run.log] "f0 3.7359 GHz" "f0 3.7x59 GHz"
+    edit_once [file join $report spec tune tt run.log] "f0 4.09841 GHz" "f0 4.0x841 GHz"
     set views [model_views model_garbled_point_views]
     lassign [run_kerf model --report $report --views $views --work [scratch model_garbled_point_work]] status output errors
     list $status [string trim $errors] [expr {[slurp [file join $views uwb_ring_fit.va]] eq [slurp $committed_fit]}]
-} -result {1 {kerf model: tune log line 'point vctrl 0.3 V f0 3.7x59 GHz vpp 1.6054 V out 1.66121 V' holds '3.7x59', not a number} 1}
+} -result {1 {kerf model: tune log line 'point vctrl 0.3 V f0 4.0x841 GHz vpp 1.59227 V out 1.38125 V' holds '4.0x841', not a number} 1}
 
 test model-fit-stopped-point {a stopped ring at one tune point ends kerf model} -body {
     puts "   running kerf model on a tune log stopped at 0.9 V"
     set report [model_report model_stopped_point]
-    edit_once [file join $report spec tune tt run.log] "point vctrl 0.9 V f0 3.32793 GHz vpp 1.75774 V out 1.772 V" \
+    edit_once [file join $report spec tune tt run.log] "point vctrl 0.9 V f0 3.66522 GHz vpp 1.75883 V out 1.51835 V" \
         "point vctrl 0.9 V stopped vpp 0.01 V out 0 V"
     set views [model_views model_stopped_point_views]
     lassign [run_kerf model --report $report --views $views --work [scratch model_stopped_point_work]] status output errors
@@ -413,14 +413,14 @@ test model-fit-fixture {kerf model on the fixture report writes the committed fi
     lassign [run_kerf model --compare --views $views --reference $block_log --work [scratch model_fit_compare]] \
         compare_status compare_output compare_errors
     list $status [file exists [file join $work uwb_ring.osdi]] $f0_at_point $differences $compare_status
-} -result {0 1 3.7359e+09 {{{// in tests/fixtures/model_report/spec.} {// in build/signoff/uwb_ring/spec.}}} 0}
+} -result {0 1 4.09841e+09 {{{// in tests/fixtures/model_report/spec.} {// in build/signoff/uwb_ring/spec.}}} 0}
 
 # Bench logs
 test model-parse-bench-fixture {the block's bench log gives its three points} -body {
     puts "   reading tests/fixtures/model_block.log"
     set points [kerf::model::parse_bench [slurp $block_log] "block log"]
     list [dict keys $points] [dict get $points 0.9 first] [dict get $points 1.8 off]
-} -result {{0.0 0.9 1.8} 260.297 2.31538}
+} -result {{0.0 0.9 1.8} 331.621 2.81347}
 
 test model-parse-bench-two-lines {a bench log with two model lines is an error} -body {
     puts "   reading a bench log with two model lines"
