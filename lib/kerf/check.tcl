@@ -109,27 +109,15 @@ proc kerf::check::judge {rows missing logs} {
         dict set results $key [kerf::bench::read [dict get $run bench] [dict get $logs $key] $key]
     }
     set judged {}
-    dict for {name row} $rows {
-        set temp [dict get $row temp]
-        set entries {}
-        foreach corner [dict get $row corners] {
-            set key [kerf::datasheet::run_name [dict get $row bench] $corner $temp]
-            if {![dict exists $results $key [dict get $row figure]]} {
-                error "row $name: no [dict get $row figure] from run $key"
+    dict for {name judgement} [kerf::datasheet::judge $rows $results] {
+        set row [dict get $rows $name]
+        dict set judged $name [lmap entry [dict get $judgement entries] {
+            set where [dict get $entry corner]
+            if {[dict get $row temp] ne {}} {
+                append where " [dict get $row temp] C"
             }
-            set value [dict get $results $key [dict get $row figure]]
-            set limit [dict get $row limit]
-            if {[dict exists $row limits $corner]} {
-                set limit [dict get $row limits $corner]
-            }
-            set where $corner
-            if {$temp ne {}} {
-                append where " $temp C"
-            }
-            lappend entries [list $where [kerf::datasheet::margin [dict get $row sense] $limit $value] \
-                $value $limit [dict get $row unit]]
-        }
-        dict set judged $name $entries
+            list $where [dict get $entry margin] [dict get $entry value] [dict get $entry limit] [dict get $row unit]
+        }]
     }
     return [list $figures $judged]
 }

@@ -196,7 +196,8 @@ proc kerf::datasheet::margin {sense limit value} {
 
 # Every row's figure, margin and worst corner
 # results maps each run name to its figures. The worst corner of a row is
-# the one with the least margin.
+# the one with the least margin. A row with a limit of its own at a corner,
+# under its key limits (kerf::check::scale), is judged there against it.
 proc kerf::datasheet::judge {rows results} {
     set judged {}
     dict for {name row} $rows {
@@ -208,10 +209,15 @@ proc kerf::datasheet::judge {rows results} {
                 error "row $name: no [dict get $row figure] from run $key"
             }
             set value [dict get $results $key [dict get $row figure]]
-            set margin [margin [dict get $row sense] [dict get $row limit] $value]
-            lappend entries [dict create corner $corner value $value margin $margin]
+            set limit [dict get $row limit]
+            if {[dict exists $row limits $corner]} {
+                set limit [dict get $row limits $corner]
+            }
+            set margin [margin [dict get $row sense] $limit $value]
+            set entry [dict create corner $corner value $value margin $margin limit $limit]
+            lappend entries $entry
             if {$worst eq {} || $margin < [dict get $worst margin]} {
-                set worst [dict create corner $corner value $value margin $margin]
+                set worst $entry
             }
         }
         dict set judged $name [dict create entries $entries worst $worst]
