@@ -1,7 +1,7 @@
 Design review of uwb_ring and kerf-tune
 =======================================
 
-Findings DR1 to DR10 come from the design review of the plan, held before design work began, DR11 to DR16 from its review after the first block, and DR17, DR21 and DR23 from its review after the ranking, the views and the pump. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, F5 to F8 of the sizing work, F9 and F10 of the ranking and datasheet work, F11 and F12 of the repairs that followed DR23, and F13 to F18 of the work on the ss corner's wiring, F16 and F17 from an independent review of its buffer change, held from the request and the plan with a schematic model of the reviewer's own. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
+Findings DR1 to DR10 come from the design review of the plan, held before design work began, DR11 to DR16 from its review after the first block, and DR17, DR21 and DR23 from its review after the ranking, the views and the pump. Each worked its finding as a concrete failing case. Rows F1 to F4 are findings of the f0_max work on the block, F5 to F8 of the sizing work, F9 and F10 of the ranking and datasheet work, F11 and F12 of the repairs that followed DR23, and F13 to F20 of the work on the ss corner's wiring, F16 and F17 from an independent review of its buffer change, held from the request and the plan with a schematic model of the reviewer's own, and F21 from a review of the block's user guide. This table keeps the result for the project: the failing case, its severity, the fix or the reason for none, and the test or run that covers it. "Not yet built" marks a cover that a later part of the work brings.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - medium
      - Not built. The check reports the miss with its figure and scaled limit, so no design that misses is written as met. A scale step that answers a missed first crossing, or a buffer stage count that the equations choose, would close it.
      - The specification table in ``doc/sizing.md``, "Other specifications".
+   * - F21
+     - f0_max is under 3.1 GHz at ss, 1.71 V and -40 C on the hrhc wiring: at this supply the ring runs slower cold than hot.
+     - high
+     - Not built; pending row ``kerf:crossings:f0_max_ss_cold``.
+     - Crossing runs, outside CI.

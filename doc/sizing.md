@@ -300,7 +300,7 @@ The bias resistor is the one scalar. Each step runs three 23 ns transients at ff
 
 ### Pump bench
 
-`benches/pump.sp` is the bench named pump in `signoff/uwb_ring.toml`, on cell `charge_pump`. The pump drives the block's VCTRL pin (the block's netlist, extracted in `signoff run`). A switch presets the hold node and opens at 100 ps. At 0.3 V, VDD/2 and VDD - 0.3 V the ring bursts twice, UP pulses for 2 ns at 10 ns, the ring bursts again, DN pulses at 20 ns, and both inputs then idle with EN low to 1.1 us. Each step is read from 0.1 ns before its pulse to 0.9 ns after it. A burst pulls the hold node down by about 1 mV and lets it back within about 3 ns (schematic, tt), so each pulse starts 3.8 ns after the last burst. The drift is the change of the node from 100 ns to 1.1 us. A sweep of the same stimulus from VDD/2 outward in 0.2 V steps, up to 0.05 V from either rail, gives the hold range where the smaller of the up and down steps is at least 80% of the larger. A step of the wrong sense is printed as it is, negative, so the row fails.
+`benches/pump.sp` is the bench named pump in `signoff/uwb_ring.toml`, on cell `charge_pump`. The pump drives the block's VCTRL pin (the block's netlist, extracted in `signoff run`). A switch presets the hold node and opens at 100 ps. At 0.3 V, VDD/2 and VDD - 0.3 V the ring bursts twice, UP pulses for 2 ns at 10 ns, the ring bursts again, DN pulses at 20 ns, and both inputs then idle with EN low to 1.1 us. Each step is read from 0.1 ns before its pulse to 0.9 ns after it. The hold node has not settled then, because the source's inner node goes on moving it for tens of ns, so the step per pulse is larger than these figures. A burst pulls the hold node down by about 1 mV and lets it back within about 3 ns (schematic, tt), so each pulse starts 3.8 ns after the last burst. The drift is the change of the node from 100 ns to 1.1 us. A sweep of the same stimulus from VDD/2 outward in 0.2 V steps, up to 0.05 V from either rail, gives the hold range where the smaller of the up and down steps is at least 80% of the larger. A step of the wrong sense is printed as it is, negative, so the row fails.
 
 The figures below come from `signoff sim signoff/uwb_ring.toml pump` on the committed sizes with the block's extracted netlist (the same bench as `signoff run`), in the run of the commit that wrote this.
 

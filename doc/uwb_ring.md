@@ -10,7 +10,7 @@ The block is the first place of the ranking of the five variants (`doc/ranking.m
 | --- | --- | --- |
 | VDD | supply | 1.8 V nominal |
 | VSS | supply | ground and substrate tie |
-| EN | input | burst enable, active high |
+| EN | input | burst enable, active high. Drive it from a sky130_fd_sc_hd__buf_8 or a stronger cell, because a weaker driver delays the first crossing past 0.5 ns at ss on the ss corner's wiring. |
 | VCTRL | input | tuning voltage, 0 V to VDD, from the charge pump hold node |
 | OUT | output | buffer output, rated for 100 fF |
 
@@ -72,13 +72,13 @@ The extracted figures come from `signoff run signoff/uwb_ring.toml` (Magic extra
 
 | row | limit | extracted, worst | corner wiring, worst | where |
 | --- | --- | --- | --- | --- |
-| first_crossing | 0.5 ns | 0.429 ns | 0.476 ns | ss |
+| first_crossing | 0.5 ns | 0.429 ns | 0.476 ns | ss. The first-crossing figures are for a 20 ps EN ramp at the pin. |
 | start_repeat | 30 ps | 21.5 ps | 23.3 ps | ss, over both ends |
 | burst_energy | 10 pJ | 7.91 pJ | | tt |
 | f0_mismatch_fast | 0.03 | 0.0039 | | tt, 40 samples |
 | f0_mismatch_slow | 0.03 | 0.0047 | | tt, 40 samples |
 
-Every binding row of the specification is met at every corner, on signoff's extracted block and on the project's extraction at each corner's own wiring. The least margins are 1.6% on the tuning ratio at sf (1.168), 3.4% on f0_max at ss on the hrhc wiring (3.206 GHz), 4.9% on the first crossing at ss on the hrhc wiring (0.476 ns) and 14.6% on f0_max at ss on nominal wiring (3.551 GHz). The burst energy at tt is 7.91 pJ. The block's bounding box is 320 um2 against the 400 um2 stretch goal. "The ss RC corner" below says how the block got there.
+Every binding row of the specification is met at the five corners of the limits file. At the crossing of ss, 1.71 V and -40 C on the hrhc wiring f0_max fails. The other crossings of the specification's ranges have not been run. At the five corners the rows hold on signoff's extracted block and on the project's extraction at each corner's own wiring, and the least margins are 1.6% on the tuning ratio at sf (1.168), 3.4% on f0_max at ss on the hrhc wiring (3.206 GHz), 4.9% on the first crossing at ss on the hrhc wiring (0.476 ns) and 14.6% on f0_max at ss on nominal wiring (3.551 GHz). The burst energy at tt is 7.91 pJ. The block's bounding box is 320 um2 against the 400 um2 stretch goal. "The ss RC corner" below says how the block got there.
 
 ## Extraction loss and f0_max
 
@@ -284,7 +284,7 @@ On the committed block the same script (`tclsh perf/loss_layers.tcl build/gds/uw
 
 ### Ring-node wiring
 
-With the working sizes of the four-stage buffer (ring scale 3.356 um), the layout was reworked for the capacitance of the ring nodes, and f0 at ss rose from 2.983 to 3.160 GHz at hrhc and from 3.335 to 3.508 GHz at the nominal style. The feedback devices put the ring node on their shared middle column, so each ring node carries less drain junction. Each feedback PMOS meets its switch PMOS on the feedback net, two contact columns 0.36 um apart with the diffusion and li joined, and the footer meets `s1_n` on `s1_bot` in the same way. The reset PMOS and the switch NMOS sit right beside the stage whose output they share. The edge bars run along the diffusion edges, where they no longer lie over the gate contact bars of their own stage, and the gate links of `s1` and `s2` cross at the end of their gate bars nearer the driver. The block is 33.55 by 8.95 um. Double cuts, metal1 over the drain columns, wider gate links, taller channels and a source column for every finger all measured no faster, because the metal that each adds near a ring node costs more than the resistance that it saves. The note "Layout trials for the ring nodes" in `perf/trials/` lists every trial with its figures, and `tclsh perf/rc_styles.tcl -jobs 2` gives 3.160 GHz at hrhc and 3.507 GHz at the nominal style on the built block.
+With the working sizes of the four-stage buffer (ring scale 3.356 um), the layout was reworked for the capacitance of the ring nodes, and f0 at ss rose from 2.983 to 3.160 GHz at hrhc and from 3.335 to 3.508 GHz at the nominal style. The feedback devices put the ring node on their shared middle column, so each ring node carries less drain junction. Each feedback PMOS meets its switch PMOS on the feedback net, two contact columns 0.36 um apart with the diffusion and li joined, and the footer meets `s1_n` on `s1_bot` in the same way. The reset PMOS and the switch NMOS sit right beside the stage whose output they share. The edge bars run along the diffusion edges, where they no longer lie over the gate contact bars of their own stage, and the gate links of `s1` and `s2` cross at the end of their gate bars nearer the driver. The block was then 33.55 by 8.95 um. Double cuts, metal1 over the drain columns, wider gate links, taller channels and a source column for every finger all measured no faster, because the metal that each adds near a ring node costs more than the resistance that it saves. The note "Layout trials for the ring nodes" in `perf/trials/` lists every trial with its figures, and `tclsh perf/rc_styles.tcl -jobs 2` gives 3.160 GHz at hrhc and 3.507 GHz at the nominal style on the built block.
 
 ### The wiring bench and its rows
 
@@ -405,7 +405,7 @@ The first burst after the operating point kicks the hold node by up to 0.64 mV (
 
 ## Charge pump on VCTRL
 
-The tuning charge pump (`kerf size charge_pump`, at schematic level; `doc/sizing.md`, "Charge pump") drives this pin from its hold node, a MIM capacitor of 1.0 pF at ff to 1.27 pF at ss. In the pump bench, with the extracted block bursting on the node, its up and down steps stay within 20% of each other over the whole sweep at every corner: from 0.1 V to 1.7 V at tt, 0.055 V to 1.655 V at ss and 0.145 V to 1.745 V at ff (`signoff sim signoff/uwb_ring.toml pump`, on the commit that wrote this, with the block of that commit). In the sign-off run of this block the largest step is 5.31 mV (ff) and the drift with both inputs idle at most 0.19 mV/us, 0.27 mV/us at ff 85 C.
+The tuning charge pump (`kerf size charge_pump`, at schematic level; `doc/sizing.md`, "Charge pump") drives this pin from its hold node, a MIM capacitor of 1.0 pF at ff to 1.27 pF at ss. In the pump bench, with the extracted block bursting on the node, its up and down steps stay within 20% of each other over the whole sweep at every corner: from 0.1 V to 1.7 V at tt, 0.055 V to 1.655 V at ss and 0.145 V to 1.745 V at ff (`signoff sim signoff/uwb_ring.toml pump`, on the commit that wrote this, with the block of that commit). In the sign-off run of this block the largest step is 5.31 mV (ff), read 0.9 ns after its pulse ends. The hold node has not settled then, because the source's inner node goes on moving it for tens of ns, so the step per pulse is larger than this figure. The drift with both inputs idle is at most 0.19 mV/us, 0.27 mV/us at ff 85 C.
 
 The rest of this paragraph is on the block of commit 1d8fac8, and was not worked again for this one. At tt the extracted block ran at 4.003 GHz with VCTRL at 0 V and 3.318 GHz at its slowest (1.2 V), a tuning ratio of 1.207 (the tune run of `signoff run`). The pump's range leaves out VCTRL under 0.1 V and over 1.7 V. f0 at 0.1 V is 3.914 GHz by linear interpolation between the tune points at 0 V and 0.3 V (3.736 GHz), so over the range that the pump reaches f_hi/f_lo is 3.914 / 3.318 = 1.180 at tt, and it spans 0.596 of the block's 0.685 GHz (87%). Above about 1 V the feedback PMOS are off and f0 moves by under 0.3%, so the part over 1.7 V adds nothing to the tuning.
 
@@ -483,15 +483,15 @@ The scripts under `perf/` run outside CI: `baseline.tcl` (Nelder-Mead against `k
 
 ### LEF
 
-`layout/uwb_ring.tcl` writes the LEF with Magic's `lef write -hide` after the GDS. The macro is CLASS BLOCK, 33.55 by 8.95 um, with its origin at the lower left of the bounding box (ORIGIN 0.52 0). Each layer that the block draws, from nwell to met2, is one obstruction outside the pins. `signoff run signoff/uwb_ring.toml` checks the abstract against the layout (`lef`: size, pins on their own nets, all metal covered) and the committed copy against the one that `make layout` has just written (`rebuilt`); a change to the layout that moves the LEF therefore fails sign-off until you copy `build/lef/uwb_ring.lef` to `views/` and commit it.
+`layout/uwb_ring.tcl` writes the LEF with Magic's `lef write -hide` after the GDS. The macro is CLASS BLOCK, 35.47 by 8.99 um, with its origin at the lower left of the bounding box (ORIGIN 0.52 0). Each layer that the block draws, from nwell to met2, is one obstruction outside the pins. `signoff run signoff/uwb_ring.toml` checks the abstract against the layout (`lef`: size, pins on their own nets, all metal covered) and the committed copy against the one that `make layout` has just written (`rebuilt`); a change to the layout that moves the LEF therefore fails sign-off until you copy `build/lef/uwb_ring.lef` to `views/` and commit it.
 
 | pin | direction, use | layer | shape (um, in the cell's coordinates) |
 | --- | --- | --- | --- |
-| VDD | inout, power | met1 | -0.32 8.36 to -0.12 8.84 |
+| VDD | inout, power | met1 | -0.32 8.40 to -0.12 8.88 |
 | VSS | inout, ground | met1 | -0.32 0.00 to -0.12 0.48 |
-| EN | input, signal | met1 | -0.52 3.61 to 0.58 3.75 |
-| VCTRL | input, analog | met2 | -0.52 8.02 to 11.035 8.16 |
-| OUT | output, signal | met1 | 31.89 5.21 to 32.99 5.35 |
+| EN | input, signal | met1 | -0.52 3.56 to 0.58 3.70 |
+| VCTRL | input, analog | met2 | -0.52 8.06 to 12.955 8.20 |
+| OUT | output, signal | met1 | 33.81 5.16 to 34.91 5.30 |
 
 Magic writes each pin as the metal tile at its label's lower left corner. The rails' contacts split their met1 into tiles, so the VDD and VSS pins are only the rails' left ends, and the rest of each rail lies under the met1 obstruction: connect the supplies at the left edge. The rails are labelled whole in the layout all the same. In the local sign-off run of the commit that added the views, `lef` passed its three items (0 pieces of metal under no PIN or OBS, 5 pins, 35.41 by 8.92 um, the block's size then) and `rebuilt` found the committed LEF equal to the built one.
 
