@@ -208,7 +208,7 @@ Findings DR1 to DR10 come from the design review of the plan, held before design
      - Not built. The check reports the miss with its figure and scaled limit, so no design that misses is written as met. A scale step that answers a missed first crossing, or a buffer stage count that the equations choose, would close it.
      - The specification table in ``doc/sizing.md``, "Other specifications".
    * - F21
-     - f0_max is under 3.1 GHz at ss, 1.71 V and -40 C on the hrhc wiring: at this supply the ring runs slower cold than hot.
+     - A review's run on the hrhc netlist: f0_max under 3.1 GHz at ss, 1.71 V, -40 C; the ring runs slower cold than hot at this supply.
      - high
      - Not built; pending row ``kerf:crossings:f0_max_ss_cold``.
-     - Crossing runs, outside CI.
+     - The crossing runs, not yet run.
